@@ -1,0 +1,83 @@
+# ---------------------------------------------------------------------------
+# Makefile  Build and sign-off of the lectern-flip blocks
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+PYTHON   ?= python3
+export PDK_ROOT PDK
+
+DESIGN   := design/biasflip
+PARAMS   := $(DESIGN)/params.tcl
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+CELLS    := bridge lx_clamp flip_switch body_select power_switch
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all run test install netlist layout signoff standin clean
+
+all: netlist layout
+
+# ---------------------------------------------------------------------------
+# Set-up
+# ---------------------------------------------------------------------------
+
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install -q -e ".[test]"
+	@mkdir -p build $(HOME)/.xschem
+	@touch $@
+
+install: build/.installed
+
+# ---------------------------------------------------------------------------
+# Schematic netlists
+# ---------------------------------------------------------------------------
+
+# xschem exits without a netlist when HOME has no .xschem
+build/netlist/%.spice: $(DESIGN)/xschem/%.sch $(PARAMS) $(wildcard $(DESIGN)/xschem/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "set undo_type memory; source $(PARAMS); set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(DESIGN)/xschem" \
+	  -o build/netlist -N $*.spice $< > build/netlist/$*.xschem.txt 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@ has a missing symbol"; exit 1; }
+
+netlist: $(NETLISTS)
+
+# ---------------------------------------------------------------------------
+# Layouts
+# ---------------------------------------------------------------------------
+
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+build/gds/%.gds: $(DESIGN)/layout/%.tcl $(DESIGN)/layout/lib.tcl $(PARAMS)
+	@mkdir -p build/gds build/mag
+	$(MAGIC) $< < /dev/null > build/mag/$*.magic.txt 2>&1 || { tail -20 build/mag/$*.magic.txt; exit 1; }
+	@test -s $@ || { tail -20 build/mag/$*.magic.txt; echo "magic wrote no $@"; exit 1; }
+
+build/gds/power_switch.gds: build/gds/flip_switch.gds build/gds/body_select.gds
+
+layout: $(LAYOUTS)
+
+# ---------------------------------------------------------------------------
+# Sign-off
+# ---------------------------------------------------------------------------
+
+signoff: netlist layout
+	@start=$$(date +%s); status=0; \
+	for config in signoff/biasflip.toml signoff/ssadc.toml; do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+run: install netlist layout signoff
+
+test: install netlist layout
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,273 @@
+# ---------------------------------------------------------------------------
+# standin.py  Bench runs on the kit's ngspice library
+# ---------------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "biasflip.limits.toml"
+RUNS   = ROOT / "build" / "standin"
+
+LIBRARY     = "sky130A/libs.tech/ngspice/sky130.lib.spice"
+KIT_FILE    = re.compile(r"/libs\.tech/|/sky130_fd_pr/|sky130\.lib\.spice$")
+TYPICAL_RC  = "res_typical__cap_typical"
+PASSIVE     = {"typ": "typical", "typical": "typical", "low": "low", "high": "high"}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(,[-+]?0\.0*e\+00)?")
+FAILURE = re.compile(
+    r"\berror\b|\bfatal\b|Timestep too small|simulation\(s\) aborted|Undefined parameter|"
+    r"Unable to open|could not find a valid modelname|unknown subckt|Too (few|many) parameters for subcircuit",
+    re.I,
+)
+
+SPICEINIT = """\
+set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set rndseed=1
+"""
+
+
+class StandinError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Run:
+    figures: dict
+    folder: Path
+    log: str
+
+
+# ---------------------------------------------------------------------------
+# Corners and models
+# ---------------------------------------------------------------------------
+
+def corners(limits=LIMITS):
+    limits = Path(limits)
+    if not limits.is_file():
+        raise StandinError(f"no limits file at {limits}")
+    table = tomllib.loads(limits.read_text())
+    return {entry["name"]: entry for entry in table.get("corner", [])}
+
+
+def corner(name, limits=LIMITS):
+    known = corners(limits)
+    if name not in known:
+        raise StandinError(f"unknown corner {name!r}; the limits file has {', '.join(known)}")
+    return known[name]
+
+
+def library():
+    if "PDK_ROOT" not in os.environ:
+        raise StandinError("PDK_ROOT is not set")
+    path = Path(os.environ["PDK_ROOT"], LIBRARY)
+    if not path.is_file():
+        raise StandinError(f"no ngspice library at {path}")
+    return path
+
+
+def _section(path, name):
+    match = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not match:
+        raise StandinError(f"{path} has no section {name}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f'.include "{path.parent / words[1]}"'
+        elif line.startswith("."):
+            yield line
+
+
+def model_lines(settings):
+    """The cards that load the kit's models for one corner of the limits file."""
+    path = library()
+    process = settings["process"]
+    res, cap = (PASSIVE.get(settings.get(part, "typ")) for part in ("res", "cap"))
+    if None in (res, cap):
+        raise StandinError(f"res and cap are each typ, low or high, not {settings.get('res')!r} and {settings.get('cap')!r}")
+    if res == cap == "typical":
+        return [f'.lib "{path}" {process}']
+
+    # The library pairs its resistor and capacitor corners with typical
+    # transistors only, so the process section is written out with the
+    # corner's own passive files in place of the typical ones.
+    passive = f"res_{res}__cap_{cap}"
+    if not (path.parent / "r+c" / f"{passive}.spice").is_file():
+        raise StandinError(f"the kit has no passive corner {passive}")
+    lines = list(_section(path, process))
+    if not any(TYPICAL_RC in line for line in lines):
+        raise StandinError(f"section {process} of {path.name} names no passive corner to replace")
+    return [line.replace(TYPICAL_RC, passive) for line in lines]
+
+
+# ---------------------------------------------------------------------------
+# Deck and netlist
+# ---------------------------------------------------------------------------
+
+def _cards(text):
+    return re.sub(r"\n\s*\+", " ", text).split("\n")
+
+
+def cell_text(netlist):
+    """The cell netlist with xschem's commented top subcircuit restored and no .end."""
+    text = Path(netlist).read_text()
+    if not re.search(r"(?im)^\.subckt\s", text):
+        text = re.sub(r"(?im)^\*\*(\.subckt|\.ends)\b", r"\1", text)
+    kept = []
+    for line in _cards(text):
+        include = re.match(r"""(?i)\s*\.(inc\w*|lib)\s+['"]?([^'"\s]+)""", line)
+        if line.strip().lower() == ".end" or include and KIT_FILE.search(os.path.expandvars(include[2])):
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def bench_text(deck, cells):
+    """The deck less its title, kit models, copies of the cells, vdd and .end."""
+    deck = Path(deck)
+    lines = _cards(deck.read_text().replace("$ROOT", str(ROOT)))
+    if lines and not lines[0].lstrip().startswith("."):
+        lines = lines[1:]
+
+    kept, inside = [], None
+    for line in lines:
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and len(words) > 1 and words[1].lower() in cells:
+            inside = words[1].lower()
+        if inside:
+            if first == ".ends":
+                inside = None
+            continue
+        if first == ".end" or first.startswith("*"):
+            continue
+        if first == ".temp":
+            raise StandinError(f"{deck} sets its own temperature; the corner sets it")
+
+        include = re.match(r"""(?i)\s*\.(inc\w*|lib)\s+['"]?([^'"\s]+)['"]?(.*)""", line)
+        if include:
+            path = os.path.expandvars(include[2])
+            if KIT_FILE.search(path):
+                continue
+            path = deck.parent / path if (deck.parent / path).exists() else ROOT / path
+            line = f'.{include[1]} "{path.resolve()}"{include[3]}'
+
+        # vdd is the corner's, so the deck's own value is taken out
+        if first == ".param":
+            line = re.sub(r"(?i)(?<![\w.])vdd\s*=\s*(\{[^}]*\}|'[^']*'|\S+)", "", line)
+            if not line.split()[1:]:
+                continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def write_deck(deck, netlist, name, settings, folder):
+    deck, netlist = Path(deck), Path(netlist)
+    cells = cell_text(netlist)
+    if not subcircuits(cells):
+        raise StandinError(f"{netlist} defines no subcircuit")
+    body = bench_text(deck, subcircuits(cells))
+
+    (folder / "cells.spice").write_text(cells + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    header = [
+        f"* {deck.stem} at {name}, {netlist.name}",
+        *model_lines(settings),
+        f".temp {settings['temp']}",
+        f".param vdd={settings['vdd']}",
+        ".include cells.spice",
+    ]
+    path = folder / f"{deck.stem}.sp"
+    path.write_text("\n".join(header) + "\n\n" + body + "\n.end\n")
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Run and read
+# ---------------------------------------------------------------------------
+
+def failures(log):
+    return [line.strip() for line in log.split("\n") if FAILURE.search(line) and not FIGURE.match(line)]
+
+
+def figures(log):
+    found = {}
+    for line in log.split("\n"):
+        match = FIGURE.match(line)
+        if not match or match[3].strip() == "bytes.":
+            continue
+        if not NUMBER.fullmatch(match[2]):
+            raise StandinError(f"figure line does not parse: {line.strip()!r}")
+        found[match[1].lower()] = float(match[2].split(",")[0])
+    return found
+
+
+def simulate(deck, netlist, corner_name="tt", limits=LIMITS, runs=RUNS, minutes=10):
+    for path, what in ((deck, "deck"), (netlist, "netlist")):
+        if not Path(path).is_file():
+            raise StandinError(f"no {what} at {path}")
+    settings = corner(corner_name, limits)
+    folder = Path(runs) / Path(deck).stem
+    folder.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{corner_name}_{Path(netlist).stem}_", dir=folder))
+    path = write_deck(deck, netlist, corner_name, settings, folder)
+
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise StandinError(f"ngspice ran over {minutes} minutes; see {folder}") from None
+    (folder / "run.log").write_text(done.stdout)
+
+    if done.returncode != 0:
+        raise StandinError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+    if found := failures(done.stdout):
+        raise StandinError(f"ngspice failed at {corner_name}: {'; '.join(found[:2])}; see {folder / 'run.log'}")
+    values = figures(done.stdout)
+    if not values:
+        raise StandinError(f"the deck printed no figure; see {folder / 'run.log'}")
+    return Run(values, folder, done.stdout)
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lectern_flip.standin",
+                                     description="Run a bench deck on a cell netlist with the kit's ngspice models.")
+    parser.add_argument("deck")
+    parser.add_argument("netlist")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--limits", default=LIMITS)
+    arguments = parser.parse_args(argv)
+    try:
+        run = simulate(arguments.deck, arguments.netlist, arguments.corner, arguments.limits)
+    except StandinError as error:
+        print(f"standin: {error}", file=sys.stderr)
+        return 1
+    for name, value in run.figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"run folder: {run.folder}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# test_standin.py  Stand-in runner refusals
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from lectern_flip import standin
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+DECK  = ROOT / "design" / "biasflip" / "benches" / "bridge_trap.sp"
+CELLS = CASES / "bridge.spice"
+
+
+# ---------------------------------------------------------------------------
+# Log reading
+# ---------------------------------------------------------------------------
+
+def test_figures_are_read():
+    log = "Doing analysis at TEMP = 27.000000\nbridge_ua = 2.16354e+01\nvpn_max = 2.24e+00 at= 6.68e-03\nStack = 0 bytes.\n"
+    assert standin.figures(log) == {"bridge_ua": 21.6354, "vpn_max": 2.24}
+
+
+@pytest.mark.parametrize("line", ["bridge_ua = 2.1.6", "bridge_ua = failed", "bridge_ua = "])
+def test_garbled_figure_line_fails(line):
+    with pytest.raises(standin.StandinError, match="does not parse"):
+        standin.figures(line)
+
+
+def test_timestep_stall_is_a_failure():
+    log = "doAnalyses: TRAN:  Timestep too small; time = 2e-06, timestep = 1.25e-20: trouble with node vrect#branch\n"
+    assert standin.failures(log)
+
+
+# ---------------------------------------------------------------------------
+# Refusals before a run
+# ---------------------------------------------------------------------------
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(standin.StandinError, match="no netlist"):
+        standin.simulate(DECK, tmp_path / "bridge.spice", "tt", runs=tmp_path)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(standin.StandinError, match="no deck"):
+        standin.simulate(tmp_path / "bridge_trap.sp", CELLS, "tt", runs=tmp_path)
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(standin.StandinError, match="unknown corner"):
+        standin.simulate(DECK, CELLS, "nokit", runs=tmp_path)
+
+
+def test_passive_corner_is_swapped():
+    lines = standin.model_lines(standin.corner("ss_cold"))
+    assert any("res_high__cap_high" in line for line in lines)
+    assert not any(standin.TYPICAL_RC in line for line in lines)
+
+
+# ---------------------------------------------------------------------------
+# Refusal after a run
+# ---------------------------------------------------------------------------
+
+def test_ngspice_error_fails(tmp_path):
+    with pytest.raises(standin.StandinError, match="ngspice"):
+        standin.simulate(CASES / "ngspice_error.sp", CELLS, "tt", runs=tmp_path)
