@@ -35,12 +35,14 @@ install: build/.installed
 # Schematic netlists
 # ---------------------------------------------------------------------------
 
-# xschem exits without a netlist when HOME has no .xschem
+# xschem exits without a netlist when HOME has no .xschem, and its exit
+# status is non-zero even on success, so the netlist itself is checked
 build/netlist/%.spice: $(DESIGN)/xschem/%.sch $(PARAMS) $(wildcard $(DESIGN)/xschem/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
+	@rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl "set undo_type memory; source $(PARAMS); set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(DESIGN)/xschem" \
-	  -o build/netlist -N $*.spice $< > build/netlist/$*.xschem.txt 2>&1
+	  -o build/netlist -N $*.spice $< > build/netlist/$*.xschem.txt 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@ has a missing symbol"; exit 1; }
 

@@ -31,7 +31,7 @@ set enc   0.5                       ;# metal2 bus past the VSS ring
 
 lf::start $cell
 
-# deep n-well of one upper diode, from the diode's lower left corner at 0 0
+# diode edge to its deep n-well edge; deep n-well width
 set margin [expr {$gap + $tw + [lindex [lf::dnwell_plan $tw $kind] 3]}]
 set dnw_w  [expr {$w + 2 * $margin}]
 
@@ -57,7 +57,7 @@ foreach {side anode} {0 VP 1 VN} {
 # VSS ring round the whole cell, sharing the lower rings' bottom side
 set outer [list [expr {-$sub - $tw}] 0 [expr {2 * $dnw_w + $dsp + $sub + $tw}] \
                [expr {$dy1 + $sub + $tw}]]
-set vss [lf::ptap_ring $outer $tw $kind]
+lf::ptap_ring $outer $tw $kind
 
 # metal2: lower cathode to upper anode ring, and VRECT over the upper cathodes
 set vrect_y0 [expr {[lindex $outer 3] + $enc}]

@@ -30,7 +30,7 @@ set enc   0.5                       ;# metal2 bus past the VSS ring
 
 lf::start $cell
 
-# deep n-well of the upper diode, from the diode's lower left corner at 0 0
+# diode edge to its deep n-well edge; deep n-well width
 set margin [expr {$gap + $tw + [lindex [lf::dnwell_plan $tw $kind] 3]}]
 set dnw_w  [expr {$w + 2 * $margin}]
 
@@ -51,7 +51,7 @@ set up  [lf::iso_diode [list $x0 $uy0 $x1 $uy1] $gap $tw $kind]
 # VSS ring round the whole cell, sharing the lower ring's bottom side
 set outer [list [expr {-$sub - $tw}] 0 [expr {$dnw_w + $sub + $tw}] \
                [expr {$dy1 + $sub + $tw}]]
-set vss [lf::ptap_ring $outer $tw $kind]
+lf::ptap_ring $outer $tw $kind
 
 # metal2: lower cathode to upper anode ring (LX)
 lassign [dict get $low cathode] cx0 cy0 cx1 cy1
