@@ -16,7 +16,7 @@ CELLS    := bridge lx_clamp flip_switch body_select power_switch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test install netlist layout signoff standin clean
+.PHONY: all run test install netlist layout extract signoff clean
 
 all: netlist layout
 
@@ -54,14 +54,27 @@ netlist: $(NETLISTS)
 
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-build/gds/%.gds: $(DESIGN)/layout/%.tcl $(DESIGN)/layout/lib.tcl $(PARAMS)
+build/gds/%.gds: $(DESIGN)/layout/%.tcl $(DESIGN)/layout/lib.tcl $(DESIGN)/layout/mos.tcl $(PARAMS)
 	@mkdir -p build/gds build/mag
 	$(MAGIC) $< < /dev/null > build/mag/$*.magic.txt 2>&1 || { tail -20 build/mag/$*.magic.txt; exit 1; }
 	@test -s $@ || { tail -20 build/mag/$*.magic.txt; echo "magic wrote no $@"; exit 1; }
+	@grep -h "^lf::finish" build/mag/$*.magic.txt
 
 build/gds/power_switch.gds: build/gds/flip_switch.gds build/gds/body_select.gds
 
 layout: $(LAYOUTS)
+
+# ---------------------------------------------------------------------------
+# Extracted netlists for the project's own benches
+# ---------------------------------------------------------------------------
+
+EXTRACTED := build/extracted/bridge.spice build/extracted/power_switch.spice
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract signoff/biasflip.toml $*
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+extract: $(EXTRACTED)
 
 # ---------------------------------------------------------------------------
 # Sign-off
@@ -77,7 +90,7 @@ signoff: netlist layout
 
 run: install netlist layout signoff
 
-test: install netlist layout
+test: install netlist layout extract
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 

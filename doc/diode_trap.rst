@@ -58,9 +58,9 @@ thread. The process corner is the library's section of the same name. For the
 slow and fast corners the section is written out with the resistor and
 capacitor files of the corner in place of the typical ones, because the
 library pairs those files with typical transistors only. The figures below
-were made on the extracted netlist by::
+were made on the extracted netlist of ``signoff extract`` by::
 
-   signoff extract signoff/scratch_trap.toml bridge
+   make extract
    python -m lectern_flip.standin design/biasflip/benches/bridge_trap.sp \
        build/extracted/bridge.spice --corner CORNER
 
@@ -97,19 +97,16 @@ The transient itself takes under 0.1 s.
 
 signoff loads the kit's ``libs.tech/combined`` library, whose pw2nd_05v5 has a
 series resistance of about 1e-11 Ohm (lectern-flip architecture, section 13,
-and Design review of the bias-flip plan, finding P1). The same deck was run
-through signoff with a scratch configuration, not kept, that includes the
-limits file, lists ``bridge`` and ``power_switch`` with their layouts in
-``build/gds`` and schematics in ``build/netlist``, and names both benches::
+and Design review of the bias-flip plan, finding P1). The bench is listed in
+``signoff/biasflip.toml`` without a row, so signoff runs it only on request::
 
-   signoff sim signoff/scratch_trap.toml bridge_trap --corner tt
-   signoff sim signoff/scratch_trap.toml bridge_trap --corner tt --schematic
-   signoff sim signoff/scratch_trap.toml bridge_trap [--schematic]
+   signoff sim signoff/biasflip.toml bridge_trap --corner CORNER
+   signoff sim signoff/biasflip.toml bridge_trap --corner CORNER --schematic
 
 Every run stopped with the message below, printed here for the extracted
 netlist at tt::
 
-   doAnalyses: TRAN:  Timestep too small; time = 6.42596e-06,
+   doAnalyses: TRAN:  Timestep too small; time = 0.000602921,
    timestep = 2.5e-18: trouble with node "vrect#branch"
    run simulation(s) aborted
 
@@ -119,41 +116,62 @@ measurement window, so neither figure was printed.
 =========  ==================  ==================
 Corner     Extracted           Schematic
 =========  ==================  ==================
-tt         6.43 us             603 us
+tt         603 us              603 us
 tt_cold    687 us              0.43 us
-tt_hot     0.47 us             0.49 us
-ss_cold    686 us              687 us
-ss_hot     1.21 us             490 us
-ff_cold    0.29 us             687 us
-ff_hot     1.04 us             0.22 us
+tt_hot     7.89 us             0.49 us
+ss_cold    2.08 us             687 us
+ss_hot     1.17 us             490 us
+ff_cold    1.29 us             687 us
+ff_hot     490 us              0.22 us
 =========  ==================  ==================
 
-The stall comes either within 7 us of the start or between 0.49 and 0.69 ms,
+The stall comes either within 8 us of the start or between 0.49 and 0.69 ms,
 during the first rise of the voltage across Cp. The transient rows that
-contain the bridge therefore cannot be judged by signoff on this machine, and
-the stand-in of section 3 replaces them.
+contain the bridge therefore cannot be judged by signoff on this machine. They
+stand in ``signoff/pending`` with reasons that start with 'tool:', and the
+stand-in of section 3 will judge them once their benches exist.
 
 5. Stand-in against signoff on a DC bench
 =========================================
 
 The leakage bench has no bridge, so it runs under both libraries and shows
-how far they agree apart from the trap. The figures below are switch_na of the
-power_switch schematic, made by::
+how far they agree apart from the trap. The stand-in takes either library
+(``--models combined`` or ``--models ngspice``). The figures below are
+switch_na in nA, made by::
 
-   signoff sim signoff/scratch_trap.toml leakage --schematic
+   signoff run signoff/biasflip.toml
    python -m lectern_flip.standin design/biasflip/benches/leakage.sp \
-       build/netlist/power_switch.spice --corner CORNER
+       NETLIST --corner CORNER --models LIBRARY
 
-=========  ==================  ==================
-Corner     signoff             Stand-in
-=========  ==================  ==================
-tt         0.109 nA            0.109 nA
-ff_hot     7.71 nA             6.29 nA
-=========  ==================  ==================
+with NETLIST either ``build/extracted/power_switch.spice`` or
+``build/netlist/power_switch.spice``.
 
-The two libraries agree at tt and differ by 18 % at ff_hot, where the
-combined library gives the higher leakage. The resistor and capacitor files
-do not change this figure, since the ff section with typical passives gives
-the same 6.29 nA. A stand-in figure is
+=========  ========  ===================  ===================  ==========
+Corner     signoff   Extracted, combined  Schematic, combined  Extracted,
+                                                               ngspice
+=========  ========  ===================  ===================  ==========
+tt         0.259     0.259                0.109                0.259
+tt_cold    0.156     0.156                0.0084               0.156
+tt_hot     3.96      3.96                 3.81                 3.96
+ss_cold    0.154     0.154                0.0073               0.155
+ss_hot     2.06      2.06                 1.93                 2.87
+ff_cold    0.161     0.161                0.011                0.159
+ff_hot     7.92      7.92                 7.71                 6.44
+=========  ========  ===================  ===================  ==========
+
+The stand-in with the combined library gives signoff's figure at every corner.
+At ff_hot, the corner of the row, the schematic gives 7.71 nA against 7.92 nA
+from the layout, 2.7 % apart. ``tests/test_leakage.py`` repeats that
+comparison in every test run with a bound of 15 %, which fails a factor of 2.
+
+At the cold corners the extracted figure is about 0.15 nA higher than the
+schematic's. The layout is extracted as 44 separate fingers, and ngspice
+places its gmin of 1e-12 S across each junction, so 3.3 V drives about
+0.15 nA through them. With ``.option gmin=1e-15`` added to the tt_cold decks,
+both netlists gave 1.8 pA to 1.9 pA. The offset makes the row's figure higher,
+never lower, and is under 2 % of the limit.
+
+The two libraries agree on the extracted netlist except at ss_hot and ff_hot,
+where the ngspice library gives 39 % more and 19 % less. A stand-in figure is
 therefore the ngspice library's own, and is not to be read as the figure that
 signoff would print.

@@ -16,7 +16,10 @@ ROOT   = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "biasflip.limits.toml"
 RUNS   = ROOT / "build" / "standin"
 
-LIBRARY     = "sky130A/libs.tech/ngspice/sky130.lib.spice"
+LIBRARIES   = {
+    "ngspice":  "sky130A/libs.tech/ngspice/sky130.lib.spice",
+    "combined": "sky130A/libs.tech/combined/sky130.lib.spice",
+}
 KIT_FILE    = re.compile(r"/libs\.tech/|/sky130_fd_pr/|sky130\.lib\.spice$")
 TYPICAL_RC  = "res_typical__cap_typical"
 PASSIVE     = {"typ": "typical", "typical": "typical", "low": "low", "high": "high"}
@@ -67,10 +70,12 @@ def corner(name, limits=LIMITS):
     return known[name]
 
 
-def library():
+def library(name="ngspice"):
+    if name not in LIBRARIES:
+        raise StandinError(f"unknown model library {name!r}; known are {', '.join(LIBRARIES)}")
     if "PDK_ROOT" not in os.environ:
         raise StandinError("PDK_ROOT is not set")
-    path = Path(os.environ["PDK_ROOT"], LIBRARY)
+    path = Path(os.environ["PDK_ROOT"], LIBRARIES[name])
     if not path.is_file():
         raise StandinError(f"no ngspice library at {path}")
     return path
@@ -90,9 +95,9 @@ def _section(path, name):
             yield line
 
 
-def model_lines(settings):
+def model_lines(settings, name="ngspice"):
     """The cards that load the kit's models for one corner of the limits file."""
-    path = library()
+    path = library(name)
     process = settings["process"]
     res, cap = (PASSIVE.get(settings.get(part, "typ")) for part in ("res", "cap"))
     if None in (res, cap):
@@ -104,12 +109,15 @@ def model_lines(settings):
     # transistors only, so the process section is written out with the
     # corner's own passive files in place of the typical ones.
     passive = f"res_{res}__cap_{cap}"
-    if not (path.parent / "r+c" / f"{passive}.spice").is_file():
-        raise StandinError(f"the kit has no passive corner {passive}")
     lines = list(_section(path, process))
     if not any(TYPICAL_RC in line for line in lines):
         raise StandinError(f"section {process} of {path.name} names no passive corner to replace")
-    return [line.replace(TYPICAL_RC, passive) for line in lines]
+    lines = [line.replace(TYPICAL_RC, passive) for line in lines]
+    for line in lines:
+        include = re.match(r'\.include "(.*)"', line)
+        if include and passive in include[1] and not Path(include[1]).is_file():
+            raise StandinError(f"the kit has no passive corner {passive}")
+    return lines
 
 
 # ---------------------------------------------------------------------------
@@ -177,7 +185,7 @@ def bench_text(deck, cells):
     return "\n".join(kept)
 
 
-def write_deck(deck, netlist, name, settings, folder):
+def write_deck(deck, netlist, name, settings, folder, models="ngspice"):
     deck, netlist = Path(deck), Path(netlist)
     cells = cell_text(netlist)
     if not subcircuits(cells):
@@ -188,7 +196,7 @@ def write_deck(deck, netlist, name, settings, folder):
     (folder / ".spiceinit").write_text(SPICEINIT)
     header = [
         f"* {deck.stem} at {name}, {netlist.name}",
-        *model_lines(settings),
+        *model_lines(settings, models),
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",
         ".include cells.spice",
@@ -218,7 +226,7 @@ def figures(log):
     return found
 
 
-def simulate(deck, netlist, corner_name="tt", limits=LIMITS, runs=RUNS, minutes=10):
+def simulate(deck, netlist, corner_name="tt", limits=LIMITS, runs=RUNS, minutes=10, models="ngspice"):
     for path, what in ((deck, "deck"), (netlist, "netlist")):
         if not Path(path).is_file():
             raise StandinError(f"no {what} at {path}")
@@ -226,7 +234,7 @@ def simulate(deck, netlist, corner_name="tt", limits=LIMITS, runs=RUNS, minutes=
     folder = Path(runs) / Path(deck).stem
     folder.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{corner_name}_{Path(netlist).stem}_", dir=folder))
-    path = write_deck(deck, netlist, corner_name, settings, folder)
+    path = write_deck(deck, netlist, corner_name, settings, folder, models)
 
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     try:
@@ -257,9 +265,11 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--models", default="ngspice", choices=sorted(LIBRARIES))
     arguments = parser.parse_args(argv)
     try:
-        run = simulate(arguments.deck, arguments.netlist, arguments.corner, arguments.limits)
+        run = simulate(arguments.deck, arguments.netlist, arguments.corner, arguments.limits,
+                       models=arguments.models)
     except StandinError as error:
         print(f"standin: {error}", file=sys.stderr)
         return 1

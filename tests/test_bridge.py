@@ -12,7 +12,7 @@ from lectern_flip import bridge, source, standin
 
 ROOT  = Path(__file__).resolve().parent.parent
 DECK  = ROOT / "design" / "biasflip" / "benches" / "bridge_trap.sp"
-CELLS = (ROOT / "build" / "extracted" / "bridge.spice", ROOT / "build" / "netlist" / "bridge.spice")
+CELL  = ROOT / "build" / "extracted" / "bridge.spice"
 
 
 def deck_parameter(name):
@@ -81,12 +81,10 @@ def test_garbled_simulated_figure_fails():
 
 @pytest.mark.sim
 def test_bridge_bench_matches_formula(tmp_path):
-    netlist = next((path for path in CELLS if path.is_file()), None)
-    if netlist is None:
-        pytest.skip("no extracted or schematic netlist of bridge yet")
+    assert CELL.is_file(), f"no extracted bridge at {CELL}; make extract writes it"
     voc, vrect = deck_parameter("voc"), deck_parameter("vrect_dc")
     assert voc in source.VOC_V
 
-    run = standin.simulate(DECK, netlist, "tt", runs=tmp_path)
+    run = standin.simulate(DECK, CELL, "tt", runs=tmp_path)
     result = bridge.compare(run.figures["bridge_ua"] * 1e-6, voc, vrect, run.figures["bridge_vd"])
     assert result.agree, f"bridge_ua {result.simulated:.3g} A against {result.predicted:.3g} A"

@@ -66,3 +66,28 @@ def test_passive_corner_is_swapped():
 def test_ngspice_error_fails(tmp_path):
     with pytest.raises(standin.StandinError, match="ngspice"):
         standin.simulate(CASES / "ngspice_error.sp", CELLS, "tt", runs=tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Model libraries
+# ---------------------------------------------------------------------------
+
+def test_unknown_model_library_fails():
+    with pytest.raises(standin.StandinError, match="unknown model library"):
+        standin.model_lines(standin.corner("tt"), "nokit")
+
+
+def test_combined_passive_corner_is_swapped():
+    lines = standin.model_lines(standin.corner("ff_hot"), "combined")
+    assert any("rescap/res_low__cap_low" in line for line in lines)
+    assert not any(standin.TYPICAL_RC in line for line in lines)
+
+
+def test_typical_corner_loads_the_section():
+    assert standin.model_lines(standin.corner("tt"), "combined") == [
+        f'.lib "{standin.library("combined")}" tt']
+
+
+def test_garbled_passive_corner_fails():
+    with pytest.raises(standin.StandinError, match="typ, low or high"):
+        standin.model_lines({"process": "ss", "res": "hgh", "cap": "high"})

@@ -1,32 +1,12 @@
 # ---------------------------------------------------------------------------
 # lib.tcl  Shared Magic procedures of the biasflip layouts
 # ---------------------------------------------------------------------------
-# Sourced by every layout script after params.tcl, inside Magic with the
-# sky130A technology. All coordinates and widths are in um, rounded to the
-# 5 nm manufacturing grid. A box is a list {llx lly urx ury}.
+# Coordinates and widths are in um, snapped to the 5 nm grid, and a box is
+# {llx lly urx ury}. A tap ring's box is the outer edge of its diffusion, and
+# its metal1 covers the whole tap, so a ring proc returns {llx lly urx ury w}.
+# KIND is mv (mvpsd and mvnsd, the default) or lv (psd and nsd).
 #
-# Tap rings are drawn with the box as the outer edge of the tap diffusion
-# and w as its width. Licon, li, mcon and metal1 run all round, and
-# metal1 covers the whole tap, so each ring proc returns its metal1 ring
-# as {llx lly urx ury w}; the caller straps and labels that metal.
-#
-#   lf::rect      LAYER BOX                      one rectangle
-#   lf::frame     LAYER BOX W                    a rectangular ring, outer edge BOX
-#   lf::grow      BOX D                          BOX grown by D (shrunk if D < 0)
-#   lf::via1      BOX                            via1 array filling BOX, m1 and m2 over it
-#   lf::ptap_ring BOX W ?KIND?                   p+ tap ring (substrate or p-well)
-#   lf::ntap_ring BOX W ?KIND? ?OUT? ?IN?        n+ tap ring in its own nwell ring
-#   lf::dnwell    BOX W ?KIND?                   deep n-well, nwell ring on its edge
-#   lf::dnwell_around BOX W ?KIND?               deep n-well box round a p-well content
-#   lf::ndiode    BOX                            pw2nd diode, contacted all over
-#   lf::sub_diode BOX GAP W ?KIND?               diode in the substrate in a p+ ring
-#   lf::iso_diode BOX GAP W ?KIND?               diode in an isolated p-well, wells on its anode
-#   lf::start     CELL                           open CELL empty
-#   lf::port      NAME LAYER BOX                 label and make the next port
-#   lf::finish    CELL                           save build/mag/CELL.mag, write build/gds/CELL.gds
-#
-# KIND is "mv" (mvpsd/mvnsd, thick-oxide taps, the default) or "lv"
-# (psd/nsd). Rule numbers used below, in um:
+# rules used, in um
 #   licon 0.17, tap enclosure 0.12 (licon.7), diff enclosure 0.04 and
 #   0.06 one way (licon.5a/c), li enclosure 0.08 one way (li.5),
 #   metal1 enclosure of mcon 0.03 and 0.06 one way (m1.4/5),
@@ -252,6 +232,66 @@ proc lf::iso_diode {box gap w {kind mv}} {
                 nwell [lf::grow $outer [dict get $nwell_enc $kind]]]
 }
 
+# Diode column of a bridge arm, from its left deep n-well edge x.
+# The lower diode (VSS -> cathode) sits in the substrate in a p+ ring whose
+# bottom edge is y 0. The upper diode (anode -> VRECT) sits one VSS tap above
+# it in an isolated p-well inside its own deep n-well, both on the anode.
+#   x     deep n-well left edge
+#   w l   diode width (x) and length (y)
+#   gap   diode to its own p+ ring, tw ring width
+#   sub   deep n-well edge to a VSS p+ tap
+# Returns a dict: low and up (as lf::sub_diode and lf::iso_diode), width
+# (the deep n-well's), top (the deep n-well's upper edge).
+proc lf::diode_column {x w l gap tw sub {kind mv}} {
+    set margin [expr {$gap + $tw + [lindex [lf::dnwell_plan $tw $kind] 3]}]
+    set x0 [expr {$x + $margin}]
+    set x1 [expr {$x0 + $w}]
+
+    set ly0 [expr {$gap + $tw}]
+    set ly1 [expr {$ly0 + $l}]
+    set uy0 [expr {$ly1 + $gap + $tw + $sub + $margin}]
+    set uy1 [expr {$uy0 + $l}]
+
+    set low [lf::sub_diode [list $x0 $ly0 $x1 $ly1] $gap $tw $kind]
+    set up  [lf::iso_diode [list $x0 $uy0 $x1 $uy1] $gap $tw $kind]
+    return [dict create low $low up $up width [expr {$w + 2 * $margin}] top [expr {$uy1 + $margin}]]
+}
+
+# Frame of a diode cell whose columns span x 0 to width and y 0 to top: a
+# VSS p+ ring round them that shares the lower rings' bottom side, a VSS
+# metal1 bar under it, and a VRECT metal2 bus above it.
+#   bus   VRECT bus width, enc bus past the ring, vbar VSS bar depth
+# Returns a dict: outer (the ring's outer edge), vrect and vss (the bus and
+# the bar).
+proc lf::diode_frame {width top tw sub bus enc vbar {kind mv}} {
+    set outer [list [expr {-$sub - $tw}] 0 [expr {$width + $sub + $tw}] [expr {$top + $sub + $tw}]]
+    lf::ptap_ring $outer $tw $kind
+    lassign $outer x0 y0 x1 y1
+
+    set vrect [list $x0 [expr {$y1 + $enc}] $x1 [expr {$y1 + $enc + $bus}]]
+    lf::rect m2 $vrect
+    set vss [list $x0 -$vbar $x1 $tw]
+    lf::rect m1 $vss
+    return [dict create outer $outer vrect $vrect vss $vss]
+}
+
+# Lower cathode to upper anode ring on metal2, and the upper cathode up to
+# the VRECT bus. Returns a metal2 box on the anode net, below the ring.
+proc lf::diode_straps {column vrect tw} {
+    set low [dict get $column low]
+    set up  [dict get $column up]
+    lassign [dict get $low cathode] x0 y0 x1 y1
+    lassign [dict get $up anode] ax0 ay0 ax1 ay1 aw
+    lf::via1 [dict get $low cathode]
+    lf::rect m2 [list $x0 $y0 $x1 [expr {$ay0 + $aw}]]
+    lf::via1 [list $x0 $ay0 $x1 [expr {$ay0 + $aw}]]
+
+    lassign [dict get $up cathode] ux0 uy0 ux1 uy1
+    lf::via1 [dict get $up cathode]
+    lf::rect m2 [list $ux0 $uy0 $ux1 [lindex $vrect 3]]
+    return [list $x0 [expr {$ay0 - 3 * $tw}] $x1 [expr {$ay0 - $tw}]]
+}
+
 # ---------------------------------------------------------------------------
 # Ports and output
 # ---------------------------------------------------------------------------
@@ -293,6 +333,8 @@ proc lf::finish {cell} {
     set root [pwd]
     cd build/mag
     save $cell
+    # generated device cells must be on disk for the level above
+    writeall force
     cd $root
     gds write build/gds/$cell.gds
     drc style drc(full)

@@ -1,0 +1,197 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  Review findings and the runs that cover them
+   ---------------------------------------------------------------------------
+
+===================================
+Design review of the bias-flip plan
+===================================
+
+1. Findings of the first review
+===============================
+
+The first review of the plan (Design review of the bias-flip plan, sections 1
+and 2) found the cases below. The last column names the test or run that
+covers each, or the step of the order of work (lectern-flip architecture,
+section 15) that will cover it. Step 1 is the power stage, step 2 the sizing
+core, step 3 the control cells, step 4 the whole block after extraction and
+step 6 the ADC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At VRECT = 3.3 V the switch sits near VN, because VN and LX carry
+       several picofarads against about 1 pF on VP. Its overdrive collapses
+       once VN passes about 2.3 V, and the flip efficiency falls to 0.55 to
+       0.69 at tt, not the 0.86 of a VRECT/2 model.
+     - blocks the 15 % proof
+     - The tool models each flip direction from the capacitive division, and
+       the flip bench prints the efficiency of both directions.
+     - not covered yet (step 2, the proof, and step 3, the flip bench)
+   * - R2
+     - LX has no path when the switch opens with current in the inductor, so
+       it swings to tens of volts on every mistimed flip.
+     - blocks release
+     - ``lx_clamp``: a pw2nd diode from VSS to LX and one from LX to VRECT.
+       EN gates only the start of a pulse.
+     - the cell passes drc, lvs and pex in ``signoff run
+       signoff/biasflip.toml``. The rows lx_swing_high and lx_swing_low wait
+       for the flip bench (step 3).
+   * - R3
+     - A pulse timed by an RC delay spreads by 1.73 over the corners, so the
+       width error reaches 0.33 to 0.42 and power_ratio_3v falls to about 2.8.
+     - likely blocks power_ratio_3v
+     - The pulse ends at the zero crossing of the switch current. The
+       current-starved delay is only the maximum width.
+     - not covered yet (step 3, ``zero_current`` and the flip bench)
+   * - R4
+     - A static gate on a slow one-shot ramp conducts through both devices at
+       its threshold, 0.8 to 3.8 uA at 400 flips/s.
+     - blocks control_current
+     - Every ramp and comparator output is read by a current-starved Schmitt
+       stage or long-channel inputs, each with a budget line.
+     - not covered yet (step 3)
+   * - R5
+     - A 1600/0.5 um switch leaks 7.8 to 14.6 nA at ff_hot against 10 nA.
+     - blocks switch_leakage
+     - The switch is 1100/0.5 um in 44 fingers of 25 um.
+     - switch_leakage in ``signoff run signoff/biasflip.toml``: at most
+       7.92 nA (ff_hot), met at all seven corners on the extracted netlist.
+       ``tests/test_leakage.py`` compares the ff_hot figure with the schematic
+       netlist (Bridge diode trap and stand-in, section 5).
+   * - R6
+     - A level shifter with NMOS inputs in the VLOW well sees +0.5 to +0.68 V
+       on its off input while the bridge conducts and leaks about 0.3 uA/um.
+     - degrades control_current
+     - PMOS inputs with sources on VDD and a cross-coupled NMOS latch in the
+       VLOW well.
+     - not covered yet (step 3, the operating point at VLOW = -0.7 V)
+   * - R7
+     - VLOW rises to about 2.5 V during a flip, so a driver between VLOW and
+       VDD loses its pull-up and the gate floats.
+     - puts the pulse rows at risk
+     - The pull-up is driven from the VSS..VDD domain and only the pull-down
+       sits on VLOW.
+     - not covered yet (step 3, the flip bench prints the least VDD - VLOW)
+   * - R8
+     - Three of the specified faults may survive a design that meets its
+       budgets.
+     - the fault entries may not fail
+     - The patches stay as specified. A survivor is listed with its
+       analysis, and the design is never weakened to catch it.
+     - the guard-ring fault is an entry and is caught by lvs. The other three
+       are listed in ``signoff/pending`` (steps 3 and 4).
+   * - R9
+     - A full VRECT search at every corner overruns the CI budget.
+     - blocks the CI time budget
+     - Five points a rectifier, a parabola through the best three, two
+       periods a point, one ngspice process a corner.
+     - not covered yet (step 3, the power bench and its recorded run time)
+   * - R10
+     - The bridge drop in the kit is 0.50 to 0.68 V at 50 to 100 uA, not
+       0.45 V.
+     - degrades the budgets
+     - The tool takes the diode law from the kit at the actual current.
+     - the bridge bench prints the drop at peak current, 0.52 to 0.69 V over
+       the corners (Bridge diode trap and stand-in, section 3). The diode law
+       in the tool waits for step 2.
+   * - P1
+     - signoff's combined library gives the pw2nd diode about 1e-11 Ohm of
+       series resistance, and any bridge transient stops with "Timestep too
+       small".
+     - blocks every transient row under signoff
+     - The transient rows are 'tool:' rows, and the same decks run on the
+       extracted netlist with the ngspice library as the stand-in.
+     - confirmed by ``signoff sim signoff/biasflip.toml bridge_trap`` at all
+       seven corners, extracted and schematic (Bridge diode trap and
+       stand-in, section 4). ``tests/test_bridge.py`` runs the stand-in on
+       the extracted bridge and compares it with the full-bridge formula.
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan (Design review of the bias-flip plan, section 3)
+found the cases below. Each held for the plan. The parts that carry their
+fixes are not built yet, apart from the bridge wells, so each rule stands in
+the description of its part in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With VRECT stored at 3.3 V and the beam restarting at Voc = 3 V, the
+       bridge needs 4.5 V across Cp and never conducts. No comparator edge
+       arrives, so flipping never resumes.
+     - blocks operation after a stall
+     - ``restart``: a kick timer, restarted by every flip, starts one flip
+       after a source period without one.
+     - not built yet (issue of the restart timer). The row ``restart`` is
+       listed in ``signoff/pending``.
+   * - S2
+     - An upper bridge diode whose deep n-well sits on VRECT is forward
+       biased against that well while it conducts, and the p-well, deep
+       n-well and substrate form a vertical PNP to VSS.
+     - loses power, latch-up risk
+     - Each upper diode of ``bridge`` and ``lx_clamp`` has its own deep
+       n-well, tied to its anode by one metal1 ring over both tap rings.
+     - fixed in the layouts of step 1. No run covers it, because neither
+       the kit's diode model nor LVS sees the well junction (section 3).
+   * - S3
+     - Nothing limits VRECT, so a lightly loaded store climbs past the 5.5 V
+       rating of the terminals within a second.
+     - device overstress
+     - ``ov_detect`` blocks the start of a flip while VRECT is above
+       VDD + 100 mV.
+     - not built yet. The row ``vrect_bound`` is listed in
+       ``signoff/pending``.
+   * - S4
+     - Dividing by the net power with EN low charges the control current to
+       the bridge and inflates the ratio, 2.79 reading 3.06 at -20 C.
+     - inflates the power rows
+     - The divisor is the VRECT power of the ``bridge`` cell alone.
+     - not built yet. The rule stands in the power bench's row of
+       ``signoff/pending``.
+   * - S5
+     - A parabola through three rising points peaks beyond the 3.3 V limit
+       and overstates the bias-flip power by 27 %.
+     - inflates the power rows
+     - The peak is used only where the best point is interior and the peak
+       lies between its neighbours. 3.3 V is always a point.
+     - not built yet. The rule stands in the power bench's row of
+       ``signoff/pending``.
+   * - S6
+     - The ADC ramp follows 1/(R*C), so a mid-scale input reads 97 to 166
+       over the corners, and no locked row sees a gain error.
+     - wrong VRECT readings
+     - A background loop trims the ramp current against a VDD-divided full
+       scale. An own row holds the code error within 2 LSB.
+     - not built yet (step 6). The row is listed in ``signoff/pending``.
+
+3. Open points
+==============
+
+The items below were found while building step 1 and are not covered.
+
+The well fix of S2 is guarded by nothing. The extracted netlists of
+``bridge`` and ``lx_clamp`` contain the four and two diodes of the schematic
+and no well junction, so a layout that tied an upper deep n-well to VRECT
+again would pass drc, lvs and every row.
+
+The limits file describes coldstart_fraction as bridge power with VDD at 0 V
+over bridge power with EN low and VDD at 3.3 V, while the plan divides by the
+``bridge`` cell alone. Both divisors carry no control power, so the S4 case
+does not arise, but the power bench must follow the limits file's wording and
+the datasheet must say which divisor was used.

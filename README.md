@@ -1,0 +1,72 @@
+# lectern-flip
+
+lectern-flip builds the front end of a micropower piezoelectric harvester on
+the SKY130 thick-oxide devices. The first block, `biasflip`, is a
+parallel-SSHI bias-flip rectifier: a passive bridge of four pw2nd diodes into
+VRECT, with an on-chip switch that rings the transducer capacitance through an
+off-chip 820 uH inductor at each zero crossing of the source current, so that
+its charge is inverted instead of lost. The control runs from 3.3 V within
+1.5 uA. The next block is `ssadc`, an 8-bit single-slope ADC.
+
+The Python package `lectern_flip` holds the source model, the hand formulas
+and the stand-in runner of the project's own benches. The cells are drawn in
+xschem (`design/biasflip/xschem/`) and laid out by Magic Tcl
+(`design/biasflip/layout/`) from one parameter file,
+`design/biasflip/params.tcl`.
+
+## 1. Set-up
+
+Two commands, from a clone of the repository:
+
+| Command | What it does |
+| --- | --- |
+| `make run` | installs the package, builds the netlists and layouts from source and signs them off |
+| `make test` | installs the package, builds, extracts, runs every test, then `signoff run` on both configurations |
+
+Each installs what it needs with pip. Both write only below `build/`.
+
+## 2. Tools
+
+The tools below must be on PATH. They are used where they lie and none of
+their files is copied into the repository.
+
+| Tool | Use |
+| --- | --- |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows and the faults |
+| xschem | schematics and netlists, with the kit's `xschemrc` |
+| Magic | layout from Tcl, GDS and DRC counts |
+| ngspice | the project's own bench runs |
+| netgen, KLayout | called by `signoff` |
+
+`signoff run signoff/NAME.toml` prints one verdict on its last line. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
+listed in `signoff/pending`, which `make test` and CI print.
+
+The Python packages are those named in `pyproject.toml` (numpy, scipy,
+sympy, jinja2, spicelib, and pytest for the tests). All are served under
+their own names.
+
+## 3. Kit
+
+The kit is sky130A under `PDK_ROOT` (default `/opt/pdk`). The locked
+specification files under `signoff/` are copies of the lock and must stay
+equal to it. The configurations `signoff/biasflip.toml` and
+`signoff/ssadc.toml` include them.
+
+signoff simulates with the kit's `libs.tech/combined` library, in which the
+pw2nd diode stalls any bridge transient. The rows that need a bridge
+transient are therefore 'tool:' rows in `signoff/pending`, and the project's
+stand-in runner (`python -m lectern_flip.standin`) runs the same decks with
+the kit's `libs.tech/ngspice` library. `doc/diode_trap.rst` records the stall
+and the stand-in figures.
+
+## 4. Repository
+
+| Path | Content |
+| --- | --- |
+| `lectern_flip/` | the package |
+| `design/biasflip/` | parameters, schematics, layout scripts and benches |
+| `signoff/` | configurations, locked limits and the pending list |
+| `tests/` | pytest tests, own inputs in `tests/cases/`, fault patches in `tests/faults/` |
+| `doc/` | the design review table and the bench reports |
+| `.ci/run` | CI |
