@@ -25,19 +25,11 @@ set llx [dict get $lx_side llx]
 set urx [dict get $vn_side urx]
 
 # metal2 bands
-set band  [expr {($finger_w - 1.0) / 3.0}]
-set bands [dict create \
-    LX   [list [expr {$lly + 0.2}] [expr {$lly + 0.2 + $band}]] \
-    VLOW [list [expr {$lly + 0.5 + $band}] [expr {$lly + 0.5 + 2 * $band}]] \
-    VN   [list [expr {$lly + 0.8 + 2 * $band}] [expr {$lly + 0.8 + 3 * $band}]]]
+set bands [lf::bands $lly $finger_w {LX VLOW VN} 0.2 0.3]
 
 # strips to bands
-foreach {array roles} [list $lx_side {LX VLOW} $vn_side {VN VLOW}] {
-    for {set strip 0} {$strip <= $select_fingers} {incr strip} {
-        lassign [dict get $bands [lindex $roles [expr {$strip % 2}]]] bottom top
-        lf::strip_via $array $strip [expr {$bottom + 0.15}] [expr {$top - 0.15}]
-    }
-}
+lf::strap_strips $lx_side $bands {LX VLOW} 0.15
+lf::strap_strips $vn_side $bands {VN VLOW} 0.15
 
 # gates to bands
 set last [expr {$select_fingers - 1}]

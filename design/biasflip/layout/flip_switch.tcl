@@ -22,21 +22,13 @@ set urx [dict get $array urx]
 set lly [dict get $array lly]
 
 # metal2 bands
-set band  [expr {($finger_w - 3.0) / 3.0}]
-set bands [dict create \
-    LX [list [expr {$lly + 0.5}] [expr {$lly + 0.5 + $band}]] \
-    CS [list [expr {$lly + 1.5 + $band}] [expr {$lly + 1.5 + 2 * $band}]] \
-    VN [list [expr {$lly + 2.5 + 2 * $band}] [expr {$lly + 2.5 + 3 * $band}]]]
+set bands [lf::bands $lly $finger_w {LX CS VN} 0.5 1.0]
 dict for {net span} $bands {
     lf::rect m2 [list $llx [lindex $span 0] $urx [lindex $span 1]]
 }
 
 # strips to bands
-set roles {LX CS VN CS}
-for {set strip 0} {$strip <= $fingers} {incr strip} {
-    lassign [dict get $bands [lindex $roles [expr {$strip % 4}]]] bottom top
-    lf::strip_via $array $strip [expr {$bottom + 0.2}] [expr {$top - 0.2}]
-}
+lf::strap_strips $array $bands {LX CS VN CS} 0.2
 
 # ports
 set gate [lf::gate_bar $array top 0 [expr {$fingers - 1}]]

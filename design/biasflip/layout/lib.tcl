@@ -232,52 +232,70 @@ proc lf::iso_diode {box gap w {kind mv}} {
                 nwell [lf::grow $outer [dict get $nwell_enc $kind]]]
 }
 
-# Diode column of a bridge arm, from its left deep n-well edge x.
-# The lower diode (VSS -> cathode) sits in the substrate in a p+ ring whose
-# bottom edge is y 0. The upper diode (anode -> VRECT) sits one VSS tap above
-# it in an isolated p-well inside its own deep n-well, both on the anode.
-#   x     deep n-well left edge
-#   w l   diode width (x) and length (y)
-#   gap   diode to its own p+ ring, tw ring width
-#   sub   deep n-well edge to a VSS p+ tap
+# diode cell geometry
+# Shared by bridge and lx_clamp, so the clamp column is a bridge arm.
+namespace eval lf {
+    variable diode_gap   0.5        ;# diode to its own p+ ring
+    variable diode_ring  1.0        ;# tap ring width
+    variable diode_sub   1.0        ;# deep n-well edge to a VSS p+ tap
+    variable diode_bus   5.0        ;# VRECT metal2 bus width
+    variable diode_enc   0.5        ;# bus past the VSS ring
+    variable diode_vbar  3.0        ;# VSS metal1 bar under the cell
+    variable diode_space 6.3        ;# deep n-well spacing (dnwell.3)
+}
+
+# Diode column of a bridge arm, from its left deep n-well edge x, for a diode
+# of w by l. The lower diode (VSS to the anode net) sits in the substrate in
+# a p+ ring whose bottom edge is y 0. The upper diode (anode net to VRECT)
+# sits one VSS tap above it in an isolated p-well inside its own deep n-well,
+# both wells on the anode net.
 # Returns a dict: low and up (as lf::sub_diode and lf::iso_diode), width
 # (the deep n-well's), top (the deep n-well's upper edge).
-proc lf::diode_column {x w l gap tw sub {kind mv}} {
-    set margin [expr {$gap + $tw + [lindex [lf::dnwell_plan $tw $kind] 3]}]
+proc lf::diode_column {x w l {kind mv}} {
+    variable diode_gap
+    variable diode_ring
+    variable diode_sub
+    set margin [expr {$diode_gap + $diode_ring + [lindex [lf::dnwell_plan $diode_ring $kind] 3]}]
     set x0 [expr {$x + $margin}]
     set x1 [expr {$x0 + $w}]
 
-    set ly0 [expr {$gap + $tw}]
+    set ly0 [expr {$diode_gap + $diode_ring}]
     set ly1 [expr {$ly0 + $l}]
-    set uy0 [expr {$ly1 + $gap + $tw + $sub + $margin}]
+    set uy0 [expr {$ly1 + $diode_gap + $diode_ring + $diode_sub + $margin}]
     set uy1 [expr {$uy0 + $l}]
 
-    set low [lf::sub_diode [list $x0 $ly0 $x1 $ly1] $gap $tw $kind]
-    set up  [lf::iso_diode [list $x0 $uy0 $x1 $uy1] $gap $tw $kind]
+    set low [lf::sub_diode [list $x0 $ly0 $x1 $ly1] $diode_gap $diode_ring $kind]
+    set up  [lf::iso_diode [list $x0 $uy0 $x1 $uy1] $diode_gap $diode_ring $kind]
     return [dict create low $low up $up width [expr {$w + 2 * $margin}] top [expr {$uy1 + $margin}]]
 }
 
 # Frame of a diode cell whose columns span x 0 to width and y 0 to top: a
 # VSS p+ ring round them that shares the lower rings' bottom side, a VSS
 # metal1 bar under it, and a VRECT metal2 bus above it.
-#   bus   VRECT bus width, enc bus past the ring, vbar VSS bar depth
 # Returns a dict: outer (the ring's outer edge), vrect and vss (the bus and
 # the bar).
-proc lf::diode_frame {width top tw sub bus enc vbar {kind mv}} {
-    set outer [list [expr {-$sub - $tw}] 0 [expr {$width + $sub + $tw}] [expr {$top + $sub + $tw}]]
-    lf::ptap_ring $outer $tw $kind
+proc lf::diode_frame {width top {kind mv}} {
+    variable diode_ring
+    variable diode_sub
+    variable diode_bus
+    variable diode_enc
+    variable diode_vbar
+    set reach [expr {$diode_sub + $diode_ring}]
+    set outer [list -$reach 0 [expr {$width + $reach}] [expr {$top + $reach}]]
+    lf::ptap_ring $outer $diode_ring $kind
     lassign $outer x0 y0 x1 y1
 
-    set vrect [list $x0 [expr {$y1 + $enc}] $x1 [expr {$y1 + $enc + $bus}]]
+    set vrect [list $x0 [expr {$y1 + $diode_enc}] $x1 [expr {$y1 + $diode_enc + $diode_bus}]]
     lf::rect m2 $vrect
-    set vss [list $x0 -$vbar $x1 $tw]
+    set vss [list $x0 -$diode_vbar $x1 $diode_ring]
     lf::rect m1 $vss
     return [dict create outer $outer vrect $vrect vss $vss]
 }
 
 # Lower cathode to upper anode ring on metal2, and the upper cathode up to
 # the VRECT bus. Returns a metal2 box on the anode net, below the ring.
-proc lf::diode_straps {column vrect tw} {
+proc lf::diode_straps {column vrect} {
+    variable diode_ring
     set low [dict get $column low]
     set up  [dict get $column up]
     lassign [dict get $low cathode] x0 y0 x1 y1
@@ -289,7 +307,7 @@ proc lf::diode_straps {column vrect tw} {
     lassign [dict get $up cathode] ux0 uy0 ux1 uy1
     lf::via1 [dict get $up cathode]
     lf::rect m2 [list $ux0 $uy0 $ux1 [lindex $vrect 3]]
-    return [list $x0 [expr {$ay0 - 3 * $tw}] $x1 [expr {$ay0 - $tw}]]
+    return [list $x0 [expr {$ay0 - 3 * $diode_ring}] $x1 [expr {$ay0 - $diode_ring}]]
 }
 
 # ---------------------------------------------------------------------------

@@ -92,6 +92,32 @@ proc lf::strip_via {array index lly ury} {
     lf::rect via1 [list [expr {$center - 0.13}] $lly [expr {$center + 0.13}] $ury]
 }
 
+# metal2 bands
+# Splits height above lly into equal bands, one for each name, edge from the
+# ends and gap apart. Returns a dict of name {bottom top}.
+proc lf::bands {lly height names edge gap} {
+    set count [llength $names]
+    set band [expr {($height - 2 * $edge - ($count - 1) * $gap) / $count}]
+    set bands [dict create]
+    set bottom [expr {$lly + $edge}]
+    foreach name $names {
+        dict set bands $name [list $bottom [expr {$bottom + $band}]]
+        set bottom [expr {$bottom + $band + $gap}]
+    }
+    return $bands
+}
+
+# strips to bands
+# Strip i goes to the band named by role i modulo the roles, inset from its
+# edges so the via1 stack keeps clear of the neighbouring bands.
+proc lf::strap_strips {array bands roles inset} {
+    set count [llength $roles]
+    for {set strip 0} {$strip <= [dict get $array nf]} {incr strip} {
+        lassign [dict get $bands [lindex $roles [expr {$strip % $count}]]] bottom top
+        lf::strip_via $array $strip [expr {$bottom + $inset}] [expr {$top - $inset}]
+    }
+}
+
 # via2 array
 proc lf::via2 {box} {
     lf::rect m2 $box
