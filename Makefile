@@ -16,7 +16,7 @@ CELLS    := bridge lx_clamp flip_switch body_select power_switch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test install netlist layout extract signoff clean
+.PHONY: all run test install netlist layout extract wells signoff clean
 
 all: netlist layout
 
@@ -77,6 +77,13 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 extract: $(EXTRACTED)
 
 # ---------------------------------------------------------------------------
+# Well ties, which no netlist carries
+# ---------------------------------------------------------------------------
+
+wells: install layout
+	$(PYTHON) -m lectern_flip.wells
+
+# ---------------------------------------------------------------------------
 # Sign-off
 # ---------------------------------------------------------------------------
 
@@ -88,7 +95,7 @@ signoff: netlist layout
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-run: install netlist layout signoff
+run: install netlist layout wells signoff
 
 test: install netlist layout extract
 	$(PYTHON) -m pytest -q tests

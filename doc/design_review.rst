@@ -147,8 +147,12 @@ the description of its part in ``signoff/pending`` until then.
      - loses power, latch-up risk
      - Each upper diode of ``bridge`` and ``lx_clamp`` has its own deep
        n-well, tied to its anode by one metal1 ring over both tap rings.
-     - fixed in the layouts of step 1. No run covers it, because neither
-       the kit's diode model nor LVS sees the well junction (section 3).
+     - fixed in the layouts of step 1. Neither the diode model nor LVS sees
+       the well junction, so the project's well-tie check
+       (``python -m lectern_flip.wells``) reads each deep n-well's net from
+       the GDS against ``design/biasflip/wells.toml``. The fault
+       ``upper_wells_on_vrect`` puts the wells back on VRECT, passes drc and
+       lvs, and fails that check (section 3).
    * - S3
      - Nothing limits VRECT, so a lightly loaded store climbs past the 5.5 V
        rating of the terminals within a second.
@@ -180,15 +184,43 @@ the description of its part in ``signoff/pending`` until then.
        scale. An own row holds the code error within 2 LSB.
      - not built yet (step 6). The row is listed in ``signoff/pending``.
 
-3. Open points
+3. Well ties
+============
+
+The extracted netlists of ``bridge`` and ``lx_clamp`` contain the four and
+two diodes of the schematic and no well junction, so LVS passes whatever net
+a deep n-well sits on. The project's well-tie check extracts the connectivity
+of the GDS with KLayout: n+ taps join the nwell and the deep n-well under
+it, p+ taps join the p-well that the deep n-well isolates, and contacts and
+metal up to metal3 join the labels. Each deep n-well is reported as the pair
+of its own net and the net of the p-well inside it, and the pairs must equal
+those of ``design/biasflip/wells.toml``. The pairs found in the cells of step 1
+are listed below (``make wells``).
+
+=============  =================================
+Cell           Deep n-well / p-well
+=============  =================================
+bridge         VN / VN, VP / VP
+lx_clamp       LX / LX
+power_switch   VRECT / VLOW
+flip_switch    none
+body_select    none
+=============  =================================
+
+The fault ``upper_wells_on_vrect`` ties the deep n-well of every upper diode
+to VRECT again. Under it ``signoff run`` passes drc and lvs on every cell,
+and the well-tie check fails ``bridge`` and ``lx_clamp``. The check's own
+tests draw a well tied to its anode, one tied to VRECT and one with no n+
+tap, and refuse a missing or garbled layout and rules file.
+
+The guard-ring fault of the specification, ``no_switch_guard_ring``, asks the
+generator for no ring round the switch. It is caught by lvs, which reports
+the ports G and VLOW shorted, because the VLOW label then falls on the gate
+bar. Magic's full rules also report the fingers more than 15 um from a p+ tap
+(LU.2), 89 times, so drc fails as well.
+
+4. Open points
 ==============
-
-The items below were found while building step 1 and are not covered.
-
-The well fix of S2 is guarded by nothing. The extracted netlists of
-``bridge`` and ``lx_clamp`` contain the four and two diodes of the schematic
-and no well junction, so a layout that tied an upper deep n-well to VRECT
-again would pass drc, lvs and every row.
 
 The limits file describes coldstart_fraction as bridge power with VDD at 0 V
 over bridge power with EN low and VDD at 3.3 V, while the plan divides by the

@@ -43,8 +43,13 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 listed in `signoff/pending`, which `make test` and CI print.
 
 The Python packages are those named in `pyproject.toml` (numpy, scipy,
-sympy, jinja2, spicelib, and pytest for the tests). All are served under
-their own names.
+sympy, jinja2, spicelib, klayout, and pytest for the tests). All are served
+under their own names.
+
+The project adds one check of its own, which no netlist can carry: the net
+of every deep n-well and of the p-well inside it, read from the GDS
+(`python -m lectern_flip.wells`, rules in `design/biasflip/wells.toml`).
+`make run` calls it, and the tests run it on every built cell.
 
 ## 3. Kit
 
