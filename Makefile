@@ -68,7 +68,7 @@ layout: $(LAYOUTS)
 # Extracted netlists for the project's own benches
 # ---------------------------------------------------------------------------
 
-EXTRACTED := build/extracted/bridge.spice build/extracted/power_switch.spice
+EXTRACTED := $(addprefix build/extracted/,bridge.spice lx_clamp.spice power_switch.spice)
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	signoff extract signoff/biasflip.toml $*

@@ -42,8 +42,9 @@ step 6 the ADC.
      - ``lx_clamp``: a pw2nd diode from VSS to LX and one from LX to VRECT.
        EN gates only the start of a pulse.
      - the cell passes drc, lvs and pex in ``signoff run
-       signoff/biasflip.toml``. The rows lx_swing_high and lx_swing_low wait
-       for the flip bench (step 3).
+       signoff/biasflip.toml``. The overvoltage bench, which leaves the clamp
+       out, shows LX at +26 V and -19 V (section 4). The rows lx_swing_high
+       and lx_swing_low wait for the flip bench (step 3).
    * - R3
      - A pulse timed by an RC delay spreads by 1.73 over the corners, so the
        width error reaches 0.33 to 0.42 and power_ratio_3v falls to about 2.8.
@@ -138,8 +139,11 @@ the description of its part in ``signoff/pending`` until then.
      - blocks operation after a stall
      - ``restart``: a kick timer, restarted by every flip, starts one flip
        after a source period without one.
-     - not built yet (issue of the restart timer). The row ``restart`` is
-       listed in ``signoff/pending``.
+     - the case holds: the passive bridge with VRECT held at 3.3 V and Cp
+       preset to its open-circuit steady state takes -0.16 pC in six periods
+       (reverse leakage) while VP - VN peaks at 3.00 V (section 4). The
+       restart timer is not built yet, and its row ``restart`` is listed in
+       ``signoff/pending``.
    * - S2
      - An upper bridge diode whose deep n-well sits on VRECT is forward
        biased against that well while it conducts, and the p-well, deep
@@ -159,8 +163,10 @@ the description of its part in ``signoff/pending`` until then.
      - device overstress
      - ``ov_detect`` blocks the start of a flip while VRECT is above
        VDD + 100 mV.
-     - not built yet. The row ``vrect_bound`` is listed in
-       ``signoff/pending``.
+     - the case holds: ideal flips at every zero crossing raise VRECT on
+       1 uF from 3.2 V to 3.66 V in two periods, 46 uA on average (section
+       4). ``ov_detect`` is not built yet, and its row ``vrect_bound`` is
+       listed in ``signoff/pending``.
    * - S4
      - Dividing by the net power with EN low charges the control current to
        the bridge and inflates the ratio, 2.79 reading 3.06 at -20 C.
@@ -219,8 +225,50 @@ the ports G and VLOW shorted, because the VLOW label then falls on the gate
 bar. Magic's full rules also report the fingers more than 15 um from a p+ tap
 (LU.2), 89 times, so drc fails as well.
 
-4. Open points
+4. Runs of the second review's cases
+====================================
+
+The shortest run that shows each case was made on the extracted cells of
+step 1 at tt with the stand-in (kit's ``libs.tech/ngspice`` library). The
+figures below come from these commands::
+
+   python -m lectern_flip.standin design/biasflip/benches/stall.sp \
+       build/extracted/bridge.spice --corner tt
+   python -m lectern_flip.standin design/biasflip/benches/overvoltage.sp \
+       build/extracted/bridge.spice build/extracted/power_switch.spice --corner tt
+
+=================  ==============  ==============  =====================
+Bench              Figure          Value           Note
+=================  ==============  ==============  =====================
+stall              charge_pc       -0.164 pC       into VRECT, 30 ms
+stall              vpn_max         3.00 V          bridge needs 4.5 V
+overvoltage        vrect_5ms_v     3.380 V         from 3.2 V on 1 uF
+overvoltage        vrect_10ms_v    3.659 V
+overvoltage        charge_uc       0.459 uC        46 uA over 10 ms
+overvoltage        terminal_max_v  4.25 V
+overvoltage        lx_max_v        26.4 V          no lx_clamp
+overvoltage        lx_min_v        -19.2 V         no lx_clamp
+=================  ==============  ==============  =====================
+
+The overvoltage bench drives the gate 3.3 V above VLOW for a fixed half
+period of the L-Cp resonance at each zero crossing of the source current.
+That drive flips harder than the planned driver at high VRECT (R1), so the
+rise is an upper bound. The 46 uA agree with the estimate of 47 uA behind
+case S3. The bench leaves ``lx_clamp`` out, and the fixed pulse leaves current
+in the inductor, so LX swings to +26 V and -19 V, which is the case of R2.
+
+5. Open points
 ==============
+
+The power stage with ``lx_clamp`` does not simulate through flips in
+ngspice. With the clamp in the overvoltage bench, every run stopped with
+"Timestep too small" at a clamp or bridge diode, or at the gate source,
+between 0.3 ms and 28 ms. The option sets tried were gmin from 1e-12 to
+1e-8 S, reltol 1e-3 and 1e-4, method=gear, trtol=1, abstol 1e-10 and 1e-9,
+rshunt 1e9 and 1e10, a 2 pF pad capacitance on the pins, and a gate driven
+through 100 Ohm and 1 kOhm. Without the clamp, with gmin = 1e-10 S and reltol
+= 1e-3, the run completes. The flip and power benches of step 3 need the
+clamp, so this is listed with them in ``signoff/pending``.
 
 The limits file describes coldstart_fraction as bridge power with VDD at 0 V
 over bridge power with EN low and VDD at 3.3 V, while the plan divides by the

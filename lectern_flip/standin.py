@@ -185,17 +185,20 @@ def bench_text(deck, cells):
     return "\n".join(kept)
 
 
-def write_deck(deck, netlist, name, settings, folder, models="ngspice"):
-    deck, netlist = Path(deck), Path(netlist)
-    cells = cell_text(netlist)
-    if not subcircuits(cells):
-        raise StandinError(f"{netlist} defines no subcircuit")
+def write_deck(deck, netlists, name, settings, folder, models="ngspice"):
+    deck, netlists = Path(deck), [Path(netlist) for netlist in netlists]
+    texts = []
+    for netlist in netlists:
+        texts.append(cell_text(netlist))
+        if not subcircuits(texts[-1]):
+            raise StandinError(f"{netlist} defines no subcircuit")
+    cells = "\n".join(texts)
     body = bench_text(deck, subcircuits(cells))
 
     (folder / "cells.spice").write_text(cells + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
     header = [
-        f"* {deck.stem} at {name}, {netlist.name}",
+        f"* {deck.stem} at {name}, {', '.join(netlist.name for netlist in netlists)}",
         *model_lines(settings, models),
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",
@@ -227,14 +230,18 @@ def figures(log):
 
 
 def simulate(deck, netlist, corner_name="tt", limits=LIMITS, runs=RUNS, minutes=10, models="ngspice"):
-    for path, what in ((deck, "deck"), (netlist, "netlist")):
+    """Run deck on one cell netlist, or on a list of them, at one corner."""
+    netlists = [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
+    if not netlists:
+        raise StandinError("no netlist given")
+    for path, what in ((deck, "deck"), *((path, "netlist") for path in netlists)):
         if not Path(path).is_file():
             raise StandinError(f"no {what} at {path}")
     settings = corner(corner_name, limits)
     folder = Path(runs) / Path(deck).stem
     folder.mkdir(parents=True, exist_ok=True)
-    folder = Path(tempfile.mkdtemp(prefix=f"{corner_name}_{Path(netlist).stem}_", dir=folder))
-    path = write_deck(deck, netlist, corner_name, settings, folder, models)
+    folder = Path(tempfile.mkdtemp(prefix=f"{corner_name}_{Path(netlists[0]).stem}_", dir=folder))
+    path = write_deck(deck, netlists, corner_name, settings, folder, models)
 
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     try:
@@ -262,7 +269,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lectern_flip.standin",
                                      description="Run a bench deck on a cell netlist with the kit's ngspice models.")
     parser.add_argument("deck")
-    parser.add_argument("netlist")
+    parser.add_argument("netlist", nargs="+")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--models", default="ngspice", choices=sorted(LIBRARIES))

@@ -91,3 +91,26 @@ def test_typical_corner_loads_the_section():
 def test_garbled_passive_corner_fails():
     with pytest.raises(standin.StandinError, match="typ, low or high"):
         standin.model_lines({"process": "ss", "res": "hgh", "cap": "high"})
+
+
+# ---------------------------------------------------------------------------
+# Several netlists
+# ---------------------------------------------------------------------------
+
+def test_empty_netlist_list_fails(tmp_path):
+    with pytest.raises(standin.StandinError, match="no netlist given"):
+        standin.simulate(DECK, [], "tt", runs=tmp_path)
+
+
+def test_missing_second_netlist_fails(tmp_path):
+    with pytest.raises(standin.StandinError, match="no netlist"):
+        standin.simulate(DECK, [CELLS, tmp_path / "power_switch.spice"], "tt", runs=tmp_path)
+
+
+def test_netlists_are_joined(tmp_path):
+    other = tmp_path / "clamp.spice"
+    other.write_text(".subckt clamp LX VRECT VSS\nD1 VSS LX sky130_fd_pr__diode_pw2nd_05v5 area=200 pj=60\n.ends\n")
+    path = standin.write_deck(DECK, [CELLS, other], "tt", standin.corner("tt"), tmp_path)
+    cells = (tmp_path / "cells.spice").read_text()
+    assert standin.subcircuits(cells) == {"bridge", "clamp"}
+    assert "bridge.spice, clamp.spice" in path.read_text().split("\n")[0]
