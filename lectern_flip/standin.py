@@ -77,7 +77,7 @@ def library(name="ngspice"):
         raise StandinError("PDK_ROOT is not set")
     path = Path(os.environ["PDK_ROOT"], LIBRARIES[name])
     if not path.is_file():
-        raise StandinError(f"no ngspice library at {path}")
+        raise StandinError(f"no model library at {path}")
     return path
 
 
