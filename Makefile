@@ -16,7 +16,7 @@ CELLS    := bridge lx_clamp flip_switch body_select power_switch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test install netlist layout extract wells signoff clean
+.PHONY: all run test install size compare netlist layout extract wells signoff clean
 
 all: netlist layout
 
@@ -30,6 +30,22 @@ build/.installed: pyproject.toml
 	@touch $@
 
 install: build/.installed
+
+# ---------------------------------------------------------------------------
+# Sizes and the proof of the power model
+# ---------------------------------------------------------------------------
+
+size: install
+	$(PYTHON) -m lectern_flip.cli size
+
+# lectern-flip compare exits 1 when a point differs or its run stops, and 2
+# when it cannot run at all. A difference is a listed miss while its row is
+# in signoff/pending; a run that cannot start always fails.
+compare: install netlist
+	@status=0; $(PYTHON) -m lectern_flip.cli compare || status=$$?; \
+	if [ $$status -eq 1 ] && grep -q '^lectern:proof:compare ' signoff/pending; then \
+	  echo "compare: listed miss lectern:proof:compare"; \
+	elif [ $$status -ne 0 ]; then exit $$status; fi
 
 # ---------------------------------------------------------------------------
 # Schematic netlists
@@ -95,10 +111,11 @@ signoff: netlist layout
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-run: install netlist layout wells signoff
+run: install size netlist layout wells signoff
 
 test: install netlist layout extract
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) compare
 	$(MAKE) signoff
 
 clean:

@@ -175,3 +175,46 @@ The two libraries agree on the extracted netlist except at ss_hot and ff_hot,
 where the ngspice library gives 39 % more and 19 % less. A stand-in figure is
 therefore the ngspice library's own, and is not to be read as the figure that
 signoff would print.
+
+6. Sidewall knee under the ngspice library
+==========================================
+
+The kit's ``libs.tech/ngspice`` library has a trap of its own. A transient
+stops with "Timestep too small" where the forward bias of a pw2nd diode of
+the bridge size passes 0.1 V slowly, which is the sidewall grading knee of
+the model (junction potential php = 0.2 V at the default forward-bias
+coefficient of 0.5). The AC capacitance and the DC current of the diode are
+smooth through that point, and a trapezoidal run with large steps shows the
+current ringing after it, so the jump is in the junction charge of the
+sidewall.
+
+The smallest case is ``tests/cases/pw2nd_ramp.sp``: one 20 um x 20 um diode
+driven through 1 kOhm from 0 V to 0.2 V forward in 1 ms. It stops at 0.5 ms
+at every corner temperature tried (-20, 27 and 85 C) and under every option
+below. The same ramp runs with a perimeter of 10 um or less.
+
+==========================================  ==========================
+Option tried on the ramp                    Result
+==========================================  ==========================
+chgtol 1e-12 and 1e-10, abstol 1e-9         stops at 0.1 V forward
+reltol 1e-2, vntol 1e-4, trtol 50           stops at 0.1 V forward
+method=gear, itl4=500, gmin 1e-9            stops at 0.1 V forward
+a 0.1 pF, 1 pF or 10 pF capacitor across    stops at 0.1 V forward
+perimeter 0 um or 10 um                     runs
+==========================================  ==========================
+
+Whether a longer run survives depends on where its time steps land. The
+bridge bench alone has run through at all seven corners, while the power
+stage, whose terminals cross the knee at every onset of conduction, stopped
+in most runs of four periods under each of gmin 1e-10 and 1e-9 S, reltol
+1e-3 and 1e-4, method=gear and trap, maximum steps from 0.29 us to 1.1 us,
+pin capacitors of 1 pF and 5 pF, an initial condition on Cp, and three ways
+of driving the gate. A single flip from the end of conduction crosses the
+knee fast and has completed in all 20 runs made of it so far, over tt,
+ss_cold and ff_hot (``design/biasflip/benches/flip_once.sp``).
+
+``tests/test_trap.py`` keeps the ramp as an expected failure, strict, so the
+test fails once the trap is gone and the listed row can be removed. The
+periodic bias-flip runs of ``lectern-flip compare`` meet the trap, which is
+why the proof of the power model is listed in ``signoff/pending``. No model
+file of the kit is copied or changed to get round it.

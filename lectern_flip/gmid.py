@@ -19,7 +19,7 @@ from lectern_flip import kit
 ROOT   = kit.ROOT
 LIMITS = kit.LIMITS
 TABLES = ROOT / "build" / "gmid"
-FORMAT = 1
+FORMAT = 2
 
 PREFIX   = "sky130_fd_pr__"
 DEVICES  = {"nfet_g5v0d10v5": 1, "pfet_g5v0d10v5": -1}
@@ -30,8 +30,10 @@ MIM      = "sky130_fd_pr__cap_mim_m3_1"
 JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
              "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
              "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1")
+PAIR_JUNCTIONS = JUNCTIONS.replace("nrs='0.29 / W'", "nrs=0")
 
 QUANTITIES = ("gm_id", "id_w", "gds_id", "cgg_w", "vth")
+OFF        = ("off_w", "pair_off_w")
 PASSIVES   = ("resistor_square", "resistor_contact", "mim_area")
 AXES       = ("devices", "corners", "lengths", "vgs", "vds")
 
@@ -107,6 +109,11 @@ def _device(device, index, vds_index):
     return f"x{kind}{index}_{vds_index}", f"v{kind}{index}_{vds_index}", f"d{kind}{index}_{vds_index}"
 
 
+def _pair(device, index):
+    kind = "n" if DEVICES[device] > 0 else "p"
+    return f"x{kind}a{index}", f"x{kind}b{index}", f"v{kind}a{index}", f"h{kind}{index}", f"s{kind}{index}"
+
+
 def _parameter(device, instance, name):
     return f"@m.{instance}.m{PREFIX}{device}[{name}]"
 
@@ -138,6 +145,24 @@ def deck(corner, settings=SETTINGS, limits=LIMITS):
                                        "id", "ibd", "isub", "igidl")]
         lines.append("")
 
+    # off pairs
+    # Two devices back to back as in the flip switch, gates and bodies on
+    # ground and OFF_VDS on the outer drain. The common source floats, and
+    # its only DC path is the two source junctions with the gmin above across
+    # each. nrs is zeroed on the pair, because a milliohm source resistance
+    # beside femtosiemens loses the node in round-off and the cold corners
+    # then fail to converge.
+    for device, sign in DEVICES.items():
+        for index, length in enumerate(settings.lengths):
+            upper, lower, source, drain, common = _pair(device, index)
+            for instance, node in ((upper, drain), (lower, "0")):
+                lines.append(f"{instance} {node} 0 {common} 0 {PREFIX}{device} L={length:g} "
+                             f"W={settings.width:g} nf={settings.fingers} {PAIR_JUNCTIONS}")
+            lines.append(f"{source} {drain} 0 {sign * OFF_VDS:g}")
+            saves.append(f"i({source})")
+            saves += [_parameter(device, upper, name) for name in ("id", "ibd", "isub", "igidl")]
+        lines.append("")
+
     # resistors
     for index, length in enumerate(settings.resistor_lengths):
         lines.append(f"xr{index} r{index} 0 0 {RESISTOR} W={RESISTOR_WIDTH} L={length:g} mult=1")
@@ -166,6 +191,25 @@ def _finite(values, what, result):
     return values
 
 
+def _drain_current(result, device, instance, source):
+    def value(name):
+        return _finite(result.vector(_parameter(device, instance, name)), name, result)
+
+    # The drain source resolves no better than about 0.3 pA, because nrd of
+    # 0.29/W leaves a drain resistance of a few milliohms. The drain current
+    # is therefore summed from the model's own terms (channel, drain
+    # junction, substrate and GIDL) and held against the source current.
+    current = value("id") - value("ibd") + value("isub") + value("igidl")
+    measured = np.abs(_finite(result.vector(f"i({source})"), "drain current", result))
+    if np.any(current <= 0):
+        raise GmidError(f"{instance} of run {result.name} carries no drain current; see {result.folder}")
+    worst = int(np.argmax(np.abs(current - measured) - AGREEMENT * measured))
+    if abs(current[worst] - measured[worst]) > AGREEMENT * measured[worst] + RESOLUTION:
+        raise GmidError(f"{instance} of run {result.name} sums to {current[worst]:.4g} A at sweep point "
+                        f"{worst}, but its drain source carries {measured[worst]:.4g} A; see {result.folder}")
+    return current
+
+
 def _gather(result, settings):
     vgs = settings.vgs
     swept = _finite(result.vector("v(g)"), "the gate sweep", result)
@@ -180,26 +224,10 @@ def _gather(result, settings):
             for vds_index in range(len(settings.vds)):
                 instance, source, _ = _device(device, index, vds_index)
 
-                def value(name):
-                    return _finite(result.vector(_parameter(device, instance, name)), name, result)
-
                 def read(name):
-                    return np.abs(value(name))
+                    return np.abs(_finite(result.vector(_parameter(device, instance, name)), name, result))
 
-                # The drain source resolves no better than about 0.3 pA,
-                # because nrd of 0.29/W leaves a drain resistance of a few
-                # milliohms. The drain current is therefore summed from the
-                # model's own terms (channel, drain junction, substrate and
-                # GIDL) and held against the source current.
-                current = value("id") - value("ibd") + value("isub") + value("igidl")
-                measured = np.abs(_finite(result.vector(f"i({source})"), "drain current", result))
-                if np.any(current <= 0):
-                    raise GmidError(f"{instance} of run {result.name} carries no drain current; see {result.folder}")
-                worst = int(np.argmax(np.abs(current - measured) - AGREEMENT * measured))
-                if abs(current[worst] - measured[worst]) > AGREEMENT * measured[worst] + RESOLUTION:
-                    raise GmidError(f"{instance} of run {result.name} sums to {current[worst]:.4g} A at Vgs "
-                                    f"{vgs[worst]:g} V, but its drain source carries {measured[worst]:.4g} A; "
-                                    f"see {result.folder}")
+                current = _drain_current(result, device, instance, source)
 
                 # The op value cgg leaves out the overlap capacitance, so the
                 # overlaps are added, which matches an AC measurement of the gate.
@@ -211,6 +239,15 @@ def _gather(result, settings):
                 table["gds_id"][at] = read("gds") / current
                 table["cgg_w"][at]  = gate / settings.width
                 table["vth"][at]    = read("vth")
+
+    # off pairs, read at the drain that carries OFF_VDS
+    # The pair's gate is not swept, so the first point stands for all.
+    table["pair_off_w"] = np.empty((len(DEVICES), len(settings.lengths)))
+    for device_index, device in enumerate(DEVICES):
+        for index in range(len(settings.lengths)):
+            upper, _, source, _, _ = _pair(device, index)
+            current = _drain_current(result, device, upper, source)
+            table["pair_off_w"][device_index, index] = current[0] / settings.width
 
     # resistor body and heads from two lengths
     ohms = [RESISTOR_VOLTS / abs(_finite(result.vector(f"i(vr{index})"), "resistor current", result)[0])
@@ -268,6 +305,7 @@ def sweep(settings=SETTINGS, limits=LIMITS, runs=TABLES / "runs", workers=None):
         arrays[name] = np.stack([table[name] for table, _ in gathered], axis=1)
     off = int(np.argmin(np.abs(np.array(settings.vds) - OFF_VDS)))
     arrays["off_w"] = arrays["id_w"][:, :, :, 0, off]
+    arrays["pair_off_w"] = np.stack([table["pair_off_w"] for table, _ in gathered], axis=1)
     for index, name in enumerate(PASSIVES):
         arrays[name] = np.array([passives[index] for _, passives in gathered])
     return arrays
@@ -296,17 +334,18 @@ def read(path):
     except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile) as error:
         raise GmidError(f"gm/ID table {path} does not read: {error}") from None
 
-    missing = [name for name in ("key", *AXES, *QUANTITIES, "off_w", *PASSIVES) if name not in arrays]
+    missing = [name for name in ("key", *AXES, *QUANTITIES, *OFF, *PASSIVES) if name not in arrays]
     if missing:
         raise GmidError(f"gm/ID table {path} lacks {', '.join(missing)}")
     sizes = tuple(arrays[name].size for name in AXES)
-    expected = {name: sizes for name in QUANTITIES} | {"off_w": sizes[:3]} | {name: sizes[1:2] for name in PASSIVES}
+    expected = ({name: sizes for name in QUANTITIES} | {name: sizes[:3] for name in OFF}
+                | {name: sizes[1:2] for name in PASSIVES})
     for name, shape in expected.items():
         if arrays[name].shape != shape:
             raise GmidError(f"gm/ID table {path} holds {name} of shape {arrays[name].shape}, not {shape}")
         if not np.all(np.isfinite(arrays[name])):
             raise GmidError(f"gm/ID table {path} holds values of {name} that are not finite")
-        if name in ("id_w", "off_w") and np.any(arrays[name] <= 0):
+        if name in ("id_w", *OFF) and np.any(arrays[name] <= 0):
             raise GmidError(f"gm/ID table {path} holds values of {name} that are not positive")
     return Tables(arrays, path)
 
@@ -400,6 +439,10 @@ class Tables:
         """Drain current per um at Vgs 0 and |Vds| 3.3 V, junction included, in A/um."""
         return float(self.arrays["off_w"][self._device(device), self._corner(corner), self._length(length)])
 
+    def pair_off_current_um(self, device, corner, length):
+        """Current per um through two devices back to back, off with |3.3 V| across, junctions included, in A/um."""
+        return float(self.arrays["pair_off_w"][self._device(device), self._corner(corner), self._length(length)])
+
     def vth(self, device, corner, length, vds=0.05):
         return self.lookup(device, corner, length, "vth", self.vgs[0], vds)
 
@@ -433,12 +476,14 @@ def main(argv=None):
         return 1
 
     print(f"gmid: tables at {tables.path}")
-    print(f"{'corner':<8} {'device':<16} {'L um':>5} {'Vth V':>7} {'off A/um':>10} {'Ron ohm um':>11}")
+    print(f"{'corner':<8} {'device':<16} {'L um':>5} {'Vth V':>7} {'off A/um':>10} {'pair A/um':>10} "
+          f"{'Ron ohm um':>11}")
     for corner in tables.corners:
         for device in tables.devices:
             length = tables.lengths[0]
             print(f"{corner:<8} {device:<16} {length:>5g} {tables.vth(device, corner, length):>7.3f} "
                   f"{tables.off_current_um(device, corner, length):>10.3g} "
+                  f"{tables.pair_off_current_um(device, corner, length):>10.3g} "
                   f"{tables.on_resistance_um(device, corner, length, tables.vgs[-1]):>11.4g}")
     print(f"\n{'corner':<8} {'ohm/sq':>8} {'head ohm':>9} {'MIM fF/um2':>11}")
     for corner in tables.corners:

@@ -8,9 +8,10 @@ import pytest
 from lectern_flip import gmid, kit
 
 DEVICE  = "nfet_g5v0d10v5"
-REDUCED = gmid.Settings(lengths=(0.5,), corners=("tt",))
+REDUCED = gmid.Settings(lengths=(0.5,), corners=("tt", "ff_hot"))
 VGS     = 1.2
 VDS     = 1.65
+PAIR_W  = 50
 
 OPERATING_POINT = f"""\
 * nfet_g5v0d10v5 operating point
@@ -24,6 +25,20 @@ xm1 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=50 nf=2 ad='int((nf+1)/2) * W/n
 .end
 """
 
+PAIR = f"""\
+* nfet_g5v0d10v5 pair, off with 3.3 V across
+{{models}}
+.option gmin={gmid.GMIN:g}
+vh h 0 3.3
+xma h 0 cs 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={PAIR_W} nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+xmb 0 0 cs 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={PAIR_W} nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+.save i(vh) v(cs)
+.op
+.end
+"""
+
 
 def _arrays(lengths=(0.5, 1.0)):
     vgs, vds = np.array([0.0, 0.05, 0.1]), np.array([0.05, 3.3])
@@ -31,7 +46,7 @@ def _arrays(lengths=(0.5, 1.0)):
     arrays = {
         "key": np.array("synthetic"), "devices": np.array(list(gmid.DEVICES)), "corners": np.array(["tt"]),
         "lengths": np.array(lengths), "vgs": vgs, "vds": vds,
-        "off_w": np.full(shape[:3], 1e-12),
+        "off_w": np.full(shape[:3], 1e-12), "pair_off_w": np.full(shape[:3], 1e-13),
     }
     arrays |= {name: np.full(shape, 1e-6) for name in gmid.QUANTITIES}
     arrays |= {name: np.ones(1) for name in gmid.PASSIVES}
@@ -61,11 +76,27 @@ def direct(tmp_path_factory):
     return {"gm_id": gm / current, "id_w": current / 50}
 
 
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    text = PAIR.replace("{models}", "\n".join(kit.model_lines("ff_hot")))
+    result = kit.run(text, "nfet_pair", runs=tmp_path_factory.mktemp("runs"))
+    return {"current": abs(float(result.vector("i(vh)", "op")[0])) / PAIR_W,
+            "common": float(result.vector("v(cs)", "op")[0])}
+
+
 @pytest.mark.sim
 @pytest.mark.parametrize("quantity", ["gm_id", "id_w"])
 def test_table_matches_operating_point(tables, direct, quantity):
     table = tables.lookup(DEVICE, "tt", 0.5, quantity, VGS, VDS)
     assert table == pytest.approx(direct[quantity], rel=0.02)
+
+
+@pytest.mark.sim
+def test_pair_off_current_matches_a_direct_run(tables, pair):
+    table = tables.pair_off_current_um(DEVICE, "ff_hot", 0.5)
+    assert table == pytest.approx(pair["current"], rel=0.05)
+    assert pair["common"] > 0.01
+    assert table < tables.off_current_um(DEVICE, "ff_hot", 0.5) / 2
 
 
 @pytest.mark.sim
