@@ -34,7 +34,11 @@ step 6 the ADC.
      - blocks the 15 % proof
      - The tool models each flip direction from the capacitive division, and
        the flip bench prints the efficiency of both directions.
-     - not covered yet (step 2, the proof, and step 3, the flip bench)
+     - ``lectern-flip compare`` at tt (Sizing of the biasflip cells, section
+       5): single flips of the power stage give 0.42 (VN rising) and 0.70
+       (VN falling) at 3.3 V against 0.52 and 0.71 predicted. The periodic
+       runs at 3.3 V stop on kit trap P2, so the 15 % proof is listed in
+       ``signoff/pending``. The flip bench of step 3 is not built.
    * - R2
      - LX has no path when the switch opens with current in the inductor, so
        it swings to tens of volts on every mistimed flip.
@@ -62,9 +66,12 @@ step 6 the ADC.
    * - R5
      - A 1600/0.5 um switch leaks 7.8 to 14.6 nA at ff_hot against 10 nA.
      - blocks switch_leakage
-     - The switch is 1100/0.5 um in 44 fingers of 25 um.
+     - The tool sizes the switch against the leakage of the back-to-back
+       pair and the body selector at ff_hot, and its on-resistance at
+       ss_hot. It chose 2300/1.0 um in 92 fingers of 25 um.
      - switch_leakage in ``signoff run signoff/biasflip.toml``: at most
-       7.92 nA (ff_hot), met at all seven corners on the extracted netlist.
+       8.19 nA (ff_hot) for 2300/1.0, met at all seven corners on the
+       extracted netlist. It was 7.92 nA for the former 1100/0.5.
        ``tests/test_leakage.py`` compares the ff_hot figure with the schematic
        netlist (Bridge diode trap and stand-in, section 5).
    * - R6
@@ -101,8 +108,10 @@ step 6 the ADC.
      - degrades the budgets
      - The tool takes the diode law from the kit at the actual current.
      - the bridge bench prints the drop at peak current, 0.52 to 0.69 V over
-       the corners (Bridge diode trap and stand-in, section 3). The diode law
-       in the tool waits for step 2.
+       the corners (Bridge diode trap and stand-in, section 3). The tool
+       sweeps the diode law at every corner and takes the drop where Cp has
+       sagged at the zero crossing. ``lectern-flip compare`` puts the bridge
+       power within 2 % to 7 % of ngspice at four values of VRECT at tt.
    * - P1
      - signoff's combined library gives the pw2nd diode about 1e-11 Ohm of
        series resistance, and any bridge transient stops with "Timestep too
@@ -114,6 +123,16 @@ step 6 the ADC.
        seven corners, extracted and schematic (Bridge diode trap and
        stand-in, section 4). ``tests/test_bridge.py`` runs the stand-in on
        the extracted bridge and compares it with the full-bridge formula.
+   * - P2
+     - The kit's ngspice library stops a transient with "Timestep too
+       small" where a pw2nd diode of the bridge size passes 0.1 V forward
+       slowly, the knee of its sidewall charge. The power stage meets it at
+       most onsets of conduction.
+     - blocks the periodic runs of the power stage on the stand-in
+     - None found. The single flip runs. No kit model file is changed.
+     - ``tests/cases/pw2nd_ramp.sp`` and ``tests/test_trap.py`` (a strict
+       expected failure), Bridge diode trap and stand-in, section 6. Listed
+       as ``lectern:proof:compare`` and ``lectern:case:pw2nd_ramp``.
 
 2. Cases of the second review
 =============================
@@ -261,7 +280,7 @@ in the inductor, so LX swings to +26 V and -19 V, which is the case of R2.
 ==============
 
 The power stage with ``lx_clamp`` does not simulate through flips in
-ngspice. With the clamp in the overvoltage bench, every run stopped with
+ngspice. The cause was later found to be kit trap P2 (section 1). With the clamp in the overvoltage bench, every run stopped with
 "Timestep too small" at a clamp or bridge diode, or at the gate source,
 between 0.3 ms and 28 ms. The option sets tried were gmin from 1e-12 to
 1e-8 S, reltol 1e-3 and 1e-4, method=gear, trtol=1, abstol 1e-10 and 1e-9,

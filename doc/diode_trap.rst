@@ -135,7 +135,8 @@ stand-in of section 3 will judge them once their benches exist.
 =========================================
 
 The leakage bench has no bridge, so it runs under both libraries and shows
-how far they agree apart from the trap. The stand-in takes either library
+how far they agree apart from the trap. The table is of the former 1100/0.5
+switch, before the resize of Sizing of the biasflip cells, section 3. The stand-in takes either library
 (``--models combined`` or ``--models ngspice``). The figures below are
 switch_na in nA, made by::
 

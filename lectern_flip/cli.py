@@ -65,31 +65,33 @@ def report(sizes):
 def predict(arguments):
     from lectern_flip import compare, source
 
-    bridge, biasflip, gammas, _ = compare.model(arguments.corner, arguments.params)
     steps = 32
     grid = [source.VRECT_MIN_V + (source.VRECT_MAX_V - source.VRECT_MIN_V) * step / (steps - 1) for step in range(steps)]
-    rows = [(value, bridge(value).power_w * 1e6, biasflip(value).power_w * 1e6, *gammas(value)) for value in grid]
-
-    lines = [f"Predicted power into VRECT at {arguments.corner}, Voc {compare.VOC_V} V:", "",
-             f"{'VRECT':>6} {'bridge uW':>10} {'bias-flip uW':>13} {'gamma rise':>11} {'gamma fall':>11}"]
-    lines += [f"{value:6.3f} {bridge_uw:10.2f} {flip_uw:13.2f} {rise:11.3f} {fall:11.3f}"
-              for value, bridge_uw, flip_uw, rise, fall in rows]
-    best_bridge = max(rows, key=lambda row: row[1])
-    best_flip = max(rows, key=lambda row: row[2])
-    lines += ["", f"best bridge {best_bridge[1]:.2f} uW at {best_bridge[0]:.3f} V, "
-                  f"best bias-flip {best_flip[2]:.2f} uW at {best_flip[0]:.3f} V, "
-                  f"ratio {best_flip[2] / best_bridge[1]:.2f}"]
-    text = "\n".join(lines)
-    print(text)
-
     folder = Path(arguments.report)
     folder.mkdir(parents=True, exist_ok=True)
+    texts = []
+    for voc in source.VOC_V:
+        bridge, biasflip, gammas, _ = compare.model(arguments.corner, arguments.params, voc_v=voc)
+        rows = [(value, bridge(value).power_w * 1e6, biasflip(value).power_w * 1e6, *gammas(value))
+                for value in grid]
+        lines = [f"Predicted power into VRECT at {arguments.corner}, Voc {voc:g} V:", "",
+                 f"{'VRECT':>6} {'bridge uW':>10} {'bias-flip uW':>13} {'gamma rise':>11} {'gamma fall':>11}"]
+        lines += [f"{value:6.3f} {bridge_uw:10.2f} {flip_uw:13.2f} {rise:11.3f} {fall:11.3f}"
+                  for value, bridge_uw, flip_uw, rise, fall in rows]
+        best_bridge = max(rows, key=lambda row: row[1])
+        best_flip = max(rows, key=lambda row: row[2])
+        lines += ["", f"Voc {voc:g} V: best bridge {best_bridge[1]:.2f} uW at {best_bridge[0]:.3f} V, "
+                      f"best bias-flip {best_flip[2]:.2f} uW at {best_flip[0]:.3f} V, "
+                      f"ratio {best_flip[2] / best_bridge[1]:.2f} before control power", ""]
+        texts.append("\n".join(lines))
+        _plot(rows, folder / f"predict_{arguments.corner}_{voc:g}v.png", arguments.corner, voc)
+    text = "\n".join(texts)
+    print(text)
     (folder / f"predict_{arguments.corner}.txt").write_text(text + "\n")
-    _plot(rows, folder / f"predict_{arguments.corner}.png", arguments.corner)
     return AGREE
 
 
-def _plot(rows, path, corner):
+def _plot(rows, path, corner, voc):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -99,7 +101,7 @@ def _plot(rows, path, corner):
     axes.plot([row[0] for row in rows], [row[2] for row in rows], label="bias-flip")
     axes.set_xlabel("VRECT (V)")
     axes.set_ylabel("power into VRECT (uW)")
-    axes.set_title(f"Predicted power at {corner}, Voc 3 V")
+    axes.set_title(f"Predicted power at {corner}, Voc {voc:g} V")
     axes.grid(True)
     axes.legend()
     figure.tight_layout()

@@ -23,10 +23,6 @@ VOC_V     = 3.0
 BRIDGE_V   = (0.5, 1.0, 1.5)
 BIASFLIP_V = (1.5, 2.5, 3.3)
 
-# A conducting diode stops where the fall of its drop can no longer be fed by
-# the falling source current, at sqrt(2 n Vt Cp Ip w), about 15 uA at 3 V.
-END_CURRENT_A = 15e-6
-
 CELLS = ("bridge", "power_switch", "flip_switch", "body_select")
 
 
@@ -70,24 +66,24 @@ def switch_size(params=PARAMS):
     return float(values["switch_w"]), float(values["switch_l"])
 
 
-def model(corner="tt", params=PARAMS, tables=None, law=None):
+def model(corner="tt", params=PARAMS, tables=None, law=None, voc_v=VOC_V):
     tables = tables or gmid.load()
     law = law or diode.load()
     width, length = switch_size(params)
     switch = power.Switch.from_tables(tables, corner, width, length)
     drop = law.at(corner)
-    start = drop(END_CURRENT_A)
 
     def gammas(vrect_v):
+        start = (power.end_voltage(vrect_v, drop, voc_v) - vrect_v) / 2
         return (power.flip_gamma(switch, vrect_v, start, True), power.flip_gamma(switch, vrect_v, start, False))
 
     def bridge(vrect_v):
-        return power.point(vrect_v, drop, (-1.0, -1.0), 0.0, VOC_V)
+        return power.point(vrect_v, drop, (-1.0, -1.0), 0.0, voc_v)
 
     def biasflip(vrect_v, measured=None):
-        return power.point(vrect_v, drop, measured or gammas(vrect_v), 0.0, VOC_V)
+        return power.point(vrect_v, drop, measured or gammas(vrect_v), 0.0, voc_v)
 
-    return bridge, biasflip, gammas, start
+    return bridge, biasflip, gammas, drop
 
 
 def optimum(curve, low, high, steps=61):
@@ -136,7 +132,7 @@ def run(corner="tt", params=PARAMS, netlists=NETLISTS, runs=RUNS, workers=None, 
     decks.mkdir(parents=True, exist_ok=True)
     workers = min(workers or os.cpu_count() or 1, os.cpu_count() or 1)
 
-    bridge, biasflip, gammas, start = model(corner, params)
+    bridge, biasflip, gammas, drop = model(corner, params)
     bridge_points = sorted({*BRIDGE_V, round(optimum(lambda value: bridge(value), 0.2, 2.0), 3)})
     flip_points = sorted({*BIASFLIP_V, round(optimum(lambda value: biasflip(value), 0.2, source.VRECT_MAX_V), 3)})
     echo(f"compare: {corner}, Voc {VOC_V} V, bridge at {bridge_points} V, bias-flip at {flip_points} V")
@@ -149,6 +145,7 @@ def run(corner="tt", params=PARAMS, netlists=NETLISTS, runs=RUNS, workers=None, 
         kinds.append(("bridge", vrect, None))
     for vrect in flip_points:
         for direction in (1, -1):
+            start = (power.end_voltage(vrect, drop, VOC_V) - vrect) / 2
             deck = _deck("flip_once.sp", {"vrect": vrect, "drop": round(start, 4), "direction": direction}, decks)
             jobs.append((deck, netlists, corner, runs))
             kinds.append(("flip", vrect, direction > 0))

@@ -14,17 +14,19 @@ from pathlib import Path
 
 import numpy as np
 
-from lectern_flip import kit
+from lectern_flip import kit, standin
 
 ROOT   = kit.ROOT
 LIMITS = kit.LIMITS
 TABLES = ROOT / "build" / "gmid"
-FORMAT = 2
+FORMAT = 3
 
 PREFIX   = "sky130_fd_pr__"
 DEVICES  = {"nfet_g5v0d10v5": 1, "pfet_g5v0d10v5": -1}
 RESISTOR = "sky130_fd_pr__res_xhigh_po_1p41"
 MIM      = "sky130_fd_pr__cap_mim_m3_1"
+SELECTOR = "nfet_g5v0d10v5"
+COMBINED = Path(standin.LIBRARIES["combined"]).relative_to(kit.KIT)
 
 # finger geometry as xschem writes it for the layout's devices
 JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
@@ -33,7 +35,9 @@ JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' 
 PAIR_JUNCTIONS = JUNCTIONS.replace("nrs='0.29 / W'", "nrs=0")
 
 QUANTITIES = ("gm_id", "id_w", "gds_id", "cgg_w", "vth")
-OFF        = ("off_w", "pair_off_w")
+OFF        = ("off_w", "pair_off_w", "combined_pair_off_w")
+SELECTED   = ("selector_off", "combined_selector_off")
+LIBRARIES  = ("ngspice", "combined")
 PASSIVES   = ("resistor_square", "resistor_contact", "mim_area")
 AXES       = ("devices", "corners", "lengths", "vgs", "vds")
 
@@ -62,6 +66,9 @@ class Settings:
     fingers:          int   = 2
     resistor_lengths: tuple = (100.0, 200.0)
     mim_side:         float = 20.0
+    selector_width:   float = 10.0
+    selector_length:  float = 0.5
+    selector_fingers: int   = 2
 
     def __post_init__(self):
         for name in ("lengths", "vds", "resistor_lengths"):
@@ -77,6 +84,9 @@ class Settings:
             raise GmidError("vgs_stop and vgs_step must be positive")
         if not isinstance(self.fingers, int) or self.fingers < 1 or self.finger <= 0 or self.mim_side <= 0:
             raise GmidError("finger, fingers and mim_side must be positive, fingers a whole number")
+        if (not isinstance(self.selector_fingers, int) or self.selector_fingers < 1
+                or self.selector_width <= 0 or self.selector_length <= 0):
+            raise GmidError("the selector's width, length and fingers must be positive, fingers a whole number")
         object.__setattr__(self, "corners", tuple(self.corners))
 
     @property
@@ -118,6 +128,96 @@ def _parameter(device, instance, name):
     return f"@m.{instance}.m{PREFIX}{device}[{name}]"
 
 
+def _leakage_lines(settings):
+    lines, saves = [], []
+
+    # off pairs
+    # Two devices back to back as in the flip switch, gates and bodies on
+    # ground and OFF_VDS on the outer drain. The common source floats, and
+    # its only DC path is the two source junctions with the gmin above across
+    # each. nrs is zeroed on the pair, because a milliohm source resistance
+    # beside femtosiemens loses the node in round-off and the cold corners
+    # then fail to converge.
+    for device, sign in DEVICES.items():
+        for index, length in enumerate(settings.lengths):
+            upper, lower, source, drain, common = _pair(device, index)
+            for instance, node in ((upper, drain), (lower, "0")):
+                lines.append(f"{instance} {node} 0 {common} 0 {PREFIX}{device} L={length:g} "
+                             f"W={settings.width:g} nf={settings.fingers} {PAIR_JUNCTIONS}")
+            lines.append(f"{source} {drain} 0 {sign * OFF_VDS:g}")
+            saves.append(f"i({source})")
+            saves += [_parameter(device, upper, name) for name in ("id", "ibd", "isub", "igidl")]
+        lines.append("")
+
+    # body selector, LX high
+    # VN and VLOW are both ground, so xsa is off with OFF_VDS on its drain
+    # and xsb is on with no voltage across it.
+    for instance, drain, gate in (("xsa", "sl", "0"), ("xsb", "0", "sl")):
+        lines.append(f"{instance} {drain} {gate} 0 0 {PREFIX}{SELECTOR} L={settings.selector_length:g} "
+                     f"W={settings.selector_width:g} nf={settings.selector_fingers} {JUNCTIONS}")
+    lines += [f"vsl sl 0 {OFF_VDS:g}", ""]
+    saves.append("i(vsl)")
+    saves += [_parameter(SELECTOR, "xsa", name) for name in ("id", "ibd", "isub", "igidl")]
+    return lines, saves
+
+
+def _saves(saves):
+    return [f".save {' '.join(saves[start:start + 8])}" for start in range(0, len(saves), 8)]
+
+
+def library_lines(corner, limits=LIMITS):
+    """Model cards and temperature of one corner from the kit's combined library."""
+    path = kit.folder() / COMBINED
+    if not path.is_file():
+        raise GmidError(f"kit {path.parents[2].name!r} has no combined model library at {path}")
+    settings = kit.corner(corner, limits)
+    try:
+        lines = standin.model_lines(settings, "combined")
+        shipped = standin.library("combined")
+        if len(lines) == 1 and lines[0].startswith(".lib "):
+            lines = list(standin._section(shipped, settings["process"]))
+    except standin.StandinError as error:
+        raise GmidError(str(error)) from None
+    lines = [line.replace(str(shipped.parent), str(path.parent)) for line in lines]
+    return lines + [f".temp {settings['temp']}"]
+
+
+def library_hash(names, limits=LIMITS):
+    """Digest of every combined library file that the named corners read."""
+    base = kit.folder()
+    pending, found = [base / COMBINED], set()
+    for name in names:
+        pending += [Path(match[2]) for line in library_lines(name, limits) if (match := kit.INCLUDE.match(line))]
+    while pending:
+        file = pending.pop().resolve()
+        if file in found:
+            continue
+        if not file.is_file():
+            raise GmidError(f"the combined library includes {file}, which does not exist")
+        found.add(file)
+        for match in kit.INCLUDE.finditer(file.read_text(errors="replace")):
+            if match[1].lower() != "lib" or match[3]:
+                pending.append(file.parent / match[2])
+
+    digest = hashlib.sha256()
+    for file in sorted(found):
+        label = file.relative_to(base) if file.is_relative_to(base) else file
+        digest.update(str(label).encode() + b"\0")
+        digest.update(hashlib.sha256(file.read_bytes()).digest())
+    return digest.hexdigest()
+
+
+def leakage_deck(corner, settings=SETTINGS, limits=LIMITS):
+    # Signoff judges the switch leakage with the combined library, and its
+    # off currents differ from the ngspice library's by a fifth or more on
+    # the same netlist, so this deck loads it. The combined library stalls
+    # only the bridge transients, and these are DC points.
+    lines = [f"* off currents at {corner}, combined library", *library_lines(corner, limits), "",
+             f".option gmin={GMIN:g}", ""]
+    leakage, saves = _leakage_lines(settings)
+    return "\n".join(lines + leakage + _saves(saves) + [".op", ".end"]) + "\n"
+
+
 def deck(corner, settings=SETTINGS, limits=LIMITS):
     vgs = settings.vgs
     lines = [f"* gm/ID sweep at {corner}", *kit.model_lines(corner, limits), ""]
@@ -145,23 +245,10 @@ def deck(corner, settings=SETTINGS, limits=LIMITS):
                                        "id", "ibd", "isub", "igidl")]
         lines.append("")
 
-    # off pairs
-    # Two devices back to back as in the flip switch, gates and bodies on
-    # ground and OFF_VDS on the outer drain. The common source floats, and
-    # its only DC path is the two source junctions with the gmin above across
-    # each. nrs is zeroed on the pair, because a milliohm source resistance
-    # beside femtosiemens loses the node in round-off and the cold corners
-    # then fail to converge.
-    for device, sign in DEVICES.items():
-        for index, length in enumerate(settings.lengths):
-            upper, lower, source, drain, common = _pair(device, index)
-            for instance, node in ((upper, drain), (lower, "0")):
-                lines.append(f"{instance} {node} 0 {common} 0 {PREFIX}{device} L={length:g} "
-                             f"W={settings.width:g} nf={settings.fingers} {PAIR_JUNCTIONS}")
-            lines.append(f"{source} {drain} 0 {sign * OFF_VDS:g}")
-            saves.append(f"i({source})")
-            saves += [_parameter(device, upper, name) for name in ("id", "ibd", "isub", "igidl")]
-        lines.append("")
+    # off pairs and body selector
+    leakage, more = _leakage_lines(settings)
+    lines += leakage
+    saves += more
 
     # resistors
     for index, length in enumerate(settings.resistor_lengths):
@@ -175,7 +262,7 @@ def deck(corner, settings=SETTINGS, limits=LIMITS):
     saves.append("i(vc0)")
     lines.append("")
 
-    lines += [f".save {' '.join(saves[start:start + 8])}" for start in range(0, len(saves), 8)]
+    lines += _saves(saves)
     lines += [f".dc vg 0 {vgs[-1]:g} {settings.vgs_step:g}", f".tran {MIM_RAMP / 50:g} {MIM_RAMP:g}", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -191,16 +278,16 @@ def _finite(values, what, result):
     return values
 
 
-def _drain_current(result, device, instance, source):
+def _drain_current(result, device, instance, source, analysis="dc"):
     def value(name):
-        return _finite(result.vector(_parameter(device, instance, name)), name, result)
+        return _finite(result.vector(_parameter(device, instance, name), analysis), name, result)
 
     # The drain source resolves no better than about 0.3 pA, because nrd of
     # 0.29/W leaves a drain resistance of a few milliohms. The drain current
     # is therefore summed from the model's own terms (channel, drain
     # junction, substrate and GIDL) and held against the source current.
     current = value("id") - value("ibd") + value("isub") + value("igidl")
-    measured = np.abs(_finite(result.vector(f"i({source})"), "drain current", result))
+    measured = np.abs(_finite(result.vector(f"i({source})", analysis), "drain current", result))
     if np.any(current <= 0):
         raise GmidError(f"{instance} of run {result.name} carries no drain current; see {result.folder}")
     worst = int(np.argmax(np.abs(current - measured) - AGREEMENT * measured))
@@ -240,14 +327,7 @@ def _gather(result, settings):
                 table["cgg_w"][at]  = gate / settings.width
                 table["vth"][at]    = read("vth")
 
-    # off pairs, read at the drain that carries OFF_VDS
-    # The pair's gate is not swept, so the first point stands for all.
-    table["pair_off_w"] = np.empty((len(DEVICES), len(settings.lengths)))
-    for device_index, device in enumerate(DEVICES):
-        for index in range(len(settings.lengths)):
-            upper, _, source, _, _ = _pair(device, index)
-            current = _drain_current(result, device, upper, source)
-            table["pair_off_w"][device_index, index] = current[0] / settings.width
+    table["pair_off_w"], table["selector_off"] = _leakage(result, settings)
 
     # resistor body and heads from two lengths
     ohms = [RESISTOR_VOLTS / abs(_finite(result.vector(f"i(vr{index})"), "resistor current", result)[0])
@@ -266,14 +346,29 @@ def _gather(result, settings):
     return table, (square, contact, area)
 
 
+def _leakage(result, settings, analysis="dc"):
+    # read at the drains that carry OFF_VDS
+    # No gate of these is swept, so the first point stands for all.
+    pairs = np.empty((len(DEVICES), len(settings.lengths)))
+    for device_index, device in enumerate(DEVICES):
+        for index in range(len(settings.lengths)):
+            upper, _, source, _, _ = _pair(device, index)
+            current = _drain_current(result, device, upper, source, analysis)
+            pairs[device_index, index] = current[0] / settings.width
+    selector = _drain_current(result, SELECTOR, "xsa", "vsl", analysis)[0]
+    return pairs, selector
+
+
 def key(settings=SETTINGS, limits=LIMITS):
     names = settings.corner_names(limits)
     described = {
         "format":   FORMAT,
         "models":   kit.model_hash(names, limits),
+        "combined": library_hash(names, limits),
         "corners":  {name: kit.corner(name, limits) for name in names},
         "settings": dataclasses.asdict(settings) | {"corners": names},
-        "decks":    [hashlib.sha256(deck(name, settings, limits).encode()).hexdigest() for name in names],
+        "decks":    [hashlib.sha256(text.encode()).hexdigest() for name in names
+                     for text in (deck(name, settings, limits), leakage_deck(name, settings, limits))],
     }
     return hashlib.sha256(json.dumps(described, sort_keys=True).encode()).hexdigest()[:16]
 
@@ -281,16 +376,19 @@ def key(settings=SETTINGS, limits=LIMITS):
 def sweep(settings=SETTINGS, limits=LIMITS, runs=TABLES / "runs", workers=None):
     """Run every corner's deck and return the table arrays."""
     names = settings.corner_names(limits)
-    decks = [(deck(name, settings, limits), f"gmid_{name}") for name in names]
+    decks = ([(deck(name, settings, limits), f"gmid_{name}") for name in names]
+             + [(leakage_deck(name, settings, limits), f"leakage_{name}") for name in names])
     devices = " and ".join(DEVICES)
 
     def done(result):
-        corner = result.name.removeprefix("gmid_")
-        print(f"gmid: {corner} done, {devices} at {len(settings.lengths)} lengths, {result.seconds:.1f} s",
-              flush=True)
+        kind, corner = result.name.split("_", 1)
+        what = "gm/ID" if kind == "gmid" else "combined off currents"
+        print(f"gmid: {corner} {what} done, {devices} at {len(settings.lengths)} lengths, "
+              f"{result.seconds:.1f} s", flush=True)
 
     results = kit.run_all(decks, runs=runs, workers=workers, done=done)
-    gathered = [_gather(result, settings) for result in results]
+    gathered = [_gather(result, settings) for result in results[:len(names)]]
+    combined = [_leakage(result, settings, "op") for result in results[len(names):]]
 
     arrays = {
         "key":      np.array(key(settings, limits)),
@@ -306,6 +404,9 @@ def sweep(settings=SETTINGS, limits=LIMITS, runs=TABLES / "runs", workers=None):
     off = int(np.argmin(np.abs(np.array(settings.vds) - OFF_VDS)))
     arrays["off_w"] = arrays["id_w"][:, :, :, 0, off]
     arrays["pair_off_w"] = np.stack([table["pair_off_w"] for table, _ in gathered], axis=1)
+    arrays["selector_off"] = np.array([table["selector_off"] for table, _ in gathered])
+    arrays["combined_pair_off_w"] = np.stack([pairs for pairs, _ in combined], axis=1)
+    arrays["combined_selector_off"] = np.array([selector for _, selector in combined])
     for index, name in enumerate(PASSIVES):
         arrays[name] = np.array([passives[index] for _, passives in gathered])
     return arrays
@@ -334,18 +435,18 @@ def read(path):
     except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile) as error:
         raise GmidError(f"gm/ID table {path} does not read: {error}") from None
 
-    missing = [name for name in ("key", *AXES, *QUANTITIES, *OFF, *PASSIVES) if name not in arrays]
+    missing = [name for name in ("key", *AXES, *QUANTITIES, *OFF, *SELECTED, *PASSIVES) if name not in arrays]
     if missing:
         raise GmidError(f"gm/ID table {path} lacks {', '.join(missing)}")
     sizes = tuple(arrays[name].size for name in AXES)
     expected = ({name: sizes for name in QUANTITIES} | {name: sizes[:3] for name in OFF}
-                | {name: sizes[1:2] for name in PASSIVES})
+                | {name: sizes[1:2] for name in (*SELECTED, *PASSIVES)})
     for name, shape in expected.items():
         if arrays[name].shape != shape:
             raise GmidError(f"gm/ID table {path} holds {name} of shape {arrays[name].shape}, not {shape}")
         if not np.all(np.isfinite(arrays[name])):
             raise GmidError(f"gm/ID table {path} holds values of {name} that are not finite")
-        if name in ("id_w", *OFF) and np.any(arrays[name] <= 0):
+        if name in ("id_w", *OFF, *SELECTED) and np.any(arrays[name] <= 0):
             raise GmidError(f"gm/ID table {path} holds values of {name} that are not positive")
     return Tables(arrays, path)
 
@@ -439,9 +540,19 @@ class Tables:
         """Drain current per um at Vgs 0 and |Vds| 3.3 V, junction included, in A/um."""
         return float(self.arrays["off_w"][self._device(device), self._corner(corner), self._length(length)])
 
-    def pair_off_current_um(self, device, corner, length):
+    def _library(self, name, library):
+        if library not in LIBRARIES:
+            raise GmidError(f"unknown model library {library!r}; known are {', '.join(LIBRARIES)}")
+        return self.arrays[name if library == "ngspice" else f"{library}_{name}"]
+
+    def pair_off_current_um(self, device, corner, length, library="combined"):
         """Current per um through two devices back to back, off with |3.3 V| across, junctions included, in A/um."""
-        return float(self.arrays["pair_off_w"][self._device(device), self._corner(corner), self._length(length)])
+        return float(self._library("pair_off_w", library)[self._device(device), self._corner(corner),
+                                                            self._length(length)])
+
+    def selector_off_current(self, corner, library="combined"):
+        """Current of the whole body selector with 3.3 V from LX to VN, in A."""
+        return float(self._library("selector_off", library)[self._corner(corner)])
 
     def vth(self, device, corner, length, vds=0.05):
         return self.lookup(device, corner, length, "vth", self.vgs[0], vds)
@@ -477,7 +588,7 @@ def main(argv=None):
 
     print(f"gmid: tables at {tables.path}")
     print(f"{'corner':<8} {'device':<16} {'L um':>5} {'Vth V':>7} {'off A/um':>10} {'pair A/um':>10} "
-          f"{'Ron ohm um':>11}")
+          f"{'Ron ohm um':>11}   (pair from the combined library)")
     for corner in tables.corners:
         for device in tables.devices:
             length = tables.lengths[0]
@@ -485,10 +596,10 @@ def main(argv=None):
                   f"{tables.off_current_um(device, corner, length):>10.3g} "
                   f"{tables.pair_off_current_um(device, corner, length):>10.3g} "
                   f"{tables.on_resistance_um(device, corner, length, tables.vgs[-1]):>11.4g}")
-    print(f"\n{'corner':<8} {'ohm/sq':>8} {'head ohm':>9} {'MIM fF/um2':>11}")
+    print(f"\n{'corner':<8} {'ohm/sq':>8} {'head ohm':>9} {'MIM fF/um2':>11} {'selector A':>11}")
     for corner in tables.corners:
         print(f"{corner:<8} {tables.resistor_ohm_per_square(corner):>8.1f} {tables.resistor_contact_ohm(corner):>9.1f} "
-              f"{tables.mim_f_per_um2(corner) * 1e15:>11.4f}")
+              f"{tables.mim_f_per_um2(corner) * 1e15:>11.4f} {tables.selector_off_current(corner):>11.3g}")
     return 0
 
 

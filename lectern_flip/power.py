@@ -6,6 +6,7 @@ import dataclasses
 import math
 
 import numpy as np
+import scipy.integrate
 import sympy as sp
 
 from lectern_flip import source
@@ -98,30 +99,51 @@ class Point:
     charges_c: tuple
 
 
-def point(vrect_v, drop, gammas=(-1.0, -1.0), delay_s=0.0, voc_v=3.0, control_a=0.0, vdd_v=source.VDD_V):
-    """Average power into VRECT with the bridge drop taken from drop(current) at the mean conduction current.
+def end_voltage(vrect_v, drop, voc_v=3.0):
+    """Cp voltage at the zero crossing of the source current that ends conduction.
 
-    gammas holds the flip efficiency of the two half cycles of a period; a
-    full bridge is (-1, -1). control_a is drawn from VDD and subtracted.
+    Past the peak of Cp the two conducting diodes keep drawing on Cp as the
+    source current falls, so Cp sags by several n Vt before the zero. The sag
+    is integrated from the kit's diode law, starting a quarter of a half
+    cycle before the zero where the diodes follow the source.
+    """
+    currents = np.logspace(-9, -3, 61)
+    drops = np.array([_number(drop(value), "bridge drop") for value in currents])
+    # a fixed drop, as in a hand calculation, leaves no sag
+    if np.all(drops == drops[0]):
+        return vrect_v + 2 * float(drops[0])
+    if np.any(np.diff(drops) <= 0):
+        raise PowerError("the bridge drop does not rise with current")
+    omega_value = 2 * math.pi * source.FREQUENCY_HZ
+    peak = source.source_current_amplitude(voc_v)
+
+    def diode(voltage):
+        return math.exp(np.interp((voltage - vrect_v) / 2, drops, np.log(currents)))
+
+    def slope(time, state):
+        return [(peak * math.sin(-omega_value * time) - diode(state[0]) - state[0] / source.RP_OHM) / source.CP_F]
+
+    start = -math.pi / (4 * omega_value)
+    onset = vrect_v + 2 * float(np.interp(math.log(peak * math.sin(math.pi / 4)), np.log(currents), drops))
+    solution = scipy.integrate.solve_ivp(slope, (start, 0.0), [onset], method="LSODA", rtol=1e-6, atol=1e-7)
+    if not solution.success:
+        raise PowerError(f"the sag of Cp before the zero does not integrate: {solution.message}")
+    return float(solution.y[0, -1])
+
+
+def point(vrect_v, drop, gammas=(-1.0, -1.0), delay_s=0.0, voc_v=3.0, control_a=0.0, vdd_v=source.VDD_V):
+    """Average power into VRECT, the bridge drop taken from the sag of Cp before the zero.
+
+    Every half cycle starts and ends at a zero crossing of the source, so
+    the Cp voltage there sets the swing. gammas holds the flip efficiency of the two half
+    cycles of a period; a full bridge is (-1, -1). control_a is drawn from
+    VDD and subtracted.
     """
     if len(gammas) != 2:
         raise PowerError(f"one gamma for each half cycle, got {gammas!r}")
-    vd_v = _number(drop(1e-6), "bridge drop")
-    charges = (0.0, 0.0)
-    for _ in range(40):
-        halves = [half_cycle(vrect_v, vd_v, value, delay_s, voc_v) for value in gammas]
-        charges = tuple(charge for charge, _ in halves)
-        conduction = sum(time for _, time in halves)
-        if conduction == 0:
-            break
-        mean = sum(charges) / conduction
-        updated = _number(drop(mean), "bridge drop")
-        if abs(updated - vd_v) < 1e-6:
-            vd_v = updated
-            break
-        vd_v = updated
-    else:
-        raise PowerError(f"the bridge drop does not settle at VRECT {vrect_v} V")
+    vrect_v = _number(vrect_v, "VRECT")
+    vd_v = (end_voltage(vrect_v, drop, voc_v) - vrect_v) / 2
+    charges = tuple(half_cycle(vrect_v, vd_v, value, delay_s, voc_v)[0] for value in gammas)
     current = source.FREQUENCY_HZ * sum(charges)
     power = current * vrect_v
     return Point(vrect_v, current, power, power - control_a * vdd_v, vd_v, charges)

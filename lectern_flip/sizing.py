@@ -99,11 +99,10 @@ def switch_leakage(tables, fingers, length_um):
     """Off current at ff_hot of the switch pair and the body selector with 3.3 V across them."""
     # The pair leaks far less than one device with 3.3 V across it, because
     # the floating common source rises by tens of mV, and that negative Vgs
-    # turns the upper device further off. The selector's off device has its
-    # source on VLOW, so it sees Vgs = 0 and the whole 3.3 V on its drain.
+    # turns the upper device further off. The selector is read on its own
+    # 5 um fingers, which leak more per um than the table's 25 um ones.
     switch = fingers * FINGER_UM * tables.pair_off_current_um(NFET, LEAKY, length_um)
-    select = SELECT_W_UM * tables.off_current_um(NFET, LEAKY, SELECT_L_UM)
-    return switch + select
+    return switch + tables.selector_off_current(LEAKY)
 
 
 def _switch(tables, fingers, length_um, leakage_a):

@@ -5,13 +5,14 @@
 import numpy as np
 import pytest
 
-from lectern_flip import gmid, kit
+from lectern_flip import gmid, kit, standin
 
 DEVICE  = "nfet_g5v0d10v5"
 REDUCED = gmid.Settings(lengths=(0.5,), corners=("tt", "ff_hot"))
 VGS     = 1.2
 VDS     = 1.65
 PAIR_W  = 50
+SELECT  = kit.ROOT / "build" / "netlist" / "body_select.spice"
 
 OPERATING_POINT = f"""\
 * nfet_g5v0d10v5 operating point
@@ -40,6 +41,20 @@ xmb 0 0 cs 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={PAIR_W} nf=2 ad='int((nf+1)/2
 """
 
 
+# VLOW is left to the selector, as in the power switch
+SELECTOR = f"""\
+* body_select off with 3.3 V from LX to VN
+{{models}}
+.option gmin={gmid.GMIN:g}
+{{cell}}
+xsel lx 0 vlow body_select
+vlx lx 0 3.3
+.save i(vlx) v(vlow)
+.op
+.end
+"""
+
+
 def _arrays(lengths=(0.5, 1.0)):
     vgs, vds = np.array([0.0, 0.05, 0.1]), np.array([0.05, 3.3])
     shape = (len(gmid.DEVICES), 1, len(lengths), vgs.size, vds.size)
@@ -47,7 +62,9 @@ def _arrays(lengths=(0.5, 1.0)):
         "key": np.array("synthetic"), "devices": np.array(list(gmid.DEVICES)), "corners": np.array(["tt"]),
         "lengths": np.array(lengths), "vgs": vgs, "vds": vds,
         "off_w": np.full(shape[:3], 1e-12), "pair_off_w": np.full(shape[:3], 1e-13),
+        "combined_pair_off_w": np.full(shape[:3], 1e-13),
     }
+    arrays |= {name: np.full(1, 1e-9) for name in gmid.SELECTED}
     arrays |= {name: np.full(shape, 1e-6) for name in gmid.QUANTITIES}
     arrays |= {name: np.ones(1) for name in gmid.PASSIVES}
     return arrays
@@ -84,6 +101,15 @@ def pair(tmp_path_factory):
             "common": float(result.vector("v(cs)", "op")[0])}
 
 
+@pytest.fixture(scope="module")
+def selector(tmp_path_factory):
+    text = (SELECTOR.replace("{models}", "\n".join(gmid.library_lines("ff_hot")))
+            .replace("{cell}", standin.cell_text(SELECT)))
+    result = kit.run(text, "body_select", runs=tmp_path_factory.mktemp("runs"))
+    return {"current": abs(float(result.vector("i(vlx)", "op")[0])),
+            "low": float(result.vector("v(vlow)", "op")[0])}
+
+
 @pytest.mark.sim
 @pytest.mark.parametrize("quantity", ["gm_id", "id_w"])
 def test_table_matches_operating_point(tables, direct, quantity):
@@ -93,10 +119,16 @@ def test_table_matches_operating_point(tables, direct, quantity):
 
 @pytest.mark.sim
 def test_pair_off_current_matches_a_direct_run(tables, pair):
-    table = tables.pair_off_current_um(DEVICE, "ff_hot", 0.5)
+    table = tables.pair_off_current_um(DEVICE, "ff_hot", 0.5, library="ngspice")
     assert table == pytest.approx(pair["current"], rel=0.05)
     assert pair["common"] > 0.01
     assert table < tables.off_current_um(DEVICE, "ff_hot", 0.5) / 2
+
+
+@pytest.mark.sim
+def test_selector_off_current_matches_the_cell(tables, selector):
+    assert tables.selector_off_current("ff_hot") == pytest.approx(selector["current"], rel=0.05)
+    assert abs(selector["low"]) < 1e-3
 
 
 @pytest.mark.sim
@@ -139,6 +171,13 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(kit.KitError, match="nokit"):
         gmid.load(settings=REDUCED, tables=tmp_path)
+
+
+def test_unknown_library_fails():
+    tables = gmid.Tables(_arrays())
+    assert tables.pair_off_current_um(DEVICE, "tt", 0.5, library="ngspice") == pytest.approx(1e-13)
+    with pytest.raises(gmid.GmidError, match="unknown model library"):
+        tables.selector_off_current("tt", library="hspice")
 
 
 def test_length_outside_the_sweep_fails():

@@ -6,7 +6,8 @@ import pytest
 
 from lectern_flip import gmid, sizing
 
-HAIR = 1e-6
+HAIR    = 1e-6
+SIGNOFF = 7.92e-9
 
 
 @pytest.fixture(scope="module")
@@ -30,8 +31,10 @@ def test_switch_within_leakage_and_drawn(switch):
     assert switch.runner_up.merit_w <= switch.merit_w
 
 
-def test_switch_pair_admits_the_drawn_layout(tables):
-    assert sizing.switch_leakage(tables, 44, 0.5) <= 0.8 * 10e-9
+def test_switch_leakage_of_the_drawn_layout(tables):
+    leakage = sizing.switch_leakage(tables, 44, 0.5)
+    assert leakage == pytest.approx(SIGNOFF, rel=0.05)
+    assert leakage <= 0.8 * 10e-9
 
 
 def test_switch_limit_just_below_choice(tables, switch):
@@ -62,7 +65,7 @@ def test_switch_order_of_candidates(tables, lengths, fingers):
 # ---------------------------------------------------------------------------
 
 # a load at which 10 nA and 25 nA cost more than 1 % and 50 nA less
-HEAVY_F = 3e-12
+HEAVY_F = 2.4e-12
 
 
 def test_comparator_least_current(tables):

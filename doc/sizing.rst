@@ -1,0 +1,193 @@
+========================================
+lectern-flip sizing of the biasflip cells
+========================================
+
+1. Design
+=========
+
+``lectern-flip size`` sweeps its own gm/ID tables of nfet_g5v0d10v5 and
+pfet_g5v0d10v5 from the kit (L from 0.5 um to 8 um, the seven corners of
+the specification), the forward law of the bridge diode and the two delay
+passives, and sizes the flip switch, the zero-crossing comparator bias, the
+current-starved maximum pulse width and the blanking delay. It writes
+``design/biasflip/params.tcl`` (read by xschem and the Magic scripts) and
+``design/biasflip/benches/sizes.spice`` (read by the benches), both from
+jinja2 templates in ``lectern_flip/templates/``. ``lectern-flip predict``
+gives the power of both rectifiers against VRECT, and ``lectern-flip
+compare`` holds the prediction against ngspice. All three load the kit's
+``libs.tech/ngspice`` library, because the combined library stalls the pw2nd
+bridge (Bridge diode trap and stand-in, section 4). The one exception is the
+off current of the switch, swept on the combined library that signoff uses
+for the switch_leakage row.
+
+2. Power model
+==============
+
+The power of each rectifier follows from the charge balance of one half
+cycle between zero crossings of the source current: the source charge less
+the swing of Cp and the charge lost in Rp. A full bridge swings Cp from
+-Vc to +Vc, and a bias-flip rectifier from -gamma Vc to +Vc, with gamma the
+flip efficiency of that half cycle's flip. A detection delay costs
+(1 + gamma) A (1 - cos(w t)) of swing, with A the open-circuit amplitude.
+
+Vc is the Cp voltage at the zero crossing, not at the peak. Past the peak
+both conducting diodes keep drawing on Cp while the source current falls,
+so Cp sags by several n Vt. The tool integrates that sag with the kit's
+diode law (design review R10). At tt and Voc = 3 V the drop of each diode
+at the zero crossing is 0.55 V at VRECT = 1.0 V.
+
+The flip is modelled in each direction along the path of VN. The two
+terminals carry the same diodes, so a change of VP - VN divides evenly
+between them, which the single-flip runs confirm (VN moves 0.50 of the
+swing in both directions at 3.3 V). When VN rises, VN is the lower end of
+the switch and climbs toward its gate at VDD; the switch runs out of drive
+near VDD - Vth and the ring ends early, which is the case of design review
+R1. When VN falls, LX is the lower end and follows the gate until VN comes
+down. The drop of the switch at each point of the ring comes from the
+table's I-V at that gate drive, and gamma from the loss weighted over a half
+sine of current.
+
+3. Sizes
+========
+
+The sizes below were written by ``lectern-flip size`` on the gm/ID tables of
+format 3 (``build/sizing/report.txt``).
+
+=====================  ==================  ====================================
+Cell                   Size                Figures behind the choice
+=====================  ==================  ====================================
+flip switch            2300/1.0 um,        Ron 2.37 Ohm at ss_hot, 1.68 Ohm at
+                       92 fingers of 25 um tt; leakage 7.97 nA at ff_hot
+                                           against 0.8 x 10 nA; gate charge
+                                           47.8 pC a flip
+zero-crossing          10 nA a branch      delay 2.20 us at ss_cold into
+comparator                                 10.2 fF, costs 0.0002 % of power
+flip pulse timeout     MIM 23 x 23 um,     20.4 us at ff_hot (above 1.3 x
+                       25 nA               15.6 us) to 57.2 us at ss_cold,
+                                           spread 2.80
+blanking               MIM 56 x 56 um,     303 us at ff_hot to 848 us at
+                       10 nA               ss_cold, under a quarter period
+=====================  ==================  ====================================
+
+The switch is the candidate of greatest net power at VRECT = 3.3 V whose
+estimated leakage stays within the bound. The estimate adds the off current
+of the back-to-back pair to that of the body selector, both at ff_hot on
+the combined library. For the former 1100/0.5 switch it gave 7.88 nA where
+signoff printed 7.92 nA. The pulse and blanking currents scale as absolute
+temperature over the sheet resistance of res_xhigh_po, so the delay spreads
+by 2.80 over the corners, more than the 1.73 to 2.45 of design review R3.
+The pulse therefore ends at the zero of the switch current, and the delay is
+only its maximum.
+
+After the resize, ``signoff run signoff/biasflip.toml`` passes drc, lvs and
+pex on every cell, and switch_leakage at all seven corners, at most
+8.19 nA at ff_hot.
+
+The merit of the switch takes a flip with constant on-resistance. It leaves
+out the choke of design review R1, which at VRECT = 3.3 V holds the flip of
+rising VN near 0.42 whatever the width, so the gain of the wider switch is
+smaller than the merit shows.
+
+4. Predicted power
+==================
+
+The figures below were made by ``lectern-flip predict`` at tt, with the
+sizes of section 3, on a grid of 0.1 V in VRECT and with no control power.
+
+=====  ===================  ==============================  =====
+Voc    Full bridge best     Bias-flip best                  Ratio
+=====  ===================  ==============================  =====
+3.0 V  20.94 uW at 0.9 V     148.56 uW at 3.3 V              7.10
+2.0 V  4.78 uW at 0.5 V      79.13 uW at 2.5 V               16.55
+=====  ===================  ==============================  =====
+
+At 2 V the bias-flip optimum moves inside the range, because the rising flip
+loses its drive as VRECT nears VDD. The referenced paper reports 4.48 and
+6.40, so the control power, the detection delay and the corners still have
+much to take from these ratios.
+
+5. Proof against ngspice
+========================
+
+``lectern-flip compare`` runs the bridge cell alone at four values of
+VRECT, one flip of the power stage in each direction at each bias-flip
+point (``flip_once.sp``), and four periods of the power stage with an ideal
+gate pulse (``compare.sp``), each pulse ending at the ring time of its
+direction from the single flips. The gate is driven to VDD from ground, as
+the planned pull-up does. The figures below are from that command at tt with
+the sizes of section 3.
+
+Power into VRECT, in uW, at Voc = 3 V:
+
+===========  =====  =========  =========  =====  ======================
+Rectifier    VRECT  Predicted  Simulated  Ratio  Verdict
+===========  =====  =========  =========  =====  ======================
+full bridge  0.50   16.36      16.75      1.024  within 15 %
+full bridge  0.95   20.99      21.67      1.033  within 15 %, optimum
+full bridge  1.00   20.92      21.64      1.034  within 15 %
+full bridge  1.50   13.96      14.94      1.070  within 15 %
+bias-flip    1.50   95.51      ``-``      ``-``  run stopped (P2)
+bias-flip    2.50   138.75     ``-``      ``-``  run stopped (P2)
+bias-flip    3.248  148.59     ``-``      ``-``  run stopped (P2), optimum
+bias-flip    3.30   148.56     ``-``      ``-``  run stopped (P2)
+===========  =====  =========  =========  =====  ======================
+
+Flip efficiency of each direction, from single flips:
+
+=====  ========  =========  =========  ===========
+VRECT  VN        Predicted  Simulated  Ring (us)
+=====  ========  =========  =========  ===========
+1.50   rising    0.869      0.873      15.57
+1.50   falling   0.866      0.857      15.74
+2.50   rising    0.693      0.653      12.84
+2.50   falling   0.804      0.782      16.59
+3.30   rising    0.515      0.427      11.45
+3.30   falling   0.709      0.687      17.64
+=====  ========  =========  =========  ===========
+
+Bias-flip power, in uW, from the charge balance on the predicted and on the
+simulated flips:
+
+=====  =========  ===============  =====
+VRECT  Predicted  Simulated flips  Ratio
+=====  =========  ===============  =====
+1.50   95.51      95.41            0.999
+2.50   138.75     135.55           0.977
+3.30   148.56     139.54           0.939
+=====  =========  ===============  =====
+
+With the former 1100/0.5 switch the periodic run at VRECT = 1.5 V did
+complete, at 94.57 uW against 95.45 uW predicted (ratio 0.991), while the
+runs at 2.5 V and 3.3 V stopped in the same way.
+
+Every periodic bias-flip run above 1.5 V stopped with "Timestep too small"
+where a bridge diode passes 0.1 V forward (kit trap P2, Bridge diode trap
+and stand-in, section 6), so the 15 % proof of the bias-flip power at
+VRECT = 3.3 V is not made. It is listed in ``signoff/pending``. The flips
+themselves run, and the last table holds the charge balance on the simulated
+flips against the same balance on the predicted ones. The rising flip at
+3.3 V is overstated by about 0.1 in gamma, which the charge balance turns
+into 6 % of power at that point.
+
+6. Run time
+===========
+
+``benchmarks/size_speed.py`` times ``lectern-flip size`` against a brute
+ngspice sweep of the switch over the same 164 candidates (41 finger counts
+at four lengths, leakage at ff_hot on the combined library and on-resistance
+at ss_hot), in one run on the 8-core machine. Both chose 92 fingers at
+L = 1.0 um.
+
+=============================  ========
+Run                            Time (s)
+=============================  ========
+``lectern-flip size``, tables  0.76
+cached
+``lectern-flip size`` with a   6.13
+fresh table sweep
+brute ngspice sweep            5.30
+=============================  ========
+
+The brute sweep takes 6.9 times the sizing run on cached tables, and 0.86
+times a run that sweeps its tables afresh. The tables serve every later
+sizing, so the second ratio is paid once.

@@ -8,11 +8,13 @@ off-chip 820 uH inductor at each zero crossing of the source current, so that
 its charge is inverted instead of lost. The control runs from 3.3 V within
 1.5 uA. The next block is `ssadc`, an 8-bit single-slope ADC.
 
-The Python package `lectern_flip` holds the source model, the hand formulas
-and the stand-in runner of the project's own benches. The cells are drawn in
-xschem (`design/biasflip/xschem/`) and laid out by Magic Tcl
-(`design/biasflip/layout/`) from one parameter file,
-`design/biasflip/params.tcl`.
+The Python package `lectern_flip` is the sizing tool. It sweeps its own
+gm/ID tables and diode law from the kit, models the power of both
+rectifiers, sizes the cells and writes the one parameter file,
+`design/biasflip/params.tcl`, from which the cells are drawn in xschem
+(`design/biasflip/xschem/`) and laid out by Magic Tcl
+(`design/biasflip/layout/`). Its main job is `lectern-flip size` on the
+source of the specification.
 
 ## 1. Set-up
 
@@ -20,8 +22,19 @@ Two commands, from a clone of the repository:
 
 | Command | What it does |
 | --- | --- |
-| `make run` | installs the package, builds the netlists and layouts from source and signs them off |
-| `make test` | installs the package, builds, extracts, runs every test, then `signoff run` on both configurations |
+| `make run` | installs the package, sizes the cells with `lectern-flip size`, builds the netlists and layouts from source and signs them off |
+| `make test` | installs the package, builds, extracts, runs every test, then `lectern-flip compare` and `signoff run` on both configurations |
+
+The tool has three commands. Their reports go to `build/sizing/`.
+
+| Command | What it does |
+| --- | --- |
+| `lectern-flip size` | sizes the flip switch, comparator bias, pulse timeout and blanking, writes `params.tcl` and `benches/sizes.spice` |
+| `lectern-flip predict` | power of the full bridge and the bias-flip rectifier against VRECT at Voc 2 V and 3 V, as a table and PNG plots |
+| `lectern-flip compare` | the predicted power against ngspice on the power stage at four values of VRECT for each rectifier, within 15 % |
+
+`benchmarks/size_speed.py` times `lectern-flip size` against a brute
+ngspice sweep of the switch width.
 
 Each installs what it needs with pip. Both write only below `build/`.
 
