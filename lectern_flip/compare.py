@@ -6,6 +6,7 @@ import concurrent.futures
 import dataclasses
 import math
 import os
+import types
 from pathlib import Path
 
 from lectern_flip import diode, gmid, power, render, source, standin
@@ -128,6 +129,12 @@ def run(corner="tt", params=PARAMS, netlists=NETLISTS, runs=RUNS, workers=None, 
         if not path.is_file():
             raise CompareError(f"no netlist at {path}; run make netlist first")
     runs = Path(runs)
+
+    # the switch and selector take the sizes of the parameter file
+    values = render.read_params(params)
+    sizes = types.SimpleNamespace(variables=lambda: values)
+    netlists = [render.size_netlist(path, sizes, runs / "netlists" / path.name) if path.stem in render.SIZED else path
+                for path in netlists]
     decks = runs / "decks"
     decks.mkdir(parents=True, exist_ok=True)
     workers = min(workers or os.cpu_count() or 1, os.cpu_count() or 1)
