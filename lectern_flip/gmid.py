@@ -184,27 +184,10 @@ def library_lines(corner, limits=LIMITS):
 
 def library_hash(names, limits=LIMITS):
     """Digest of every combined library file that the named corners read."""
-    base = kit.folder()
-    pending, found = [base / COMBINED], set()
+    pending = [kit.folder() / COMBINED]
     for name in names:
         pending += [Path(match[2]) for line in library_lines(name, limits) if (match := kit.INCLUDE.match(line))]
-    while pending:
-        file = pending.pop().resolve()
-        if file in found:
-            continue
-        if not file.is_file():
-            raise GmidError(f"the combined library includes {file}, which does not exist")
-        found.add(file)
-        for match in kit.INCLUDE.finditer(file.read_text(errors="replace")):
-            if match[1].lower() != "lib" or match[3]:
-                pending.append(file.parent / match[2])
-
-    digest = hashlib.sha256()
-    for file in sorted(found):
-        label = file.relative_to(base) if file.is_relative_to(base) else file
-        digest.update(str(label).encode() + b"\0")
-        digest.update(hashlib.sha256(file.read_bytes()).digest())
-    return digest.hexdigest()
+    return kit.files_hash(kit.included(pending, "the combined library and its sections"))
 
 
 def leakage_deck(corner, settings=SETTINGS, limits=LIMITS):

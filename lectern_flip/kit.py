@@ -108,21 +108,15 @@ def model_lines(name, limits=LIMITS):
     return lines + [f".temp {settings['temp']}"]
 
 
-def model_files(names, limits=LIMITS):
-    """The library and every file that the sections of the named corners include."""
-    path = library()
-    pending, found = [path], set()
-    for name in names:
-        for line in model_lines(name, limits):
-            if match := INCLUDE.match(line):
-                pending.append(Path(match[2]))
-
+def included(files, what="the kit's models"):
+    """The files given and every file that they include, sorted."""
+    pending, found = list(files), set()
     while pending:
-        file = pending.pop().resolve()
+        file = Path(pending.pop()).resolve()
         if file in found:
             continue
         if not file.is_file():
-            raise KitError(f"the kit's models include {file}, which does not exist")
+            raise KitError(f"{what} include {file}, which does not exist")
         found.add(file)
         for match in INCLUDE.finditer(file.read_text(errors="replace")):
             # a .lib with one word opens a section and names no file
@@ -131,14 +125,29 @@ def model_files(names, limits=LIMITS):
     return sorted(found)
 
 
-def model_hash(names, limits=LIMITS):
+def model_files(names, limits=LIMITS):
+    """The library and every file that the sections of the named corners include."""
+    pending = [library()]
+    for name in names:
+        for line in model_lines(name, limits):
+            if match := INCLUDE.match(line):
+                pending.append(Path(match[2]))
+    return included(pending)
+
+
+def files_hash(files):
+    """Digest of the files' names below the kit and their contents."""
     base = folder()
     digest = hashlib.sha256()
-    for file in model_files(names, limits):
+    for file in files:
         label = file.relative_to(base) if file.is_relative_to(base) else file
         digest.update(str(label).encode() + b"\0")
         digest.update(hashlib.sha256(file.read_bytes()).digest())
     return digest.hexdigest()
+
+
+def model_hash(names, limits=LIMITS):
+    return files_hash(model_files(names, limits))
 
 
 # ---------------------------------------------------------------------------
