@@ -47,6 +47,12 @@ down. The drop of the switch at each point of the ring comes from the
 table's I-V at that gate drive, and gamma from the loss weighted over a half
 sine of current.
 
+Neither the schematic nor the extracted netlist carries the junctions of the
+VLOW p-well to its deep n-well or of the upper diodes' deep n-wells to the
+substrate, because Magic extracts no well diode. Those capacitances load VN
+and LX in silicon and will shift the division of the terminals away from
+the even split that every simulation here shows.
+
 3. Sizes
 ========
 
