@@ -50,7 +50,7 @@ sine of current.
 Neither the schematic nor the extracted netlist carries the junctions of the
 VLOW p-well to its deep n-well or of the upper diodes' deep n-wells to the
 substrate, because Magic extracts no well diode. Those capacitances load VN
-and LX in silicon and will shift the division of the terminals away from
+and LX in silicon and can shift the division of the terminals away from
 the even split that every simulation here shows.
 
 3. Sizes
