@@ -26,7 +26,7 @@ DEVICES  = {"nfet_g5v0d10v5": 1, "pfet_g5v0d10v5": -1}
 RESISTOR = "sky130_fd_pr__res_xhigh_po_1p41"
 MIM      = "sky130_fd_pr__cap_mim_m3_1"
 SELECTOR = "nfet_g5v0d10v5"
-COMBINED = Path(standin.LIBRARIES["combined"]).relative_to(kit.KIT)
+COMBINED = Path(standin.LIBRARIES["combined"])
 
 # finger geometry as xschem writes it for the layout's devices
 JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
@@ -170,16 +170,10 @@ def library_lines(corner, limits=LIMITS):
     path = kit.folder() / COMBINED
     if not path.is_file():
         raise GmidError(f"kit {path.parents[2].name!r} has no combined model library at {path}")
-    settings = kit.corner(corner, limits)
     try:
-        lines = standin.model_lines(settings, "combined")
-        shipped = standin.library("combined")
-        if len(lines) == 1 and lines[0].startswith(".lib "):
-            lines = list(standin._section(shipped, settings["process"]))
-    except standin.StandinError as error:
+        return kit.model_lines(corner, limits, "combined")
+    except kit.KitError as error:
         raise GmidError(str(error)) from None
-    lines = [line.replace(str(shipped.parent), str(path.parent)) for line in lines]
-    return lines + [f".temp {settings['temp']}"]
 
 
 def library_hash(names, limits=LIMITS):

@@ -23,12 +23,12 @@ from lectern_flip import standin
 ROOT    = standin.ROOT
 LIMITS  = standin.LIMITS
 RUNS    = ROOT / "build" / "runs"
-KIT     = "sky130A"
+KIT     = standin.KIT
 MINUTES = 10
 
-# The combined library stalls the bridge transients, so every run loads the
-# kit's ngspice library.
-LIBRARY = Path("libs.tech", "ngspice", "sky130.lib.spice")
+# The combined library stalls the bridge transients, so runs load the kit's
+# ngspice library unless they ask for another.
+LIBRARY = Path(standin.LIBRARIES["ngspice"])
 
 INCLUDE  = re.compile(r"""(?im)^[ \t]*\.(include|inc|lib)[ \t]+["']?([^"'\s]+)["']?(?:[ \t]+(\S+))?""")
 WRAPPED  = re.compile(r"^[vi]\((@.*)\)$")
@@ -90,21 +90,11 @@ def corner(name, limits=LIMITS):
         return standin.corner(name, limits)
 
 
-def model_lines(name, limits=LIMITS):
+def model_lines(name, limits=LIMITS, models="ngspice"):
     """Model cards and temperature of one corner of the limits file."""
-    path = library()
     settings = corner(name, limits)
     with _refusals():
-        lines = standin.model_lines(settings, "ngspice")
-        shipped = standin.library("ngspice")
-
-        # A .lib card makes ngspice read every section of the library, about
-        # ten seconds a run, so a typical corner's section is written out too.
-        if len(lines) == 1 and lines[0].startswith(".lib "):
-            lines = list(standin._section(shipped, settings["process"]))
-
-    # standin always reads sky130A, so its paths are moved to the kit named by PDK
-    lines = [line.replace(str(shipped.parent), str(path.parent)) for line in lines]
+        lines = standin.model_lines(settings, models)
     return lines + [f".temp {settings['temp']}"]
 
 

@@ -16,9 +16,10 @@ ROOT   = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "biasflip.limits.toml"
 RUNS   = ROOT / "build" / "standin"
 
+KIT         = "sky130A"
 LIBRARIES   = {
-    "ngspice":  "sky130A/libs.tech/ngspice/sky130.lib.spice",
-    "combined": "sky130A/libs.tech/combined/sky130.lib.spice",
+    "ngspice":  "libs.tech/ngspice/sky130.lib.spice",
+    "combined": "libs.tech/combined/sky130.lib.spice",
 }
 KIT_FILE    = re.compile(r"/libs\.tech/|/sky130_fd_pr/|sky130\.lib\.spice$")
 TYPICAL_RC  = "res_typical__cap_typical"
@@ -73,11 +74,12 @@ def corner(name, limits=LIMITS):
 def library(name="ngspice"):
     if name not in LIBRARIES:
         raise StandinError(f"unknown model library {name!r}; known are {', '.join(LIBRARIES)}")
-    if "PDK_ROOT" not in os.environ:
+    if not os.environ.get("PDK_ROOT"):
         raise StandinError("PDK_ROOT is not set")
-    path = Path(os.environ["PDK_ROOT"], LIBRARIES[name])
+    kit = os.environ.get("PDK") or KIT
+    path = Path(os.environ["PDK_ROOT"], kit, LIBRARIES[name])
     if not path.is_file():
-        raise StandinError(f"no model library at {path}")
+        raise StandinError(f"no model library at {path} (PDK={kit})")
     return path
 
 
@@ -102,14 +104,16 @@ def model_lines(settings, name="ngspice"):
     res, cap = (PASSIVE.get(settings.get(part, "typ")) for part in ("res", "cap"))
     if None in (res, cap):
         raise StandinError(f"res and cap are each typ, low or high, not {settings.get('res')!r} and {settings.get('cap')!r}")
-    if res == cap == "typical":
-        return [f'.lib "{path}" {process}']
 
-    # The library pairs its resistor and capacitor corners with typical
-    # transistors only, so the process section is written out with the
-    # corner's own passive files in place of the typical ones.
-    passive = f"res_{res}__cap_{cap}"
+    # The section is written out rather than loaded with .lib, which makes
+    # ngspice read every section of the library, about ten seconds a run.
+    # The library also pairs its resistor and capacitor corners with typical
+    # transistors only, so the corner's own passive files replace the typical
+    # ones.
     lines = list(_section(path, process))
+    if res == cap == "typical":
+        return lines
+    passive = f"res_{res}__cap_{cap}"
     if not any(TYPICAL_RC in line for line in lines):
         raise StandinError(f"section {process} of {path.name} names no passive corner to replace")
     lines = [line.replace(TYPICAL_RC, passive) for line in lines]

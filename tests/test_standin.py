@@ -83,9 +83,10 @@ def test_combined_passive_corner_is_swapped():
     assert not any(standin.TYPICAL_RC in line for line in lines)
 
 
-def test_typical_corner_loads_the_section():
-    assert standin.model_lines(standin.corner("tt"), "combined") == [
-        f'.lib "{standin.library("combined")}" tt']
+def test_typical_corner_writes_the_section():
+    lines = standin.model_lines(standin.corner("tt"), "combined")
+    assert any(standin.TYPICAL_RC in line for line in lines)
+    assert not any(line.startswith(".lib ") for line in lines)
 
 
 def test_garbled_passive_corner_fails():
