@@ -190,6 +190,7 @@ class Switch:
     vgs:     np.ndarray
     vds:     np.ndarray
     current: np.ndarray
+    logs:    np.ndarray = dataclasses.field(init=False, repr=False)
 
     @classmethod
     def from_tables(cls, tables, corner, width_um, length_um, device="nfet_g5v0d10v5"):
@@ -197,20 +198,15 @@ class Switch:
         current = tables.arrays["id_w"][index] * width_um
         return cls(np.asarray(tables.vgs, float), np.asarray(tables.vds, float), np.asarray(current, float))
 
-    @property
-    def _logs(self):
-        logs = self.__dict__.get("_cached_logs")
-        if logs is None:
-            logs = np.log(np.maximum(self.current, 1e-30)).T.copy()
-            object.__setattr__(self, "_cached_logs", logs)
-        return logs
+    def __post_init__(self):
+        object.__setattr__(self, "logs", np.log(np.maximum(self.current, 1e-30)).T.copy())
 
     def drop(self, gate, current):
         """Voltage across the pair carrying current with gate over its lower end, inf if it cannot."""
         if gate <= 0 or current <= 0:
             return 0.0 if current <= 0 else math.inf
         gate = min(gate, self.vgs[-1])
-        row = np.array([np.interp(gate, self.vgs, column) for column in self._logs])
+        row = np.array([np.interp(gate, self.vgs, column) for column in self.logs])
         wanted = math.log(current)
         if wanted > row[-1]:
             return math.inf
