@@ -4,6 +4,7 @@
 
 import concurrent.futures
 import dataclasses
+import functools
 import math
 import os
 import types
@@ -74,6 +75,8 @@ def model(corner="tt", params=PARAMS, tables=None, law=None, voc_v=VOC_V):
     switch = power.Switch.from_tables(tables, corner, width, length)
     drop = law.at(corner)
 
+    # each VRECT is met by the optimum search, the rows and the balance
+    @functools.lru_cache(maxsize=None)
     def gammas(vrect_v):
         start = (power.end_voltage(vrect_v, drop, voc_v) - vrect_v) / 2
         return (power.flip_gamma(switch, vrect_v, start, True), power.flip_gamma(switch, vrect_v, start, False))
