@@ -35,10 +35,11 @@ step 6 the ADC.
      - The tool models each flip direction from the capacitive division, and
        the flip bench prints the efficiency of both directions.
      - ``lectern-flip compare`` at tt (Sizing of the biasflip cells, section
-       5): single flips of the power stage give 0.42 (VN rising) and 0.70
-       (VN falling) at 3.3 V against 0.52 and 0.71 predicted. The periodic
-       runs at 3.3 V stop on kit trap P2, so the 15 % proof is listed in
-       ``signoff/pending``. The flip bench of step 3 is not built.
+       5): every periodic point agrees within 15 %, 1.11 at 3.3 V. Single
+       flips with the clamp give 0.71 (VN rising) and 0.67 (VN falling) at
+       3.3 V against 0.52 and 0.71 predicted, because the clamp carries the
+       current left when the switch pinches off. The flip bench of step 3 is
+       not built.
    * - R2
      - LX has no path when the switch opens with current in the inductor, so
        it swings to tens of volts on every mistimed flip.
@@ -129,10 +130,14 @@ step 6 the ADC.
        slowly, the knee of its sidewall charge. The power stage meets it at
        most onsets of conduction.
      - blocks the periodic runs of the power stage on the stand-in
-     - None found. The single flip runs. No kit model file is changed.
+     - The cause is ngspice 45, which takes the sidewall charge past
+       fcs*php with the bottom junction's constant. The stand-in folds each
+       pw2nd sidewall into its area by jsw/js on its copy of the netlist.
+       No kit model file is changed.
      - ``tests/cases/pw2nd_ramp.sp`` and ``tests/test_trap.py`` (a strict
-       expected failure), Bridge diode trap and stand-in, section 6. Listed
-       as ``lectern:proof:compare`` and ``lectern:case:pw2nd_ramp``.
+       expected failure with the sidewall kept), ``tests/test_fold.py``,
+       Bridge diode trap and stand-in, sections 6 and 7. Listed as
+       ``lectern:case:pw2nd_ramp``.
 
 2. Cases of the second review
 =============================

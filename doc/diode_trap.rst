@@ -219,3 +219,47 @@ test fails once the trap is gone and the listed row can be removed. The
 periodic bias-flip runs of ``lectern-flip compare`` meet the trap, which is
 why the proof of the power model is listed in ``signoff/pending``. No model
 file of the kit is copied or changed to get round it.
+
+7. Cause and the sidewall fold
+==============================
+
+The stop comes from ngspice 45, not from the kit's card. Above the forward
+limit fcs*php of its sidewall, the level 3 diode of ngspice 45 writes the
+sidewall depletion charge with the continuation constant F1 of the bottom
+junction (pb = 0.729 V, mj = 0.44), where the sidewall's own constant
+belongs (php = 0.2 V, mjsw = 0.0009). The charge therefore jumps by about
+0.32 V times the sidewall capacitance at 0.1 V forward, 0.9 fC for a 20 um
+square, and a slow crossing leaves Newton no solution on any step shorter
+than the time the circuit takes to supply that charge. A voltage ramp across
+the diode on the kit's library shows the jump as 3.55 fC taken between
+0.098 V and 0.102 V against 2.66 fC over the next 4 mV. Later ngspice
+releases give the sidewall its own constant.
+
+The stand-in therefore folds the sidewall of every pw2nd instance into its
+area. Each ``perim`` (or ``pj``) is set to 0 and its length times jsw/js,
+0.218 um, is added to the area, with jsw and js read from the kit's pw2nd
+card. The saturation current is kept exactly. The knee current and the
+junction capacitance grow with the area by 4.4 % less the sidewall's own
+0.5 %, which is about 20 fF on a bridge diode. The fold is made on the copy
+of the netlist in the run folder, never on a kit file or a netlist of the
+project, and ``--sidewall keep`` turns it off.
+
+The checks below are in ``tests/test_fold.py``.
+
+===========================================  =================================
+Check                                        Result
+===========================================  =================================
+forward current at 0.3, 0.5 and 0.7 V,       within 1 %
+folded against kept
+bridge bench at VRECT = 1.0 V, tt, folded    within 1 %
+against kept
+ramp of section 6, folded                    runs through
+ramp of section 6, kept                      stops, strict expected failure
+===========================================  =================================
+
+With the fold, the periodic runs of ``lectern-flip compare`` complete at
+every point at tt once the power stage carries ``lx_clamp`` (Sizing of the
+biasflip cells, section 5). Without the clamp, LX rings on the inductor
+after each pulse and the runs at VRECT = 3.3 V still stop, which is a
+property of the bench, not of the diode.
+

@@ -119,9 +119,12 @@ much to take from these ratios.
 VRECT, one flip of the power stage in each direction at each bias-flip
 point (``flip_once.sp``), and four periods of the power stage with an ideal
 gate pulse (``compare.sp``), each pulse ending at the ring time of its
-direction from the single flips. The gate is driven to VDD from ground, as
-the planned pull-up does. The figures below are from that command at tt with
-the sizes of section 3.
+direction from the single flips. The power stage holds the bridge, the
+switch with its body selector and ``lx_clamp``. The gate is driven to VDD
+from ground, as the planned pull-up does. The stand-in folds each pw2nd
+sidewall into its area (Bridge diode trap and stand-in, section 7). The
+figures below are from that command at tt with the sizes of section 3, run
+on the working tree of commit aaa7254 with the fold and the clamp added.
 
 Power into VRECT, in uW, at Voc = 3 V:
 
@@ -129,13 +132,13 @@ Power into VRECT, in uW, at Voc = 3 V:
 Rectifier    VRECT  Predicted  Simulated  Ratio  Verdict
 ===========  =====  =========  =========  =====  ======================
 full bridge  0.50   16.36      16.75      1.024  within 15 %
-full bridge  0.95   20.99      21.67      1.033  within 15 %, optimum
-full bridge  1.00   20.92      21.64      1.034  within 15 %
-full bridge  1.50   13.96      14.94      1.070  within 15 %
-bias-flip    1.50   95.51      ``-``      ``-``  run stopped (P2)
-bias-flip    2.50   138.75     ``-``      ``-``  run stopped (P2)
-bias-flip    3.248  148.59     ``-``      ``-``  run stopped (P2), optimum
-bias-flip    3.30   148.56     ``-``      ``-``  run stopped (P2)
+full bridge  0.95   20.99      21.68      1.033  within 15 %, optimum
+full bridge  1.00   20.92      21.64      1.035  within 15 %
+full bridge  1.50   13.96      14.95      1.071  within 15 %
+bias-flip    1.50   95.51      94.75      0.992  within 15 %
+bias-flip    2.50   138.75     143.95     1.038  within 15 %
+bias-flip    3.248  148.59     164.48     1.107  within 15 %, optimum
+bias-flip    3.30   148.56     165.22     1.112  within 15 %
 ===========  =====  =========  =========  =====  ======================
 
 Flip efficiency of each direction, from single flips:
@@ -143,12 +146,12 @@ Flip efficiency of each direction, from single flips:
 =====  ========  =========  =========  ===========
 VRECT  VN        Predicted  Simulated  Ring (us)
 =====  ========  =========  =========  ===========
-1.50   rising    0.869      0.873      15.57
-1.50   falling   0.866      0.857      15.74
-2.50   rising    0.693      0.653      12.84
-2.50   falling   0.804      0.782      16.59
-3.30   rising    0.515      0.427      11.45
-3.30   falling   0.709      0.687      17.64
+1.50   rising    0.869      0.877      15.58
+1.50   falling   0.866      0.852      15.75
+2.50   rising    0.693      0.843      15.13
+2.50   falling   0.804      0.771      16.61
+3.30   rising    0.515      0.710      14.39
+3.30   falling   0.709      0.674      17.66
 =====  ========  =========  =========  ===========
 
 Bias-flip power, in uW, from the charge balance on the predicted and on the
@@ -157,23 +160,21 @@ simulated flips:
 =====  =========  ===============  =====
 VRECT  Predicted  Simulated flips  Ratio
 =====  =========  ===============  =====
-1.50   95.51      95.41            0.999
-2.50   138.75     135.55           0.977
-3.30   148.56     139.54           0.939
+1.50   95.51      95.38            0.999
+2.50   138.75     144.85           1.044
+3.30   148.56     161.82           1.089
 =====  =========  ===============  =====
 
-With the former 1100/0.5 switch the periodic run at VRECT = 1.5 V did
-complete, at 94.57 uW against 95.45 uW predicted (ratio 0.991), while the
-runs at 2.5 V and 3.3 V stopped in the same way.
-
-Every periodic bias-flip run above 1.5 V stopped with "Timestep too small"
-where a bridge diode passes 0.1 V forward (kit trap P2, Bridge diode trap
-and stand-in, section 6), so the 15 % proof of the bias-flip power at
-VRECT = 3.3 V is not made. It is listed in ``signoff/pending``. The flips
-themselves run, and the last table holds the charge balance on the simulated
-flips against the same balance on the predicted ones. The rising flip at
-3.3 V is overstated by about 0.1 in gamma, which the charge balance turns
-into 6 % of power at that point.
+Every point agrees within 15 %, so the proof of release 0.1 is made at tt.
+The model understates the rising flip above 2 V. Once VN passes about
+2.3 V the switch loses its overdrive and pinches off with current left in
+the inductor. That current then flows through the upper clamp diode into
+VRECT while VP goes on falling, so the flip goes further than the switch
+alone allows and the residue is harvested. The model has no clamp path,
+which is why the simulated power at 3.3 V is 11 % above the prediction.
+Without the clamp, the same single flips give 0.427 at 3.3 V, LX rings on
+the inductor after each pulse, and the periodic runs at 3.248 V and 3.3 V
+stop with "Timestep too small".
 
 6. Run time
 ===========

@@ -25,7 +25,7 @@ VOC_V     = 3.0
 BRIDGE_V   = (0.5, 1.0, 1.5)
 BIASFLIP_V = (1.5, 2.5, 3.3)
 
-CELLS = ("bridge", "power_switch", "flip_switch", "body_select")
+CELLS = ("bridge", "power_switch", "flip_switch", "body_select", "lx_clamp")
 
 
 class CompareError(RuntimeError):

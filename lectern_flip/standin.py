@@ -23,6 +23,8 @@ LIBRARIES   = {
 }
 KIT_FILE    = re.compile(r"/libs\.tech/|/sky130_fd_pr/|sky130\.lib\.spice$")
 TYPICAL_RC  = "res_typical__cap_typical"
+DIODE       = "sky130_fd_pr__diode_pw2nd_05v5"
+DIODE_MODEL = f"libs.ref/sky130_fd_pr/spice/{DIODE}.model.spice"
 PASSIVE     = {"typ": "typical", "typical": "typical", "low": "low", "high": "high"}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
@@ -125,6 +127,69 @@ def model_lines(settings, name="ngspice"):
 
 
 # ---------------------------------------------------------------------------
+# Sidewall fold
+# ---------------------------------------------------------------------------
+
+# ngspice 45 takes the forward charge of a diode sidewall past fcs*php with
+# the bottom junction's coefficient F1, so the pw2nd charge jumps by about
+# 1 fC at 0.1 V forward and slow crossings stop the transient (kit trap P2).
+# The stand-in moves each pw2nd perimeter into its area by jsw/js, which keeps
+# the saturation current and changes the junction capacitance by under 4 %.
+
+def sidewall_ratio():
+    """Area in um2 that carries the saturation current of 1 um of pw2nd sidewall."""
+    kit = os.environ.get("PDK") or KIT
+    path = Path(os.environ.get("PDK_ROOT", ""), kit, DIODE_MODEL)
+    if not os.environ.get("PDK_ROOT") or not path.is_file():
+        raise StandinError(f"no pw2nd model at {path} (PDK={kit})")
+    values = {}
+    for name in ("js", "jsw"):
+        match = re.search(rf"(?im)^\+\s*{name}\s*=\s*([-+0-9.eE]+)\s*(;|$)", path.read_text())
+        if not match:
+            raise StandinError(f"{path} gives no plain {name}")
+        values[name] = float(match[1])
+    if values["js"] <= 0 or values["jsw"] < 0:
+        raise StandinError(f"{path} gives js {values['js']} and jsw {values['jsw']}")
+    return values["jsw"] / values["js"]
+
+
+def _number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return None
+
+
+def fold_sidewalls(text, ratio):
+    """Cards of text with every pw2nd perimeter moved into its area."""
+    cards = []
+    for card in _cards(text):
+        words = card.split()
+        if DIODE not in (word.lower() for word in words[1:]) or not words[0][0] in "xXdD":
+            cards.append(card)
+            continue
+        values = {}
+        for word in words:
+            match = re.fullmatch(r"(?i)(area|perim|pj)=(\S+)", word)
+            if match:
+                values[match[1].lower()] = match[2].strip("{}'")
+        perimeter = values.get("perim", values.get("pj"))
+        if perimeter is None:
+            cards.append(card)
+            continue
+        if "area" not in values:
+            raise StandinError(f"pw2nd card with a perimeter and no area: {card.strip()!r}")
+        area, length = _number(values["area"]), _number(perimeter)
+        if area is not None and length is not None:
+            folded = f"area={area + ratio * length:.6g}"
+        else:
+            folded = f"area={{({values['area']})+{ratio:.6g}*({perimeter})}}"
+        kept = [word for word in words if not re.fullmatch(r"(?i)(area|perim|pj)=\S+", word)]
+        cards.append(" ".join(kept + [folded, "perim=0"]))
+    return "\n".join(cards)
+
+
+# ---------------------------------------------------------------------------
 # Deck and netlist
 # ---------------------------------------------------------------------------
 
@@ -189,7 +254,7 @@ def bench_text(deck, cells):
     return "\n".join(kept)
 
 
-def write_deck(deck, netlists, name, settings, folder, models="ngspice"):
+def write_deck(deck, netlists, name, settings, folder, models="ngspice", sidewall="fold"):
     deck, netlists = Path(deck), [Path(netlist) for netlist in netlists]
     texts = []
     for netlist in netlists:
@@ -198,6 +263,11 @@ def write_deck(deck, netlists, name, settings, folder, models="ngspice"):
             raise StandinError(f"{netlist} defines no subcircuit")
     cells = "\n".join(texts)
     body = bench_text(deck, subcircuits(cells))
+    if sidewall == "fold":
+        ratio = sidewall_ratio()
+        cells, body = fold_sidewalls(cells, ratio), fold_sidewalls(body, ratio)
+    elif sidewall != "keep":
+        raise StandinError(f"sidewall is fold or keep, not {sidewall!r}")
 
     (folder / "cells.spice").write_text(cells + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -233,7 +303,8 @@ def figures(log):
     return found
 
 
-def simulate(deck, netlist, corner_name="tt", limits=LIMITS, runs=RUNS, minutes=10, models="ngspice"):
+def simulate(deck, netlist, corner_name="tt", limits=LIMITS, runs=RUNS, minutes=10, models="ngspice",
+             sidewall="fold"):
     """Run deck on one cell netlist, or on a list of them, at one corner."""
     netlists = [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
     if not netlists:
@@ -245,7 +316,7 @@ def simulate(deck, netlist, corner_name="tt", limits=LIMITS, runs=RUNS, minutes=
     folder = Path(runs) / Path(deck).stem
     folder.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{corner_name}_{Path(netlists[0]).stem}_", dir=folder))
-    path = write_deck(deck, netlists, corner_name, settings, folder, models)
+    path = write_deck(deck, netlists, corner_name, settings, folder, models, sidewall)
 
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     try:
@@ -277,10 +348,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--models", default="ngspice", choices=sorted(LIBRARIES))
+    parser.add_argument("--sidewall", default="fold", choices=("fold", "keep"))
     arguments = parser.parse_args(argv)
     try:
         run = simulate(arguments.deck, arguments.netlist, arguments.corner, arguments.limits,
-                       models=arguments.models)
+                       models=arguments.models, sidewall=arguments.sidewall)
     except StandinError as error:
         print(f"standin: {error}", file=sys.stderr)
         return 1

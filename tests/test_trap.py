@@ -17,7 +17,7 @@ CELLS = CASES / "bridge.spice"
 def _ramp(tmp_path, perim):
     deck = tmp_path / f"pw2nd_ramp_{perim}.sp"
     deck.write_text(re.sub(r"(?m)^\.param perim = \d+", f".param perim = {perim}", RAMP.read_text()))
-    return standin.simulate(deck, CELLS, "tt", runs=tmp_path)
+    return standin.simulate(deck, CELLS, "tt", runs=tmp_path, sidewall="keep")
 
 
 @pytest.mark.sim

@@ -37,6 +37,7 @@ vrect vrect 0     {vrect}
 
 xbridge vp vn vrect 0 bridge
 xswitch lx vn g vlow vrect 0 power_switch
+xclamp  lx vrect 0 lx_clamp
 
 * ---------------------------------------------------------------------------
 * Ideal gate pulse
@@ -57,8 +58,9 @@ egate  g     vlow  vol='(vdd - v(vlow)) * (v(rise) + v(fall))'
 * Four periods from rest, measured over the last two
 * ---------------------------------------------------------------------------
 
-* The run can stop with "Timestep too small" where a bridge diode passes
-* 0.1 V forward slowly (kit trap P2 in the design review table).
+* The stand-in folds the pw2nd sidewalls into their areas (kit trap P2 in
+* the design review table). Without lx_clamp LX rings on the inductor after
+* each pulse and the run stops at 3.3 V.
 .options gmin=1e-10 reltol=1e-3 method=gear
 
 .tran 0.2u 20m 0 0.5u

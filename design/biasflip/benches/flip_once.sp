@@ -38,6 +38,7 @@ vrect vrect 0     {vrect}
 
 xbridge vp vn vrect 0 bridge
 xswitch lx vn g vlow vrect 0 power_switch
+xclamp  lx vrect 0 lx_clamp
 
 * ---------------------------------------------------------------------------
 * Ideal gate pulse
