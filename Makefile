@@ -12,11 +12,14 @@ PARAMS   := $(DESIGN)/params.tcl
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS    := bridge lx_clamp flip_switch body_select power_switch
+LAID_OUT := bridge lx_clamp flip_switch body_select power_switch
+CONTROL  := inv_hv nand2_hv nor2_hv nor3_hv reader bias_ref zc_side zc_comp \
+            zero_current flip_pulse blanking gate_driver biasflip
+CELLS    := $(LAID_OUT) $(CONTROL)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+LAYOUTS  := $(LAID_OUT:%=build/gds/%.gds)
 
-.PHONY: all run test install size compare netlist layout extract wells signoff clean
+.PHONY: all run test install size compare standin standin-samples netlist layout extract wells signoff clean
 
 all: netlist layout
 
@@ -48,6 +51,19 @@ compare: install netlist
 	elif [ $$status -ne 0 ]; then exit $$status; fi
 
 # ---------------------------------------------------------------------------
+# Transient rows on the stand-in
+# ---------------------------------------------------------------------------
+
+# The flip bench runs on the schematic of the block at every corner and
+# amplitude of its rows. The 40 mismatch samples take about 40 minutes on
+# eight cores, so they have their own target outside the test run.
+standin: install netlist
+	$(PYTHON) -m lectern_flip.rows
+
+standin-samples: install netlist
+	$(PYTHON) -m lectern_flip.rows --samples
+
+# ---------------------------------------------------------------------------
 # Schematic netlists
 # ---------------------------------------------------------------------------
 
@@ -61,6 +77,9 @@ build/netlist/%.spice: $(DESIGN)/xschem/%.sch $(PARAMS) $(wildcard $(DESIGN)/xsc
 	  -o build/netlist -N $*.spice $< > build/netlist/$*.xschem.txt 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@ has a missing symbol"; exit 1; }
+
+# rebuilt on any schematic edit because the netlist carries every child cell
+$(CONTROL:%=build/netlist/%.spice): $(wildcard $(DESIGN)/xschem/*.sch)
 
 netlist: $(NETLISTS)
 
@@ -116,6 +135,7 @@ run: install size netlist layout wells signoff
 test: install netlist layout extract
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) compare
+	$(MAKE) standin
 	$(MAKE) signoff
 
 clean:

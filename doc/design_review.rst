@@ -38,8 +38,11 @@ step 6 the ADC.
        5): every periodic point agrees within 15 %, 1.11 at 3.3 V. Single
        flips with the clamp give 0.71 (VN rising) and 0.67 (VN falling) at
        3.3 V against 0.52 and 0.71 predicted, because the clamp carries the
-       current left when the switch pinches off. The flip bench of step 3 is
-       not built.
+       current left when the switch pinches off. The flip bench on the
+       schematic of the whole block gives 0.75 to 0.83 with VN rising and
+       0.44 to 0.68 with VN falling over the corners (Flip control of the
+       biasflip rectifier, section 4), so the bootstrapped gate drive stays
+       the rival design for the falling direction.
    * - R2
      - LX has no path when the switch opens with current in the inductor, so
        it swings to tens of volts on every mistimed flip.
@@ -48,22 +51,35 @@ step 6 the ADC.
        EN gates only the start of a pulse.
      - the cell passes drc, lvs and pex in ``signoff run
        signoff/biasflip.toml``. The overvoltage bench, which leaves the clamp
-       out, shows LX at +26 V and -19 V (section 4). The rows lx_swing_high
-       and lx_swing_low wait for the flip bench (step 3).
+       out, shows LX at +26 V and -19 V (section 4). On the schematic of the
+       whole block, ``make standin`` gives LX from -0.84 V to 4.23 V over the
+       seven corners at both amplitudes. ``benches/en_cut.sp`` drops EN 5 us
+       into every pulse: at tt the pulses keep their widths (15.8 to 19.8 us
+       against 15.7 to 19.9 us) and flips (0.82 and 0.61 against 0.82 and
+       0.61). Flip control of the biasflip rectifier, sections 4 and 5.
    * - R3
      - A pulse timed by an RC delay spreads by 1.73 over the corners, so the
        width error reaches 0.33 to 0.42 and power_ratio_3v falls to about 2.8.
      - likely blocks power_ratio_3v
      - The pulse ends at the zero crossing of the switch current. The
        current-starved delay is only the maximum width.
-     - not covered yet (step 3, ``zero_current`` and the flip bench)
+     - ``zero_current`` and the flip bench (Flip control of the biasflip
+       rectifier, section 4): flips with VN rising end within 0.2 mA of the
+       current zero. Flips with VN falling at VRECT = 3.3 V end at the
+       maximum width of 19 to 21 us with 10 to 16 mA left, which the clamp
+       carries into VRECT, because VN stays above VDD and the switch loses
+       its overdrive (R1).
    * - R4
      - A static gate on a slow one-shot ramp conducts through both devices at
        its threshold, 0.8 to 3.8 uA at 400 flips/s.
      - blocks control_current
      - Every ramp and comparator output is read by a current-starved Schmitt
        stage or long-channel inputs, each with a budget line.
-     - not covered yet (step 3)
+     - every ramp and comparator output of the control is read by
+       ``reader``, a Schmitt stage starved at 10 nA and 40 nA, then an
+       L = 8 um inverter. The flip bench gives at most 0.279 uA of control
+       current over the corners, with the current of each cell in Flip
+       control of the biasflip rectifier, section 4.
    * - R5
      - A 1600/0.5 um switch leaks 7.8 to 14.6 nA at ff_hot against 10 nA.
      - blocks switch_leakage
@@ -81,28 +97,37 @@ step 6 the ADC.
      - degrades control_current
      - PMOS inputs with sources on VDD and a cross-coupled NMOS latch in the
        VLOW well.
-     - not covered yet (step 3, the operating point at VLOW = -0.7 V)
+     - ``benches/level_shift.sp`` at ff_hot: 1.65 nA from the driver supply
+       with VLOW at -0.7 V and the pull-down on (0.044 nA at tt).
    * - R7
      - VLOW rises to about 2.5 V during a flip, so a driver between VLOW and
        VDD loses its pull-up and the gate floats.
      - puts the pulse rows at risk
      - The pull-up is driven from the VSS..VDD domain and only the pull-down
        sits on VLOW.
-     - not covered yet (step 3, the flip bench prints the least VDD - VLOW)
+     - the flip bench prints the least VDD - VLOW and the gate droop. VLOW
+       reaches VDD in flips with VN falling at VRECT = 3.3 V (least
+       VDD - VLOW -0.012 V at ff_cold), while the gate stays within 0.24 V
+       of VDD at every corner, so the pull-up holds the gate.
    * - R8
      - Three of the specified faults may survive a design that meets its
        budgets.
      - the fault entries may not fail
      - The patches stay as specified. A survivor is listed with its
        analysis, and the design is never weakened to catch it.
-     - the guard-ring fault is an entry and is caught by lvs. The other three
-       are listed in ``signoff/pending`` (steps 3 and 4).
+     - the guard-ring fault is an entry and is caught by lvs. The stand-in
+       runs no_blanking and mirror_times_four on patched copies at tt
+       (``make standin``): no_blanking is caught with 7 pulses in a half
+       cycle, and mirror_times_four survives at 0.261 uA, listed in
+       ``signoff/pending``. The quarter-width fault waits for the power
+       bench.
    * - R9
      - A full VRECT search at every corner overruns the CI budget.
      - blocks the CI time budget
      - Five points a rectifier, a parabola through the best three, two
        periods a point, one ngspice process a corner.
-     - not covered yet (step 3, the power bench and its recorded run time)
+     - not covered yet: the power bench is not built, so its run time is
+       not recorded. One flip bench run of 15 ms takes about 8 minutes.
    * - R10
      - The bridge drop in the kit is 0.50 to 0.68 V at 50 to 100 uA, not
        0.45 V.

@@ -39,8 +39,9 @@ SPICEINIT = """\
 set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
-set rndseed=1
+set rndseed={seed}
 """
+MISMATCH = "_mm"
 
 
 class StandinError(RuntimeError):
@@ -99,10 +100,10 @@ def _section(path, name):
             yield line
 
 
-def model_lines(settings, name="ngspice"):
+def model_lines(settings, name="ngspice", mismatch=False):
     """The cards that load the kit's models for one corner of the limits file."""
     path = library(name)
-    process = settings["process"]
+    process = settings["process"] + (MISMATCH if mismatch else "")
     res, cap = (PASSIVE.get(settings.get(part, "typ")) for part in ("res", "cap"))
     if None in (res, cap):
         raise StandinError(f"res and cap are each typ, low or high, not {settings.get('res')!r} and {settings.get('cap')!r}")
@@ -254,7 +255,7 @@ def bench_text(deck, cells):
     return "\n".join(kept)
 
 
-def write_deck(deck, netlists, name, settings, folder, models="ngspice", sidewall="fold"):
+def write_deck(deck, netlists, name, settings, folder, models="ngspice", sidewall="fold", seed=None):
     deck, netlists = Path(deck), [Path(netlist) for netlist in netlists]
     texts = []
     for netlist in netlists:
@@ -270,10 +271,11 @@ def write_deck(deck, netlists, name, settings, folder, models="ngspice", sidewal
         raise StandinError(f"sidewall is fold or keep, not {sidewall!r}")
 
     (folder / "cells.spice").write_text(cells + "\n")
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(seed=1 if seed is None else seed))
     header = [
-        f"* {deck.stem} at {name}, {', '.join(netlist.name for netlist in netlists)}",
-        *model_lines(settings, models),
+        f"* {deck.stem} at {name}{'' if seed is None else f', mismatch sample {seed}'}, "
+        f"{', '.join(netlist.name for netlist in netlists)}",
+        *model_lines(settings, models, mismatch=seed is not None),
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",
         ".include cells.spice",
@@ -304,7 +306,7 @@ def figures(log):
 
 
 def simulate(deck, netlist, corner_name="tt", limits=LIMITS, runs=RUNS, minutes=10, models="ngspice",
-             sidewall="fold"):
+             sidewall="fold", seed=None):
     """Run deck on one cell netlist, or on a list of them, at one corner."""
     netlists = [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
     if not netlists:
@@ -313,10 +315,12 @@ def simulate(deck, netlist, corner_name="tt", limits=LIMITS, runs=RUNS, minutes=
         if not Path(path).is_file():
             raise StandinError(f"no {what} at {path}")
     settings = corner(corner_name, limits)
+    if seed is not None and not (isinstance(seed, int) and seed > 0):
+        raise StandinError(f"a mismatch seed is a positive whole number, not {seed!r}")
     folder = Path(runs) / Path(deck).stem
     folder.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{corner_name}_{Path(netlists[0]).stem}_", dir=folder))
-    path = write_deck(deck, netlists, corner_name, settings, folder, models, sidewall)
+    path = write_deck(deck, netlists, corner_name, settings, folder, models, sidewall, seed)
 
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     try:

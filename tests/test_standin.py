@@ -115,3 +115,18 @@ def test_netlists_are_joined(tmp_path):
     cells = (tmp_path / "cells.spice").read_text()
     assert standin.subcircuits(cells) == {"bridge", "clamp"}
     assert "bridge.spice, clamp.spice" in path.read_text().split("\n")[0]
+
+
+# ---------------------------------------------------------------------------
+# Mismatch samples
+# ---------------------------------------------------------------------------
+
+def test_sample_loads_the_mismatch_section():
+    lines = standin.model_lines(standin.corner("tt"), mismatch=True)
+    assert lines[0] == ".param mc_mm_switch=1"
+
+
+@pytest.mark.parametrize("seed", [0, -3, 1.5, "7"])
+def test_bad_seed_fails(tmp_path, seed):
+    with pytest.raises(standin.StandinError, match="seed"):
+        standin.simulate(DECK, CELLS, "tt", runs=tmp_path, seed=seed)

@@ -1,0 +1,145 @@
+flip bench with EN cut in every pulse
+* ---------------------------------------------------------------------------
+* en_cut.sp  EN falling in the middle of every flip pulse
+* ---------------------------------------------------------------------------
+
+.param voc   = 3.0
+.param vrect = 3.3
+.param vdd   = 3.3
+.param cp    = 30n
+.param rp    = 600k
+.param freq  = 200
+.param lind  = 820u
+.param rind  = 10
+
+* Numparam has no pi in the kit's compatibility mode, so 2*pi is written out.
+.param ip = {voc*sqrt(1/rp**2 + (6.283185307179586*freq*cp)**2)}
+
+* transducer
+iin   vn    vp    sin(0 {ip} {freq})
+cp    vp    vn    {cp}
+rp    vp    vn    {rp}
+
+* off-chip inductor
+lind  vp    lx_l  {lind}
+rind  lx_l  lx    {rind}
+
+* supplies
+vdd   vdd   0     {vdd}
+vrect vrect 0     {vrect}
+
+* EN falls 5 us after the gate rises, through a 5 us RC on a copy of the
+* gate, and comes back once the gate has been low for a while. EN moves
+* through a 100 ns RC, as from a pin.
+bgate gcopy 0     v=v(xdut.g)
+rcut  gcopy gcut  5k
+ccut  gcut  0     1n
+ben   enb   0     v={vdd}*(v(gcut) < 0.6*{vdd} ? 1 : 0)
+ren   enb   en    10k
+cen   en    0     10p
+
+xdut  vp vn lx vrect vdd 0 en biasflip
+
+* Cp starts where the bridge conducts at the end of a half cycle, so the
+* first zero crossing already gives a comparator edge. From rest at 2 V the
+* bridge never conducts against VRECT, and only the restart timer would
+* start the flips.
+.ic v(vp)={vrect+0.6} v(vn)=-0.6
+
+* ---------------------------------------------------------------------------
+* Three periods from rest, counted over the last two
+* ---------------------------------------------------------------------------
+
+* The logic nodes hold about 10 fC, below the default charge tolerance, so
+* without a tighter chgtol the step is not cut where a latch switches, and
+* the solver can leave a latch in a state that no order of its events
+* reaches. The step is also held at 50 ns.
+.options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-16
+
+.tran 50n 15m 0 50n
+
+.control
+run
+
+* pulses in each half cycle of the source current
+* VLOW nears VDD in a falling flip at high VRECT, so a pulse is counted on
+* the gate against ground, which sits on VLOW between pulses.
+let gate = v(xdut.g)
+let top = 0.85 * mean(v(vdd))
+let flipped = v(vp) - v(vn)
+let sag = v(vdd) - v(xdut.g)
+let room = v(vdd) - v(xdut.vlow)
+let over = v(xdut.vlow) - v(vrect)
+let size = length(gate)
+let rising = (gate[1,size-1] gt top) gt (gate[0,size-2] gt top)
+let times = time[1,size-1]
+let least = 1e9
+let most = 0
+let total = 0
+let start = 5m
+while start < 14.9m
+  let inside = (times ge start) and (times lt start + 2.5m)
+  let count = floor(mean(rising * inside) * length(rising) + 0.5)
+  let least = min(least, count)
+  let most = max(most, count)
+  let total = total + count
+  let start = start + 2.5m
+end
+echo "pulses_least = $&least"
+echo "pulses_most = $&most"
+
+* each pulse after the first period
+let worst_rise = 1e9
+let worst_fall = 1e9
+let droop = 0
+let current_off = 0
+let widest = 0
+let narrowest = 1
+let index = 1
+while index le total
+  set rank = "$&index"
+  meas tran on when gate=$&top rise=$rank td=5m
+  meas tran off when gate=$&top fall=1 td=$&on
+  meas tran before find flipped at=$&on
+  meas tran after find flipped at=$&off
+  meas tran inductor find i(lind) at=$&off
+  let held = on + 1u
+  let last = off - 0.2u
+  if last > held
+    meas tran sagged max sag from=$&held to=$&last
+    let droop = max(droop, sagged)
+  end
+  let gamma = -after / before
+  if before > 0
+    let worst_rise = min(worst_rise, gamma)
+  else
+    let worst_fall = min(worst_fall, gamma)
+  end
+  let current_off = max(current_off, abs(inductor))
+  let widest = max(widest, off - on)
+  let narrowest = min(narrowest, off - on)
+  let index = index + 1
+end
+let worst = min(worst_rise, worst_fall)
+echo "flip_efficiency = $&worst"
+echo "gamma_vn_rising = $&worst_rise"
+echo "gamma_vn_falling = $&worst_fall"
+echo "gate_droop_v = $&droop"
+let current_ma = current_off * 1e3
+echo "inductor_off_ma = $&current_ma"
+let widest_us = widest * 1e6
+let narrowest_us = narrowest * 1e6
+echo "pulse_widest_us = $&widest_us"
+echo "pulse_narrowest_us = $&narrowest_us"
+
+* supply, LX and the VLOW well
+meas tran supply avg i(vdd) from=5m to=15m
+let control = -supply * 1e6
+echo "control_current_ua = $&control"
+meas tran lx_max_v max v(lx)
+meas tran lx_min_v min v(lx)
+meas tran headroom_min_v min room from=5m to=15m
+meas tran vlow_over_vrect_v max over from=5m to=15m
+.endc
+
+.end

@@ -1,0 +1,19 @@
+* ---------------------------------------------------------------------------
+* flip_stub.spice  Known gate pulses and flips for the flip bench's counters
+* ---------------------------------------------------------------------------
+
+* Pulses of 15 us on the gate: two in the half cycle from 5 ms, none in the
+* one from 7.5 ms, one in each of the last two. Across them VP - VN goes
+* from +2 V to -1.5 V, +1.2 V, -0.6 V and +0.54 V, so gamma is 0.75 and 0.5
+* with VN rising and 0.8 and 0.9 with VN falling.
+.subckt biasflip VP VN LX VRECT VDD VSS EN
+vgate G VSS pwl(0 0 5.5m 0 5.5001m 3.3 5.515m 3.3 5.5151m 0
++ 6.0m 0 6.0001m 3.3 6.015m 3.3 6.0151m 0
++ 10.5m 0 10.5001m 3.3 10.515m 3.3 10.5151m 0
++ 13.0m 0 13.0001m 3.3 13.015m 3.3 13.0151m 0)
+vlow VLOW VSS 0
+vflip VP VN pwl(0 2 5.5001m 2 5.515m -1.5 6.0001m -1.5 6.015m 1.2 10.5001m 1.2 10.515m -0.6
++ 13.0001m -0.6 13.015m 0.54)
+vcommon VN VSS 0
+rload LX VSS 1k
+.ends

@@ -23,7 +23,7 @@ Two commands, from a clone of the repository:
 | Command | What it does |
 | --- | --- |
 | `make run` | installs the package, sizes the cells with `lectern-flip size`, builds the netlists and layouts from source and signs them off |
-| `make test` | installs the package, builds, extracts, runs every test, then `lectern-flip compare` and `signoff run` on both configurations |
+| `make test` | installs the package, builds, extracts, runs every test, then `lectern-flip compare`, the transient rows on the stand-in (`make standin`) and `signoff run` on both configurations |
 
 The tool has three commands. Their reports go to `build/sizing/`.
 
@@ -77,6 +77,15 @@ transient are therefore 'tool:' rows in `signoff/pending`, and the project's
 stand-in runner (`python -m lectern_flip.standin`) runs the same decks with
 the kit's `libs.tech/ngspice` library. `doc/diode_trap.rst` records the stall
 and the stand-in figures.
+
+`make standin` runs the flip bench on the schematic of the whole block at
+the seven corners and both amplitudes of its rows (`python -m
+lectern_flip.rows`), prints each row against its limit and fails on a miss
+that `signoff/pending` does not list or on a run that cannot complete. Each
+run holds its step at 50 ns and takes about 7 minutes, so the 14 runs take
+about 15 minutes on eight cores. `make standin-samples` adds the 40 mismatch
+samples of the rows ending in _mc, about 40 minutes more, and is not part
+of `make test`. `doc/control.rst` holds the figures.
 
 ## 4. Repository
 
