@@ -3,9 +3,9 @@
    control.rst  Flip control of biasflip at transistor level
    ---------------------------------------------------------------------------
 
-=====================================
+======================================
 Flip control of the biasflip rectifier
-=====================================
+======================================
 
 1. Design
 =========
@@ -167,6 +167,14 @@ start with VN above VDD, so the switch has little overdrive, the current
 never reverses within the maximum width, and 10 to 16 mA is left for the
 clamp. The gate stays within 0.24 V of VDD through every pulse, while VLOW
 comes within 0.012 V of VDD, and passes it by that much at ff_cold.
+
+Those falling flips end at the maximum width, which the table shows as
+19.1 us to 21.1 us over the corners. The sizing tool predicted 20.4 us at
+ff_hot to 57.2 us at ss_cold (Sizing of the biasflip cells, section 3),
+because it trips the ramp at the nfet threshold with a current that follows
+T over R. The simulated spread of 1.1 against the predicted 2.8 means that
+this delay model does not hold for the drawn reader, and the cause has not
+been traced.
 
 The current of each cell was read from a source of its own in a copy of the
 netlist, at tt and Voc = 3 V, one step before the 0.4 us deglitch was added.

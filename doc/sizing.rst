@@ -1,6 +1,6 @@
-========================================
+=========================================
 lectern-flip sizing of the biasflip cells
-========================================
+=========================================
 
 1. Design
 =========
@@ -59,21 +59,21 @@ the even split that every simulation here shows.
 The sizes below were written by ``lectern-flip size`` on the gm/ID tables of
 format 3 (``build/sizing/report.txt``).
 
-=====================  ==================  ====================================
-Cell                   Size                Figures behind the choice
-=====================  ==================  ====================================
-flip switch            2300/1.0 um,        Ron 2.37 Ohm at ss_hot, 1.68 Ohm at
-                       92 fingers of 25 um tt; leakage 7.97 nA at ff_hot
-                                           against 0.8 x 10 nA; gate charge
-                                           47.8 pC a flip
-zero-crossing          10 nA a branch      delay 2.20 us at ss_cold into
-comparator                                 10.2 fF, costs 0.0002 % of power
-flip pulse timeout     MIM 23 x 23 um,     20.4 us at ff_hot (above 1.3 x
-                       25 nA               15.6 us) to 57.2 us at ss_cold,
-                                           spread 2.80
-blanking               MIM 56 x 56 um,     303 us at ff_hot to 848 us at
-                       10 nA               ss_cold, under a quarter period
-=====================  ==================  ====================================
+=====================  ====================  ====================================
+Cell                   Size                  Figures behind the choice
+=====================  ====================  ====================================
+flip switch            2300/1.0 um,          Ron 2.37 Ohm at ss_hot, 1.68 Ohm at
+                       92 fingers of 25 um   tt; leakage 7.97 nA at ff_hot
+                                             against 0.8 x 10 nA; gate charge
+                                             47.8 pC a flip
+zero-crossing          10 nA a branch        delay 2.20 us at ss_cold into
+comparator                                   10.2 fF, costs 0.0002 % of power
+flip pulse timeout     MIM 23 x 23 um,       20.4 us at ff_hot (above 1.3 x
+                       25 nA                 15.6 us) to 57.2 us at ss_cold,
+                                             spread 2.80
+blanking               MIM 56 x 56 um,       303 us at ff_hot to 848 us at
+                       10 nA                 ss_cold, under a quarter period
+=====================  ====================  ====================================
 
 The switch is the candidate of greatest net power at VRECT = 3.3 V whose
 estimated leakage stays within the bound. The estimate adds the off current
