@@ -55,7 +55,7 @@ compare: install netlist
 # ---------------------------------------------------------------------------
 
 # The flip bench runs on the schematic of the block at every corner and
-# amplitude of its rows. The 40 mismatch samples take about 40 minutes on
+# amplitude of its rows. The 40 mismatch samples take about 36 minutes on
 # eight cores, so they have their own target outside the test run.
 standin: install netlist
 	$(PYTHON) -m lectern_flip.rows

@@ -197,8 +197,14 @@ caught by flip_pulses_most. With the comparator sources four times as wide,
 the control current was 0.261 uA, so the fault survives, as design review
 R8 predicts. It is listed in ``signoff/pending``.
 
-The 40 mismatch samples of the rows ending in _mc (``make
-standin-samples``) have not been run.
+The 40 mismatch samples of the rows ending in _mc ran once at tt and
+Voc = 3 V on the same netlist, in 36 minutes on eight cores. The control
+current was 0.200 uA to 0.230 uA. Sample 29 gave one half cycle with no
+pulse and one with two, so flip_pulses_least_mc and flip_pulses_most_mc are
+missed on 1 of 40 samples and listed in ``signoff/pending``. The other 39
+gave one pulse in every half cycle. The cause in sample 29 has not been
+traced, and the samples are not part of ``make test`` because of their run
+time.
 
 5. Cases
 ========

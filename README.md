@@ -84,7 +84,7 @@ lectern_flip.rows`), prints each row against its limit and fails on a miss
 that `signoff/pending` does not list or on a run that cannot complete. Each
 run holds its step at 50 ns and takes about 7 minutes, so the 14 runs take
 about 15 minutes on eight cores. `make standin-samples` adds the 40 mismatch
-samples of the rows ending in _mc, about 40 minutes more, and is not part
+samples of the rows ending in _mc, about 36 minutes more, and is not part
 of `make test`. `doc/control.rst` holds the figures.
 
 ## 4. Repository
