@@ -39,7 +39,6 @@ SPICEINIT = """\
 set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
-set rndseed={seed}
 """
 MISMATCH = "_mm"
 
@@ -271,10 +270,14 @@ def write_deck(deck, netlists, name, settings, folder, models="ngspice", sidewal
         raise StandinError(f"sidewall is fold or keep, not {sidewall!r}")
 
     (folder / "cells.spice").write_text(cells + "\n")
-    (folder / ".spiceinit").write_text(SPICEINIT.format(seed=1 if seed is None else seed))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # ngspice 45 draws agauss from its own generator, which only the deck's
+    # seed option fixes, so a sample's seed goes into the deck itself
     header = [
         f"* {deck.stem} at {name}{'' if seed is None else f', mismatch sample {seed}'}, "
         f"{', '.join(netlist.name for netlist in netlists)}",
+        *([] if seed is None else [f".option seed={seed}"]),
         *model_lines(settings, models, mismatch=seed is not None),
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",

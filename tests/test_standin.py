@@ -130,3 +130,33 @@ def test_sample_loads_the_mismatch_section():
 def test_bad_seed_fails(tmp_path, seed):
     with pytest.raises(standin.StandinError, match="seed"):
         standin.simulate(DECK, CELLS, "tt", runs=tmp_path, seed=seed)
+
+
+# ---------------------------------------------------------------------------
+# Fixed seeds
+# ---------------------------------------------------------------------------
+
+SEEDED = CASES / "agauss_seed.sp"
+
+
+def _draw(tmp_path, seed):
+    return standin.simulate(SEEDED, CELLS, "tt", runs=tmp_path, seed=seed).figures["draw"]
+
+
+def test_seed_is_written_into_the_deck(tmp_path):
+    path = standin.write_deck(SEEDED, [CELLS], "tt", standin.corner("tt"), tmp_path, seed=29)
+    assert ".option seed=29" in path.read_text().split("\n")
+    assert "rndseed" not in (tmp_path / ".spiceinit").read_text()
+
+
+def test_typical_run_has_no_seed(tmp_path):
+    path = standin.write_deck(SEEDED, [CELLS], "tt", standin.corner("tt"), tmp_path)
+    assert "seed" not in path.read_text().lower().split("\n", 1)[1]
+
+
+def test_one_seed_repeats(tmp_path):
+    assert _draw(tmp_path, 29) == _draw(tmp_path, 29)
+
+
+def test_two_seeds_differ(tmp_path):
+    assert _draw(tmp_path, 29) != _draw(tmp_path, 30)
