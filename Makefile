@@ -19,7 +19,7 @@ CELLS    := $(LAID_OUT) $(CONTROL)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAID_OUT:%=build/gds/%.gds)
 
-.PHONY: all run test install size compare standin standin-samples netlist layout extract wells signoff clean
+.PHONY: all run test install size compare standin standin-full netlist layout extract wells signoff clean
 
 all: netlist layout
 
@@ -54,14 +54,14 @@ compare: install netlist
 # Transient rows on the stand-in
 # ---------------------------------------------------------------------------
 
-# The flip bench runs on the schematic of the block at every corner and
-# amplitude of its rows. The 40 mismatch samples take about 36 minutes on
-# eight cores, so they have their own target outside the test run.
+# The CI form runs tt, ss_cold and ff_hot at both amplitudes and the first 8
+# mismatch seeds, each bench short. The full form runs every corner, the 40
+# seeds and the long benches, and is met before a release.
 standin: install netlist
 	$(PYTHON) -m lectern_flip.rows
 
-standin-samples: install netlist
-	$(PYTHON) -m lectern_flip.rows --samples
+standin-full: install netlist
+	$(PYTHON) -m lectern_flip.rows --full
 
 # ---------------------------------------------------------------------------
 # Schematic netlists

@@ -6,7 +6,6 @@ import concurrent.futures
 import dataclasses
 import functools
 import math
-import os
 import types
 from pathlib import Path
 
@@ -140,7 +139,7 @@ def run(corner="tt", params=PARAMS, netlists=NETLISTS, runs=RUNS, workers=None, 
                 for path in netlists]
     decks = runs / "decks"
     decks.mkdir(parents=True, exist_ok=True)
-    workers = min(workers or os.cpu_count() or 1, os.cpu_count() or 1)
+    workers = min(workers or standin.usable_cpus(), standin.usable_cpus())
 
     bridge, biasflip, gammas, drop = model(corner, params)
     bridge_points = sorted({*BRIDGE_V, round(optimum(lambda value: bridge(value), 0.2, 2.0), 3)})

@@ -245,7 +245,7 @@ def run_all(decks, runs=RUNS, minutes=MINUTES, workers=None, done=None):
     decks = list(decks)
     if not decks:
         return []
-    workers = min(workers or os.cpu_count() or 1, os.cpu_count() or 1, len(decks))
+    workers = min(workers or standin.usable_cpus(), standin.usable_cpus(), len(decks))
     jobs = [(text, name, Path(runs), minutes) for text, name in decks]
 
     results = [None] * len(jobs)

@@ -7,12 +7,9 @@ import concurrent.futures
 import dataclasses
 import json
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
 
@@ -23,24 +20,13 @@ BENCHES = ROOT / "design" / "biasflip" / "benches"
 NETLIST = ROOT / "build" / "netlist" / "biasflip.spice"
 PENDING = ROOT / "signoff" / "pending"
 RUNS    = ROOT / "build" / "standin" / "rows"
-REPORT  = RUNS / "report.json"
 
 BUILT   = ("flip",)
 TYPICAL = "tt"
 BLOCK   = "biasflip"
 
-# a listed row that the stand-in still misses says so in its reason, and so
-# does a listed fault that the stand-in sees survive
+# a listed row that the stand-in still misses says so in its reason
 LISTED_MISS = "stand-in misses"
-SURVIVES    = "survives on the stand-in"
-
-# Faults of rows that signoff cannot judge, each run on a patched copy at
-# the typical corner and the larger amplitude of its row.
-FAULTS = {
-    "no_blanking":       ("tests/faults/no_blanking.patch", "flip_pulses_most"),
-    "mirror_times_four": ("tests/faults/mirror_times_four.patch", "control_current"),
-}
-COPY_SKIP = shutil.ignore_patterns(".git", "build", "__pycache__", "*.egg-info")
 
 
 class RowsError(RuntimeError):
@@ -61,10 +47,26 @@ class Row:
 
 @dataclasses.dataclass(frozen=True)
 class Job:
-    bench:  str
-    corner: str
-    voc:    float
-    seed:   int = 0
+    bench:   str
+    corner:  str
+    voc:     float
+    seed:    int = 0
+    periods: int = 3
+
+
+@dataclasses.dataclass(frozen=True)
+class Form:
+    name:    str
+    corners: tuple
+    seeds:   int
+    periods: int
+
+
+# one list of runs in two forms: CI runs the short one, a release the full one
+FORMS = {
+    "ci":   Form("ci", ("tt", "ss_cold", "ff_hot"), 8, 2),
+    "full": Form("full", (), 40, 3),
+}
 
 
 @dataclasses.dataclass
@@ -105,10 +107,21 @@ def read_rows(limits=standin.LIMITS, benches=BUILT):
     return rows
 
 
-def jobs_of(row, corners):
+def form_corners(form, corners):
+    """Corners of a form, in the order of the limits file; the full form takes them all."""
+    if not form.corners:
+        return list(corners)
+    unknown = [name for name in form.corners if name not in corners]
+    if unknown:
+        raise RowsError(f"form {form.name} names corners the limits file lacks: {', '.join(unknown)}")
+    return [name for name in corners if name in form.corners]
+
+
+def jobs_of(row, corners, form=FORMS["full"]):
     if row.samples:
-        return [Job(row.bench, TYPICAL, voc, seed) for voc in row.vocs for seed in range(1, row.samples + 1)]
-    return [Job(row.bench, corner, voc) for corner in corners for voc in row.vocs]
+        seeds = range(1, min(row.samples, form.seeds) + 1)
+        return [Job(row.bench, TYPICAL, voc, seed, form.periods) for voc in row.vocs for seed in seeds]
+    return [Job(row.bench, corner, voc, 0, form.periods) for corner in form_corners(form, corners) for voc in row.vocs]
 
 
 def judge(row, results):
@@ -142,41 +155,35 @@ def listed_misses(pending=PENDING, kind="spec", words=LISTED_MISS, block=BLOCK):
 # Faults
 # ---------------------------------------------------------------------------
 
-def patched_netlist(patch, folder, root=ROOT):
-    """Netlist of the block from a copy of the project with one fault patch applied."""
-    patch = Path(root) / patch
-    if not patch.is_file():
-        raise RowsError(f"no fault patch at {patch}")
-    copy = Path(folder) / "project"
-    shutil.copytree(root, copy, ignore=COPY_SKIP, symlinks=True)
-    done = subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(patch)],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if done.returncode != 0:
-        raise RowsError(f"{patch.name} does not apply: {done.stdout.strip()}")
-    done = subprocess.run(["make", "-s", "-C", str(copy), "netlist"],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    netlist = copy / "build" / "netlist" / "biasflip.spice"
-    if done.returncode != 0 or not netlist.is_file():
-        raise RowsError(f"the copy patched with {patch.name} does not netlist: {done.stdout.strip()[-300:]}")
-    return netlist
+def fault_job(row, form=FORMS["ci"]):
+    """The run that a fault entry of signoff makes for its row: tt, the larger amplitude, short form."""
+    return Job(row.bench, TYPICAL, max(row.vocs), 0, form.periods)
 
 
-def fault_job(row):
-    return Job(row.bench, TYPICAL, max(row.vocs))
+def fault_status(verdict):
+    """0 where the row is met, 1 where it is missed, 2 where the run gave no figure."""
+    if verdict.missing or not math.isfinite(verdict.worst):
+        return 2
+    return 0 if verdict.met else 1
 
 
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
-def deck_for(job, folder):
+def deck_for(job, folder, hold=None):
+    """The bench deck of a job; hold, where given, replaces the deck's step hold."""
     source = BENCHES / f"{job.bench}.sp"
     text = source.read_text()
-    lines = re.findall(r"(?m)^\.param voc\s*=.*$", text)
-    if len(lines) != 1:
-        raise RowsError(f"{source.name} has no single .param voc line")
-    path = folder / f"{job.bench}_{job.corner}_voc{job.voc:g}{f'_seed{job.seed}' if job.seed else ''}.sp"
-    path.write_text(text.replace(lines[0], f".param voc   = {job.voc:g}"))
+    values = [("voc", f"{job.voc:g}"), ("periods", f"{job.periods:d}")] + ([("hold", hold)] if hold else [])
+    for name, value in values:
+        lines = re.findall(rf"(?m)^\.param {name}\s*=.*$", text)
+        if len(lines) != 1:
+            raise RowsError(f"{source.name} has no single .param {name} line")
+        text = text.replace(lines[0], f".param {name} = {value}")
+    seed = f"_seed{job.seed}" if job.seed else ""
+    path = folder / f"{job.bench}_{job.corner}_voc{job.voc:g}_p{job.periods}{seed}{f'_h{hold}' if hold else ''}.sp"
+    path.write_text(text)
     return path
 
 
@@ -185,7 +192,7 @@ def _run(arguments):
     folder = Path(runs) / "decks"
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        run = standin.simulate(deck_for(job, folder), netlist, job.corner, runs=runs, minutes=40,
+        run = standin.simulate(deck_for(job, folder), netlist, job.corner, runs=runs, minutes=standin.HUNG_MINUTES,
                                seed=job.seed or None)
         return job, run.figures, ""
     except (standin.StandinError, RowsError) as error:
@@ -193,11 +200,13 @@ def _run(arguments):
 
 
 def run_tasks(tasks, workers=None):
-    """Run (job, netlist, runs) tasks, one ngspice process a worker."""
+    """Run (job, netlist, runs) tasks, one ngspice process a worker, never more workers than usable CPUs."""
     for _, netlist, _ in tasks:
         if not Path(netlist).is_file():
             raise RowsError(f"no netlist at {netlist}; run make netlist first")
-    workers = max(1, min(workers or os.cpu_count() or 1, len(tasks)))
+    if workers is not None and workers < 1:
+        raise RowsError(f"workers is a positive whole number, not {workers}")
+    workers = max(1, min(workers or standin.usable_cpus(), standin.usable_cpus(), len(tasks)))
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(_run, tasks))
 
@@ -207,7 +216,7 @@ def run_tasks(tasks, workers=None):
 # ---------------------------------------------------------------------------
 
 def label(job):
-    return f"{job.corner} Voc {job.voc:g} V" + (f" sample {job.seed}" if job.seed else "")
+    return f"{job.corner} Voc {job.voc:g} V" + (f" sample {job.seed}" if job.seed else "") + f", {job.periods} periods"
 
 
 def report(verdicts, listed):
@@ -241,79 +250,70 @@ def status(verdicts, listed, failures):
     return 0
 
 
-def fault_verdicts(faults, results, verdicts):
-    """Caught where the patched copy misses the row that the design meets at the same point."""
-    lines, caught = [], {}
-    for name, (row, index) in faults.items():
-        job, figures, error = results[index]
-        if error:
-            lines.append(f"fault {name:<18} did not run: {error}")
-            caught[name] = None
-            continue
-        patched = judge(row, [(job, figures)])
-        plain = next(verdict for verdict in verdicts if verdict.row == row)
-        caught[name] = not patched.met and plain.met
-        figure = f"{patched.worst:.4g}" if math.isfinite(patched.worst) else "-"
-        lines.append(f"fault {name:<18} {row.name} = {figure} at {label(job)}: "
-                     f"{'caught' if caught[name] else 'survives'}")
-    return lines, caught
+def fault_main(name, netlist, form):
+    """One row at the run of its fault entry; signoff runs this on a clean and a patched copy."""
+    named = {row.name: row for row in read_rows()}
+    if name not in named:
+        print(f"rows: no row {name} on a built bench; known are {', '.join(sorted(named))}", file=sys.stderr)
+        return 2
+    row = named[name]
+    job = fault_job(row, form)
+    [(job, figures, error)] = run_tasks([(job, netlist, RUNS / "fault" / name)], workers=1)
+    verdict = judge(row, [(job, figures)])
+    code = fault_status(verdict)
+    limit = f"{'>=' if row.sense == 'min' else '<='} {row.limit:g}"
+    if code == 2:
+        print(f"rows: {row.name} did not run at {label(job)}: {error or 'no figure ' + row.figure}", file=sys.stderr)
+    else:
+        print(f"{row.name} {'met' if code == 0 else 'missed'}: {verdict.worst:.4g} at {label(job)}, limit {limit}, "
+              f"netlist {netlist}")
+    return code
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lectern_flip.rows",
-                                     description="Judge the transient rows and their faults on the stand-in.")
-    parser.add_argument("--samples", action="store_true", help="also run the mismatch rows")
-    parser.add_argument("--no-faults", action="store_true", help="leave the fault runs out")
+                                     description="Judge the transient rows on the stand-in.")
+    parser.add_argument("--full", action="store_true",
+                        help="the full form: every corner, 40 samples, long benches")
+    parser.add_argument("--fault", metavar="ROW", help="judge one row at the run of its fault entry")
     parser.add_argument("--netlist", default=NETLIST)
     parser.add_argument("--workers", type=int)
     arguments = parser.parse_args(argv)
+    form = FORMS["full" if arguments.full else "ci"]
     try:
-        rows = [row for row in read_rows() if arguments.samples or not row.samples]
-        named = {row.name: row for row in read_rows()}
+        if arguments.fault:
+            return fault_main(arguments.fault, arguments.netlist, form)
+        rows = read_rows()
         corners = list(standin.corners())
         listed = listed_misses()
-        surviving = listed_misses(kind="fault", words=SURVIVES, block="lectern")
-        jobs = sorted({job for row in rows for job in jobs_of(row, corners)},
+        jobs = sorted({job for row in rows for job in jobs_of(row, corners, form)},
                       key=lambda job: (job.bench, job.corner, job.voc, job.seed))
-        tasks = [(job, arguments.netlist, RUNS) for job in jobs]
-        faults = {}
-        if not arguments.no_faults:
-            for name, (patch, row_name) in FAULTS.items():
-                folder = RUNS / "faults" / name
-                shutil.rmtree(folder, ignore_errors=True)
-                folder.mkdir(parents=True)
-                faults[name] = (named[row_name], len(tasks))
-                tasks.append((fault_job(named[row_name]), patched_netlist(patch, folder), folder / "runs"))
-        results = run_tasks(tasks, workers=arguments.workers)
+        runs = RUNS / form.name
+        shutil.rmtree(runs, ignore_errors=True)
+        print(f"stand-in {form.name} form: {len(jobs)} runs on {min(standin.usable_cpus(), len(jobs))} workers")
+        results = run_tasks([(job, arguments.netlist, runs) for job in jobs], workers=arguments.workers)
     except (RowsError, standin.StandinError, KeyError) as error:
         print(f"rows: {error}", file=sys.stderr)
         return 2
 
-    plain = results[:len(jobs)]
-    failures = [(job, error) for job, _, error in plain if error]
+    failures = [(job, error) for job, _, error in results if error]
     verdicts = []
     for row in rows:
-        wanted = set(jobs_of(row, corners))
-        verdicts.append(judge(row, [(job, figures) for job, figures, _ in plain if job in wanted]))
+        wanted = set(jobs_of(row, corners, form))
+        verdicts.append(judge(row, [(job, figures) for job, figures, _ in results if job in wanted]))
     print(report(verdicts, listed))
     for job, error in failures:
         print(f"rows: {label(job)} did not run: {error}")
-    lines, caught = fault_verdicts(faults, results, verdicts)
-    for line in lines:
-        print(line)
 
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(json.dumps({
-        "jobs": [{**dataclasses.asdict(job), "figures": figures, "error": error} for job, figures, error in plain],
+    report_path = runs / "report.json"
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(json.dumps({
+        "form": form.name,
+        "jobs": [{**dataclasses.asdict(job), "figures": figures, "error": error} for job, figures, error in results],
         "rows": [{"name": verdict.row.name, "worst": verdict.worst, "met": verdict.met,
                   "where": label(verdict.where) if verdict.where else None} for verdict in verdicts],
-        "faults": {name: caught[name] for name in caught},
     }, indent=1))
-    code = status(verdicts, listed, failures)
-    for name, result in caught.items():
-        if result is None or (not result and name not in surviving):
-            code = 1
-    return code
+    return status(verdicts, listed, failures)
 
 
 if __name__ == "__main__":

@@ -42,9 +42,19 @@ set ng_nomodcheck
 """
 MISMATCH = "_mm"
 
+# A bench run is bounded by its periods and step hold. This guard only
+# catches a hung ngspice, and sits far above the longest run seen on two
+# cores.
+HUNG_MINUTES = 180
+
 
 class StandinError(RuntimeError):
     pass
+
+
+def usable_cpus():
+    """CPUs this process may run on, which under taskset or a container is fewer than the machine has."""
+    return len(os.sched_getaffinity(0))
 
 
 @dataclasses.dataclass
@@ -330,7 +340,7 @@ def simulate(deck, netlist, corner_name="tt", limits=LIMITS, runs=RUNS, minutes=
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
-        raise StandinError(f"ngspice ran over {minutes} minutes; see {folder}") from None
+        raise StandinError(f"ngspice ran over {minutes} minutes and is taken as hung; see {folder}") from None
     (folder / "run.log").write_text(done.stdout)
 
     if done.returncode != 0:
@@ -359,7 +369,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         run = simulate(arguments.deck, arguments.netlist, arguments.corner, arguments.limits,
-                       models=arguments.models, sidewall=arguments.sidewall)
+                       minutes=HUNG_MINUTES, models=arguments.models, sidewall=arguments.sidewall)
     except StandinError as error:
         print(f"standin: {error}", file=sys.stderr)
         return 1

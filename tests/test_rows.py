@@ -123,45 +123,125 @@ def test_flip_bench_counts_known_pulses(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Faults
+# Forms
 # ---------------------------------------------------------------------------
 
-def _verdicts(value):
-    row = rows.Row("control_current", "flip", "control_current_ua", 1.5, "max", (3.0,), 0, False)
-    return row, [rows.judge(row, [(_job("tt"), {"control_current_ua": value})])]
+CORNERS = ["tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
-def test_fault_is_caught_only_where_the_design_meets_the_row():
-    row, verdicts = _verdicts(0.2)
-    faults = {"mirror_times_four": (row, 0)}
-    _, caught = rows.fault_verdicts(faults, [(_job("tt"), {"control_current_ua": 1.6}, "")], verdicts)
-    assert caught == {"mirror_times_four": True}
-    _, caught = rows.fault_verdicts(faults, [(_job("tt"), {"control_current_ua": 0.8}, "")], verdicts)
-    assert caught == {"mirror_times_four": False}
-    row, verdicts = _verdicts(1.7)
-    _, caught = rows.fault_verdicts({"mirror_times_four": (row, 0)}, [(_job("tt"), {"control_current_ua": 1.9}, "")], verdicts)
-    assert caught == {"mirror_times_four": False}
+def test_ci_form_runs_three_corners_short():
+    row = rows.Row("control_current", "flip", "control_current_ua", 1.5, "max", (2.0, 3.0), 0, False)
+    jobs = rows.jobs_of(row, CORNERS, rows.FORMS["ci"])
+    assert {job.corner for job in jobs} == {"tt", "ss_cold", "ff_hot"}
+    assert len(jobs) == 6 and {job.periods for job in jobs} == {2}
 
 
-def test_fault_run_that_fails_is_not_caught():
-    row, verdicts = _verdicts(0.2)
-    lines, caught = rows.fault_verdicts({"mirror_times_four": (row, 0)}, [(_job("tt"), {}, "timestep")], verdicts)
-    assert caught == {"mirror_times_four": None} and "did not run" in lines[0]
+def test_full_form_runs_every_corner_long():
+    row = rows.Row("control_current", "flip", "control_current_ua", 1.5, "max", (2.0, 3.0), 0, False)
+    jobs = rows.jobs_of(row, CORNERS, rows.FORMS["full"])
+    assert [job.corner for job in jobs[::2]] == CORNERS and {job.periods for job in jobs} == {3}
 
 
-def test_missing_and_garbled_patches_fail(tmp_path):
-    with pytest.raises(rows.RowsError, match="no fault patch"):
-        rows.patched_netlist("tests/faults/nokit.patch", tmp_path / "one")
-    project = tmp_path / "tree"
-    (project / "tests" / "faults").mkdir(parents=True)
-    (project / "a.txt").write_text("one\n")
-    (project / "tests" / "faults" / "bad.patch").write_text("--- a/a.txt\n+++ b/a.txt\n@@ -1 +1 @@\n-two\n+three\n")
-    with pytest.raises(rows.RowsError, match="does not apply"):
-        rows.patched_netlist("tests/faults/bad.patch", tmp_path / "two", root=project)
+def test_ci_form_takes_the_first_eight_seeds():
+    row = rows.Row("control_current_mc", "flip", "control_current_ua", 1.5, "max", (3.0,), 40, False)
+    assert [job.seed for job in rows.jobs_of(row, CORNERS, rows.FORMS["ci"])] == list(range(1, 9))
+    assert [job.seed for job in rows.jobs_of(row, CORNERS, rows.FORMS["full"])] == list(range(1, 41))
 
 
-def test_fault_patches_name_their_rows():
-    named = {row.name for row in rows.read_rows()}
-    for name, (patch, row) in rows.FAULTS.items():
-        assert (ROOT / patch).read_text().startswith("Deliberate test bug")
-        assert row in named
+def test_form_with_an_unknown_corner_fails():
+    form = rows.Form("odd", ("tt", "nokit"), 1, 2)
+    with pytest.raises(rows.RowsError, match="nokit"):
+        rows.jobs_of(_row(), CORNERS, form)
+
+
+def test_deck_takes_the_periods_of_its_job(tmp_path):
+    job = rows.Job("flip", "tt", 2.0, 0, 2)
+    text = rows.deck_for(job, tmp_path).read_text()
+    assert ".param periods = 2\n" in text and ".param voc = 2\n" in text
+
+
+def test_deck_without_periods_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(rows, "BENCHES", tmp_path)
+    (tmp_path / "flip.sp").write_text("flip bench\n.param voc = 3\n.end\n")
+    with pytest.raises(rows.RowsError, match="periods"):
+        rows.deck_for(_job("tt"), tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Workers
+# ---------------------------------------------------------------------------
+
+def test_workers_never_pass_the_usable_cpus(monkeypatch):
+    seen = {}
+
+    class Pool:
+        def __init__(self, max_workers):
+            seen["workers"] = max_workers
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exc):
+            return False
+
+        def map(self, function, tasks):
+            return []
+
+    monkeypatch.setattr(standin.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(rows.concurrent.futures, "ProcessPoolExecutor", Pool)
+    tasks = [(_job("tt"), CASES / "flip_stub.spice", Path("runs"))] * 8
+    rows.run_tasks(tasks, workers=8)
+    assert seen["workers"] == 2
+    rows.run_tasks(tasks)
+    assert seen["workers"] == 2
+    rows.run_tasks(tasks[:1])
+    assert seen["workers"] == 1
+
+
+def test_zero_workers_fail():
+    with pytest.raises(rows.RowsError, match="workers"):
+        rows.run_tasks([(_job("tt"), CASES / "flip_stub.spice", Path("runs"))], workers=0)
+
+
+# ---------------------------------------------------------------------------
+# Fault entries
+# ---------------------------------------------------------------------------
+
+def test_fault_job_is_typical_large_amplitude_short():
+    row = rows.Row("flip_pulses_most", "flip", "pulses_most", 1, "max", (2.0, 3.0), 0, False)
+    assert rows.fault_job(row) == rows.Job("flip", "tt", 3.0, 0, rows.FORMS["ci"].periods)
+
+
+@pytest.mark.parametrize("value, code", [(1.0, 0), (1.0001, 1), (math.nan, 2)])
+def test_fault_status_just_past_the_limit(value, code):
+    verdict = rows.judge(_row(), [(_job("tt"), {"pulses_most": value})])
+    assert rows.fault_status(verdict) == code
+
+
+def test_fault_status_of_a_missing_figure():
+    assert rows.fault_status(rows.judge(_row(), [(_job("tt"), {})])) == 2
+
+
+def test_fault_of_an_unknown_row_fails(capsys):
+    assert rows.main(["--fault", "nokit"]) == 2
+    assert "no row nokit" in capsys.readouterr().err
+
+
+# The stub has two pulses in the half cycle from 5 ms, inside the short form.
+@pytest.mark.sim
+def test_fault_command_says_missed_on_the_stub(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(rows, "RUNS", tmp_path)
+    assert rows.main(["--fault", "flip_pulses_most", "--netlist", str(CASES / "flip_stub.spice")]) == 1
+    assert "flip_pulses_most missed: 2 at tt Voc 3 V, 2 periods, limit <= 1" in capsys.readouterr().out
+
+
+@pytest.mark.sim
+def test_fault_command_says_met_on_the_stub(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(rows, "RUNS", tmp_path)
+    assert rows.main(["--fault", "lx_swing_high", "--netlist", str(CASES / "flip_stub.spice")]) == 0
+    assert "lx_swing_high met: " in capsys.readouterr().out
+
+
+def test_fault_patches_are_marked():
+    for patch in (ROOT / "tests" / "faults").glob("*.patch"):
+        assert patch.read_text().startswith("Deliberate test bug"), patch.name

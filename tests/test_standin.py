@@ -160,3 +160,14 @@ def test_one_seed_repeats(tmp_path):
 
 def test_two_seeds_differ(tmp_path):
     assert _draw(tmp_path, 29) != _draw(tmp_path, 30)
+
+
+# ---------------------------------------------------------------------------
+# Hung runs
+# ---------------------------------------------------------------------------
+
+@pytest.mark.sim
+def test_run_past_the_guard_fails_as_hung(tmp_path):
+    flip = ROOT / "design" / "biasflip" / "benches" / "flip.sp"
+    with pytest.raises(standin.StandinError, match="taken as hung"):
+        standin.simulate(flip, CASES / "flip_stub.spice", "tt", runs=tmp_path, minutes=0.005)
