@@ -13,6 +13,10 @@ flip bench
 .param lind  = 820u
 .param rind  = 10
 
+* run length and step hold
+.param periods = 3
+.param hold    = 50n
+
 * Numparam has no pi in the kit's compatibility mode, so 2*pi is written out.
 .param ip = {voc*sqrt(1/rp**2 + (6.283185307179586*freq*cp)**2)}
 
@@ -39,16 +43,20 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 .ic v(vp)={vrect+0.6} v(vn)=-0.6
 
 * ---------------------------------------------------------------------------
-* Three periods from rest, counted over the last two
+* Periods from the preset, counted after the first
 * ---------------------------------------------------------------------------
 
-* The logic nodes hold about 10 fC, below the default charge tolerance, so
-* without a tighter chgtol the step is not cut where a latch switches, and
-* the solver can leave a latch in a state that no order of its events
-* reaches. The step is also held at 50 ns.
-.options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-16
+* The logic nodes hold about 10 fC, below the default charge tolerance, and
+* at the default trtol a whole chain of gates switches inside one step of
+* tens of nanoseconds, where the solver can leave a latch in a state that no
+* order of its events reaches. chgtol and trtol make the step follow each
+* edge, and the hold limits the step between edges.
+.options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-16 trtol=1
 
-.tran 50n 15m 0 50n
+.csparam stop  = {periods/freq}
+.csparam first = {1/freq}
+.csparam half  = {0.5/freq}
+.tran {hold} {periods/freq} 0 {hold}
 
 .control
 run
@@ -68,14 +76,14 @@ let times = time[1,size-1]
 let least = 1e9
 let most = 0
 let total = 0
-let start = 5m
-while start < 14.9m
-  let inside = (times ge start) and (times lt start + 2.5m)
+let start = first
+while start < stop - half / 2
+  let inside = (times ge start) and (times lt start + half)
   let count = floor(mean(rising * inside) * length(rising) + 0.5)
   let least = min(least, count)
   let most = max(most, count)
   let total = total + count
-  let start = start + 2.5m
+  let start = start + half
 end
 echo "pulses_least = $&least"
 echo "pulses_most = $&most"
@@ -90,7 +98,7 @@ let narrowest = 1
 let index = 1
 while index le total
   set rank = "$&index"
-  meas tran on when gate=$&top rise=$rank td=5m
+  meas tran on when gate=$&top rise=$rank td=$&first
   meas tran off when gate=$&top fall=1 td=$&on
   meas tran before find flipped at=$&on
   meas tran after find flipped at=$&off
@@ -125,13 +133,13 @@ echo "pulse_widest_us = $&widest_us"
 echo "pulse_narrowest_us = $&narrowest_us"
 
 * supply, LX and the VLOW well
-meas tran supply avg i(vdd) from=5m to=15m
+meas tran supply avg i(vdd) from=$&first to=$&stop
 let control = -supply * 1e6
 echo "control_current_ua = $&control"
 meas tran lx_max_v max v(lx)
 meas tran lx_min_v min v(lx)
-meas tran headroom_min_v min room from=5m to=15m
-meas tran vlow_over_vrect_v max over from=5m to=15m
+meas tran headroom_min_v min room from=$&first to=$&stop
+meas tran vlow_over_vrect_v max over from=$&first to=$&stop
 .endc
 
 .end
