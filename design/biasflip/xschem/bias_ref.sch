@@ -121,6 +121,12 @@ mult=1
 C {lab_pin.sym} 300 170 0 1 {name=lR1p sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 230 0 1 {name=lR1m sig_type=std_logic lab=RS}
 C {lab_pin.sym} 280 200 0 0 {name=lR1b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 200 0 0 {name=CBN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1760 170 0 1 {name=lCBNc0 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1760 230 0 1 {name=lCBNc1 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 200 0 0 {name=CBP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 170 0 1 {name=lCBPc0 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2000 230 0 1 {name=lCBPc1 sig_type=std_logic lab=VBP}
 C {iopin.sym} 0 -200 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} 0 -160 0 0 {name=pVSS lab=VSS}
 C {iopin.sym} 0 -120 0 0 {name=pVBN lab=VBN}
