@@ -109,8 +109,8 @@ def test_deck_without_voc_fails(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 
 # The stub gives two pulses in one half cycle, none in the next and one in
-# each of the last two, so the counters must read 0 and 2, and the least
-# flips 0.5 with VN rising and 0.8 with VN falling.
+# each of the last two, so the counters must read 0 and 2, the least flips
+# 0.5 with VN rising and 0.8 with VN falling, and the droop the 0.25 V dip.
 @pytest.mark.sim
 def test_flip_bench_counts_known_pulses(tmp_path):
     figures = standin.simulate(FLIP, CASES / "flip_stub.spice", "tt", runs=tmp_path).figures
@@ -118,6 +118,7 @@ def test_flip_bench_counts_known_pulses(tmp_path):
     assert figures["gamma_vn_rising"] == pytest.approx(0.5, abs=0.01)
     assert figures["gamma_vn_falling"] == pytest.approx(0.8, abs=0.01)
     assert figures["flip_efficiency"] == pytest.approx(0.5, abs=0.01)
+    assert figures["gate_droop_v"] == pytest.approx(0.25, abs=0.01)
     # LX sits on VP through the 10 Ohm inductor and the 1 kOhm stub load
     assert figures["lx_max_v"] == pytest.approx(2.0 * 1000 / 1010, abs=1e-3)
 

@@ -66,6 +66,7 @@ run
 * the gate against ground, which sits on VLOW between pulses.
 let gate = v(xdut.g)
 let top = 0.85 * mean(v(vdd))
+let middle = 0.5 * mean(v(vdd))
 let flipped = v(vp) - v(vn)
 let sag = v(vdd) - v(xdut.g)
 let room = v(vdd) - v(xdut.vlow)
@@ -89,6 +90,8 @@ echo "pulses_least = $&least"
 echo "pulses_most = $&most"
 
 * each pulse after the first period
+* The gate starts to fall about 0.4 us before it crosses 0.85 VDD, so the
+* droop window ends where the pulse latch drops, not at that crossing.
 let worst_rise = 1e9
 let worst_fall = 1e9
 let droop = 0
@@ -100,11 +103,12 @@ while index le total
   set rank = "$&index"
   meas tran on when gate=$&top rise=$rank td=$&first
   meas tran off when gate=$&top fall=1 td=$&on
+  meas tran stop_cmd when v(xdut.p)=$&middle fall=1 td=$&on
   meas tran before find flipped at=$&on
   meas tran after find flipped at=$&off
   meas tran inductor find i(lind) at=$&off
   let held = on + 1u
-  let last = off - 0.2u
+  let last = stop_cmd - 0.1u
   if last > held
     meas tran sagged max sag from=$&held to=$&last
     let droop = max(droop, sagged)
