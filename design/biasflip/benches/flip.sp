@@ -15,7 +15,7 @@ flip bench
 
 * run length and step hold
 .param periods = 3
-.param hold    = 50n
+.param hold    = 250n
 
 * Numparam has no pi in the kit's compatibility mode, so 2*pi is written out.
 .param ip = {voc*sqrt(1/rp**2 + (6.283185307179586*freq*cp)**2)}
