@@ -306,7 +306,86 @@ rise is an upper bound. The 46 uA agree with the estimate of 47 uA behind
 case S3. The bench leaves ``lx_clamp`` out, and the fixed pulse leaves current
 in the inductor, so LX swings to +26 V and -19 V, which is the case of R2.
 
-5. Open points
+5. Cases of the control-cell review
+===================================
+
+The review of the first control cells (Design review of the bias-flip plan,
+sections 5 and 6) found the cases below. L1, U2, U3 and U4 belong to the
+flip at the end of conduction, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The comparator fires when the lower terminal rises back through
+       ground, about 0.5 ms after the zero crossing of the source current,
+       which costs about 24 % of the power.
+     - loses power
+     - ``zc_comp`` trips at the end of conduction on a replica pw2nd diode,
+       and the own row flip_lag holds the lag within 100 us.
+     - not built yet. Listed as ``lectern:row:flip_lag`` in
+       ``signoff/pending``.
+   * - L2
+     - The stand-in seeded its mismatch samples with ``set rndseed``, which
+       ngspice 45 does not apply to agauss, so each run of a sample drew a
+       new mismatch.
+     - the 40-sample rows report a new draw each run
+     - The stand-in writes ``.option seed=N`` into the deck of every sample
+       and nothing of rndseed.
+     - ``tests/cases/agauss_seed.sp`` and ``tests/test_standin.py``: one seed
+       prints the same draw twice, two seeds print different draws, and the
+       seed stands in the deck. The 40 samples were run again on fixed
+       seeds and a miss reproduced to the last digit (Flip control of the
+       biasflip rectifier, section 5).
+   * - L3
+     - CI took 126 CPU-minutes, and on two cores the stand-in started eight
+       workers whose runs passed a 40-minute limit.
+     - blocks the CI budget
+     - A CI form and a full form of the stand-in, workers bounded by the
+       CPUs the process may use, runs bounded by their periods and step
+       hold, and the step dependence traced before more benches are added.
+     - @@L3@@
+   * - L4
+     - The two flip faults ran only inside the stand-in's own list, not as
+       entries of the configuration.
+     - the specification's faults are not entries
+     - Both are ``[[fault]]`` entries whose command runs the stand-in on the
+       copy that signoff patches.
+     - @@L4@@
+   * - U1
+     - The first CI form needed about 550 core-minutes of simulation.
+     - blocks the CI budget
+     - Samples at one amplitude, short forms, and a longer step hold once the
+       step dependence is traced.
+     - @@U1@@
+   * - U2
+     - A lag measured from the zero crossing of the source current fails at
+       Voc = 2 V even for a perfect detector.
+     - blocks an own row
+     - The lag is measured from the end of conduction.
+     - not built yet, with L1.
+   * - U3
+     - The replica was sized by area alone, with the sensing transistor's
+       body on the substrate, so the tool's threshold would be off by about
+       75 times.
+     - fails a second reading
+     - Densities count js A + jsw P, and the tool models the body as drawn.
+     - not built yet, with L1.
+   * - U4
+     - Windows centred on the zero crossings cannot tile the span from 5 to
+       15 ms, and the first flip falls inside the first period.
+     - flip_pulses_least fails by the bench
+     - The long form counts the four windows after the first period.
+     - not built yet, with L1. The flip bench still counts half cycles
+       that start at the zero crossings, which suits a flip 0.5 ms late.
+
+6. Open points
 ==============
 
 The power stage with ``lx_clamp`` does not simulate through flips in

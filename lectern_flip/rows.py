@@ -199,14 +199,19 @@ def _run(arguments):
         return job, {}, str(error)
 
 
+def worker_count(asked, tasks):
+    """Workers for a number of tasks: as asked, never more than the usable CPUs or the tasks."""
+    if asked is not None and asked < 1:
+        raise RowsError(f"workers is a positive whole number, not {asked}")
+    return max(1, min(asked or standin.usable_cpus(), standin.usable_cpus(), tasks))
+
+
 def run_tasks(tasks, workers=None):
     """Run (job, netlist, runs) tasks, one ngspice process a worker, never more workers than usable CPUs."""
     for _, netlist, _ in tasks:
         if not Path(netlist).is_file():
             raise RowsError(f"no netlist at {netlist}; run make netlist first")
-    if workers is not None and workers < 1:
-        raise RowsError(f"workers is a positive whole number, not {workers}")
-    workers = max(1, min(workers or standin.usable_cpus(), standin.usable_cpus(), len(tasks)))
+    workers = worker_count(workers, len(tasks))
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(_run, tasks))
 
@@ -290,8 +295,9 @@ def main(argv=None):
                       key=lambda job: (job.bench, job.corner, job.voc, job.seed))
         runs = RUNS / form.name
         shutil.rmtree(runs, ignore_errors=True)
-        print(f"stand-in {form.name} form: {len(jobs)} runs on {min(standin.usable_cpus(), len(jobs))} workers")
-        results = run_tasks([(job, arguments.netlist, runs) for job in jobs], workers=arguments.workers)
+        workers = worker_count(arguments.workers, len(jobs))
+        print(f"stand-in {form.name} form: {len(jobs)} runs on {workers} workers")
+        results = run_tasks([(job, arguments.netlist, runs) for job in jobs], workers=workers)
     except (RowsError, standin.StandinError, KeyError) as error:
         print(f"rows: {error}", file=sys.stderr)
         return 2

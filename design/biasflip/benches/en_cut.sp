@@ -50,13 +50,10 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * Three periods from rest, counted over the last two
 * ---------------------------------------------------------------------------
 
-* The logic nodes hold about 10 fC, below the default charge tolerance, so
-* without a tighter chgtol the step is not cut where a latch switches, and
-* the solver can leave a latch in a state that no order of its events
-* reaches. The step is also held at 50 ns.
-.options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-16
+* Solver settings and step hold as in the flip bench.
+.options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-18 trtol=1
 
-.tran 50n 15m 0 50n
+.tran 150n 15m 0 150n
 
 .control
 run

@@ -15,7 +15,7 @@ flip bench
 
 * run length and step hold
 .param periods = 3
-.param hold    = 250n
+.param hold    = 150n
 
 * Numparam has no pi in the kit's compatibility mode, so 2*pi is written out.
 .param ip = {voc*sqrt(1/rp**2 + (6.283185307179586*freq*cp)**2)}
@@ -46,12 +46,12 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * Periods from the preset, counted after the first
 * ---------------------------------------------------------------------------
 
-* The logic nodes hold about 10 fC, below the default charge tolerance, and
-* at the default trtol a whole chain of gates switches inside one step of
-* tens of nanoseconds, where the solver can leave a latch in a state that no
-* order of its events reaches. chgtol and trtol make the step follow each
-* edge, and the hold limits the step between edges.
-.options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-16 trtol=1
+* The logic nodes hold about 10 fC. With looser tolerances a whole chain of
+* gates switches inside one step of tens of nanoseconds, where the solver
+* can leave a latch in a state that no order of its events reaches, so
+* chgtol and trtol make the step follow each edge and the hold limits the
+* step between edges.
+.options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-18 trtol=1
 
 .csparam stop  = {periods/freq}
 .csparam first = {1/freq}
