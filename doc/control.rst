@@ -34,7 +34,9 @@ Cell          Function
 ============  ===============================================================
 bias_ref      subthreshold beta multiplier, 8:1 nfet pair over a 635 um
               res_xhigh_po_0p35, with a start-up of two stacked diode-connected
-              nfets from VDD to VBN that only conduct while VBP sits near VDD
+              nfets from VDD to VBN that only conduct while VBP sits near VDD,
+              and a 32 x 32 um MIM capacitor from VBN to VSS and from VBP to
+              VDD
 zc_comp       two zc_side cells, on VP and on VN
 zc_side       common-gate nfet with its source on the terminal against a
               diode-connected replica on VSS, 10 nA each, read by ``reader``
@@ -101,116 +103,282 @@ on its own terms.
 The benches run on the schematic netlist ``build/netlist/biasflip.spice``
 with the kit's ngspice library through the stand-in, with the pw2nd
 sidewalls folded into their areas (Bridge diode trap and stand-in,
-section 7).
+section 7). The flip bench sets the options below.
 
-The logic nodes hold about 10 fC, below ngspice's default charge tolerance
-of 10 fC, so the truncation error did not cut the step where a latch
-switched. ngspice then solved a latch, its neighbours and the gate driver
-inside one step and could leave a latch in a state that no order of its
-events reaches. Seen examples were a blanking latch set with the pulse
-latch still clear, an arm latch cleared in the middle of a pulse, and
-pulses of 35 us that undid their flip. The benches therefore set
-chgtol = 1e-16 and hold the step at 50 ns. With the default chgtol, five of
-the fourteen corner runs of section 4 showed such states. With 1e-16, the
-same five runs gave one clean pulse in every half cycle. A flip bench run
-of 15 ms takes about 8 minutes at one corner.
+================  ==========  ===============================================
+Option            Value       Reason
+================  ==========  ===============================================
+chgtol            1e-16 C     the logic nodes hold about 10 fC
+trtol             1           the step must follow each logic edge
+step hold         50 ns       sections 3.2 and 3.3
+method            gear
+reltol            1e-3
+================  ==========  ===============================================
+
+3.1 Latches that changed state with no input
+--------------------------------------------
+
+The flip bench at tt and Voc = 3 V was run on the netlist of commit 91208d7
+at several step holds, with the logic nodes written out and nothing else
+changed. The runs are listed below. Pulses give the fewest and the most in
+any half cycle after the first period.
+
+==========  ======  ========  ========  =====================================
+Hold        trtol   Pulses    Control   Extra gate rises
+                              (uA)
+==========  ======  ========  ========  =====================================
+50 ns       7       1, 1      0.2167    none
+100 ns      7       1, 1      0.2180    none
+150 ns      7       0, 2      0.1781    6.4255 ms
+250 ns      7       0, 1      0.1696    3.9243 ms, 4.8326 ms
+250 ns      1       1, 1      0.2177    none
+500 ns      1       1, 1      0.2177    none
+1 us        1       1, 2      3.3207    13.9244 ms
+2 us        1       1, 1      0.2177    none
+==========  ======  ========  ========  =====================================
+
+Every extra rise starts at the pulse latch of ``flip_pulse`` (nets P and
+PBL). P goes high within one accepted step of 1.4 ns to 119 ns while F, its
+only set input, stays at 0 V. Each time the blanking ramp is at 2.68 V to
+2.70 V, where the Schmitt stage of the blanking reader snaps at the end of
+blanking. The pulse that follows discharges the blanking capacitor again,
+so BLANK never falls. The remaining pulses of those runs were shifted by it,
+which gave the half cycles with no pulse, and the wrong-way flips of 3.6 us
+behind the flip efficiency of -0.79. More capacitance on the latch nodes
+did not help, because 100 fF on each of P, PBL, AN, ANB, AP and APB left an
+extra rise at 250 ns (8.9253 ms).
+
+Two of the first run's mismatch samples (section 5) showed the same kind of
+event at the 50 ns hold. In sample 16 the pulse latch was set at 3.8488 ms,
+again with F at 0 V at the end of blanking, and the pulse of 21 us that
+followed pushed the next flip out of the half cycle from 5 ms. In sample 8
+the arm latch of VN (AN and ANB) cleared at 8.0399 ms and 13.0395 ms, in the
+middle of a pulse, while its reset RA stayed at 0 V, at the instant the
+reader of the VP comparator snapped as VP rang below ground. The pulse then
+missed its end at the current zero, which compares Z with AN, ran for 36 us
+and undid its flip (a flip efficiency of -0.38).
+
+Each event coincides with a reader's Schmitt stage snapping. Every reader
+hangs its current sources on the bias lines VBN and VBP, which carried
+only the gates of the mirrors, and the pulse moved them far. In sample 8
+VBN spanned 0.68 V to 0.84 V against 0.73 V at rest, which in weak inversion
+is a factor of about 10 in every starved current while it lasts. At a
+fine step no latch node moved by more than 0.26 mV at those instants, so no
+device current in the schematic sets a latch there. The events are the
+solver taking the snap, the bias kick and a latch into one step, which the
+size of the kick on the bias lines makes possible. Two changes remove them.
+
+* ``bias_ref`` decouples VBN to VSS and VBP to VDD with a 32 x 32 um MIM
+  capacitor each, about 2 pF. At a 250 ns hold (trtol = 7) VBN then stayed
+  within 0.7375 V to 0.7386 V at the end of blanking and moved by at most
+  40 mV in a pulse, against 111 mV without, and the run gave one pulse in
+  every half cycle (0.2148 uA).
+* trtol = 1 holds the step to each logic edge. With the decoupling in place
+  and the default trtol, going from a 250 ns to a 500 ns hold moved the
+  falling flip from 0.645 to 0.674, the narrowest pulse from 15.6 us to
+  13.9 us and the control current by 4 %. With trtol = 1 the same two holds
+  agreed within 0.2 %.
+
+3.2 Step hold on the nominal corners
+------------------------------------
+
+``benchmarks/step_hold.py`` runs the flip bench at each hold and sets every
+figure beside that of the first run. The tables below come from it on the
+netlist of commit 8901700 (the bias lines decoupled) with the bench of
+commit 8085b65 (chgtol = 1e-16, trtol = 1), at Voc = 3 V. Run times are wall times with up to sixteen
+runs sharing eight cores, so they rank the holds but do not price them.
+
+The run at a 10 ns hold is the reference at tt. The last two columns are the
+short form of section 4 (two periods, counted over the second).
+
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+Figure              10 ns    50 ns    100 ns   250 ns   500 ns   1 us     250 ns   500 ns
+                    long     long     long     long     long     long     short    short
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+Pulses, fewest      1        1        1        1        1        1        1        1
+Pulses, most        1        1        1        1        1        1        1        1
+Control (uA)        0.2158   0.2158   0.2158   0.2159   0.2159   0.2138   0.2159   0.2158
+Flip, VN rising     0.8291   0.8288   0.8288   0.8285   0.8286   0.8288   0.8288   0.8288
+Flip, VN falling    0.6377   0.6367   0.6371   0.6368   0.6377   0.6370   0.6404   0.6400
+Widest pulse (us)   19.55    19.55    19.55    19.55    19.56    19.69    19.55    19.56
+Narrowest (us)      15.65    15.66    15.65    15.66    15.66    15.66    15.66    15.66
+Current off (mA)    11.92    11.92    11.93    11.91    11.93    11.92    11.91    11.92
+Gate droop (mV)     66.7     66.7     66.7     66.7     66.7     66.7     66.7     66.7
+LX max (V)          4.159    4.159    4.159    4.159    4.159    4.159    4.159    4.159
+LX min (V)          -0.754   -0.754   -0.754   -0.754   -0.754   -0.754   -0.754   -0.754
+Run time (s)        2311     729      554      429      399      355      317      264
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+
+Every hold holds the counts and every figure within 2 % of the 10 ns run,
+and so does each short form.
+
+At ss_cold and ff_hot the 50 ns run is the reference.
+
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+Figure              ss_cold                             ff_hot
+                    50 ns    250 ns   500 ns   1 us     50 ns    250 ns   500 ns   1 us
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+Pulses, fewest      1        1        1        1        1        1        1        1
+Pulses, most        1        1        1        1        1        1        1        1
+Control (uA)        0.1874   0.1850   0.1873   0.1873   0.2763   0.2763   0.2762   0.2756
+Flip, VN rising     0.8153   0.8149   0.8153   0.8153   0.7887   0.7886   0.7879   0.7871
+Flip, VN falling    0.5323   0.5318   0.5337   0.5338   0.7045   0.7044   0.7056   0.7043
+Widest pulse (us)   20.42    20.43    20.44    20.44    18.83    18.83    18.92    18.92
+Narrowest (us)      15.80    15.79    15.81    15.81    16.42    16.42    16.42    16.42
+Current off (mA)    14.35    14.34    14.35    14.36    9.425    9.420    9.436    9.430
+Gate droop (mV)     73.80    73.85    73.84    73.82    0.895    0.895    1.153    0.895
+LX max (V)          4.221    4.221    4.221    4.222    4.080    4.080    4.080    4.080
+LX min (V)          -0.825   -0.825   -0.825   -0.825   -0.704   -0.704   -0.704   -0.704
+Run time (s)        724      421      399      362      733      413      374      326
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+
+Only the gate droop at ff_hot moved, by 29 % at 500 ns, where it is about
+1 mV.
+
+On the nominal corners alone a 250 ns hold would serve, the longest hold
+below which every tested hold keeps every count and every figure within
+2 %. The 1 us runs passed as well.
+
+3.3 Step hold on the samples
+----------------------------
+
+The first full form (section 4) ran on commit 8085b65 at a 250 ns hold and
+chgtol = 1e-16. Nine of the 40 samples (1, 2, 5, 11, 12, 18, 23, 36 and 37)
+and tt_cold at Voc = 2 V missed a pulse row, sample 12 with no pulse at
+all. Every one traced so far is the event of section 3.1 at the end of
+blanking. At tt_cold and Voc = 2 V the pulse latch was set at 6.5754 ms
+with neither side armed, both comparators low and F at 0 V, in one step of
+29.5 ns, while the blanking ramp passed the reader's threshold (2.58 V at
+that corner). In sample 2 both arm latches and the pulse latch changed
+together at 6.4815 ms, in a step of the same 29.5 ns, although only the VN
+side had its delayed comparator high.
+
+The same decks were run again with only the solver settings changed, as
+below. Pulses give the fewest and the most in any half cycle.
+
+==============================  ======  =======  =======  =======  =======
+Case                            250 ns  50 ns    250 ns   100 ns   150 ns
+                                1e-16   1e-16    1e-18    1e-18    1e-18
+==============================  ======  =======  =======  =======  =======
+tt_cold, Voc 2 V                0, 2    1, 1     0, 2     1, 1     1, 1
+sample 2                        0, 2    1, 1     1, 1
+sample 12                       0, 0    1, 1     1, 1
+samples 1, 5, 11, 18, 23, 36,   missed           1, 1
+37
+==============================  ======  =======  =======  =======  =======
+
+These settings were then tried on the CI form and the full form, on
+commit ca5cd36 (150 ns, chgtol = 1e-18). The CI form, in the
+two-core run of ``.ci/run`` on a clean clone, missed the pulse rows at tt
+(no pulse in a half cycle) and at ss_cold (two), both at Voc = 3 V. The full
+form was stopped after 34 of its 54 runs, of which 10 had missed a pulse
+row: tt and ss_cold at Voc = 3 V and samples 10, 11, 13, 14, 17, 18, 20
+and 27. Tighter tolerances at a longer hold moved the events to other runs
+rather than removing them.
+
+The bench therefore holds the step at 50 ns with chgtol = 1e-16 and
+trtol = 1, the one setting under which every traced case and every nominal
+corner gave one pulse in every half cycle. That is still evidence from a
+few dozen runs, not a bound. The CI form at this setting is recorded in
+section 4.
+
+No latch in this design has been shown to change state in a physical way.
+The events need a step of tens of nanoseconds across a snapping reader, and
+at fine steps no latch moved. The latches are strong static NOR pairs of a
+few femtofarads, so any solver step of that size can carry one to its other
+stable state, and the tolerances only make such steps rarer. A latch whose
+state cannot move within one step of the hold, such as a weak pair held on
+a capacitor, would remove the dependence, and is listed in section 9.
+
+3.4 Cost of a run
+-----------------
+
+@@COST@@
 
 4. Flip bench on the schematic
 ==============================
 
-``benches/flip.sp`` runs three periods of the source from Cp preset where
-the bridge conducts at a zero crossing, and counts over the last two. The
-figures below come from ``python -m lectern_flip.rows`` on the working tree
-that became the commit after de41be9, with VRECT held at 3.3 V.
+``benches/flip.sp`` runs from Cp preset where the bridge conducts at a zero
+crossing, with VRECT held at 3.3 V, and counts over the half cycles after
+the first period. The stand-in runs it in two forms from one list of runs
+(``python -m lectern_flip.rows``), as below.
 
-=========  ===  ======  ========  =======  =======  =====  =======  =======
-Corner     Voc  Pulses  Control   Gamma    Gamma    Width  Current  LX
-                        current   VN       VN       max    at off   min, max
-                        (uA)      rising   falling  (us)   (mA)     (V)
-=========  ===  ======  ========  =======  =======  =====  =======  =======
-tt         3    1, 1    0.217     0.825    0.606    19.8   12.7     -0.76,
-                                                                    4.16
-tt         2    1, 1    0.214     0.824    0.609    19.9   12.6     -0.76,
-                                                                    4.17
-tt_cold    3    1, 1    0.198     0.815    0.480    20.9   15.5     -0.84,
-                                                                    4.23
-tt_cold    2    1, 1    0.193     0.813    0.466    21.0   15.6     -0.84,
-                                                                    4.23
-tt_hot     3    1, 1    0.244     0.767    0.681    19.1   10.0     -0.71,
-                                                                    4.09
-tt_hot     2    1, 1    0.243     0.766    0.679    19.1   10.1     -0.71,
-                                                                    4.09
-ss_cold    3    1, 1    0.189     0.805    0.457    21.0   15.6     -0.84,
-                                                                    4.23
-ss_cold    2    1, 1    0.183     0.799    0.443    21.1   15.7     -0.84,
-                                                                    4.23
-ss_hot     3    1, 1    0.231     0.749    0.660    19.3   10.3     -0.72,
-                                                                    4.09
-ss_hot     2    1, 1    0.229     0.752    0.661    19.3   10.3     -0.71,
-                                                                    4.09
-ff_cold    3    1, 1    0.209     0.821    0.510    20.6   15.2     -0.84,
-                                                                    4.23
-ff_cold    2    1, 1    0.208     0.819    0.514    20.6   15.1     -0.84,
-                                                                    4.23
-ff_hot     3    1, 1    0.279     0.782    0.680    19.1   10.3     -0.71,
-                                                                    4.09
-ff_hot     2    1, 1    0.276     0.784    0.679    19.2   10.1     -0.70,
-                                                                    4.09
-=========  ===  ======  ========  =======  =======  =====  =======  =======
+==========  =====================  ==========  =========  ===================
+Form        Corners                Amplitude   Samples    Length
+==========  =====================  ==========  =========  ===================
+CI          tt, ss_cold, ff_hot    2 V, 3 V    1 to 8     2 periods, 2 half
+                                                          cycles counted
+full        all seven              2 V, 3 V    1 to 40    3 periods, 4 half
+                                                          cycles counted
+==========  =====================  ==========  =========  ===================
 
-Pulses give the fewest and the most in any half cycle. Every locked row of
-the bench is met at every point: one pulse in each half cycle, at most
-0.279 uA against 1.5 uA, and LX from -0.84 V to 4.23 V against -1.0 V and
-5.5 V. The stretch row flip_efficiency is missed, 0.443 against 0.8. Flips
-with VN rising end at the current zero, within 0.2 mA. Flips with VN falling
-start with VN above VDD, so the switch has little overdrive, the current
-never reverses within the maximum width, and 10 to 16 mA is left for the
-clamp. The gate stays within 0.24 V of VDD through every pulse, while VLOW
-comes within 0.012 V of VDD, and passes it by that much at ff_cold.
+``make standin`` runs the CI form, which ``make test`` and CI call, and
+``make standin-full`` runs the full form, which is met before a release.
+Each fails on a run that does not complete and on a missed row that
+``signoff/pending`` does not list as a stand-in miss. A worker is started
+for each CPU the process may use, and a run is bounded by its periods and
+step hold, with a guard of 180 minutes only against a hung ngspice.
 
-Those falling flips end at the maximum width, which the table shows as
-19.1 us to 21.1 us over the corners. The sizing tool predicted 20.4 us at
-ff_hot to 57.2 us at ss_cold (Sizing of the biasflip cells, section 3),
-because it trips the ramp at the nfet threshold with a current that follows
-T over R. The simulated spread of 1.1 against the predicted 2.8 means that
-this delay model does not hold for the drawn reader, and the cause has not
-been traced.
+@@FULL_TABLE@@
 
-The current of each cell was read from a source of its own in a copy of the
-netlist, at tt and Voc = 3 V, one step before the 0.4 us deglitch was added.
+@@CI_TABLE@@
 
-==============  ============
-Cell            Current (nA)
-==============  ============
-zc_comp         65
-flip_pulse      28
-zero_current    24
-blanking        23
-gate_driver     21
-bias_ref, EN    52
-Total           213
-==============  ============
+5. Mismatch samples
+===================
 
-The two fault patches of the flip rows ran on patched copies at tt and
-Voc = 3 V. Without blanking, a half cycle held 7 pulses, so the fault is
-caught by flip_pulses_most. With the comparator sources four times as wide,
-the control current was 0.261 uA, so the fault survives, as design review
-R8 predicts. It is listed in ``signoff/pending``.
+Each sample is a run of the kit's tt_mm section with ``.option seed=N`` in
+its deck, N from 1 to 40. ngspice 45 draws agauss from a generator that
+only this option seeds, so the ``set rndseed`` of earlier runs gave a new
+mismatch at every run (design review L2). A sample now repeats: the deck of
+sample 16 run again printed the same figures to the last digit, and the
+sample's operating point gave the same VBN (0.7475 V) whatever else the deck
+held.
 
-The 40 mismatch samples of the rows ending in _mc ran once at tt and
-Voc = 3 V on the same netlist, in 36 minutes on eight cores. The control
-current was 0.200 uA to 0.230 uA. Sample 29 gave one half cycle with no
-pulse and one with two, so flip_pulses_least_mc and flip_pulses_most_mc are
-missed on 1 of 40 samples and listed in ``signoff/pending``. The other 39
-gave one pulse in every half cycle. The cause in sample 29 has not been
-traced, and the samples are not part of ``make test`` because of their run
-time.
+The 40 samples ran first at tt and Voc = 3 V on the netlist of commit
+91208d7, before the bias lines were decoupled, with the long bench at a
+50 ns hold and the default trtol. The control current was 0.205 uA to
+0.236 uA. Sample 16 gave a half cycle with no pulse, so
+flip_pulses_least_mc was missed on 1 of 40, and samples 8, 24, 26 and 28
+gave flip efficiencies of -0.38, -0.61, -0.40 and -0.33, which are pulses
+that undid their flip. Every other sample gave one pulse in every half
+cycle. Samples 16 and 8 were traced on their seeds, and both are latch
+events of section 3.1. Run once more on the same seed with the logic nodes
+saved in ``.save`` lines, and nothing else changed, sample 16 gave one
+pulse in every half cycle, so the event hung on the solver's steps and not
+on the draw.
 
-5. Cases
+@@FULL_SAMPLES@@
+
+6. Faults
+=========
+
+The two fault patches of the flip rows are ``[[fault]]`` entries of
+``signoff/biasflip.toml``. signoff plants each patch in a copy of the
+project, rebuilds the netlists there (``make netlist``) and runs
+``python3 -m lectern_flip.rows --fault ROW``, which runs the short flip bench
+at tt and Voc = 3 V on that copy and prints ``ROW missed`` where the row
+fails. signoff runs the same command on a clean copy too. ``signoff run
+signoff/biasflip.toml --only faults`` on the working tree of commit 9d2f644
+(flip bench at a 50 ns hold) gave the figures below.
+
+=================  ===================  ==========  ==========  ===========
+Fault              Row                  Clean       Patched     Verdict
+=================  ===================  ==========  ==========  ===========
+no_blanking        flip_pulses_most     1           15          caught
+mirror_times_four  control_current      0.215 uA    0.2464 uA   survives
+=================  ===================  ==========  ==========  ===========
+
+mirror_times_four survives, as design review R8 predicts, because the two
+comparators of two branches draw about 40 nA, and four times that stays far
+under 1.5 uA. It is listed in ``signoff/pending`` under its signoff item.
+
+7. Cases
 ========
 
 ``benches/en_cut.sp`` is the flip bench with EN dropped 5 us after the gate
-rises in every pulse and raised again after the pulse. At tt and Voc = 3 V
+rises in every pulse and raised again after the pulse. The figures below
+predate the bias decoupling and the present solver settings, which the deck
+now carries. At tt and Voc = 3 V
 its pulses were 15.8 us to 19.8 us wide against 15.7 us to 19.9 us in the
 flip bench, with the same flips (0.824 and 0.606) and 12.7 mA at switch-off,
 so EN ends no pulse.
@@ -230,14 +398,18 @@ ff_hot     1.65                   -0.70            2.37
 The pulse supply is the 2 MOhm gate resistor, which draws only while a pulse
 is high, about 13 nA averaged at 400 flips a second.
 
-6. Second readings
+8. Second readings
 ==================
 
 The counters and flip figures of ``benches/flip.sp`` are checked in
 ``tests/test_rows.py`` on a stub of the block with known pulses: two in one
-half cycle, none in the next, and flips of 0.75, 0.8, 0.5 and 0.9. The
-bench must read 0 and 2 pulses and the least flips 0.5 and 0.8, and LX at
-2 V times 1000/1010 on the stub's divider. As a second simulation, the
+half cycle, none in the next, flips of 0.75, 0.8, 0.5 and 0.9, and a dip
+of 0.25 V on the gate in one pulse. The bench must read 0 and 2 pulses, the
+least flips 0.5 and 0.8, a gate droop of 0.25 V and LX at 2 V times
+1000/1010 on the stub's divider. The droop window ends 0.1 us before the
+pulse latch falls, because the gate starts to fall about 0.4 us before it
+crosses 0.85 VDD, and a window that ended 0.2 us before that crossing read
+the start of the fall (0.15 V at tt) as droop. As a second simulation, the
 flips of the block are set beside the single flips of ``lectern-flip
 compare``, which drive the gate of the power stage from an ideal source, at
 tt and VRECT = 3.3 V: 0.825 against 0.710 with VN rising and 0.606 against
@@ -245,10 +417,15 @@ tt and VRECT = 3.3 V: 0.825 against 0.710 with VN rising and 0.606 against
 factor of 2. The cause of the difference, which puts the block's rising
 flip ahead of the ideal gate, has not been traced.
 
-7. Open points
+9. Open points
 ==============
 
 The restart timer and ov_detect are not built, so the control current above
 leaves out their 50 nA of budget. The power bench is not built, so the power
-rows, the cold-start row and the quarter-width fault are open. The control
-cells have no layout yet.
+rows, the cold-start row and the quarter-width fault are open. The flip
+still starts about 0.5 ms after the zero crossing of the source current,
+which the flip at the end of conduction will mend. The latches of
+``flip_pulse`` are strong static NOR pairs, and the step dependence of
+section 3 is held off by the solver settings, not removed by the circuit. A
+latch that cannot change state within one step of the hold would remove
+it. The control cells have no layout yet.

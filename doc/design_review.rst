@@ -115,11 +115,12 @@ step 6 the ADC.
      - the fault entries may not fail
      - The patches stay as specified. A survivor is listed with its
        analysis, and the design is never weakened to catch it.
-     - the guard-ring fault is an entry and is caught by lvs. The stand-in
-       runs no_blanking and mirror_times_four on patched copies at tt
-       (``make standin``): no_blanking is caught with 7 pulses in a half
-       cycle, and mirror_times_four survives at 0.261 uA, listed in
-       ``signoff/pending``. The quarter-width fault waits for the power
+     - the guard-ring fault is an entry and is caught by lvs. no_blanking
+       and mirror_times_four are entries run by signoff on patched copies
+       through the stand-in: no_blanking is caught with 15 pulses in a half
+       cycle, and mirror_times_four survives at 0.2464 uA against 0.215 uA,
+       listed in ``signoff/pending`` (Flip control of the biasflip
+       rectifier, section 6). The quarter-width fault waits for the power
        bench.
    * - R9
      - A full VRECT search at every corner overruns the CI budget.
@@ -127,7 +128,7 @@ step 6 the ADC.
      - Five points a rectifier, a parabola through the best three, two
        periods a point, one ngspice process a corner.
      - not covered yet: the power bench is not built, so its run time is
-       not recorded. One flip bench run of 15 ms takes about 8 minutes.
+       not recorded. The cost of a flip bench run is in the README.
    * - R10
      - The bridge drop in the kit is 0.50 to 0.68 V at 50 to 100 uA, not
        0.45 V.
@@ -350,20 +351,37 @@ flip at the end of conduction, which is not built yet.
      - A CI form and a full form of the stand-in, workers bounded by the
        CPUs the process may use, runs bounded by their periods and step
        hold, and the step dependence traced before more benches are added.
-     - @@L3@@
+     - ``python -m lectern_flip.rows`` in two forms (``make standin``,
+       ``make standin-full``), workers from ``os.sched_getaffinity`` and a
+       guard of 180 minutes only against a hung run, with tests of both
+       forms and of the worker count in ``tests/test_rows.py``. The step
+       dependence was traced to latches that change state within one solver
+       step while a reader snaps. Decoupling the bias lines and trtol = 1
+       made them rarer, and longer holds with tighter tolerances moved them
+       to other runs, so the hold stays at 50 ns (Flip control of the
+       biasflip rectifier, section 3). @@CITIME@@
    * - L4
      - The two flip faults ran only inside the stand-in's own list, not as
        entries of the configuration.
      - the specification's faults are not entries
      - Both are ``[[fault]]`` entries whose command runs the stand-in on the
        copy that signoff patches.
-     - @@L4@@
+     - ``no_blanking`` and ``mirror_times_four`` are ``[[fault]]`` entries
+       whose command, ``python3 -m lectern_flip.rows --fault ROW``, runs the
+       short flip bench at tt and Voc = 3 V on the copy. ``signoff run
+       --only faults`` catches no_blanking (15 pulses in a half cycle) and
+       finds mirror_times_four surviving at 0.2464 uA, listed as
+       ``biasflip:faults:mirror_times_four`` (Flip control of the biasflip
+       rectifier, section 6).
    * - U1
      - The first CI form needed about 550 core-minutes of simulation.
      - blocks the CI budget
      - Samples at one amplitude, short forms, and a longer step hold once the
        step dependence is traced.
-     - @@U1@@
+     - the CI form of the flip rows is 140 ms of simulated time and the two
+       flip faults 40 ms more, at the 50 ns hold. @@U1COST@@ The power,
+       restart and vrect_bound benches are not built, so the rest of the
+       budget table is not measured.
    * - U2
      - A lag measured from the zero crossing of the source current fails at
        Voc = 2 V even for a perfect detector.

@@ -51,9 +51,9 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * ---------------------------------------------------------------------------
 
 * Solver settings and step hold as in the flip bench.
-.options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-18 trtol=1
+.options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-16 trtol=1
 
-.tran 150n 15m 0 150n
+.tran 50n 15m 0 50n
 
 .control
 run

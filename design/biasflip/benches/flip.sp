@@ -15,7 +15,7 @@ flip bench
 
 * run length and step hold
 .param periods = 3
-.param hold    = 150n
+.param hold    = 50n
 
 * Numparam has no pi in the kit's compatibility mode, so 2*pi is written out.
 .param ip = {voc*sqrt(1/rp**2 + (6.283185307179586*freq*cp)**2)}
@@ -51,7 +51,7 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * can leave a latch in a state that no order of its events reaches, so
 * chgtol and trtol make the step follow each edge and the hold limits the
 * step between edges.
-.options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-18 trtol=1
+.options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-16 trtol=1
 
 .csparam stop  = {periods/freq}
 .csparam first = {1/freq}

@@ -78,14 +78,19 @@ stand-in runner (`python -m lectern_flip.standin`) runs the same decks with
 the kit's `libs.tech/ngspice` library. `doc/diode_trap.rst` records the stall
 and the stand-in figures.
 
-`make standin` runs the flip bench on the schematic of the whole block at
-the seven corners and both amplitudes of its rows (`python -m
-lectern_flip.rows`), prints each row against its limit and fails on a miss
-that `signoff/pending` does not list or on a run that cannot complete. Each
-run holds its step at 50 ns and takes about 7 minutes, so the 14 runs take
-about 15 minutes on eight cores. `make standin-samples` adds the 40 mismatch
-samples of the rows ending in _mc, about 36 minutes more, and is not part
-of `make test`. `doc/control.rst` holds the figures.
+`make standin` runs the CI form of the transient rows on the stand-in
+(`python -m lectern_flip.rows`): the flip bench on the schematic of the
+whole block at tt, ss_cold and ff_hot and both amplitudes, and the first 8
+fixed mismatch seeds, each over two periods. It prints each row against
+its limit and fails on a miss that `signoff/pending` does not list or on a
+run that cannot complete. `make standin-full` runs the full form, the seven
+corners, the 40 seeds and three periods a run, and is met before a release.
+Both start one worker for each CPU the process may use. The flip bench holds
+its step at 50 ns (`doc/control.rst`, section 3), and
+`benchmarks/step_hold.py` runs it at several holds and lengths side by
+side, so that the hold can be checked again when the circuit changes.
+
+@@COST@@
 
 ## 4. Repository
 
