@@ -293,7 +293,18 @@ a capacitor, would remove the dependence, and is listed in section 9.
 3.4 Cost of a run
 -----------------
 
-@@COST@@
+A short flip run (10 ms) took 315 s to 329 s in the two-core run of
+``.ci/run`` on a clean clone of commit b87e3c0, two runs at a time, and a
+long run (15 ms) took 460 s to 525 s with six runs on six cores. One
+simulated millisecond of the whole block therefore costs about 0.53
+core-minutes at the 50 ns hold with trtol = 1, against 0.49 at the former
+50 ns hold with the default trtol. The CI form (140 ms) and the two flip
+faults, each run by signoff on a clean and a patched copy (40 ms), take
+about 96 core-minutes, which is nearly all of the two-core budget. The
+remaining benches of the budget table (power, restart, vrect_bound and
+their faults, about 520 ms) do not fit at this cost, and the step
+dependence has to be removed in the circuit before they can be added.
+This is listed in ``signoff/pending``.
 
 4. Flip bench on the schematic
 ==============================
@@ -319,9 +330,55 @@ Each fails on a run that does not complete and on a missed row that
 for each CPU the process may use, and a run is bounded by its periods and
 step hold, with a guard of 180 minutes only against a hung ngspice.
 
-@@FULL_TABLE@@
+The full form has not been run whole on the present bench. Its runs that
+the CI form does not hold were run on the bench of commit b87e3c0, six at
+a time on six cores, in the long form, as below. Each took 460 s to 525 s.
 
-@@CI_TABLE@@
+==========  ===  ======  ========  =======  ==============
+Corner      Voc  Pulses  Control   Least    LX
+                         current   flip     min, max (V)
+                         (uA)
+==========  ===  ======  ========  =======  ==============
+tt_cold     3    1, 1    0.1959    0.540    -0.82, 4.22
+tt_cold     2    1, 1    0.1936    0.542    -0.82, 4.22
+tt_hot      3    1, 1    0.2429    0.700    -0.71, 4.08
+tt_hot      2    1, 1    0.2415    0.697    -0.71, 4.08
+ss_hot      3    1, 1    0.2297    0.688    -0.71, 4.08
+ss_hot      2    1, 1    0.2285    0.683    -0.71, 4.08
+ff_cold     3    1, 1    0.2089    0.571    -0.82, 4.22
+ff_cold     2    1, 1    0.2068    0.564    -0.82, 4.22
+==========  ===  ======  ========  =======  ==============
+
+Together with the CI form, every corner and both amplitudes give one pulse
+in every half cycle, at most 0.2763 uA (ff_hot), and LX from -0.82 V to
+4.22 V.
+
+The CI form ran on the working tree of commit ca5cd36 with the bench at
+the 50 ns hold (the bench of commit b87e3c0), on eight cores, and met every
+locked row of the bench. Each run took about 325 s with eight runs sharing
+the eight cores. Pulses give the fewest and the most in any half cycle, and
+the flip columns the least flip of each direction.
+
+==========  ===  ======  ========  =======  =======  =====  =======  ==============  ======
+Corner      Voc  Pulses  Control   Flip     Flip     Width  Current  LX              Droop
+                         current   VN       VN       max    at off   min, max (V)    (mV)
+                         (uA)      rising   falling  (us)   (mA)
+==========  ===  ======  ========  =======  =======  =====  =======  ==============  ======
+tt          3    1, 1    0.2158    0.829    0.640    19.5   11.9     -0.75, 4.16     66.7
+tt          2    1, 1    0.2144    0.828    0.640    19.6   11.9     -0.75, 4.16     66.9
+ss_cold     3    1, 1    0.1874    0.815    0.537    20.4   14.3     -0.82, 4.22     73.8
+ss_cold     2    1, 1    0.1852    0.814    0.537    20.4   14.3     -0.82, 4.22     73.9
+ff_hot      3    1, 1    0.2763    0.789    0.707    18.8   9.4      -0.70, 4.08     0.9
+ff_hot      2    1, 1    0.2749    0.789    0.707    18.8   9.4      -0.70, 4.08     0.9
+==========  ===  ======  ========  =======  =======  =====  =======  ==============  ======
+
+The first 8 seeds at tt and Voc = 3 V gave one pulse in every half cycle,
+0.207 uA to 0.225 uA of control current, a least flip of 0.608 to 0.744
+with VN falling and 0.827 to 0.832 with VN rising, and LX from -0.76 V to
+4.16 V. The least VDD - VLOW was 0.150 V to 0.172 V over all fourteen runs.
+The stretch row flip_efficiency is missed, 0.537 at ss_cold against 0.8,
+because flips with VN falling start with VN above VDD and end at the
+maximum width with current left (design review R1).
 
 5. Mismatch samples
 ===================
@@ -347,7 +404,13 @@ saved in ``.save`` lines, and nothing else changed, sample 16 gave one
 pulse in every half cycle, so the event hung on the solver's steps and not
 on the draw.
 
-@@FULL_SAMPLES@@
+On the present bench (commit b87e3c0, bias lines decoupled, 50 ns hold,
+trtol = 1), seeds 1 to 8 in the CI form (section 4) and seeds 9 to 18 in
+the long form gave one pulse in every half cycle, 0.207 uA to 0.230 uA of
+control current and a least flip of 0.590 to 0.744. These include
+samples 10, 11, 13, 14, 17 and 18, which missed a pulse row at the 150 ns
+hold. Seeds 19 to 24 in the long form also gave one pulse in every half cycle (0.213 uA to 0.225 uA); seeds 25 to 40 and the long runs of the CI corners and seeds 1 to 8 were not run. The 250 ns and 150 ns runs of section 3.3 are the
+reason the 40 seeds are not yet a met row on any longer hold.
 
 6. Faults
 =========

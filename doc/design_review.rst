@@ -359,7 +359,7 @@ flip at the end of conduction, which is not built yet.
        step while a reader snaps. Decoupling the bias lines and trtol = 1
        made them rarer, and longer holds with tighter tolerances moved them
        to other runs, so the hold stays at 50 ns (Flip control of the
-       biasflip rectifier, section 3). @@CITIME@@
+       biasflip rectifier, section 3). ``.ci/run`` on a clean clone of b87e3c0, confined to two cores with an empty HOME, took 88 minutes (5285 s) and failed only in signoff's fault check, over the 60 minutes the plan allows; the two flip faults alone took 45 minutes there.
    * - L4
      - The two flip faults ran only inside the stand-in's own list, not as
        entries of the configuration.
@@ -379,9 +379,9 @@ flip at the end of conduction, which is not built yet.
      - Samples at one amplitude, short forms, and a longer step hold once the
        step dependence is traced.
      - the CI form of the flip rows is 140 ms of simulated time and the two
-       flip faults 40 ms more, at the 50 ns hold. @@U1COST@@ The power,
+       flip faults 40 ms more, at the 50 ns hold. At 0.53 core-minutes a millisecond that is about 96 core-minutes, nearly the whole two-core budget. The power,
        restart and vrect_bound benches are not built, so the rest of the
-       budget table is not measured.
+       budget table does not fit, which is listed as ``lectern:ci:budget``.
    * - U2
      - A lag measured from the zero crossing of the source current fails at
        Voc = 2 V even for a perfect detector.

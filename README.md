@@ -90,7 +90,11 @@ its step at 50 ns (`doc/control.rst`, section 3), and
 `benchmarks/step_hold.py` runs it at several holds and lengths side by
 side, so that the hold can be checked again when the circuit changes.
 
-@@COST@@
+On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME,
+`.ci/run` on a clean clone of commit b87e3c0 took 88 minutes (5285 s) and failed only in signoff's fault check, over the 60 minutes the plan allows; the two flip faults alone took 45 minutes there. A short
+flip run (10 ms) took about 320 s there, two at a time, and a long run
+(15 ms) about 490 s with six on six cores, which is 0.53 core-minutes per
+simulated millisecond at the 50 ns hold.
 
 ## 4. Repository
 
