@@ -431,6 +431,11 @@ no_blanking        flip_pulses_most     1           15          caught
 mirror_times_four  control_current      0.215 uA    0.2464 uA   survives
 =================  ===================  ==========  ==========  ===========
 
+On the present bench (b87e3c0, 50 ns, trtol = 1, bias lines decoupled) the
+two-core ``.ci/run`` found no_blanking surviving: the patched block gave no
+pulse at all in the counted half cycles, so flip_pulses_most reads 0. It is
+listed in ``signoff/pending`` and its cause is not traced.
+
 mirror_times_four survives, as design review R8 predicts, because the two
 comparators of two branches draw about 40 nA, and four times that stays far
 under 1.5 uA. It is listed in ``signoff/pending`` under its signoff item.
