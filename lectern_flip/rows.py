@@ -52,6 +52,7 @@ class Job:
     voc:     float
     seed:    int = 0
     periods: int = 3
+    settle:  float = 1.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -60,12 +61,16 @@ class Form:
     corners: tuple
     seeds:   int
     periods: int
+    settle:  float = 1.0
 
 
 # one list of runs in two forms: CI runs the short one, a release the full one
+# A fault entry runs one period and counts its second half cycle, which
+# holds the first flip after the preset (architecture section 9.4).
 FORMS = {
-    "ci":   Form("ci", ("tt", "ss_cold", "ff_hot"), 8, 2),
-    "full": Form("full", (), 40, 3),
+    "ci":    Form("ci", ("tt", "ss_cold", "ff_hot"), 8, 2),
+    "full":  Form("full", (), 40, 3),
+    "fault": Form("fault", ("tt",), 0, 1, 0.5),
 }
 
 
@@ -155,9 +160,9 @@ def listed_misses(pending=PENDING, kind="spec", words=LISTED_MISS, block=BLOCK):
 # Faults
 # ---------------------------------------------------------------------------
 
-def fault_job(row, form=FORMS["ci"]):
-    """The run that a fault entry of signoff makes for its row: tt, the larger amplitude, short form."""
-    return Job(row.bench, TYPICAL, max(row.vocs), 0, form.periods)
+def fault_job(row, form=FORMS["fault"]):
+    """The run that a fault entry of signoff makes for its row: tt, the larger amplitude, fault form."""
+    return Job(row.bench, TYPICAL, max(row.vocs), 0, form.periods, form.settle)
 
 
 def fault_status(verdict):
@@ -175,14 +180,18 @@ def deck_for(job, folder, hold=None):
     """The bench deck of a job; hold, where given, replaces the deck's step hold."""
     source = BENCHES / f"{job.bench}.sp"
     text = source.read_text()
-    values = [("voc", f"{job.voc:g}"), ("periods", f"{job.periods:d}")] + ([("hold", hold)] if hold else [])
+    if not 0 < job.settle <= job.periods - 0.5:
+        raise RowsError(f"a run of {job.periods} periods counted from period {job.settle:g} holds no whole half cycle")
+    values = [("voc", f"{job.voc:g}"), ("periods", f"{job.periods:d}"), ("settle", f"{job.settle:g}")] + \
+             ([("hold", hold)] if hold else [])
     for name, value in values:
         lines = re.findall(rf"(?m)^\.param {name}\s*=.*$", text)
         if len(lines) != 1:
             raise RowsError(f"{source.name} has no single .param {name} line")
         text = text.replace(lines[0], f".param {name} = {value}")
     seed = f"_seed{job.seed}" if job.seed else ""
-    path = folder / f"{job.bench}_{job.corner}_voc{job.voc:g}_p{job.periods}{seed}{f'_h{hold}' if hold else ''}.sp"
+    settle = "" if job.settle == 1 else f"_s{job.settle:g}"
+    path = folder / f"{job.bench}_{job.corner}_voc{job.voc:g}_p{job.periods}{settle}{seed}{f'_h{hold}' if hold else ''}.sp"
     path.write_text(text)
     return path
 
@@ -221,7 +230,8 @@ def run_tasks(tasks, workers=None):
 # ---------------------------------------------------------------------------
 
 def label(job):
-    return f"{job.corner} Voc {job.voc:g} V" + (f" sample {job.seed}" if job.seed else "") + f", {job.periods} periods"
+    counted = "" if job.settle == 1 else f" counted from period {job.settle:g}"
+    return f"{job.corner} Voc {job.voc:g} V" + (f" sample {job.seed}" if job.seed else "") + f", {job.periods} periods{counted}"
 
 
 def report(verdicts, listed):
@@ -255,14 +265,14 @@ def status(verdicts, listed, failures):
     return 0
 
 
-def fault_main(name, netlist, form):
+def fault_main(name, netlist):
     """One row at the run of its fault entry; signoff runs this on a clean and a patched copy."""
     named = {row.name: row for row in read_rows()}
     if name not in named:
         print(f"rows: no row {name} on a built bench; known are {', '.join(sorted(named))}", file=sys.stderr)
         return 2
     row = named[name]
-    job = fault_job(row, form)
+    job = fault_job(row)
     [(job, figures, error)] = run_tasks([(job, netlist, RUNS / "fault" / name)], workers=1)
     verdict = judge(row, [(job, figures)])
     code = fault_status(verdict)
@@ -287,7 +297,7 @@ def main(argv=None):
     form = FORMS["full" if arguments.full else "ci"]
     try:
         if arguments.fault:
-            return fault_main(arguments.fault, arguments.netlist, form)
+            return fault_main(arguments.fault, arguments.netlist)
         rows = read_rows()
         corners = list(standin.corners())
         listed = listed_misses()

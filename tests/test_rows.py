@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -121,6 +122,19 @@ def test_flip_bench_counts_known_pulses(tmp_path):
     assert figures["gate_droop_v"] == pytest.approx(0.25, abs=0.01)
     # LX sits on VP through the 10 Ohm inductor and the 1 kOhm stub load
     assert figures["lx_max_v"] == pytest.approx(2.0 * 1000 / 1010, abs=1e-3)
+    assert figures["pulses_open"] == 0
+
+
+# A pulse still high at the end is counted, and only the pulses that ended
+# are measured, so the flip is the first pulse's alone.
+@pytest.mark.sim
+def test_flip_bench_counts_a_pulse_open_at_the_end(tmp_path):
+    deck = rows.deck_for(rows.Job("flip", "tt", 3.0, 0, 2), tmp_path)
+    figures = standin.simulate(deck, CASES / "flip_stub_open.spice", "tt", runs=tmp_path).figures
+    assert figures["pulses_least"] == 1 and figures["pulses_most"] == 1
+    assert figures["pulses_open"] == 1
+    assert figures["flip_efficiency"] == pytest.approx(0.75, abs=0.01)
+    assert figures["pulse_widest_us"] == pytest.approx(15, abs=0.1)
 
 
 # ---------------------------------------------------------------------------
@@ -210,7 +224,18 @@ def test_zero_workers_fail():
 
 def test_fault_job_is_typical_large_amplitude_short():
     row = rows.Row("flip_pulses_most", "flip", "pulses_most", 1, "max", (2.0, 3.0), 0, False)
-    assert rows.fault_job(row) == rows.Job("flip", "tt", 3.0, 0, rows.FORMS["ci"].periods)
+    assert rows.fault_job(row) == rows.Job("flip", "tt", 3.0, 0, 1, 0.5)
+
+
+@pytest.mark.parametrize("periods, settle", [(1, 0.6), (2, 1.6), (2, 0), (1, -0.5)])
+def test_deck_that_holds_no_half_cycle_fails(tmp_path, periods, settle):
+    with pytest.raises(rows.RowsError, match="no whole half cycle"):
+        rows.deck_for(rows.Job("flip", "tt", 3.0, 0, periods, settle), tmp_path)
+
+
+def test_deck_takes_the_count_start_of_its_job(tmp_path):
+    text = rows.deck_for(rows.Job("flip", "tt", 3.0, 0, 1, 0.5), tmp_path).read_text()
+    assert re.search(r"(?m)^\.param settle = 0\.5$", text) and re.search(r"(?m)^\.param periods = 1$", text)
 
 
 @pytest.mark.parametrize("value, code", [(1.0, 0), (1.0001, 1), (math.nan, 2)])
@@ -228,12 +253,13 @@ def test_fault_of_an_unknown_row_fails(capsys):
     assert "no row nokit" in capsys.readouterr().err
 
 
-# The stub has two pulses in the half cycle from 5 ms, inside the short form.
+# The stub has two pulses in the half cycle from 2.5 ms, which the fault form counts.
 @pytest.mark.sim
 def test_fault_command_says_missed_on_the_stub(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(rows, "RUNS", tmp_path)
     assert rows.main(["--fault", "flip_pulses_most", "--netlist", str(CASES / "flip_stub.spice")]) == 1
-    assert "flip_pulses_most missed: 2 at tt Voc 3 V, 2 periods, limit <= 1" in capsys.readouterr().out
+    assert ("flip_pulses_most missed: 2 at tt Voc 3 V, 1 periods counted from period 0.5, limit <= 1"
+            in capsys.readouterr().out)
 
 
 @pytest.mark.sim

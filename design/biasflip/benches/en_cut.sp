@@ -53,7 +53,7 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * Solver settings and step hold as in the flip bench.
 .options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-16 trtol=1
 
-.tran 50n 15m 0 50n
+.tran 1u 15m 0 1u
 
 .control
 run

@@ -13,9 +13,12 @@ flip bench
 .param lind  = 820u
 .param rind  = 10
 
-* run length and step hold
+* run length, start of the count and step hold
+* The count starts after settle periods. The forms of the stand-in set
+* periods and settle (architecture section 9.4).
 .param periods = 3
-.param hold    = 50n
+.param settle  = 1
+.param hold    = 1u
 
 * Numparam has no pi in the kit's compatibility mode, so 2*pi is written out.
 .param ip = {voc*sqrt(1/rp**2 + (6.283185307179586*freq*cp)**2)}
@@ -43,18 +46,19 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 .ic v(vp)={vrect+0.6} v(vn)=-0.6
 
 * ---------------------------------------------------------------------------
-* Periods from the preset, counted after the first
+* Periods from the preset, counted after the first settle periods
 * ---------------------------------------------------------------------------
 
-* The logic nodes hold about 10 fC. With looser tolerances a whole chain of
-* gates switches inside one step of tens of nanoseconds, where the solver
-* can leave a latch in a state that no order of its events reaches, so
-* chgtol and trtol make the step follow each edge and the hold limits the
-* step between edges.
+* The logic nodes hold about 10 fC, so chgtol and trtol make the step follow
+* each edge; with the default trtol the step crosses the 3.5 ns gate droop
+* when the bridge diode takes VP below ground. The latches of flip_pulse
+* move at most 0.35 V in a step of 1 us (sr_hold), and every hold from
+* 50 ns to 2 us gave the figures of a 10 ns hold within 0.2 % at tt
+* (Flip control of the biasflip rectifier, section 3).
 .options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-16 trtol=1
 
 .csparam stop  = {periods/freq}
-.csparam first = {1/freq}
+.csparam first = {settle/freq}
 .csparam half  = {0.5/freq}
 .tran {hold} {periods/freq} 0 {hold}
 
@@ -89,7 +93,12 @@ end
 echo "pulses_least = $&least"
 echo "pulses_most = $&most"
 
-* each pulse after the first period
+* a pulse still high at the end is counted but has no end to measure
+let open = gate[size-1] gt top
+let ended = total - open
+echo "pulses_open = $&open"
+
+* each pulse after the settle periods
 * The gate starts to fall about 0.4 us before it crosses 0.85 VDD, so the
 * droop window ends where the pulse latch drops, not at that crossing.
 let worst_rise = 1e9
@@ -99,7 +108,7 @@ let current_off = 0
 let widest = 0
 let narrowest = 1
 let index = 1
-while index le total
+while index le ended
   set rank = "$&index"
   meas tran on when gate=$&top rise=$rank td=$&first
   meas tran off when gate=$&top fall=1 td=$&on

@@ -298,30 +298,6 @@ C {lab_pin.sym} 600 1560 0 0 {name=lxra1 sig_type=std_logic lab=P}
 C {lab_pin.sym} 600 1580 0 0 {name=lxra2 sig_type=std_logic lab=RA}
 C {lab_pin.sym} 600 1600 0 0 {name=lxra3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 1620 0 0 {name=lxra4 sig_type=std_logic lab=VSS}
-C {nor2_hv.sym} 980 1540 0 0 {name=xan1}
-C {lab_pin.sym} 900 1540 0 0 {name=lxan10 sig_type=std_logic lab=RA}
-C {lab_pin.sym} 900 1560 0 0 {name=lxan11 sig_type=std_logic lab=ANB}
-C {lab_pin.sym} 900 1580 0 0 {name=lxan12 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 900 1600 0 0 {name=lxan13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 1620 0 0 {name=lxan14 sig_type=std_logic lab=VSS}
-C {nor2_hv.sym} 1280 1540 0 0 {name=xan2}
-C {lab_pin.sym} 1200 1540 0 0 {name=lxan20 sig_type=std_logic lab=SAN}
-C {lab_pin.sym} 1200 1560 0 0 {name=lxan21 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 1200 1580 0 0 {name=lxan22 sig_type=std_logic lab=ANB}
-C {lab_pin.sym} 1200 1600 0 0 {name=lxan23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 1620 0 0 {name=lxan24 sig_type=std_logic lab=VSS}
-C {nor2_hv.sym} 380 1880 0 0 {name=xap1}
-C {lab_pin.sym} 300 1880 0 0 {name=lxap10 sig_type=std_logic lab=RA}
-C {lab_pin.sym} 300 1900 0 0 {name=lxap11 sig_type=std_logic lab=APB}
-C {lab_pin.sym} 300 1920 0 0 {name=lxap12 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 300 1940 0 0 {name=lxap13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 1960 0 0 {name=lxap14 sig_type=std_logic lab=VSS}
-C {nor2_hv.sym} 680 1880 0 0 {name=xap2}
-C {lab_pin.sym} 600 1880 0 0 {name=lxap20 sig_type=std_logic lab=SAP}
-C {lab_pin.sym} 600 1900 0 0 {name=lxap21 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 600 1920 0 0 {name=lxap22 sig_type=std_logic lab=APB}
-C {lab_pin.sym} 600 1940 0 0 {name=lxap23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 600 1960 0 0 {name=lxap24 sig_type=std_logic lab=VSS}
 C {nor2_hv.sym} 980 1880 0 0 {name=xtn}
 C {lab_pin.sym} 900 1880 0 0 {name=lxtn0 sig_type=std_logic lab=ANB}
 C {lab_pin.sym} 900 1900 0 0 {name=lxtn1 sig_type=std_logic lab=CN}
@@ -352,18 +328,6 @@ C {lab_pin.sym} 900 2260 0 0 {name=lxf2 sig_type=std_logic lab=BLANK}
 C {lab_pin.sym} 900 2280 0 0 {name=lxf3 sig_type=std_logic lab=F}
 C {lab_pin.sym} 900 2300 0 0 {name=lxf4 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 2320 0 0 {name=lxf5 sig_type=std_logic lab=VSS}
-C {nor2_hv.sym} 1280 2220 0 0 {name=xp1}
-C {lab_pin.sym} 1200 2220 0 0 {name=lxp10 sig_type=std_logic lab=E}
-C {lab_pin.sym} 1200 2240 0 0 {name=lxp11 sig_type=std_logic lab=PBL}
-C {lab_pin.sym} 1200 2260 0 0 {name=lxp12 sig_type=std_logic lab=P}
-C {lab_pin.sym} 1200 2280 0 0 {name=lxp13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 2300 0 0 {name=lxp14 sig_type=std_logic lab=VSS}
-C {nor2_hv.sym} 380 2560 0 0 {name=xp2}
-C {lab_pin.sym} 300 2560 0 0 {name=lxp20 sig_type=std_logic lab=F}
-C {lab_pin.sym} 300 2580 0 0 {name=lxp21 sig_type=std_logic lab=P}
-C {lab_pin.sym} 300 2600 0 0 {name=lxp22 sig_type=std_logic lab=PBL}
-C {lab_pin.sym} 300 2620 0 0 {name=lxp23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 2640 0 0 {name=lxp24 sig_type=std_logic lab=VSS}
 C {inv_hv.sym} 680 2560 0 0 {name=xipb}
 C {lab_pin.sym} 600 2560 0 0 {name=lxipb0 sig_type=std_logic lab=P}
 C {lab_pin.sym} 600 2580 0 0 {name=lxipb1 sig_type=std_logic lab=PB}
@@ -436,7 +400,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1040 3790 0 1 {name=lMZDUd sig_type=std_logic lab=ZD_R}
 C {lab_pin.sym} 1000 3760 0 0 {name=lMZDUg sig_type=std_logic lab=ZC}
-C {lab_pin.sym} 1040 3730 0 1 {name=lMZDUs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1040 3730 0 1 {name=lMZDUs sig_type=std_logic lab=ZD_U}
 C {lab_pin.sym} 1040 3760 0 1 {name=lMZDUb sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 3760 0 0 {name=MZDS
 L=0.5
@@ -494,3 +458,73 @@ C {iopin.sym} 0 160 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} 0 200 0 0 {name=pVSS lab=VSS}
 C {iopin.sym} 0 240 0 0 {name=pVBN lab=VBN}
 C {iopin.sym} 0 280 0 0 {name=pVBP lab=VBP}
+C {sr_hold.sym} 980 1540 0 0 {name=xan}
+C {lab_pin.sym} 900 1540 0 0 {name=lxan0 sig_type=std_logic lab=SAN}
+C {lab_pin.sym} 900 1560 0 0 {name=lxan1 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 900 1580 0 0 {name=lxan2 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 900 1600 0 0 {name=lxan3 sig_type=std_logic lab=ANB}
+C {lab_pin.sym} 900 1620 0 0 {name=lxan4 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 1640 0 0 {name=lxan5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 1660 0 0 {name=lxan6 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 900 1680 0 0 {name=lxan7 sig_type=std_logic lab=VBP}
+C {sr_hold.sym} 380 1880 0 0 {name=xap}
+C {lab_pin.sym} 300 1880 0 0 {name=lxap0 sig_type=std_logic lab=SAP}
+C {lab_pin.sym} 300 1900 0 0 {name=lxap1 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 300 1920 0 0 {name=lxap2 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 300 1940 0 0 {name=lxap3 sig_type=std_logic lab=APB}
+C {lab_pin.sym} 300 1960 0 0 {name=lxap4 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 1980 0 0 {name=lxap5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 2000 0 0 {name=lxap6 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 300 2020 0 0 {name=lxap7 sig_type=std_logic lab=VBP}
+C {sr_hold.sym} 1280 2220 0 0 {name=xp}
+C {lab_pin.sym} 1200 2220 0 0 {name=lxp0 sig_type=std_logic lab=F}
+C {lab_pin.sym} 1200 2240 0 0 {name=lxp1 sig_type=std_logic lab=E}
+C {lab_pin.sym} 1200 2260 0 0 {name=lxp2 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1200 2280 0 0 {name=lxp3 sig_type=std_logic lab=PBL}
+C {lab_pin.sym} 1200 2300 0 0 {name=lxp4 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 2320 0 0 {name=lxp5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 2340 0 0 {name=lxp6 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1200 2360 0 0 {name=lxp7 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1740 3760 0 0 {name=MZDE
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1760 3790 0 1 {name=lMZDEd sig_type=std_logic lab=ZD_U}
+C {lab_pin.sym} 1720 3760 0 0 {name=lMZDEg sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1760 3730 0 1 {name=lMZDEs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1760 3760 0 1 {name=lMZDEb sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1980 3760 0 0 {name=MZDH
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2000 3790 0 1 {name=lMZDHd sig_type=std_logic lab=ZD_R}
+C {lab_pin.sym} 1960 3760 0 0 {name=lMZDHg sig_type=std_logic lab=PBLN}
+C {lab_pin.sym} 2000 3730 0 1 {name=lMZDHs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2000 3760 0 1 {name=lMZDHb sig_type=std_logic lab=VDD}
+T {The deglitch resets through ZC only while the pulse runs. After it, ZD_R is pulled up once PBL is high,} 1020 3560 0 0 0.3 0.3 {}
+T {so E holds until the pulse latch has reset whole.} 1020 3590 0 0 0.3 0.3 {}
+C {inv_hv.sym} 1680 6500 0 0 {name=xpbli}
+C {lab_pin.sym} 1600 6500 0 0 {name=lxpbli0 sig_type=std_logic lab=PBL}
+C {lab_pin.sym} 1600 6520 0 0 {name=lxpbli1 sig_type=std_logic lab=PBLN}
+C {lab_pin.sym} 1600 6540 0 0 {name=lxpbli2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1600 6560 0 0 {name=lxpbli3 sig_type=std_logic lab=VSS}
