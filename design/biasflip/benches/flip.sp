@@ -49,13 +49,13 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * Periods from the preset, counted after the first settle periods
 * ---------------------------------------------------------------------------
 
-* The logic nodes hold about 10 fC, so chgtol and trtol make the step follow
-* each edge; with the default trtol the step crosses the 3.5 ns gate droop
-* when the bridge diode takes VP below ground. The latches of flip_pulse
-* move at most 0.35 V in a step of 1 us (sr_hold), and every hold from
-* 50 ns to 2 us gave the figures of a 10 ns hold within 0.2 % at tt
-* (Flip control of the biasflip rectifier, section 3).
-.options gmin=1e-10 reltol=1e-3 method=gear chgtol=1e-16 trtol=1
+* trtol makes the step follow each edge; with the default trtol the step
+* crosses the 3.5 ns gate droop when the bridge diode takes VP below ground.
+* The latches of flip_pulse move at most 0.35 V in a step of 1 us
+* (sr_hold), and every hold from 50 ns to 2 us gave the figures of a 10 ns
+* hold within 0.2 % at tt (Flip control of the biasflip rectifier,
+* section 3). KLU solves the same matrix faster.
+.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu
 
 .csparam stop  = {periods/freq}
 .csparam first = {settle/freq}
