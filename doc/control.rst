@@ -45,7 +45,11 @@ reader        current-starved inverting Schmitt stage, 10 nA pull-up and
               and a buffer
 flip_pulse    arm latches behind arm delays, fire gate, pulse latch, maximum
               width ramp (23 um MIM at 25 nA), least width delay and a 0.4 us
-              deglitch on the zero-current reading
+              deglitch on the zero-current reading, held until the pulse
+              latch has reset
+sr_hold       set-reset latch, Q = NOR(R, QB), whose held node QB is driven
+              strongly only by S and R and otherwise by two keepers of
+              about 10 nA from VBN and VBP on a 5 x 5 um MIM
 zero_current  two common-gate pairs across LX and VN, nfet for VN below
               mid-supply and pfet (wells on their sources) above it, 0.5 uA a
               branch, biased only while the pulse is high, and a selector on VN
@@ -88,6 +92,14 @@ The common-gate nfet pair stops working once its gate, LX plus one gate
 voltage, nears VDD, and the pfet pair needs LX above one gate voltage. A
 long-channel inverter on VN picks the pfet pair above about mid-supply.
 
+The deglitch is reset through the zero-current reading only while the pulse
+runs (a pfet on PB in series). Once the pulse latch drops P, the reading
+collapses, because the zero-current comparators lose their bias; the
+deglitch node is then pulled up only when the latch's held node PBL is high.
+The end signal E therefore holds until the latch has reset whole. Before
+this, E lasted about 0.5 ns, and only a latch of a few femtofarads won the
+race (section 3.4).
+
 2.3 Blanking and EN
 -------------------
 
@@ -108,9 +120,10 @@ section 7). The flip bench sets the options below.
 ================  ==========  ===============================================
 Option            Value       Reason
 ================  ==========  ===============================================
-chgtol            1e-16 C     the logic nodes hold about 10 fC
-trtol             1           the step must follow each logic edge
-step hold         50 ns       sections 3.2 and 3.3
+trtol             1           the step must follow each logic edge and the
+                              3.5 ns gate droop of section 3.5
+step hold         1 us        sections 3.4 and 3.5
+klu                           the same solution in 13 % less time
 method            gear
 reltol            1e-3
 ================  ==========  ===============================================
@@ -179,8 +192,11 @@ size of the kick on the bias lines makes possible. Two changes remove them.
   13.9 us and the control current by 4 %. With trtol = 1 the same two holds
   agreed within 0.2 %.
 
-3.2 Step hold on the nominal corners
-------------------------------------
+3.2 Step hold on the nominal corners, NOR latches
+-------------------------------------------------
+
+This section and the next record the latches of NOR pairs, before
+section 3.4.
 
 ``benchmarks/step_hold.py`` runs the flip bench at each hold and sets every
 figure beside that of the first run. The tables below come from it on the
@@ -239,8 +255,8 @@ On the nominal corners alone a 250 ns hold would serve, the longest hold
 below which every tested hold keeps every count and every figure within
 2 %. The 1 us runs passed as well.
 
-3.3 Step hold on the samples
-----------------------------
+3.3 Step hold on the samples, NOR latches
+-----------------------------------------
 
 The first full form (section 4) ran on commit 8085b65 at a 250 ns hold and
 chgtol = 1e-16. Nine of the 40 samples (1, 2, 5, 11, 12, 18, 23, 36 and 37)
@@ -276,43 +292,166 @@ row: tt and ss_cold at Voc = 3 V and samples 10, 11, 13, 14, 17, 18, 20
 and 27. Tighter tolerances at a longer hold moved the events to other runs
 rather than removing them.
 
-The bench therefore holds the step at 50 ns with chgtol = 1e-16 and
+The bench therefore held the step at 50 ns with chgtol = 1e-16 and
 trtol = 1, the one setting under which every traced case and every nominal
-corner gave one pulse in every half cycle. That is still evidence from a
-few dozen runs, not a bound. The CI form at this setting is recorded in
-section 4.
+corner gave one pulse in every half cycle, until the held latches of
+section 3.4. That was evidence from a few dozen runs, not a bound.
 
 No latch in this design has been shown to change state in a physical way.
 The events need a step of tens of nanoseconds across a snapping reader, and
-at fine steps no latch moved. The latches are strong static NOR pairs of a
-few femtofarads, so any solver step of that size can carry one to its other
-stable state, and the tolerances only make such steps rarer. A latch whose
-state cannot move within one step of the hold, such as a weak pair held on
-a capacitor, would remove the dependence, and is listed in section 9.
+at fine steps no latch moved. The latches were strong static NOR pairs of a
+few femtofarads, so any solver step of that size could carry one to its
+other stable state, and the tolerances only made such steps rarer.
 
-3.4 Cost of a run
------------------
+3.4 Held latches
+----------------
 
-A short flip run (10 ms) took 315 s to 329 s in the two-core run of
-``.ci/run`` on a clean clone of commit b87e3c0, two runs at a time, and a
-long run (15 ms) took 460 s to 525 s with six runs on six cores. One
-simulated millisecond of the whole block therefore costs about 0.53
-core-minutes at the 50 ns hold with trtol = 1, against 0.49 at the former
-50 ns hold with the default trtol. The CI form (140 ms) and the two flip
-faults, each run by signoff on a clean and a patched copy (40 ms), take
-about 96 core-minutes, which is nearly all of the two-core budget. The
-remaining benches of the budget table (power, restart, vrect_bound and
-their faults, about 520 ms) do not fit at this cost, and the step
-dependence has to be removed in the circuit before they can be added.
-This is listed in ``signoff/pending``.
+The three latches of ``flip_pulse`` (the arm latch of each side and the
+pulse latch) are ``sr_hold`` cells since commit 820aaa6. The output Q is
+NOR(R, QB) as before. The held node QB is pulled low by S through a
+0.84/0.5 um nfet and high by R, with S low, through two 1.68/0.5 um pfets
+in series, so both inputs act at once. With S and R low, only two keepers
+drive QB: a pfet and an nfet on Q, each in series with a mirror of about
+10 nA from VBN or VBP. QB sits on a 5 x 5 um MIM capacitor.
+
+A step of length h can then move QB by at most I h / C, whatever the solver
+does with the rest of the block, and Q cannot change until QB has crossed
+the threshold of its NOR gate near mid-supply. ``benches/sr_hold.sp``
+checks the truth table of the cell and measures the keepers and the held
+node. Its figures are listed below (``tests/test_sr_hold.py``, netlist of
+commit 820aaa6).
+
+==========  =============  ===============  ===========  ==============
+Corner      Keeper, sink   Keeper, source   QB (fF)      QB move in one
+            (nA)           (nA)                          1 us step (mV)
+==========  =============  ===============  ===========  ==============
+tt          9.8            17.7             65.1         271
+ss_cold     5.6            15.2             72.2         210
+ff_hot      16.8           20.1             58.4         344
+==========  =============  ===============  ===========  ==============
+
+The held node's capacitance is read from 0.2 uA for 100 ns into QB. The
+hand value is 50 fF of MIM at 2 fF/um2 plus the NOR input and the drains,
+and the test holds the reading between 50 fF and 80 fF. Even at ff_hot a
+1 us step moves QB by about a quarter of the way to the threshold.
+
+The first netlist with the held latches (a 10 x 10 um MIM) ran the flip
+bench with a gate that rose 26 times in two periods at tt, against 6. The
+pulses that ended at the current zero failed to reset the pulse latch. The
+end signal E comes from the deglitch of the zero-current reading, and the
+reading collapses as soon as P falls, because the comparators lose their
+bias with the pulse. E therefore lasted about 0.5 ns (3038.3895 us to
+3038.3897 us in the trace). The NOR pair of a few femtofarads had raised
+PBL within 0.2 ns and won that race; the held node reached 1.1 V and P set
+again. The race was in the circuit, and the held latch only exposed it.
+The deglitch now holds E until PBL is high (section 2.2), and the held
+node was cut to 5 x 5 um. With both changes the block gave one pulse in
+every half cycle, and the tt figures moved from those of the NOR latches at
+a 10 ns hold by at most 0.9 % (control current 0.2177 uA against
+0.2158 uA, flips 0.8287 and 0.6378 against 0.8291 and 0.6377).
+
+A first version held the deglitch node up with a 10 nA source after the
+pulse instead of with PBL. E then lasted about 30 ns, but the node crossed
+the threshold of its inverter so slowly that the inverter conducted for
+microseconds, which added up to 60 nA of control current in some half
+cycles. Pulling up on PBL does not.
+
+3.5 Step hold with the held latches
+-----------------------------------
+
+The flip bench ran at tt and Voc = 3 V in the long form on the netlist of
+commit 820aaa6 at holds from 10 ns to 2 us, with trtol = 1 and, as the
+NOR latches had needed, chgtol = 1e-16. Run times are wall times with six
+to eight runs sharing eight cores.
+
+==================  =======  =======  =======  =======  =======  =======
+Figure              10 ns    50 ns    250 ns   500 ns   1 us     2 us
+==================  =======  =======  =======  =======  =======  =======
+Pulses, fewest      1        1        1        1        1        1
+Pulses, most        1        1        1        1        1        1
+Control (uA)        0.2177   0.2177   0.2177   0.2177   0.2177   0.2177
+Flip, VN rising     0.8287   0.8286   0.8285   0.8286   0.8286   0.8284
+Flip, VN falling    0.6378   0.6367   0.6372   0.6379   0.6387   0.6390
+Widest pulse (us)   19.55    19.55    19.56    19.56    19.57    19.57
+Narrowest (us)      15.67    15.67    15.68    15.67    15.67    15.68
+Current off (mA)    11.93    11.91    11.92    11.93    11.95    11.94
+Gate droop (mV)     66.8     66.7     66.7     66.7     66.7     66.7
+LX max (V)          4.159    4.159    4.159    4.159    4.159    4.159
+LX min (V)          -0.755   -0.755   -0.755   -0.755   -0.755   -0.755
+Run time (s)        2685     584      236      210      169      175
+==================  =======  =======  =======  =======  =======  =======
+
+Every hold keeps the counts and every figure within 0.2 % of the 10 ns run.
+The bench holds the step at 1 us: 2 us saves no time, and at 1 us a held
+latch moves by at most 0.35 V in one step. At a 250 ns hold the cases that
+missed with the NOR latches (tt_cold at Voc = 2 V, samples 2 and 12)
+gave one pulse in every half cycle, and so did ss_cold and ff_hot.
+
+trtol stays at 1. With the default trtol the runs were about twice as fast
+(71 s against 169 s at 1 us) with the same counts and the other figures
+within 0.7 %, but the gate droop read 4.8 mV to 17 mV against 66.7 mV.
+The droop is a dip of about 3.5 ns while the bridge diode takes VP below
+ground during a rising flip, and the longer steps cross it.
+
+Two solver settings were then set beside the bench of commit 820aaa6 in
+the short form at tt, each run on a core of its own. KLU gave the same
+figures within 0.14 % in 83 s against 95 s. The default chgtol gave them
+within 0.8 % (the least VDD - VLOW, 0.1536 V against 0.1524 V) in 75 s, and
+both together within 0.8 % in 67 s. The bench takes both, and the study
+was run again on it (section 3.6).
+
+At a 1 us hold most of the steps are spent on the circuit, not the hold. In
+two periods at tt the run took 41366 steps, 9729 of them at the hold, and
+about 30000 within some 65 us around each flip. Most of those follow LX,
+which rings at about 1 MHz on the inductor and the pin capacitance for
+tens of microseconds after the switch opens with about 12 mA left in the
+inductor.
+
+3.6 Step hold and cost on the final settings
+--------------------------------------------
+
+``benchmarks/step_hold.py`` ran the bench of commit babce0a (KLU, default
+chgtol, trtol = 1) at tt and Voc = 3 V on two workers confined to two
+cores, the 10 ns long run as the reference. Run times are wall times of a
+run on a core of its own.
+
+==================  =======  =======  =======  =======  =======
+Figure              10 ns    250 ns   1 us     2 us     1 us
+                    long     long     long     long     short
+==================  =======  =======  =======  =======  =======
+Pulses, fewest      1        1        1        1        1
+Pulses, most        1        1        1        1        1
+Control (uA)        0.2178   0.2182   0.2181   0.2180   0.2181
+Flip, VN rising     0.8286   0.8286   0.8285   0.8294   0.8285
+Flip, VN falling    0.6373   0.6358   0.6370   0.6383   0.6386
+Widest pulse (us)   19.55    19.56    19.61    19.60    19.60
+Narrowest (us)      15.67    15.62    15.63    15.63    15.68
+Current off (mA)    11.92    11.93    11.98    11.96    11.95
+Gate droop (mV)     67.0     66.7     66.9     66.8     66.9
+LX max (V)          4.159    4.159    4.159    4.159    4.159
+LX min (V)          -0.755   -0.755   -0.755   -0.755   -0.755
+Run time (s)        2328     175      142      110      77
+==================  =======  =======  =======  =======  =======
+
+Every hold keeps the counts and every figure within 0.5 % of the 10 ns
+run, and the short form at 1 us agrees with it as closely. A short run of
+10 ms took 77 s here and about 90 s to 110 s in the two-core run of
+``.ci/run`` (section 4.1), and a long run of 15 ms 142 s here and about
+140 s on average in the full form (54 runs in 1240 s on six cores). One simulated millisecond of the block with a flip
+in every half cycle therefore costs about 0.13 to 0.16 core-minutes,
+against 0.53 at the former 50 ns hold. A half cycle without a flip costs
+much less, because the steps at the hold are about a quarter of a run's
+steps; the flips and the LX ring after them cost the rest.
 
 4. Flip bench on the schematic
 ==============================
 
 ``benches/flip.sp`` runs from Cp preset where the bridge conducts at a zero
 crossing, with VRECT held at 3.3 V, and counts over the half cycles after
-the first period. The stand-in runs it in two forms from one list of runs
-(``python -m lectern_flip.rows``), as below.
+``settle`` periods. A pulse still high at the end of the run is counted and
+printed as ``pulses_open``, and only the pulses that ended are measured.
+The stand-in runs it in the forms below from one list of runs
+(``python -m lectern_flip.rows``).
 
 ==========  =====================  ==========  =========  ===================
 Form        Corners                Amplitude   Samples    Length
@@ -321,7 +460,13 @@ CI          tt, ss_cold, ff_hot    2 V, 3 V    1 to 8     2 periods, 2 half
                                                           cycles counted
 full        all seven              2 V, 3 V    1 to 40    3 periods, 4 half
                                                           cycles counted
+fault       tt                     3 V         none       1 period, the half
+                                                          cycle from 2.5 ms
 ==========  =====================  ==========  =========  ===================
+
+The fault form counts the half cycle of the first flip after the preset
+(3.02 ms at tt), so a fault entry needs one period of the block, as the
+budget table of the plan (section 9.4) gives.
 
 ``make standin`` runs the CI form, which ``make test`` and CI call, and
 ``make standin-full`` runs the full form, which is met before a release.
@@ -330,55 +475,76 @@ Each fails on a run that does not complete and on a missed row that
 for each CPU the process may use, and a run is bounded by its periods and
 step hold, with a guard of 180 minutes only against a hung ngspice.
 
-The full form has not been run whole on the present bench. Its runs that
-the CI form does not hold were run on the bench of commit b87e3c0, six at
-a time on six cores, in the long form, as below. Each took 460 s to 525 s.
+4.1 CI form
+-----------
 
-==========  ===  ======  ========  =======  ==============
-Corner      Voc  Pulses  Control   Least    LX
-                         current   flip     min, max (V)
-                         (uA)
-==========  ===  ======  ========  =======  ==============
-tt_cold     3    1, 1    0.1959    0.540    -0.82, 4.22
-tt_cold     2    1, 1    0.1936    0.542    -0.82, 4.22
-tt_hot      3    1, 1    0.2429    0.700    -0.71, 4.08
-tt_hot      2    1, 1    0.2415    0.697    -0.71, 4.08
-ss_hot      3    1, 1    0.2297    0.688    -0.71, 4.08
-ss_hot      2    1, 1    0.2285    0.683    -0.71, 4.08
-ff_cold     3    1, 1    0.2089    0.571    -0.82, 4.22
-ff_cold     2    1, 1    0.2068    0.564    -0.82, 4.22
-==========  ===  ======  ========  =======  ==============
-
-Together with the CI form, every corner and both amplitudes give one pulse
-in every half cycle, at most 0.2763 uA (ff_hot), and LX from -0.82 V to
-4.22 V.
-
-The CI form ran on the working tree of commit ca5cd36 with the bench at
-the 50 ns hold (the bench of commit b87e3c0), on eight cores, and met every
-locked row of the bench. Each run took about 325 s with eight runs sharing
-the eight cores. Pulses give the fewest and the most in any half cycle, and
-the flip columns the least flip of each direction.
+The CI form ran in the two-core run of ``.ci/run`` on a clean clone of
+commit babce0a (netlist of commit 820aaa6, 1 us hold, KLU) and met every
+locked row of the bench. Pulses give the fewest and the most in any half
+cycle, and the flip columns the least flip of each direction.
 
 ==========  ===  ======  ========  =======  =======  =====  =======  ==============  ======
 Corner      Voc  Pulses  Control   Flip     Flip     Width  Current  LX              Droop
                          current   VN       VN       max    at off   min, max (V)    (mV)
                          (uA)      rising   falling  (us)   (mA)
 ==========  ===  ======  ========  =======  =======  =====  =======  ==============  ======
-tt          3    1, 1    0.2158    0.829    0.640    19.5   11.9     -0.75, 4.16     66.7
-tt          2    1, 1    0.2144    0.828    0.640    19.6   11.9     -0.75, 4.16     66.9
-ss_cold     3    1, 1    0.1874    0.815    0.537    20.4   14.3     -0.82, 4.22     73.8
-ss_cold     2    1, 1    0.1852    0.814    0.537    20.4   14.3     -0.82, 4.22     73.9
-ff_hot      3    1, 1    0.2763    0.789    0.707    18.8   9.4      -0.70, 4.08     0.9
-ff_hot      2    1, 1    0.2749    0.789    0.707    18.8   9.4      -0.70, 4.08     0.9
+tt          3    1, 1    0.2181    0.828    0.639    19.6   12.0     -0.76, 4.16     66.9
+tt          2    1, 1    0.2166    0.828    0.638    19.6   11.9     -0.76, 4.16     67.0
+ss_cold     3    1, 1    0.1893    0.817    0.538    20.5   14.4     -0.82, 4.22     74.2
+ss_cold     2    1, 1    0.1870    0.813    0.536    20.5   14.4     -0.83, 4.22     73.9
+ff_hot      3    1, 1    0.2808    0.789    0.707    18.9   9.4      -0.70, 4.08     0.9
+ff_hot      2    1, 1    0.2795    0.798    0.707    18.9   9.4      -0.70, 4.08     0.9
 ==========  ===  ======  ========  =======  =======  =====  =======  ==============  ======
 
-The first 8 seeds at tt and Voc = 3 V gave one pulse in every half cycle,
-0.207 uA to 0.225 uA of control current, a least flip of 0.608 to 0.744
-with VN falling and 0.827 to 0.832 with VN rising, and LX from -0.76 V to
-4.16 V. The least VDD - VLOW was 0.150 V to 0.172 V over all fourteen runs.
-The stretch row flip_efficiency is missed, 0.537 at ss_cold against 0.8,
-because flips with VN falling start with VN above VDD and end at the
-maximum width with current left (design review R1).
+Seeds 1 to 8 at tt and Voc = 3 V gave one pulse in every half cycle,
+0.2089 uA to 0.2268 uA, a least flip of 0.479 to 0.680 with VN falling and
+0.828 to 0.831 with VN rising. The least VDD - VLOW was 0.153 V over the
+fourteen runs. The stretch row flip_efficiency is missed, 0.536 at ss_cold
+against 0.8, because flips with VN falling start with VN above VDD and end
+at the maximum width with current left (design review R1).
+
+Each short run was set beside the long run of the same corner or seed in
+the full form of section 4.2. The counts were the same in all fourteen,
+and no figure moved by more than 1.7 % (the falling flip of sample 7); at
+tt and Voc = 3 V by at most 0.3 %.
+
+4.2 Full form
+-------------
+
+The full form ran on the netlist and bench of commit babce0a with
+``make standin-full``, six workers on six cores, in 1240 s. All 54 runs
+gave one pulse in every half cycle and every locked row of the bench was
+met. The corners are listed below; the samples are in section 5.
+
+==========  ===  ======  ========  =======  =======  ==============  ======
+Corner      Voc  Pulses  Control   Flip     Flip     LX              Droop
+                         current   VN       VN       min, max (V)    (mV)
+                         (uA)      rising   falling
+==========  ===  ======  ========  =======  =======  ==============  ======
+tt          3    1, 1    0.2181    0.828    0.637    -0.76, 4.16     66.9
+tt          2    1, 1    0.2166    0.828    0.638    -0.76, 4.16     67.1
+tt_cold     3    1, 1    0.1981    0.826    0.543    -0.82, 4.22     77.1
+tt_cold     2    1, 1    0.1958    0.824    0.540    -0.82, 4.22     77.1
+tt_hot      3    1, 1    0.2454    0.775    0.697    -0.71, 4.08     1.7
+tt_hot      2    1, 1    0.2441    0.773    0.699    -0.71, 4.08     1.7
+ss_cold     3    1, 1    0.1893    0.816    0.536    -0.83, 4.22     74.2
+ss_cold     2    1, 1    0.1871    0.813    0.534    -0.83, 4.22     74.3
+ss_hot      3    1, 1    0.2318    0.760    0.686    -0.71, 4.08     2.3
+ss_hot      2    1, 1    0.2305    0.758    0.684    -0.71, 4.08     2.3
+ff_cold     3    1, 1    0.2117    0.838    0.564    -0.82, 4.22     80.2
+ff_cold     2    1, 1    0.2095    0.835    0.567    -0.82, 4.22     80.1
+ff_hot      3    1, 1    0.2809    0.787    0.706    -0.70, 4.08     0.9
+ff_hot      2    1, 1    0.2795    0.797    0.707    -0.70, 4.08     0.9
+==========  ===  ======  ========  =======  =======  ==============  ======
+
+Over all corners the control current is at most 0.2809 uA (ff_hot), LX
+spans -0.825 V to 4.222 V, and the least VDD - VLOW is 0.130 V (ff_cold).
+The same form on commit 820aaa6 (chgtol = 1e-16, no KLU, 1604 s) gave the
+same counts and figures within 2.1 % (the narrowest pulse at ff_hot and
+Voc = 2 V; five figures of the 54 runs moved by more than 1 %), except
+the gate droop of samples 19 and 22, which read 21.9 mV and 25.2 mV
+against 60.7 mV and 61.7 mV. The droop is the 3.5 ns dip of section 3.5, which a step can still cross in
+some runs, so its largest reading over a form is the figure to quote.
 
 5. Mismatch samples
 ===================
@@ -391,26 +557,24 @@ sample 16 run again printed the same figures to the last digit, and the
 sample's operating point gave the same VBN (0.7475 V) whatever else the deck
 held.
 
-The 40 samples ran first at tt and Voc = 3 V on the netlist of commit
-91208d7, before the bias lines were decoupled, with the long bench at a
-50 ns hold and the default trtol. The control current was 0.205 uA to
-0.236 uA. Sample 16 gave a half cycle with no pulse, so
-flip_pulses_least_mc was missed on 1 of 40, and samples 8, 24, 26 and 28
-gave flip efficiencies of -0.38, -0.61, -0.40 and -0.33, which are pulses
-that undid their flip. Every other sample gave one pulse in every half
-cycle. Samples 16 and 8 were traced on their seeds, and both are latch
-events of section 3.1. Run once more on the same seed with the logic nodes
-saved in ``.save`` lines, and nothing else changed, sample 16 gave one
-pulse in every half cycle, so the event hung on the solver's steps and not
-on the draw.
+In the full form of section 4.2 (commit babce0a, held latches, 1 us hold)
+all 40 samples gave one pulse in every half cycle at tt and Voc = 3 V.
+The control current was 0.2089 uA (sample 8) to 0.2333 uA (sample 16).
+The least flip with VN rising was 0.806 to 0.831, and with VN falling
+0.457 (sample 26) to 0.761. The falling flips below 0.55 (samples 1, 7,
+26, 27 and 39) are the widest pulses of the run, 20.6 us to 21.1 us, with
+14 mA to 15 mA left in the inductor at switch-off, the flips of design
+review R1.
 
-On the present bench (commit b87e3c0, bias lines decoupled, 50 ns hold,
-trtol = 1), seeds 1 to 8 in the CI form (section 4) and seeds 9 to 18 in
-the long form gave one pulse in every half cycle, 0.207 uA to 0.230 uA of
-control current and a least flip of 0.590 to 0.744. These include
-samples 10, 11, 13, 14, 17 and 18, which missed a pulse row at the 150 ns
-hold. Seeds 19 to 24 in the long form also gave one pulse in every half cycle (0.213 uA to 0.225 uA); seeds 25 to 40 and the long runs of the CI corners and seeds 1 to 8 were not run. The 250 ns and 150 ns runs of section 3.3 are the
-reason the 40 seeds are not yet a met row on any longer hold.
+The samples ran twice before, on the NOR latches. The first run (netlist of
+commit 91208d7, before the bias lines were decoupled, 50 ns hold, default
+trtol) gave 0.205 uA to 0.236 uA. Sample 16 gave a half cycle with no
+pulse, and samples 8, 24, 26 and 28 gave flip efficiencies of -0.38,
+-0.61, -0.40 and -0.33, pulses that undid their flip. Samples 16 and 8 were
+traced on their seeds to the latch events of section 3.1; sample 16 run
+once more on its seed with the logic nodes saved gave one pulse in every
+half cycle, so the event hung on the solver's steps and not on the draw.
+The second run, at a 250 ns hold, is section 3.3.
 
 6. Faults
 =========
@@ -418,23 +582,31 @@ reason the 40 seeds are not yet a met row on any longer hold.
 The two fault patches of the flip rows are ``[[fault]]`` entries of
 ``signoff/biasflip.toml``. signoff plants each patch in a copy of the
 project, rebuilds the netlists there (``make netlist``) and runs
-``python3 -m lectern_flip.rows --fault ROW``, which runs the short flip bench
-at tt and Voc = 3 V on that copy and prints ``ROW missed`` where the row
-fails. signoff runs the same command on a clean copy too. ``signoff run
-signoff/biasflip.toml --only faults`` on the working tree of commit 9d2f644
-(flip bench at a 50 ns hold) gave the figures below.
+``python3 -m lectern_flip.rows --fault ROW``, which runs the flip bench in
+its fault form at tt and Voc = 3 V on that copy and prints ``ROW missed``
+where the row fails. signoff runs the same command on a clean copy too.
+signoff's fault check in the two-core run of ``.ci/run`` on a clean clone
+of commit babce0a gave the figures below, and the same command on commit
+820aaa6 (chgtol = 1e-16, no KLU) the figures in brackets.
 
-=================  ===================  ==========  ==========  ===========
-Fault              Row                  Clean       Patched     Verdict
-=================  ===================  ==========  ==========  ===========
-no_blanking        flip_pulses_most     1           15          caught
-mirror_times_four  control_current      0.215 uA    0.2464 uA   survives
-=================  ===================  ==========  ==========  ===========
+=================  ===================  ==================  ==================  ===========
+Fault              Row                  Clean               Patched             Verdict
+=================  ===================  ==================  ==================  ===========
+no_blanking        flip_pulses_most     1 (1)               8 (44)              caught
+mirror_times_four  control_current      0.2153 (0.2148) uA  0.2449 (0.2447) uA  survives
+=================  ===================  ==================  ==================  ===========
 
-On the present bench (b87e3c0, 50 ns, trtol = 1, bias lines decoupled) the
-two-core ``.ci/run`` found no_blanking surviving: the patched block gave no
-pulse at all in the counted half cycles, so flip_pulses_most reads 0. It is
-listed in ``signoff/pending`` and its cause is not traced.
+Without blanking the arm latches are never reset (their reset is BLANK with
+P low), so an armed side fires again as soon as each pulse ends. On commit
+820aaa6 the patched block gave 21 pulses from 3.02 ms to 3.91 ms, about
+one every 20 us. How many follow in a half cycle depends on the solver
+settings (8 against 44), because each new pulse starts from wherever the
+last one left the LC ring; both are far past the limit of 1. Its run is
+the costliest of the faults, about four minutes of one core against one
+for a clean run, because every pulse brings its LX ring (section 3.5). The two-core run of ``.ci/run`` on a clean clone of
+commit b87e3c0, on the NOR latches, had found no_blanking surviving with no
+pulse counted at all. That run was not traced further; with the held
+latches and the held end signal the fault is caught.
 
 mirror_times_four survives, as design review R8 predicts, because the two
 comparators of two branches draw about 40 nA, and four times that stays far
@@ -444,12 +616,13 @@ under 1.5 uA. It is listed in ``signoff/pending`` under its signoff item.
 ========
 
 ``benches/en_cut.sp`` is the flip bench with EN dropped 5 us after the gate
-rises in every pulse and raised again after the pulse. The figures below
-predate the bias decoupling and the present solver settings, which the deck
-now carries. At tt and Voc = 3 V
-its pulses were 15.8 us to 19.8 us wide against 15.7 us to 19.9 us in the
-flip bench, with the same flips (0.824 and 0.606) and 12.7 mA at switch-off,
-so EN ends no pulse.
+rises in every pulse and raised again after the pulse. On the netlist and
+bench of commit babce0a at tt and Voc = 3 V its pulses were 15.68 us to
+19.60 us wide, against 15.68 us to 19.6 us in the flip bench of the full
+form, with the same flips (0.828 and 0.638 against 0.828 and 0.637) and
+12.0 mA at switch-off, so EN ends no pulse. Its gate droop (151 mV) is not
+comparable with the flip bench's, because its window still ends at the
+gate's own turn-off edge.
 
 ``benches/level_shift.sp`` holds VLOW at -0.7 V with the pull-down on and
 then the pull-up on.
@@ -474,7 +647,11 @@ The counters and flip figures of ``benches/flip.sp`` are checked in
 half cycle, none in the next, flips of 0.75, 0.8, 0.5 and 0.9, and a dip
 of 0.25 V on the gate in one pulse. The bench must read 0 and 2 pulses, the
 least flips 0.5 and 0.8, a gate droop of 0.25 V and LX at 2 V times
-1000/1010 on the stub's divider. The droop window ends 0.1 us before the
+1000/1010 on the stub's divider. Two more pulses before 5 ms are counted
+only by the fault form, which must read 2 there. A second stub,
+``tests/cases/flip_stub_open.spice``, ends two periods with a pulse still
+high: the bench must count it, print ``pulses_open = 1`` and measure only
+the pulse that ended (a flip of 0.75, 15 us wide). The droop window ends 0.1 us before the
 pulse latch falls, because the gate starts to fall about 0.4 us before it
 crosses 0.85 VDD, and a window that ended 0.2 us before that crossing read
 the start of the fall (0.15 V at tt) as droop. As a second simulation, the
@@ -492,8 +669,8 @@ The restart timer and ov_detect are not built, so the control current above
 leaves out their 50 nA of budget. The power bench is not built, so the power
 rows, the cold-start row and the quarter-width fault are open. The flip
 still starts about 0.5 ms after the zero crossing of the source current,
-which the flip at the end of conduction will mend. The latches of
-``flip_pulse`` are strong static NOR pairs, and the step dependence of
-section 3 is held off by the solver settings, not removed by the circuit. A
-latch that cannot change state within one step of the hold would remove
-it. The control cells have no layout yet.
+which the flip at the end of conduction will mend. The readers' Schmitt
+stages are bistable too, on small nodes driven by starved currents; no
+event of theirs was seen, but no step bound was measured for them as for
+the latches. The
+control cells have no layout yet.

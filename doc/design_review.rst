@@ -357,9 +357,15 @@ flip at the end of conduction, which is not built yet.
        forms and of the worker count in ``tests/test_rows.py``. The step
        dependence was traced to latches that change state within one solver
        step while a reader snaps. Decoupling the bias lines and trtol = 1
-       made them rarer, and longer holds with tighter tolerances moved them
-       to other runs, so the hold stays at 50 ns (Flip control of the
-       biasflip rectifier, section 3). ``.ci/run`` on a clean clone of b87e3c0, confined to two cores with an empty HOME, took 88 minutes (5285 s) and failed only in signoff's fault check, over the 60 minutes the plan allows; the two flip faults alone took 45 minutes there.
+       made them rarer but did not remove them. The latches are now
+       ``sr_hold`` cells whose held node moves at most 0.35 V in a 1 us step
+       (``benches/sr_hold.sp``, ``tests/test_sr_hold.py``), and the flip
+       bench holds the step at 1 us, where every figure at tt is within
+       0.5 % of a 10 ns hold and the full form of 54 runs met every row
+       (Flip control of the biasflip rectifier, sections 3.4, 3.5 and 4).
+       ``.ci/run`` on a clean clone of b87e3c0, confined to two cores with
+       an empty HOME, had taken 88 minutes (5285 s); on a clean clone of
+       babce0a, at a 1 us hold with KLU, it took 22 minutes (1322 s).
    * - L4
      - The two flip faults ran only inside the stand-in's own list, not as
        entries of the configuration.
@@ -368,20 +374,36 @@ flip at the end of conduction, which is not built yet.
        copy that signoff patches.
      - ``no_blanking`` and ``mirror_times_four`` are ``[[fault]]`` entries
        whose command, ``python3 -m lectern_flip.rows --fault ROW``, runs the
-       short flip bench at tt and Voc = 3 V on the copy. ``signoff run
-       --only faults`` catches no_blanking (15 pulses in a half cycle) and
-       finds mirror_times_four surviving at 0.2464 uA, listed as
+       flip bench in its fault form (one period, the half cycle of the
+       first flip counted) at tt and Voc = 3 V on the copy. On the netlist
+       of 820aaa6 it catches no_blanking (44 pulses in the half cycle) and
+       finds mirror_times_four surviving at 0.2447 uA, listed as
        ``biasflip:faults:mirror_times_four`` (Flip control of the biasflip
        rectifier, section 6).
+   * - L5
+     - The end signal E of a pulse that ended at the current zero lasted
+       about 0.5 ns, because the zero-current reading collapses as soon as
+       the pulse latch drops P. Only the few femtofarads of the NOR latch
+       let it reset in time; a latch with a held node set again.
+     - a pulse that does not end, found when the latches were held
+     - The deglitch of the reading is reset through the reading only while
+       the pulse runs, and afterwards only once the latch's held node PBL
+       is high, so E holds until the latch has reset whole.
+     - the flip bench on the held latches: 26 gate rises in two periods at
+       tt before the fix, 6 after, and one pulse in every half cycle over
+       the full form (Flip control of the biasflip rectifier, section 3.4).
    * - U1
      - The first CI form needed about 550 core-minutes of simulation.
      - blocks the CI budget
      - Samples at one amplitude, short forms, and a longer step hold once the
        step dependence is traced.
      - the CI form of the flip rows is 140 ms of simulated time and the two
-       flip faults 40 ms more, at the 50 ns hold. At 0.53 core-minutes a millisecond that is about 96 core-minutes, nearly the whole two-core budget. The power,
-       restart and vrect_bound benches are not built, so the rest of the
-       budget table does not fit, which is listed as ``lectern:ci:budget``.
+       flip faults 20 ms more in their one-period form, at a 1 us hold,
+       and the two-core ``.ci/run`` took 22 minutes. At about 0.15
+       core-minutes a millisecond with flips, and much less without, the
+       remaining benches of the budget table are estimated at about 28
+       minutes more on two cores (Flip control of the biasflip rectifier,
+       section 3.6).
    * - U2
      - A lag measured from the zero crossing of the source current fails at
        Voc = 2 V even for a perfect detector.

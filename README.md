@@ -86,15 +86,20 @@ its limit and fails on a miss that `signoff/pending` does not list or on a
 run that cannot complete. `make standin-full` runs the full form, the seven
 corners, the 40 seeds and three periods a run, and is met before a release.
 Both start one worker for each CPU the process may use. The flip bench holds
-its step at 50 ns (`doc/control.rst`, section 3), and
+its step at 1 us (Flip control of the biasflip rectifier, section 3), and
 `benchmarks/step_hold.py` runs it at several holds and lengths side by
 side, so that the hold can be checked again when the circuit changes.
 
-On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME,
-`.ci/run` on a clean clone of commit b87e3c0 took 88 minutes (5285 s) and failed only in signoff's fault check, over the 60 minutes the plan allows; the two flip faults alone took 45 minutes there. A short
-flip run (10 ms) took about 320 s there, two at a time, and a long run
-(15 ms) about 490 s with six on six cores, which is 0.53 core-minutes per
-simulated millisecond at the 50 ns hold.
+On a machine confined to two cores (`taskset -c 2,3`) with an empty HOME,
+`.ci/run` on a clean clone of commit babce0a took 22 minutes (1322 s):
+about 4 minutes to install, build and test, 11 minutes for the stand-in's
+CI form and 8 minutes for `signoff run`, of which 5 minutes were its fault
+check. A short flip run (10 ms) took about 90 s to 110 s there, two at a
+time, and a long run (15 ms) about 140 s on average with six on six cores,
+which is about 0.13 to 0.16 core-minutes per simulated millisecond. The
+benches still to come (power, restart, vrect_bound and their faults) are
+estimated at about 28 minutes more on two cores. The first two-core run,
+of commit b87e3c0 at a 50 ns hold, took 88 minutes.
 
 ## 4. Repository
 
