@@ -70,7 +70,7 @@ class Form:
 FORMS = {
     "ci":    Form("ci", ("tt", "ss_cold", "ff_hot"), 8, 2),
     "full":  Form("full", (), 40, 3),
-    "fault": Form("fault", ("tt",), 0, 1, 0.5),
+    "fault": Form("fault", (TYPICAL,), 0, 1, 0.5),
 }
 
 
@@ -161,8 +161,9 @@ def listed_misses(pending=PENDING, kind="spec", words=LISTED_MISS, block=BLOCK):
 # ---------------------------------------------------------------------------
 
 def fault_job(row, form=FORMS["fault"]):
-    """The run that a fault entry of signoff makes for its row: tt, the larger amplitude, fault form."""
-    return Job(row.bench, TYPICAL, max(row.vocs), 0, form.periods, form.settle)
+    """The run that a fault entry of signoff makes for its row: the form's corner, the larger amplitude."""
+    [corner] = form.corners
+    return Job(row.bench, corner, max(row.vocs), 0, form.periods, form.settle)
 
 
 def fault_status(verdict):

@@ -86,6 +86,8 @@ echo "pulses_least = $&least"
 echo "pulses_most = $&most"
 
 * each pulse after the first period
+* The droop window ends where the pulse latch drops, as in the flip bench.
+let middle = 0.5 * mean(v(vdd))
 let worst_rise = 1e9
 let worst_fall = 1e9
 let droop = 0
@@ -97,11 +99,12 @@ while index le total
   set rank = "$&index"
   meas tran on when gate=$&top rise=$rank td=5m
   meas tran off when gate=$&top fall=1 td=$&on
+  meas tran stop_cmd when v(xdut.p)=$&middle fall=1 td=$&on
   meas tran before find flipped at=$&on
   meas tran after find flipped at=$&off
   meas tran inductor find i(lind) at=$&off
   let held = on + 1u
-  let last = off - 0.2u
+  let last = stop_cmd - 0.1u
   if last > held
     meas tran sagged max sag from=$&held to=$&last
     let droop = max(droop, sagged)

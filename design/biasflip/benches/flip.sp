@@ -53,8 +53,8 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * crosses the 3.5 ns gate droop when the bridge diode takes VP below ground.
 * The latches of flip_pulse move at most 0.35 V in a step of 1 us
 * (sr_hold), and every hold from 50 ns to 2 us gave the figures of a 10 ns
-* hold within 0.2 % at tt (Flip control of the biasflip rectifier,
-* section 3). KLU solves the same matrix faster.
+* hold within 0.5 % at tt (Flip control of the biasflip rectifier,
+* section 3.6). KLU solves the same matrix faster.
 .options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu
 
 .csparam stop  = {periods/freq}
