@@ -617,12 +617,13 @@ under 1.5 uA. It is listed in ``signoff/pending`` under its signoff item.
 
 ``benches/en_cut.sp`` is the flip bench with EN dropped 5 us after the gate
 rises in every pulse and raised again after the pulse. On the netlist and
-bench of commit babce0a at tt and Voc = 3 V its pulses were 15.68 us to
+bench of commit 2406c18 at tt and Voc = 3 V its pulses were 15.68 us to
 19.60 us wide, against 15.68 us to 19.6 us in the flip bench of the full
 form, with the same flips (0.828 and 0.638 against 0.828 and 0.637) and
-12.0 mA at switch-off, so EN ends no pulse. Its gate droop (151 mV) is not
-comparable with the flip bench's, because its window still ends at the
-gate's own turn-off edge.
+12.0 mA at switch-off, so EN ends no pulse. Its droop window ends at the
+pulse latch as the flip bench's does since commit 2406c18, and it read
+66.9 mV, as in the flip bench; it had read 151 mV with the window ending
+at the gate's own turn-off edge.
 
 ``benches/level_shift.sp`` holds VLOW at -0.7 V with the pull-down on and
 then the pull-up on.
