@@ -47,6 +47,14 @@ def report(sizes):
         f"{'comparator branch':22} {comparator.current_a * 1e9:g} nA, delay "
         f"{comparator.delays_s[comparator.slowest] * 1e6:.2f} us at {comparator.slowest}",
     ]
+    for terminal, replica in sizes.replicas.items():
+        trips = replica.trips_a
+        lags = replica.lags_s
+        lines.append(f"{terminal + ' replica':22} {replica.side_um:g} x {replica.side_um:g} um at "
+                     f"{replica.current_a * 1e9:g} nA, trips at {trips['tt'] * 1e6:.2f} uA at tt "
+                     f"({min(trips.values()) * 1e6:.2f} to {max(trips.values()) * 1e6:.2f} uA), lag "
+                     f"{min(lags.values()) * 1e6:+.0f} to {max(lags.values()) * 1e6:+.0f} us, "
+                     f"worst at {replica.worst[0]}, Voc {replica.worst[1]:g} V")
     for name, delay in (("flip pulse timeout", pulse), ("blanking", blanking)):
         lines.append(f"{name:22} MIM {delay.side_um} x {delay.side_um} um, {delay.current_a * 1e9:g} nA, "
                      f"{delay.widths_s[delay.fastest] * 1e6:.1f} us at {delay.fastest} to "

@@ -73,6 +73,15 @@ class Law:
             raise DiodeError(f"diode current {current_a:.3g} A lies outside the sweep at {corner}")
         return float(np.interp(np.log(current_a), np.log(current), self.arrays[f"{corner}/volts"]))
 
+    def current(self, corner, volts):
+        """Forward current of the bridge diode at a drop, the inverse of drop."""
+        if f"{corner}/volts" not in self.arrays:
+            raise DiodeError(f"no diode law at corner {corner!r}")
+        table = self.arrays[f"{corner}/volts"]
+        if not table[0] <= volts <= table[-1]:
+            raise DiodeError(f"diode drop {volts:.3g} V lies outside the sweep at {corner}")
+        return float(np.exp(np.interp(volts, table, np.log(self.arrays[f"{corner}/current"]))))
+
     def at(self, corner):
         return lambda current_a: self.drop(corner, max(current_a, LEAST_A))
 

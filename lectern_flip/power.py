@@ -7,6 +7,7 @@ import math
 
 import numpy as np
 import scipy.integrate
+import scipy.optimize
 import sympy as sp
 
 from lectern_flip import source
@@ -20,25 +21,43 @@ gamma, delay = sp.symbols("gamma phi", real=True)
 # Charge balance of one half cycle
 # ---------------------------------------------------------------------------
 
-# The half cycle starts at the zero crossing of the source current with Cp
-# at -vc, seen in the direction of the new half cycle. The flip comes a
-# phase delay later and inverts what is left to -gamma times it. The bridge
-# conducts from the phase where Cp reaches vc again to the next zero
-# crossing. A full bridge is the same half cycle with gamma = -1. Rp drains
-# Cp during the delay as well, which the flip then inverts.
+# The half cycle is seen in the direction of its own source current, from
+# one flip to the next, and the flip comes at phase delay from the zero
+# crossing. A late flip (delay >= 0) finds Cp at -vc moved by the source and
+# drained by Rp since the zero crossing, and inverts that to -gamma times it.
+# An early flip (delay < 0) inverts the clamped -vc itself, the source then
+# pulls Cp down until its current reverses, and the next flip at pi + delay
+# cuts conduction. The bridge conducts from the phase where Cp reaches vc to
+# the next flip or zero crossing, whichever comes first. A full bridge is the
+# same half cycle with gamma = -1.
+#
+# The real bridge stops earlier, where the source current falls to the Rp
+# current (conduction_end_s), and Cp sags a little from there. The balance
+# holds Cp at vc up to the flip or the zero crossing instead. This
+# underrates a flip at the zero crossing against one at the end of
+# conduction by about (1 - gamma) vc t_end / (2 Rp) a half cycle, some
+# 0.07 % of the charge at Voc = 3 V, VRECT = 3.3 V and gamma = 0.6.
+# Between the flip and the onset Cp follows the source alone, and Rp only
+# draws its charge.
 amplitude  = voc * sp.sqrt(1 + 1 / (omega * rp * cp) ** 2)
 vc         = vrect + 2 * vd
-before     = -vc * (1 - delay / (omega * rp * cp)) + amplitude * (1 - sp.cos(delay))
+early      = delay < 0
+opening    = sp.Piecewise((delay, early), (0, True))
+closing    = opening + sp.pi
+before     = sp.Piecewise((-vc, early),
+                          (-vc * (1 - delay / (omega * rp * cp)) + amplitude * (1 - sp.cos(delay)), True))
 after      = -gamma * before
 onset_cos  = sp.cos(delay) + (after - vc) / amplitude
 onset      = sp.acos(onset_cos)
+dip        = after - amplitude * (1 - sp.cos(delay))
+waiting    = sp.Piecewise((0, early), (-vc * delay + amplitude * (delay - sp.sin(delay)), True))
 
-charge_source = 2 * cp * amplitude
+charge_source = cp * amplitude * (sp.cos(opening) - sp.cos(closing))
 charge_swing  = cp * ((vc - after) + (before + vc))
-charge_rp     = (-vc * delay + amplitude * (delay - sp.sin(delay))
+charge_rp     = (waiting
                  + after * (onset - delay)
                  + amplitude * (sp.cos(delay) * (onset - delay) - sp.sin(onset) + sp.sin(delay))
-                 + vc * (sp.pi - onset)) / (omega * rp)
+                 + vc * (closing - onset)) / (omega * rp)
 charge_out    = charge_source - charge_swing - charge_rp
 
 # hand limits without Rp and delay
@@ -49,6 +68,10 @@ _ARGUMENTS = (cp, rp, omega, voc, vrect, vd, gamma, delay)
 _charge    = sp.lambdify(_ARGUMENTS, charge_out, "numpy")
 _onset_cos = sp.lambdify(_ARGUMENTS, onset_cos, "numpy")
 _onset     = sp.lambdify(_ARGUMENTS, onset, "numpy")
+_closing   = sp.lambdify(_ARGUMENTS, closing, "numpy")
+_dip       = sp.lambdify(_ARGUMENTS, dip, "numpy")
+
+OMEGA = 2 * math.pi * source.FREQUENCY_HZ
 
 
 class PowerError(ValueError):
@@ -67,22 +90,176 @@ def _arguments(vrect_v, vd_v, gamma_value, delay_s, voc_v):
     gamma_value = _number(gamma_value, "gamma")
     delay_s = _number(delay_s, "delay")
     voc_v = _number(voc_v, "Voc")
-    if voc_v <= 0 or vrect_v < 0 or vd_v < 0 or delay_s < 0:
-        raise PowerError(f"Voc must be positive and VRECT, Vd and delay not negative, got {voc_v}, {vrect_v}, {vd_v}, {delay_s}")
+    if voc_v <= 0 or vrect_v < 0 or vd_v < 0:
+        raise PowerError(f"Voc must be positive and VRECT and Vd not negative, got {voc_v}, {vrect_v}, {vd_v}")
     if not -1 <= gamma_value <= 1:
         raise PowerError(f"gamma lies between -1 and 1, got {gamma_value}")
-    omega_value = 2 * math.pi * source.FREQUENCY_HZ
-    return (source.CP_F, source.RP_OHM, omega_value, voc_v, vrect_v, vd_v, gamma_value, omega_value * delay_s)
+    if OMEGA * delay_s <= -math.pi / 2:
+        raise PowerError(f"a flip {-delay_s * 1e6:.4g} us before the zero crossing comes ahead of the source peak")
+    return (source.CP_F, source.RP_OHM, OMEGA, voc_v, vrect_v, vd_v, gamma_value, OMEGA * delay_s)
 
 
-def half_cycle(vrect_v, vd_v, gamma_value, delay_s=0.0, voc_v=3.0):
-    """Charge into VRECT in one half cycle and its conduction time, zero where the bridge never conducts."""
+def _flip_delay(delay_s, lag_s, reference):
+    """Delay of the flip from the zero crossing, given as such or as a lag from the end of conduction."""
+    if lag_s is None:
+        return 0.0 if delay_s is None else _number(delay_s, "delay")
+    if delay_s is not None:
+        raise PowerError("the flip takes a delay from the zero crossing or a lag from the end of conduction, "
+                         "not both")
+    return _number(lag_s, "lag") - reference()
+
+
+def conduction_end_s(vrect_v, vd_v, voc_v=3.0):
+    """Time from the ideal end of conduction to the zero crossing of the source current."""
+    vrect_v = _number(vrect_v, "VRECT")
+    vd_v = _number(vd_v, "Vd")
+    voc_v = _number(voc_v, "Voc")
+    if voc_v <= 0 or vrect_v < 0 or vd_v < 0:
+        raise PowerError(f"Voc must be positive and VRECT and Vd not negative, got {voc_v}, {vrect_v}, {vd_v}")
+    clamp = vrect_v + 2 * vd_v
+    reach = source.RP_OHM * source.source_current_amplitude(voc_v)
+    if clamp >= reach:
+        raise PowerError(f"the source of Voc {voc_v} V drives at most {reach:.4g} V into Rp and never reaches "
+                         f"the clamp of {clamp:.4g} V")
+    return math.asin(clamp / reach) / OMEGA
+
+
+def half_cycle(vrect_v, vd_v, gamma_value, delay_s=None, voc_v=3.0, *, lag_s=None):
+    """Charge into VRECT in one half cycle and its conduction time, zero where the bridge never conducts.
+
+    The flip comes delay_s after the zero crossing of the source current or
+    lag_s after the ideal end of conduction, and either may be negative.
+    """
+    delay_s = _flip_delay(delay_s, lag_s, lambda: conduction_end_s(vrect_v, vd_v, voc_v))
     arguments = _arguments(vrect_v, vd_v, gamma_value, delay_s, voc_v)
-    if _onset_cos(*arguments) <= -1:
+    *fixed, vrect_v, vd_v, gamma_value, phase = arguments
+
+    # A full bridge has no flip to time. After any other early flip, Cp must
+    # stay above -vc until the source reverses, or the old pair of diodes
+    # conducts again, which the balance does not hold.
+    if phase < 0 and gamma_value == -1:
+        arguments = (*fixed, vrect_v, vd_v, gamma_value, 0.0)
+    elif phase < 0 and _dip(*arguments) <= -(vrect_v + 2 * vd_v):
+        raise PowerError(f"after a flip {-delay_s * 1e6:.4g} us before the zero crossing, Cp falls back to "
+                         f"the clamp of the old half cycle before the source reverses")
+
+    closing = float(_closing(*arguments))
+    if _onset_cos(*arguments) <= math.cos(closing):
         return 0.0, 0.0
     charge = float(_charge(*arguments))
-    conduction = (math.pi - float(_onset(*arguments))) / arguments[2]
+    conduction = (closing - float(_onset(*arguments))) / OMEGA
     return max(charge, 0.0), conduction
+
+
+# ---------------------------------------------------------------------------
+# Sag of Cp at the end of conduction
+# ---------------------------------------------------------------------------
+
+def _law(drop):
+    """Bridge drop sampled from 1 nA to 1 mA, or a single value for a fixed drop."""
+    currents = np.logspace(-9, -3, 61)
+    drops = np.array([_number(drop(value), "bridge drop") for value in currents])
+    if np.all(drops == drops[0]):
+        return currents, drops[:1]
+    if np.any(np.diff(drops) <= 0):
+        raise PowerError("the bridge drop does not rise with current")
+    return currents, drops
+
+
+def _sag(vrect_v, law, voc_v, start_s, stop_s):
+    """Cp through the end of conduction, two diodes in series, times taken from the zero crossing."""
+    currents, drops = law
+    logs = np.log(currents)
+    peak = source.source_current_amplitude(voc_v)
+
+    def diode(voltage):
+        return math.exp(np.interp((voltage - vrect_v) / 2, drops, logs))
+
+    def slope(time, state):
+        return [(peak * math.sin(-OMEGA * time) - diode(state[0]) - state[0] / source.RP_OHM) / source.CP_F]
+
+    first = vrect_v + 2 * float(np.interp(math.log(peak * math.sin(-OMEGA * start_s)), logs, drops))
+    solution = scipy.integrate.solve_ivp(slope, (start_s, stop_s), [first], method="LSODA",
+                                         rtol=1e-8, atol=1e-9, dense_output=True)
+    if not solution.success:
+        raise PowerError(f"the sag of Cp at the end of conduction does not integrate: {solution.message}")
+    return solution, diode
+
+
+def end_voltage(vrect_v, drop, voc_v=3.0, time_s=0.0):
+    """Cp voltage time_s from the zero crossing of the source current that ends conduction.
+
+    Past the peak of Cp the two conducting diodes keep drawing on Cp as the
+    source current falls, so Cp sags by several n Vt before the zero. The sag
+    is integrated from the kit's diode law, starting a quarter of a half
+    cycle before the zero, or before time_s, where the diodes follow the
+    source. An early flip ends conduction at a negative time_s.
+    """
+    time_s = _number(time_s, "time")
+    if time_s > 0 or OMEGA * time_s <= -math.pi / 2:
+        raise PowerError(f"conduction ends within a quarter period before the zero crossing, "
+                         f"got {time_s * 1e6:.4g} us")
+    law = _law(drop)
+
+    # a fixed drop, as in a hand calculation, leaves no sag
+    if len(law[1]) == 1:
+        return vrect_v + 2 * float(law[1][0])
+
+    start = min(-math.pi / (4 * OMEGA), time_s - math.pi / (4 * OMEGA))
+    solution, _ = _sag(vrect_v, law, voc_v, start, time_s)
+    return float(solution.y[0, -1])
+
+
+def peak_voltage(vrect_v, drop, voc_v=3.0):
+    """Largest Cp voltage of a half cycle, where the diodes carry the source current less the Rp current."""
+    vrect_v = _number(vrect_v, "VRECT")
+    peak = source.source_current_amplitude(voc_v)
+    voltage = vrect_v + 2 * _number(drop(peak), "bridge drop")
+    for _ in range(3):
+        voltage = vrect_v + 2 * _number(drop(peak - voltage / source.RP_OHM), "bridge drop")
+    return voltage
+
+
+def trip_lag_s(vrect_v, drop, trip_a, voc_v=3.0):
+    """Time from the ideal end of conduction to where the bridge current falls through trip_a.
+
+    Cp is integrated from three eighths of a period before the zero crossing
+    of the source current, through the peak, to a quarter period past it.
+    The two conducting diodes carry the same current, so Cp stands at VRECT
+    plus two drops. The ideal end of conduction is placed from the largest
+    Cp voltage of the run, as on the flip bench, and a trip ahead of it
+    gives a negative lag.
+    """
+    vrect_v = _number(vrect_v, "VRECT")
+    trip_a = _number(trip_a, "trip current")
+    voc_v = _number(voc_v, "Voc")
+    if vrect_v < 0 or voc_v <= 0:
+        raise PowerError(f"VRECT must not be negative and Voc must be positive, got {vrect_v} and {voc_v}")
+    law = _law(drop)
+    if len(law[1]) == 1:
+        raise PowerError("a fixed bridge drop carries no current law to trip on")
+    if not law[0][0] < trip_a:
+        raise PowerError(f"trip current {trip_a:.3g} A lies below the diode law, which starts at {law[0][0]:g} A")
+
+    quarter = math.pi / (2 * OMEGA)
+    solution, diode = _sag(vrect_v, law, voc_v, -3 * quarter / 2, quarter)
+    times = solution.t
+    currents = np.array([diode(value) for value in solution.y[0]])
+    top = int(np.argmax(currents))
+    if trip_a >= currents[top]:
+        raise PowerError(f"trip current {trip_a:.3g} A lies past the peak bridge current of {currents[top]:.3g} A")
+    below = np.nonzero(currents[top:] < trip_a)[0]
+    if not len(below):
+        raise PowerError(f"the bridge current does not fall through {trip_a:.3g} A within a quarter period "
+                         f"of the zero crossing")
+
+    # root on the dense solution between the two steps around the crossing
+    index = top + int(below[0])
+    trip = scipy.optimize.brentq(lambda time: diode(solution.sol(time)[0]) - trip_a,
+                                 times[index - 1], times[index], xtol=1e-10)
+    clamp = float(np.max(solution.y[0]))
+    end = -conduction_end_s(vrect_v, (clamp - vrect_v) / 2, voc_v)
+    return trip - end
 
 
 # ---------------------------------------------------------------------------
@@ -99,50 +276,27 @@ class Point:
     charges_c: tuple
 
 
-def end_voltage(vrect_v, drop, voc_v=3.0):
-    """Cp voltage at the zero crossing of the source current that ends conduction.
+def point(vrect_v, drop, gammas=(-1.0, -1.0), delay_s=None, voc_v=3.0, control_a=0.0, vdd_v=source.VDD_V,
+          *, lag_s=None):
+    """Average power into VRECT, the bridge drop taken from the sag of Cp up to the flip.
 
-    Past the peak of Cp the two conducting diodes keep drawing on Cp as the
-    source current falls, so Cp sags by several n Vt before the zero. The sag
-    is integrated from the kit's diode law, starting a quarter of a half
-    cycle before the zero where the diodes follow the source.
-    """
-    currents = np.logspace(-9, -3, 61)
-    drops = np.array([_number(drop(value), "bridge drop") for value in currents])
-    # a fixed drop, as in a hand calculation, leaves no sag
-    if np.all(drops == drops[0]):
-        return vrect_v + 2 * float(drops[0])
-    if np.any(np.diff(drops) <= 0):
-        raise PowerError("the bridge drop does not rise with current")
-    omega_value = 2 * math.pi * source.FREQUENCY_HZ
-    peak = source.source_current_amplitude(voc_v)
-
-    def diode(voltage):
-        return math.exp(np.interp((voltage - vrect_v) / 2, drops, np.log(currents)))
-
-    def slope(time, state):
-        return [(peak * math.sin(-omega_value * time) - diode(state[0]) - state[0] / source.RP_OHM) / source.CP_F]
-
-    start = -math.pi / (4 * omega_value)
-    onset = vrect_v + 2 * float(np.interp(math.log(peak * math.sin(math.pi / 4)), np.log(currents), drops))
-    solution = scipy.integrate.solve_ivp(slope, (start, 0.0), [onset], method="LSODA", rtol=1e-6, atol=1e-7)
-    if not solution.success:
-        raise PowerError(f"the sag of Cp before the zero does not integrate: {solution.message}")
-    return float(solution.y[0, -1])
-
-
-def point(vrect_v, drop, gammas=(-1.0, -1.0), delay_s=0.0, voc_v=3.0, control_a=0.0, vdd_v=source.VDD_V):
-    """Average power into VRECT, the bridge drop taken from the sag of Cp before the zero.
-
-    Every half cycle starts and ends at a zero crossing of the source, so
-    the Cp voltage there sets the swing. gammas holds the flip efficiency of the two half
-    cycles of a period; a full bridge is (-1, -1). control_a is drawn from
-    VDD and subtracted.
+    Every half cycle starts and ends at a flip, and the Cp voltage at an
+    early flip, or at the zero crossing ahead of a late one, sets the swing.
+    gammas holds the flip efficiency of the two half cycles of a period; a
+    full bridge is (-1, -1). The flip comes delay_s after the zero crossing
+    or lag_s after the ideal end of conduction, which is placed from the
+    peak Cp voltage as on the flip bench. control_a is drawn from VDD and
+    subtracted.
     """
     if len(gammas) != 2:
         raise PowerError(f"one gamma for each half cycle, got {gammas!r}")
     vrect_v = _number(vrect_v, "VRECT")
-    vd_v = (end_voltage(vrect_v, drop, voc_v) - vrect_v) / 2
+
+    def reference():
+        return conduction_end_s(vrect_v, (peak_voltage(vrect_v, drop, voc_v) - vrect_v) / 2, voc_v)
+
+    delay_s = _flip_delay(delay_s, lag_s, reference)
+    vd_v = (end_voltage(vrect_v, drop, voc_v, min(delay_s, 0.0)) - vrect_v) / 2
     charges = tuple(half_cycle(vrect_v, vd_v, value, delay_s, voc_v)[0] for value in gammas)
     current = source.FREQUENCY_HZ * sum(charges)
     power = current * vrect_v

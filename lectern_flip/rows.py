@@ -18,6 +18,7 @@ from lectern_flip import standin
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "design" / "biasflip" / "benches"
 NETLIST = ROOT / "build" / "netlist" / "biasflip.spice"
+CONFIG  = ROOT / "signoff" / "biasflip.toml"
 PENDING = ROOT / "signoff" / "pending"
 RUNS    = ROOT / "build" / "standin" / "rows"
 
@@ -92,23 +93,63 @@ class Verdict:
 # Rows and jobs
 # ---------------------------------------------------------------------------
 
-def read_rows(limits=standin.LIMITS, benches=BUILT):
-    """The rows of the limits file whose bench is built."""
-    table = tomllib.loads(Path(limits).read_text())
+def _table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RowsError(f"no configuration at {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise RowsError(f"{path} does not parse: {error}") from None
+
+
+def specs(config, seen=()):
+    """The [[spec]] entries of a configuration and of every file it includes, included ones first."""
+    path = Path(config).resolve()
+    if path in seen:
+        raise RowsError(f"{path} includes itself")
+    table = _table(path)
+    include = table.get("include", [])
+    included = [include] if isinstance(include, str) else include
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise RowsError(f"include of {path} is a path or a list of paths, not {include!r}")
+    found = []
+    for name in included:
+        found += specs(ROOT / name, seen + (path,))
+    entries = table.get("spec", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise RowsError(f"spec of {path} is not a list of tables")
+    for entry in entries:
+        if not isinstance(entry.get("name"), str) or not isinstance(entry.get("figure"), str):
+            raise RowsError(f"a row of {path} lacks a name or a figure: {entry!r}")
+    return found + entries
+
+
+def read_rows(config=None, benches=BUILT):
+    """The rows of the configuration and its included limits whose bench is built."""
+    entries = specs(config or CONFIG)
+    names = [spec["name"] for spec in entries]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise RowsError(f"rows named twice: {', '.join(twice)}")
     rows = []
-    for spec in table.get("spec", []):
+    for spec in entries:
         bench, _, figure = spec["figure"].partition(".")
         if bench not in benches:
             continue
         if ("min" in spec) == ("max" in spec):
             raise RowsError(f"row {spec['name']} needs exactly one of min and max")
-        voc = spec.get("at", {}).get("voc")
+        at = spec.get("at", {})
+        voc = at.get("voc") if isinstance(at, dict) else None
         if voc is None:
             raise RowsError(f"row {spec['name']} names no open-circuit amplitude")
-        vocs = tuple(float(value) for value in (voc if isinstance(voc, list) else [voc]))
         sense = "min" if "min" in spec else "max"
-        rows.append(Row(spec["name"], bench, figure, float(spec[sense]), sense, vocs,
-                        int(spec.get("samples", 0)), bool(spec.get("stretch", False))))
+        try:
+            vocs = tuple(float(value) for value in (voc if isinstance(voc, list) else [voc]))
+            rows.append(Row(spec["name"], bench, figure, float(spec[sense]), sense, vocs,
+                            int(spec.get("samples", 0)), bool(spec.get("stretch", False))))
+        except (TypeError, ValueError) as error:
+            raise RowsError(f"row {spec['name']} does not read: {error}") from None
     return rows
 
 

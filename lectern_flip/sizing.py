@@ -4,8 +4,9 @@
 
 import dataclasses
 import itertools
+import math
 
-from lectern_flip import gmid, kit, power, source
+from lectern_flip import diode, gmid, kit, power, source, standin
 
 NFET = "nfet_g5v0d10v5"
 
@@ -44,6 +45,36 @@ COST_LIMIT     = 0.01
 INPUT_W_UM     = 2.0
 INPUT_L_UM     = 1.0
 WIRING_F       = 5e-15
+
+# comparator replica diodes
+# The sensing transistor sits in a p-well on its terminal, body on source,
+# so it trips where the bridge junctions carry the replica's current density.
+# The sensing pair is 4/8 um, four times the first 1/8 um, because its
+# mismatch set most of the trip's spread over the samples (Flip control of
+# the biasflip rectifier, section 5). The lag target leaves 30 us of the
+# flip_lag row to mismatch.
+COMPARATOR_W_UM  = 4.0
+COMPARATOR_L_UM  = 8.0
+REPLICA_CURRENTS = (10e-9, 25e-9, 50e-9)
+REPLICA_SIDES_UM = tuple(round(0.45 + 0.05 * step, 2) for step in range(32))
+LAG_TARGET_S     = 70e-6
+
+# response against the tail bench
+# benches/zc_tail.sp fires 1.58 to 1.81 times later than
+# comparator_response_s after the DC trip, at tt, ss_cold and ff_hot and at
+# 70 and 140 nA/us. The reader fires with its input near 2.9 V, not at
+# mid-supply, and the output node holds 13.6 fF, not 10.2 fF; these two
+# give 1.34 of the ratio. The mean ratio scales the response.
+RESPONSE_SCALE   = 1.68
+BODY             = "source"
+BOLTZMANN_V_K    = 8.617333e-5
+
+# lower and upper junctions of each terminal while it conducts, as (w, l)
+# LX follows VP through the inductor, so the clamp diodes sit on VP.
+JUNCTIONS = {
+    "vp": ((BRIDGE_DIODE_UM, CLAMP_DIODE_UM), (BRIDGE_DIODE_UM,)),
+    "vn": ((BRIDGE_DIODE_UM,), (BRIDGE_DIODE_UM, CLAMP_DIODE_UM)),
+}
 
 # delays
 TRIP_L_UM       = 1.0
@@ -219,6 +250,131 @@ def comparator_bias(tables, candidates_a=COMPARATORS, load_f=None, budget_a=BRAN
 
 
 # ---------------------------------------------------------------------------
+# Replica diodes
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Replica:
+    terminal:  str
+    side_um:   float
+    current_a: float
+    trips_a:   dict
+    lags_s:    dict
+    worst:     tuple
+
+    @property
+    def worst_s(self):
+        return self.lags_s[self.worst]
+
+
+def saturation_a(shapes, densities=None):
+    """Saturation current of pw2nd junctions drawn as (w, l) rectangles, sidewalls counted."""
+    area, sidewall = densities or standin.pw2nd_densities()
+    return sum(area * width * length + sidewall * 2 * (width + length) for width, length in shapes)
+
+
+def junction_scale(terminal, densities=None):
+    """Lower and upper junctions of a conducting terminal, each in bridge diodes."""
+    if terminal not in JUNCTIONS:
+        raise SizingError(f"no terminal {terminal!r}; the comparators sit on {', '.join(JUNCTIONS)}")
+    bridge = saturation_a((BRIDGE_DIODE_UM,), densities)
+    lower, upper = JUNCTIONS[terminal]
+    return saturation_a(lower, densities) / bridge, saturation_a(upper, densities) / bridge
+
+
+def slope_factor(tables, corner):
+    """Weak-inversion slope factor of the sensing nfet, from the largest gm/ID of its length."""
+    thermal = BOLTZMANN_V_K * (kit.corner(corner)["temp"] + KELVIN)
+    below = tables.vth(NFET, corner, COMPARATOR_L_UM) - 0.2
+    return 1 / (thermal * tables.lookup(NFET, corner, COMPARATOR_L_UM, "gm_id", below, source.VDD_V / 2))
+
+
+def replica_trip(tables, law, terminal, side_um, current_a, corner, body=BODY, densities=None):
+    """Terminal current at which the comparator of a terminal trips in DC, from the replica's density."""
+    if not side_um > 0 or not current_a > 0:
+        raise SizingError(f"the replica side and current must be positive, got {side_um!r} um and {current_a!r} A")
+    lower, _ = junction_scale(terminal, densities)
+    density = reference_current(tables, current_a, corner) / saturation_a(((side_um, side_um),), densities)
+    matched = density * saturation_a((BRIDGE_DIODE_UM,), densities)
+    if body == "source":
+        return lower * matched
+    if body == "substrate":
+        # the source acts n times as strongly as the gate, so it trips at Vrep / n
+        replica_v = law.drop(corner, matched)
+        return lower * law.current(corner, replica_v / slope_factor(tables, corner))
+    raise SizingError(f"the sensing transistor's body is on its source or the substrate, not {body!r}")
+
+
+def pair_drop(law, terminal, corner, densities=None):
+    """Drop of one of two equal diodes that carry the conducting pair's current and voltage."""
+    lower, upper = junction_scale(terminal, densities)
+    single = law.at(corner)
+    return lambda current_a: (single(current_a / lower) + single(current_a / upper)) / 2
+
+
+def comparator_response_s(tables, current_a, slope_v_s, drop_v, corner):
+    """Time for the comparator output to reach its reader once the drop falls past the trip at slope_v_s.
+
+    The output node gathers the load current less the sensing current,
+    which grows as the overdrive over n Vt, so the charge to swing it from
+    the terminal to mid-supply takes sqrt(2 n Vt Q / (I r)).
+    """
+    if not slope_v_s > 0:
+        raise SizingError(f"the drop must fall at the trip, got a slope of {slope_v_s!r} V/s")
+    thermal = BOLTZMANN_V_K * (kit.corner(corner)["temp"] + KELVIN)
+    charge = comparator_load(tables, corner) * (source.VDD_V / 2 + drop_v)
+    current = reference_current(tables, current_a, corner)
+    return math.sqrt(2 * slope_factor(tables, corner) * thermal * charge / (current * slope_v_s))
+
+
+def predicted_lag(tables, law, terminal, side_um, current_a, corner, voc_v, densities=None):
+    """Lag of the comparator's output from the end of conduction, DC trip plus scaled response."""
+    trip = replica_trip(tables, law, terminal, side_um, current_a, corner, densities=densities)
+    drop = pair_drop(law, terminal, corner, densities)
+    lower, _ = junction_scale(terminal, densities)
+    at_trip = power.trip_lag_s(VRECT_V, drop, trip, voc_v)
+    later = power.trip_lag_s(VRECT_V, drop, trip * 0.9, voc_v)
+    slope = (law.drop(corner, trip / lower) - law.drop(corner, 0.9 * trip / lower)) / (later - at_trip)
+    response = comparator_response_s(tables, current_a, slope, law.drop(corner, trip / lower), corner)
+    return at_trip + RESPONSE_SCALE * response
+
+
+def replica(tables, law, terminal, current_a, sides_um=REPLICA_SIDES_UM, vocs=source.VOC_V, densities=None):
+    """The replica side whose largest lag over the corners and amplitudes is least."""
+    best = None
+    for side in sorted(sides_um):
+        trips = {corner: replica_trip(tables, law, terminal, side, current_a, corner, densities=densities)
+                 for corner in tables.corners}
+        try:
+            lags = {(corner, voc): predicted_lag(tables, law, terminal, side, current_a, corner, voc, densities)
+                    for corner in tables.corners for voc in vocs}
+        except power.PowerError:
+            continue
+        worst = max(lags, key=lambda key: abs(lags[key]))
+        if best is None or abs(lags[worst]) < abs(best.lags_s[best.worst]):
+            best = Replica(terminal, side, current_a, trips, lags, worst)
+    if best is None:
+        raise SizingError(f"no replica side of the {terminal} comparator trips within the conduction at "
+                          f"{current_a * 1e9:g} nA")
+    return best
+
+
+def replicas(tables, law, least_a=0.0, currents_a=REPLICA_CURRENTS, target_s=LAG_TARGET_S,
+             sides_um=REPLICA_SIDES_UM, densities=None):
+    """Both replicas at the least current from least_a whose lags all lie within target_s."""
+    tried = []
+    for current in sorted(value for value in currents_a if value >= least_a):
+        chosen = {terminal: replica(tables, law, terminal, current, sides_um, densities=densities)
+                  for terminal in JUNCTIONS}
+        if all(abs(entry.worst_s) <= target_s for entry in chosen.values()):
+            return chosen
+        tried.append(f"{current * 1e9:g} nA reaches " +
+                     ", ".join(f"{entry.worst_s * 1e6:.0f} us on {entry.terminal}" for entry in chosen.values()))
+    raise SizingError(f"no replica current holds the lag within {target_s * 1e6:g} us: "
+                      f"{'; '.join(tried) or 'no current at or above the comparator bias'}")
+
+
+# ---------------------------------------------------------------------------
 # Current-starved delays
 # ---------------------------------------------------------------------------
 
@@ -292,7 +448,9 @@ def blanking_delay(tables, current_a=BLANK_CURRENT, shortest_s=BLANK_SHORTEST, l
 # params.tcl order; lengths and widths in um, currents in nA
 VARIABLES = ("bridge_diode_w", "bridge_diode_l", "clamp_diode_w", "clamp_diode_l",
              "switch_w", "switch_l", "switch_fingers", "select_w", "select_l", "select_fingers",
-             "comparator_current", "pulse_cap_w", "pulse_cap_l", "pulse_current",
+             "comparator_current", "comparator_w", "comparator_l",
+             "replica_p_w", "replica_p_l", "replica_n_w", "replica_n_l",
+             "pulse_cap_w", "pulse_cap_l", "pulse_current",
              "blanking_cap_w", "blanking_cap_l", "blanking_current")
 
 
@@ -302,6 +460,10 @@ class Sizes:
     switch_l:           float
     switch_fingers:     int
     comparator_current: float
+    replica_p_w:        float
+    replica_p_l:        float
+    replica_n_w:        float
+    replica_n_l:        float
     pulse_cap_w:        float
     pulse_cap_l:        float
     pulse_current:      float
@@ -315,8 +477,11 @@ class Sizes:
     select_w:           float = SELECT_W_UM
     select_l:           float = SELECT_L_UM
     select_fingers:     int   = SELECT_FINGERS
+    comparator_w:       float = COMPARATOR_W_UM
+    comparator_l:       float = COMPARATOR_L_UM
     switch:     FlipSwitch | None     = dataclasses.field(default=None, compare=False, repr=False)
     comparator: ComparatorBias | None = dataclasses.field(default=None, compare=False, repr=False)
+    replicas:   dict | None           = dataclasses.field(default=None, compare=False, repr=False)
     pulse:      Delay | None          = dataclasses.field(default=None, compare=False, repr=False)
     blanking:   Delay | None          = dataclasses.field(default=None, compare=False, repr=False)
 
@@ -324,17 +489,22 @@ class Sizes:
         return {name: _tidy(getattr(self, name)) for name in VARIABLES}
 
 
-def size(tables=None):
+def size(tables=None, law=None):
     if tables is None:
         tables = gmid.load()
+    if law is None:
+        law = diode.load()
     switch = flip_switch(tables)
     comparator = comparator_bias(tables, gamma=switch.gamma)
+    chosen = replicas(tables, law, least_a=comparator.current_a)
     pulse = pulse_delay(tables)
     blanking = blanking_delay(tables)
     return Sizes(
         switch_w=_tidy(switch.width_um), switch_l=_tidy(switch.length_um), switch_fingers=switch.fingers,
-        comparator_current=_tidy(comparator.current_a * 1e9),
+        comparator_current=_tidy(chosen["vp"].current_a * 1e9),
+        replica_p_w=chosen["vp"].side_um, replica_p_l=chosen["vp"].side_um,
+        replica_n_w=chosen["vn"].side_um, replica_n_l=chosen["vn"].side_um,
         pulse_cap_w=pulse.side_um, pulse_cap_l=pulse.side_um, pulse_current=_tidy(pulse.current_a * 1e9),
         blanking_cap_w=blanking.side_um, blanking_cap_l=blanking.side_um,
         blanking_current=_tidy(blanking.current_a * 1e9),
-        switch=switch, comparator=comparator, pulse=pulse, blanking=blanking)
+        switch=switch, comparator=comparator, replicas=chosen, pulse=pulse, blanking=blanking)

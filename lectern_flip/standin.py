@@ -146,8 +146,8 @@ def model_lines(settings, name="ngspice", mismatch=False):
 # The stand-in moves each pw2nd perimeter into its area by jsw/js, which keeps
 # the saturation current and changes the junction capacitance by under 4 %.
 
-def sidewall_ratio():
-    """Area in um2 that carries the saturation current of 1 um of pw2nd sidewall."""
+def pw2nd_densities():
+    """Saturation current of the pw2nd diode per um2 of area and per um of sidewall."""
     kit = os.environ.get("PDK") or KIT
     path = Path(os.environ.get("PDK_ROOT", ""), kit, DIODE_MODEL)
     if not os.environ.get("PDK_ROOT") or not path.is_file():
@@ -160,7 +160,13 @@ def sidewall_ratio():
         values[name] = float(match[1])
     if values["js"] <= 0 or values["jsw"] < 0:
         raise StandinError(f"{path} gives js {values['js']} and jsw {values['jsw']}")
-    return values["jsw"] / values["js"]
+    return values["js"], values["jsw"]
+
+
+def sidewall_ratio():
+    """Area in um2 that carries the saturation current of 1 um of pw2nd sidewall."""
+    area, sidewall = pw2nd_densities()
+    return sidewall / area
 
 
 def _number(text):

@@ -69,6 +69,165 @@ def test_best_picks_greatest_in_both_orders():
 
 
 # ---------------------------------------------------------------------------
+# Flip before the zero crossing
+# ---------------------------------------------------------------------------
+
+OMEGA        = 2 * math.pi * source.FREQUENCY_HZ
+SATURATION_A = 1.15e-12
+THERMAL_V    = 0.025852
+
+
+def _exponential(current):
+    return THERMAL_V * math.log(current / SATURATION_A + 1)
+
+
+def test_early_flip_without_rp_matches_hand():
+    # a flip 0.3 rad early gives 2 Cp Voc cos(0.3) - Cp (1 - gamma) vc
+    values = {power.cp: 30e-9, power.voc: 3.0, power.vrect: 1.0, power.vd: 0.5, power.gamma: 0.5,
+              power.delay: -0.3, power.omega: OMEGA}
+    balance = float(power.charge_out.subs(power.rp, sp.oo).subs(values))
+    hand = 2 * 30e-9 * 3.0 * math.cos(0.3) - 30e-9 * (1 - 0.5) * 2.0
+    assert balance == pytest.approx(hand, rel=1e-12)
+
+
+def test_balance_is_continuous_at_zero_crossing():
+    branches = sp.piecewise_fold(power.charge_out).args
+    assert len(branches) == 2
+    assert sp.simplify(branches[0][0].subs(power.delay, 0) - branches[1][0].subs(power.delay, 0)) == 0
+
+    # and through the numeric form
+    charges = [power.half_cycle(3.3, 0.6, 0.6, delay)[0] for delay in (-1e-9, 0.0, 1e-9)]
+    assert charges[0] == pytest.approx(charges[1], rel=1e-6)
+    assert charges[2] == pytest.approx(charges[1], rel=1e-6)
+
+
+def test_conduction_end_matches_hand():
+    # Rp Ip = 3 V sqrt(1 + (omega Rp Cp)^2) = 67.93 V, asin(4.5 / 67.93) = 66.30 mrad
+    assert power.conduction_end_s(3.3, 0.6, 3.0) == pytest.approx(0.06630 / OMEGA, rel=1e-3)
+
+
+def test_lag_counts_from_end_of_conduction():
+    end = power.conduction_end_s(3.3, 0.6)
+    assert power.half_cycle(3.3, 0.6, 0.6, lag_s=end) == power.half_cycle(3.3, 0.6, 0.6, 0.0)
+    assert power.half_cycle(3.3, 0.6, 0.6, lag_s=0.0) == power.half_cycle(3.3, 0.6, 0.6, -end)
+
+    # the flip cuts conduction t_end early, and the onset comes a little later
+    shortened = power.half_cycle(3.3, 0.6, 0.6)[1] - power.half_cycle(3.3, 0.6, 0.6, lag_s=0.0)[1]
+    assert end < shortened < end + 5e-6
+
+
+def test_flip_lag_costs_match_hand():
+    vrect, vd, gamma = 3.3, 0.6, 0.6
+    clamp = vrect + 2 * vd
+    cp, rp = source.CP_F, source.RP_OHM
+    amplitude = source.source_current_amplitude(3.0) / (OMEGA * cp)
+    onset = math.acos(1 - (1 - gamma) * clamp / amplitude)
+    end = power.conduction_end_s(vrect, vd)
+    prompt, _ = power.half_cycle(vrect, vd, gamma, 0.0)
+
+    # lag 0 flips early, where the source gives 2 Cp A (1 - cos d) less and
+    # Rp draws less while Cp sits at gamma vc
+    early = -OMEGA * end
+    hand_early = (-cp * amplitude * early ** 2
+                  + ((1 - gamma) * clamp * -early + amplitude * onset * early ** 2 / 2) / (OMEGA * rp))
+
+    # lag 100 us flips late, where the source charge ahead of the flip is
+    # inverted with Cp and the drain of Rp cancels to first order
+    late = OMEGA * (100e-6 - end)
+    hand_late = (-(1 + gamma) * cp * amplitude * late ** 2 / 2
+                 + (amplitude * onset * late ** 2 / 2
+                    + gamma * clamp * onset * late / (OMEGA * rp * cp)) / (OMEGA * rp))
+
+    at_end, _ = power.half_cycle(vrect, vd, gamma, lag_s=0.0)
+    lagging, _ = power.half_cycle(vrect, vd, gamma, lag_s=100e-6)
+    assert at_end - prompt == pytest.approx(hand_early, rel=0.03)
+    assert lagging - prompt == pytest.approx(hand_late, rel=0.03)
+
+    # both cost about 230 pC of 109 nC, and differ by under 10 pC
+    assert hand_early == pytest.approx(-228e-12, rel=0.01)
+    assert hand_late == pytest.approx(-235e-12, rel=0.01)
+    assert abs(at_end - lagging) < 10e-12
+
+
+def test_full_bridge_ignores_flip_time():
+    assert power.half_cycle(1.0, 0.6, -1.0, -100e-6) == power.half_cycle(1.0, 0.6, -1.0, 0.0)
+
+
+def test_point_takes_lag():
+    end = power.conduction_end_s(3.0, 0.6)
+    prompt = power.point(3.0, lambda current: 0.6, (0.8, 0.8), 0.0)
+    assert power.point(3.0, lambda current: 0.6, (0.8, 0.8), lag_s=end) == prompt
+
+    # an early flip meets Cp before it has sagged to the zero crossing
+    early = power.point(3.3, _exponential, (0.8, 0.8), lag_s=0.0)
+    assert early.vd_v > power.point(3.3, _exponential, (0.8, 0.8), 0.0).vd_v
+
+
+@pytest.mark.parametrize("call", [
+    lambda: power.half_cycle(3.3, 0.6, 0.6, 0.0, lag_s=0.0),
+    lambda: power.point(3.3, lambda current: 0.6, (0.8, 0.8), 0.0, lag_s=0.0),
+    lambda: power.half_cycle(3.3, 0.6, 0.6, lag_s=float("nan")),
+    lambda: power.half_cycle(3.3, 0.6, 0.6, -1.3e-3),
+    lambda: power.half_cycle(3.3, 0.6, -0.9, -500e-6),
+    lambda: power.conduction_end_s(3.3, 0.6, 0.05),
+    lambda: power.end_voltage(3.3, _exponential, 3.0, 10e-6),
+])
+def test_flip_out_of_model_fails(call):
+    with pytest.raises(power.PowerError):
+        call()
+
+
+# ---------------------------------------------------------------------------
+# Lag of a comparator on the bridge current
+# ---------------------------------------------------------------------------
+
+def _simple_lag(trip_a, vrect=3.3, voc=3.0, step=0.1e-6):
+    """Forward Euler of Cp on the exponential law, from 3/8 of a period ahead of the zero crossing."""
+    peak = source.source_current_amplitude(voc)
+    time = -0.75 * math.pi / OMEGA
+    voltage = vrect + 2 * _exponential(peak * math.sin(-OMEGA * time))
+    highest = voltage
+    current = math.inf
+    while current >= trip_a and time < 0.5 * math.pi / OMEGA:
+        previous = current
+        current = SATURATION_A * (math.exp((voltage - vrect) / (2 * THERMAL_V)) - 1)
+        voltage += step * (peak * math.sin(-OMEGA * time) - current - voltage / source.RP_OHM) / source.CP_F
+        time += step
+        highest = max(highest, voltage)
+    crossing = time - 2 * step + step * (previous - trip_a) / (previous - current)
+    return crossing + math.asin(highest / (source.RP_OHM * peak)) / OMEGA
+
+
+@pytest.mark.parametrize("trip", [10e-6, 2.2e-6, 50e-9])
+def test_trip_lag_matches_simple_integration(trip):
+    assert power.trip_lag_s(3.3, _exponential, trip) == pytest.approx(_simple_lag(trip), rel=0.02)
+
+
+def test_larger_trip_current_trips_earlier():
+    first = [power.trip_lag_s(3.3, _exponential, trip, 2.0) for trip in (2.2e-6, 10e-6)]
+    second = [power.trip_lag_s(3.3, _exponential, trip, 2.0) for trip in (10e-6, 2.2e-6)]
+    assert first == second[::-1]
+    assert first[1] < first[0] - 100e-6
+
+
+@pytest.mark.parametrize("trip", [200e-6, 1e-3])
+def test_trip_past_peak_current_fails(trip):
+    with pytest.raises(power.PowerError, match="peak"):
+        power.trip_lag_s(3.3, _exponential, trip)
+
+
+@pytest.mark.parametrize("trip", [float("nan"), float("inf"), "2u", None, True, 0.0, -1e-6, 1e-10])
+def test_garbled_trip_current_fails(trip):
+    with pytest.raises(power.PowerError):
+        power.trip_lag_s(3.3, _exponential, trip)
+
+
+def test_fixed_drop_has_no_trip():
+    with pytest.raises(power.PowerError, match="fixed"):
+        power.trip_lag_s(3.3, lambda current: 0.6, 2e-6)
+
+
+# ---------------------------------------------------------------------------
 # Flip model
 # ---------------------------------------------------------------------------
 

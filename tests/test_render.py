@@ -9,6 +9,7 @@ import pytest
 from lectern_flip import render, sizing
 
 SIZES = sizing.Sizes(switch_w=1450, switch_l=1, switch_fingers=58, comparator_current=10,
+                     replica_p_w=0.75, replica_p_l=0.75, replica_n_w=0.6, replica_n_l=0.6,
                      pulse_cap_w=23, pulse_cap_l=23, pulse_current=25,
                      blanking_cap_w=56, blanking_cap_l=56, blanking_current=10)
 

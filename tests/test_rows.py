@@ -4,15 +4,28 @@
 
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from lectern_flip import rows, standin
 
-ROOT  = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
-FLIP  = ROOT / "design" / "biasflip" / "benches" / "flip.sp"
+ROOT   = Path(__file__).resolve().parent.parent
+CASES  = Path(__file__).resolve().parent / "cases"
+FLIP   = ROOT / "design" / "biasflip" / "benches" / "flip.sp"
+EN_CUT = ROOT / "design" / "biasflip" / "benches" / "en_cut.sp"
+CONFIG = ROOT / "signoff" / "biasflip.toml"
+
+# source of the flip bench
+VOC  = 3.0
+RP   = 600e3
+CP   = 30e-9
+FREQ = 200.0
+
+# The stubs ramp the gate to 3.3 V in 100 ns, so it crosses 0.85 VDD 85 ns
+# after the ramp starts.
+RISE = 85e-9
 
 
 def _row(sense="max", limit=1.0, stretch=False, name="flip_pulses_most"):
@@ -23,8 +36,32 @@ def _job(corner):
     return rows.Job("flip", corner, 3.0)
 
 
+def _bench(folder, stub, periods=2, settle=1.0):
+    deck = rows.deck_for(rows.Job("flip", "tt", VOC, 0, periods, settle), folder)
+    return standin.simulate(deck, CASES / stub, "tt", runs=folder).figures
+
+
+def _lag_us(start, crossing, peak):
+    """Lag in us of a gate ramp from the end of conduction before a zero crossing, for a peak of VP - VN."""
+    omega = 2 * math.pi * FREQ
+    amplitude = VOC * math.sqrt(1 / RP**2 + (omega * CP)**2)
+    conduction_end = crossing - math.asin(peak / (RP * amplitude)) / omega
+    return (start + RISE - conduction_end) * 1e6
+
+
+def _config(folder, own):
+    limits = folder / "limits.toml"
+    limits.write_text('[[spec]]\nname = "flip_pulses_most"\nfigure = "flip.pulses_most"\nmax = 1\nat = {voc = 3.0}\n')
+    config = folder / "config.toml"
+    config.write_text(f'include = "{limits}"\n{own}')
+    return config
+
+
+OWN_ROW = '[[spec]]\nname = "{name}"\nfigure = "flip.flip_lag_us"\nmax = 50\nat = {{voc = [2.0, 3.0]}}\n'
+
+
 # ---------------------------------------------------------------------------
-# Rows of the limits file
+# Rows of the configuration and the limits file
 # ---------------------------------------------------------------------------
 
 def test_flip_rows_are_read():
@@ -35,11 +72,77 @@ def test_flip_rows_are_read():
     assert names["flip_efficiency"].stretch
 
 
+def test_own_rows_of_the_configuration_are_read():
+    names = {row.name: row for row in rows.read_rows(CONFIG)}
+    assert names["flip_lag"].figure == "flip_lag_us" and names["flip_lag"].sense == "max"
+    assert names["flip_lag"].limit == 100 and names["flip_lag"].vocs == (2.0, 3.0)
+    assert names["flip_lag_mc"].vocs == (3.0,) and names["flip_lag_mc"].samples == 40
+    assert "flip_pulses_most" in names
+
+
+def test_rows_follow_the_include_of_any_configuration(tmp_path):
+    config = _config(tmp_path, OWN_ROW.format(name="own_lag"))
+    assert [row.name for row in rows.read_rows(config)] == ["flip_pulses_most", "own_lag"]
+
+
+LOCKED = 'include = "signoff/biasflip.limits.toml"\n'
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no configuration"),
+    (LOCKED + "[[spec]\n", "does not parse"),
+    ('include = "signoff/none.limits.toml"\n', "no configuration"),
+    ("include = 3\n", "include"),
+    (LOCKED + 'spec = "flip_lag"\n', "not a list of tables"),
+    (LOCKED + '[[spec]]\nname = "flip_lag"\nmax = 100\n', "lacks a name or a figure"),
+    (LOCKED + '[[spec]]\nname = "flip_lag"\nfigure = "flip.flip_lag_us"\nmax = "small"\nat = {voc = 3.0}\n',
+     "does not read"),
+    (LOCKED + '[[spec]]\nname = "flip_lag"\nfigure = "flip.flip_lag_us"\nmax = 100\nat = 3.0\n', "no open-circuit"),
+])
+def test_missing_or_garbled_configuration_fails(tmp_path, text, words):
+    config = tmp_path / "config.toml"
+    if text is not None:
+        config.write_text(text)
+    with pytest.raises(rows.RowsError, match=words):
+        rows.read_rows(config)
+
+
+def test_configuration_that_includes_itself_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{config}"\n')
+    with pytest.raises(rows.RowsError, match="includes itself"):
+        rows.read_rows(config)
+
+
+@pytest.mark.parametrize("own", [OWN_ROW.format(name="flip_pulses_most"), OWN_ROW.format(name="own_lag") * 2])
+def test_row_named_twice_fails(tmp_path, own):
+    with pytest.raises(rows.RowsError, match="named twice"):
+        rows.read_rows(_config(tmp_path, own))
+
+
+def test_garbled_configuration_stops_the_command(tmp_path, monkeypatch, capsys):
+    config = tmp_path / "config.toml"
+    config.write_text(LOCKED + "[[spec]\n")
+    monkeypatch.setattr(rows, "CONFIG", config)
+    assert rows.main([]) == 2
+    assert "does not parse" in capsys.readouterr().err
+
+
 def test_row_without_limit_fails(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "odd"\nfigure = "flip.pulses_most"\nat = {voc = 3.0}\n')
     with pytest.raises(rows.RowsError, match="exactly one"):
         rows.read_rows(limits)
+
+
+def test_own_rows_add_no_run():
+    own = {spec["name"] for spec in tomllib.loads(CONFIG.read_text())["spec"]}
+    every = rows.read_rows()
+    locked = [row for row in every if row.name not in own]
+    assert own and len(every) - len(locked) == len(own)
+    for form in (rows.FORMS["ci"], rows.FORMS["full"]):
+        assert ({job for row in every for job in rows.jobs_of(row, CORNERS, form)} ==
+                {job for row in locked for job in rows.jobs_of(row, CORNERS, form)})
 
 
 def test_mismatch_rows_run_at_the_typical_corner():
@@ -109,9 +212,10 @@ def test_deck_without_voc_fails(tmp_path, monkeypatch):
 # Counters of the flip bench on known pulses
 # ---------------------------------------------------------------------------
 
-# The stub gives two pulses in one half cycle, none in the next and one in
-# each of the last two, so the counters must read 0 and 2, the least flips
+# The stub gives two pulses in the window of 5 ms, none in the next and one
+# in each of the last two, so the counters must read 0 and 2, the least flips
 # 0.5 with VN rising and 0.8 with VN falling, and the droop the 0.25 V dip.
+# The largest lag is that of the pulse at 6 ms, 1 ms after its crossing.
 @pytest.mark.sim
 def test_flip_bench_counts_known_pulses(tmp_path):
     figures = standin.simulate(FLIP, CASES / "flip_stub.spice", "tt", runs=tmp_path).figures
@@ -123,18 +227,124 @@ def test_flip_bench_counts_known_pulses(tmp_path):
     # LX sits on VP through the 10 Ohm inductor and the 1 kOhm stub load
     assert figures["lx_max_v"] == pytest.approx(2.0 * 1000 / 1010, abs=1e-3)
     assert figures["pulses_open"] == 0
+    assert figures["flip_lag_us"] == pytest.approx(_lag_us(6.0e-3, 5e-3, 2.0), abs=0.2)
+    assert figures["vrect_at_rise_ua"] == 0
 
 
-# A pulse still high at the end is counted, and only the pulses that ended
-# are measured, so the flip is the first pulse's alone.
+@pytest.mark.sim
+def test_en_cut_bench_counts_known_pulses(tmp_path):
+    figures = standin.simulate(EN_CUT, CASES / "flip_stub.spice", "tt", runs=tmp_path).figures
+    assert figures["pulses_least"] == 0 and figures["pulses_most"] == 2
+    assert figures["gamma_vn_rising"] == pytest.approx(0.5, abs=0.01)
+    assert figures["gamma_vn_falling"] == pytest.approx(0.8, abs=0.01)
+    assert figures["gate_droop_v"] == pytest.approx(0.25, abs=0.01)
+
+
+# A pulse still high at the end is counted in its window, and only the
+# pulses that ended are measured, so the flip is the first pulse's alone.
 @pytest.mark.sim
 def test_flip_bench_counts_a_pulse_open_at_the_end(tmp_path):
-    deck = rows.deck_for(rows.Job("flip", "tt", 3.0, 0, 2), tmp_path)
-    figures = standin.simulate(deck, CASES / "flip_stub_open.spice", "tt", runs=tmp_path).figures
+    figures = _bench(tmp_path, "flip_stub_open.spice")
     assert figures["pulses_least"] == 1 and figures["pulses_most"] == 1
     assert figures["pulses_open"] == 1
     assert figures["flip_efficiency"] == pytest.approx(0.75, abs=0.01)
     assert figures["pulse_widest_us"] == pytest.approx(15, abs=0.1)
+
+
+# A pulse that rises after the last window closes is neither counted nor
+# held against the pulses before it, so both of those are measured.
+@pytest.mark.sim
+def test_pulse_open_after_the_last_window_is_not_counted(tmp_path):
+    figures = _bench(tmp_path, "flip_stub_tail.spice")
+    assert figures["pulses_open"] == 1
+    assert figures["pulses_least"] == 1 and figures["pulses_most"] == 1
+    assert figures["gamma_vn_rising"] == pytest.approx(0.75, abs=0.01)
+    assert figures["gamma_vn_falling"] == pytest.approx(0.8, abs=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Windows of the zero crossings
+# ---------------------------------------------------------------------------
+
+# Each window holds the pulse 1 us after its opening edge and the one 1 us
+# before its closing edge. A pulse put in the window next to its own leaves
+# one window with one and another with three, and a 1.5 us pulse from
+# outside the windows would be counted and measured.
+@pytest.mark.sim
+@pytest.mark.parametrize("deck", [FLIP, EN_CUT], ids=["flip", "en_cut"])
+def test_pulses_either_side_of_a_window_edge(tmp_path, deck):
+    figures = standin.simulate(deck, CASES / "flip_stub_edges.spice", "tt", runs=tmp_path).figures
+    assert figures["pulses_least"] == 2 and figures["pulses_most"] == 2
+    assert 0.4 < figures["pulse_narrowest_us"] <= figures["pulse_widest_us"] < 0.5
+
+
+# The window of 5 ms holds the pulse at 4.92 ms alone, and its lag is taken
+# from the crossing at 5 ms.
+@pytest.mark.sim
+def test_pulse_80_us_before_a_crossing_counts_in_its_window(tmp_path):
+    figures = _bench(tmp_path, "flip_stub_crossing.spice")
+    assert figures["pulses_least"] == 1 and figures["pulses_most"] == 2
+    assert figures["flip_lag_us"] == pytest.approx(abs(_lag_us(4.92e-3, 5e-3, 2.0)), abs=0.2)
+
+
+@pytest.mark.sim
+def test_pulses_either_side_of_a_crossing_count_as_two(tmp_path):
+    figures = _bench(tmp_path, "flip_stub_crossing.spice", settle=1.5)
+    assert figures["pulses_least"] == 2 and figures["pulses_most"] == 2
+
+
+# ---------------------------------------------------------------------------
+# Lag and VRECT current of the flip bench
+# ---------------------------------------------------------------------------
+
+# The pulse 0.4 ms after the crossing at 2.5 ms lags by +446 us and the one
+# 1 ms before the crossing at 7.5 ms by -965 us, which are also the
+# earliest and the latest lag where both are counted. A swapped sign of the
+# conduction term moves them by 91 us and 70 us, a factor of 2 in it by
+# 46 us and 35 us, and a peak read outside the span from the window's
+# opening to the rise by 5.8 us or more.
+@pytest.mark.sim
+@pytest.mark.parametrize("periods, settle, pulses", [
+    (1, 0.5, [(2.9e-3, 2.5e-3, 3.9)]),
+    (2, 1.5, [(6.5e-3, 7.5e-3, 3.0)]),
+    (2, 0.5, [(2.9e-3, 2.5e-3, 3.9), (6.5e-3, 7.5e-3, 3.0)]),
+])
+def test_flip_lag_against_the_hand_value(tmp_path, periods, settle, pulses):
+    figures = _bench(tmp_path, "flip_stub_lag.spice", periods, settle)
+    lags = [_lag_us(*pulse) for pulse in pulses]
+    assert figures["flip_lag_us"] == pytest.approx(max(abs(lag) for lag in lags), abs=0.2)
+    assert figures["flip_lag_early_us"] == pytest.approx(min(lags), abs=0.2)
+    assert figures["flip_lag_late_us"] == pytest.approx(max(lags), abs=0.2)
+
+
+# The fault form counts the pulse at 3 ms alone, with -4 uA into VRECT, and
+# the short form the two at +6 uA and -2 uA. Every other time has +20 uA.
+@pytest.mark.sim
+@pytest.mark.parametrize("periods, settle, current", [(1, 0.5, -4.0), (2, 1.0, 6.0)])
+def test_vrect_current_at_the_rise(tmp_path, periods, settle, current):
+    figures = _bench(tmp_path, "flip_stub_vrect.spice", periods, settle)
+    assert figures["vrect_at_rise_ua"] == pytest.approx(current, abs=0.01)
+
+
+@pytest.mark.sim
+def test_no_pulse_gives_no_lag_and_misses_the_row(tmp_path):
+    figures = _bench(tmp_path, "flip_stub_quiet.spice")
+    assert figures["pulses_most"] == 0
+    assert "flip_lag_us" not in figures and "vrect_at_rise_ua" not in figures
+    row = {row.name: row for row in rows.read_rows()}["flip_lag"]
+    verdict = rows.judge(row, [(_job("tt"), figures)])
+    assert verdict.missing and not verdict.met
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("stub, words", [
+    ("flip_stub_no_gate.spice", r"xdut\.g"),
+    ("flip_stub_garbled.spice", "exited with 1"),
+    ("flip_stub_none.spice", "no netlist"),
+])
+def test_flip_bench_on_a_broken_stub_fails(tmp_path, stub, words):
+    with pytest.raises(standin.StandinError, match=words):
+        standin.simulate(FLIP, CASES / stub, "tt", runs=tmp_path)
 
 
 # ---------------------------------------------------------------------------
@@ -253,7 +463,7 @@ def test_fault_of_an_unknown_row_fails(capsys):
     assert "no row nokit" in capsys.readouterr().err
 
 
-# The stub has two pulses in the half cycle from 2.5 ms, which the fault form counts.
+# The stub has two pulses in the window of 2.5 ms, which the fault form counts.
 @pytest.mark.sim
 def test_fault_command_says_missed_on_the_stub(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(rows, "RUNS", tmp_path)

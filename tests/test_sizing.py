@@ -4,7 +4,7 @@
 
 import pytest
 
-from lectern_flip import gmid, sizing
+from lectern_flip import diode, gmid, sizing
 
 HAIR    = 1e-6
 SIGNOFF = 7.92e-9
@@ -13,6 +13,11 @@ SIGNOFF = 7.92e-9
 @pytest.fixture(scope="module")
 def tables():
     return gmid.load()
+
+
+@pytest.fixture(scope="module")
+def law():
+    return diode.load()
 
 
 @pytest.fixture(scope="module")
@@ -99,6 +104,88 @@ def test_comparator_order_of_candidates(tables, candidates):
 
 
 # ---------------------------------------------------------------------------
+# Replica diodes
+# ---------------------------------------------------------------------------
+
+# js and jsw of the kit's pw2nd model, per um2 and per um
+DENSITIES = (2.75e-15, 6e-16)
+SIDES     = (0.5, 0.55, 0.75, 1.0)
+
+
+def test_replica_trip_is_the_density_match_by_hand(tables, law):
+    # VP carries the 20 x 20 bridge diode and the 10 x 20 clamp diode
+    bridge = 2.75e-15 * 400 + 6e-16 * 80
+    clamp = 2.75e-15 * 200 + 6e-16 * 60
+    replica = 2.75e-15 * 0.75 ** 2 + 6e-16 * 3
+    hand = 25e-9 * (bridge + clamp) / replica
+    assert sizing.replica_trip(tables, law, "vp", 0.75, 25e-9, "tt", densities=DENSITIES) == pytest.approx(hand, rel=1e-9)
+    assert hand == pytest.approx(12.97e-6, rel=0.01)
+
+
+def test_replica_trip_follows_the_reference_current(tables, law):
+    trips = {corner: sizing.replica_trip(tables, law, "vn", 0.6, 25e-9, corner) for corner in ("ss_cold", "tt", "ff_hot")}
+    assert trips["ss_cold"] < trips["tt"] < trips["ff_hot"]
+    ratio = sizing.reference_current(tables, 1.0, "ff_hot") / sizing.reference_current(tables, 1.0, "ss_cold")
+    assert trips["ff_hot"] / trips["ss_cold"] == pytest.approx(ratio, rel=1e-9)
+
+
+def test_replica_on_the_substrate_trips_far_lower(tables, law):
+    source_body = sizing.replica_trip(tables, law, "vn", 0.6, 25e-9, "tt")
+    substrate = sizing.replica_trip(tables, law, "vn", 0.6, 25e-9, "tt", body="substrate")
+    assert substrate < source_body / 10
+
+
+@pytest.mark.parametrize("terminal, side, current, body, complaint", [
+    ("lx", 0.6, 25e-9, "source", "no terminal"),
+    ("vn", 0.0, 25e-9, "source", "must be positive"),
+    ("vn", 0.6, -25e-9, "source", "must be positive"),
+    ("vn", 0.6, 25e-9, "well", "source or the substrate"),
+])
+def test_replica_trip_refuses(tables, law, terminal, side, current, body, complaint):
+    with pytest.raises(sizing.SizingError, match=complaint):
+        sizing.replica_trip(tables, law, terminal, side, current, "tt", body=body)
+
+
+def test_larger_replica_flips_later(tables, law):
+    small = sizing.predicted_lag(tables, law, "vn", 0.5, 25e-9, "tt", 3.0)
+    large = sizing.predicted_lag(tables, law, "vn", 1.0, 25e-9, "tt", 3.0)
+    assert large > small + 20e-6
+
+
+def test_response_grows_as_the_slope_falls(tables):
+    fast = sizing.comparator_response_s(tables, 25e-9, 400.0, 0.55, "tt")
+    slow = sizing.comparator_response_s(tables, 25e-9, 100.0, 0.55, "tt")
+    assert slow == pytest.approx(2 * fast, rel=1e-9)
+    with pytest.raises(sizing.SizingError, match="must fall"):
+        sizing.comparator_response_s(tables, 25e-9, 0.0, 0.55, "tt")
+
+
+@pytest.mark.parametrize("sides", [SIDES, tuple(reversed(SIDES))])
+def test_replica_least_worst_lag_in_either_order(tables, law, sides):
+    chosen = sizing.replica(tables, law, "vn", 25e-9, sides_um=sides)
+    for side in sides:
+        lags = [sizing.predicted_lag(tables, law, "vn", side, 25e-9, corner, voc)
+                for corner in tables.corners for voc in sizing.source.VOC_V]
+        assert abs(chosen.worst_s) <= max(abs(lag) for lag in lags) + 1e-12
+
+
+def test_replica_target_just_past_the_choice(tables, law):
+    chosen = sizing.replicas(tables, law, least_a=25e-9, currents_a=(25e-9,), sides_um=SIDES)
+    worst = max(abs(entry.worst_s) for entry in chosen.values())
+    assert worst <= sizing.LAG_TARGET_S
+    again = sizing.replicas(tables, law, least_a=25e-9, currents_a=(25e-9,), target_s=worst, sides_um=SIDES)
+    assert again["vn"].side_um == chosen["vn"].side_um
+    with pytest.raises(sizing.SizingError, match="no replica current holds the lag"):
+        sizing.replicas(tables, law, least_a=25e-9, currents_a=(25e-9,), target_s=worst * (1 - HAIR),
+                        sides_um=SIDES)
+
+
+def test_replica_current_below_the_comparator_bias_is_skipped(tables, law):
+    with pytest.raises(sizing.SizingError, match="no current at or above"):
+        sizing.replicas(tables, law, least_a=60e-9)
+
+
+# ---------------------------------------------------------------------------
 # Delays
 # ---------------------------------------------------------------------------
 
@@ -147,6 +234,8 @@ def test_size_carries_every_choice(tables):
         sizes.switch.width_um, sizes.switch.length_um, sizes.switch.fingers)
     assert sizes.pulse_cap_w == sizes.pulse_cap_l == sizes.pulse.side_um
     assert sizes.blanking_current == 10
+    assert sizes.comparator_current == sizes.replicas["vp"].current_a * 1e9
+    assert (sizes.replica_p_w, sizes.replica_n_w) == (sizes.replicas["vp"].side_um, sizes.replicas["vn"].side_um)
     assert list(sizes.variables()) == list(sizing.VARIABLES)
 
 

@@ -24,8 +24,16 @@ set select_w            10
 set select_l            0.5
 set select_fingers      2
 
-# zero-crossing comparators, each branch
-set comparator_current  10
+# zero-crossing comparators, each branch, and the sensing pair
+set comparator_current  25
+set comparator_w        4
+set comparator_l        8
+
+# replica diode of the VP and the VN comparator, drawn width and length
+set replica_p_w         0.75
+set replica_p_l         0.75
+set replica_n_w         0.55
+set replica_n_l         0.55
 
 # flip pulse maximum width, square MIM capacitor and its current
 set pulse_cap_w         23

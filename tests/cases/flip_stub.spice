@@ -2,13 +2,13 @@
 * flip_stub.spice  Known gate pulses and flips for the flip bench's counters
 * ---------------------------------------------------------------------------
 
-* Pulses of 15 us on the gate and the pulse latch: two in the half cycle
-* from 2.5 ms, which only a count from half a period sees (the fault form),
-* two in the half cycle from 5 ms, none in the one from 7.5 ms, one in each
-* of the last two. The
-* gate dips by 0.25 V in the middle of the third. Across them VP - VN goes
-* from +2 V to -1.5 V, +1.2 V, -0.6 V and +0.54 V, so gamma is 0.75 and 0.5
-* with VN rising and 0.8 and 0.9 with VN falling.
+* Pulses of 15 us on the gate and the pulse latch, counted in the windows
+* centred on the zero crossings: two in the window of 2.5 ms, which only
+* the fault form counts, two in that of 5 ms, none in that of 7.5 ms and one
+* in each of those of 10 ms and 12.5 ms. The gate dips by 0.25 V in the
+* middle of the third. Across them VP - VN goes from +2 V to -1.5 V, +1.2 V,
+* -0.6 V and +0.54 V, so gamma is 0.75 and 0.5 with VN rising and 0.8 and
+* 0.9 with VN falling.
 .subckt biasflip VP VN LX VRECT VDD VSS EN
 vgate G VSS pwl(0 0 3.0m 0 3.0001m 3.3 3.015m 3.3 3.0151m 0
 + 3.5m 0 3.5001m 3.3 3.515m 3.3 3.5151m 0

@@ -43,11 +43,13 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * Cp starts where the bridge conducts at the end of a half cycle, so the
 * first zero crossing already gives a comparator edge. From rest at 2 V the
 * bridge never conducts against VRECT, and only the restart timer would
-* start the flips.
-.ic v(vp)={vrect+0.6} v(vn)=-0.6
+* start the flips. A preset of 0.6 V drives some mA through the diodes,
+* whose current then falls through the replica's trip of about 12 uA at
+* 0.15 ms, long before the bridge stops, so the preset is 0.35 V.
+.ic v(vp)={vrect+0.35} v(vn)=-0.35
 
 * ---------------------------------------------------------------------------
-* Three periods from rest, counted over the last two
+* Three periods from rest, counted at the zero crossings from 5 ms
 * ---------------------------------------------------------------------------
 
 * Solver settings and step hold as in the flip bench.
@@ -58,7 +60,10 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 .control
 run
 
-* pulses in each half cycle of the source current
+* pulses in the window of each zero crossing of the source current
+* As in the flip bench, each window is one half cycle long and centred on
+* its crossing. The crossings at 5, 7.5, 10 and 12.5 ms are counted, so the
+* windows run from 3.75 ms to 13.75 ms.
 * VLOW nears VDD in a falling flip at high VRECT, so a pulse is counted on
 * the gate against ground, which sits on VLOW between pulses.
 let gate = v(xdut.g)
@@ -73,19 +78,19 @@ let times = time[1,size-1]
 let least = 1e9
 let most = 0
 let total = 0
-let start = 5m
-while start < 14.9m
-  let inside = (times ge start) and (times lt start + 2.5m)
+let crossing = 5m
+while crossing < 13m
+  let inside = (times ge crossing - 1.25m) and (times lt crossing + 1.25m)
   let count = floor(mean(rising * inside) * length(rising) + 0.5)
   let least = min(least, count)
   let most = max(most, count)
   let total = total + count
-  let start = start + 2.5m
+  let crossing = crossing + 2.5m
 end
 echo "pulses_least = $&least"
 echo "pulses_most = $&most"
 
-* each pulse after the first period
+* each counted pulse
 * The droop window ends where the pulse latch drops, as in the flip bench.
 let middle = 0.5 * mean(v(vdd))
 let worst_rise = 1e9
@@ -97,7 +102,7 @@ let narrowest = 1
 let index = 1
 while index le total
   set rank = "$&index"
-  meas tran on when gate=$&top rise=$rank td=5m
+  meas tran on when gate=$&top rise=$rank td=3.75m
   meas tran off when gate=$&top fall=1 td=$&on
   meas tran stop_cmd when v(xdut.p)=$&middle fall=1 td=$&on
   meas tran before find flipped at=$&on

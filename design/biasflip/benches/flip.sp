@@ -1,6 +1,6 @@
 flip bench
 * ---------------------------------------------------------------------------
-* flip.sp  Flip pulses, control current and flip efficiency
+* flip.sp  Flip pulses, lag, control current and flip efficiency
 * ---------------------------------------------------------------------------
 
 .param voc   = 3.0
@@ -14,8 +14,10 @@ flip bench
 .param rind  = 10
 
 * run length, start of the count and step hold
-* The count starts after settle periods. The forms of the stand-in set
-* periods and settle (architecture section 9.4).
+* Pulses are counted in windows one half cycle long centred on the zero
+* crossings of the source current, from the first crossing at or after
+* settle periods to the last whose window closes by the end of the run. The
+* forms of the stand-in set periods and settle (architecture section 9.4).
 .param periods = 3
 .param settle  = 1
 .param hold    = 1u
@@ -42,8 +44,10 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * Cp starts where the bridge conducts at the end of a half cycle, so the
 * first zero crossing already gives a comparator edge. From rest at 2 V the
 * bridge never conducts against VRECT, and only the restart timer would
-* start the flips.
-.ic v(vp)={vrect+0.6} v(vn)=-0.6
+* start the flips. A preset of 0.6 V drives some mA through the diodes,
+* whose current then falls through the replica's trip of about 12 uA at
+* 0.15 ms, long before the bridge stops, so the preset is 0.35 V.
+.ic v(vp)={vrect+0.35} v(vn)=-0.35
 
 * ---------------------------------------------------------------------------
 * Periods from the preset, counted after the first settle periods
@@ -60,79 +64,130 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 .csparam stop  = {periods/freq}
 .csparam first = {settle/freq}
 .csparam half  = {0.5/freq}
+.csparam omega = {6.283185307179586*freq}
+.csparam reach = {rp*ip}
 .tran {hold} {periods/freq} 0 {hold}
 
 .control
 run
 
-* pulses in each half cycle of the source current
+* gate, flip and well vectors
 * VLOW nears VDD in a falling flip at high VRECT, so a pulse is counted on
 * the gate against ground, which sits on VLOW between pulses.
 let gate = v(xdut.g)
 let top = 0.85 * mean(v(vdd))
 let middle = 0.5 * mean(v(vdd))
 let flipped = v(vp) - v(vn)
+let swing = abs(flipped)
 let sag = v(vdd) - v(xdut.g)
 let room = v(vdd) - v(xdut.vlow)
 let over = v(xdut.vlow) - v(vrect)
 let size = length(gate)
 let rising = (gate[1,size-1] gt top) gt (gate[0,size-2] gt top)
 let times = time[1,size-1]
-let least = 1e9
-let most = 0
-let total = 0
-let start = first
-while start < stop - half / 2
-  let inside = (times ge start) and (times lt start + half)
-  let count = floor(mean(rising * inside) * length(rising) + 0.5)
-  let least = min(least, count)
-  let most = max(most, count)
-  let total = total + count
-  let start = start + half
-end
-echo "pulses_least = $&least"
-echo "pulses_most = $&most"
 
-* a pulse still high at the end is counted but has no end to measure
+* counted zero crossings
+let crossing = half * ceil(first / half - 1e-6)
+let last = half * floor(stop / half - 0.5 + 1e-6)
+let begin = crossing - half / 2
+
+* pulse still high at the end
+* Such a pulse has no end to measure, so the loop below skips it where it
+* lies in a counted window. As the last rise of the run, its rank among the
+* rises after the first window opens is known before the loop.
 let open = gate[size-1] gt top
-let ended = total - open
+let rises = floor(mean(rising) * length(rising) + 0.5)
+let early = floor(mean(rising * (times lt begin)) * length(rising) + 0.5)
+let open_rank = open * (rises - early)
 echo "pulses_open = $&open"
 
-* each pulse after the settle periods
+* pulses of each window, then each ended pulse
 * The gate starts to fall about 0.4 us before it crosses 0.85 VDD, so the
 * droop window ends where the pulse latch drops, not at that crossing.
+let least = 1e9
+let most = 0
+let counted = 0
+let measured = 0
 let worst_rise = 1e9
 let worst_fall = 1e9
 let droop = 0
 let current_off = 0
 let widest = 0
 let narrowest = 1
-let index = 1
-while index le ended
-  set rank = "$&index"
-  meas tran on when gate=$&top rise=$rank td=$&first
-  meas tran off when gate=$&top fall=1 td=$&on
-  meas tran stop_cmd when v(xdut.p)=$&middle fall=1 td=$&on
-  meas tran before find flipped at=$&on
-  meas tran after find flipped at=$&off
-  meas tran inductor find i(lind) at=$&off
-  let held = on + 1u
-  let last = stop_cmd - 0.1u
-  if last > held
-    meas tran sagged max sag from=$&held to=$&last
-    let droop = max(droop, sagged)
+let lag = 0
+let lag_early = 1
+let lag_late = -1
+let delivered = -1e9
+while crossing le last + half / 4
+  let opening = crossing - half / 2
+  let inside = (times ge opening) and (times lt crossing + half / 2)
+  let count = floor(mean(rising * inside) * length(rising) + 0.5)
+  let least = min(least, count)
+  let most = max(most, count)
+  let index = 1
+  while index le count
+    let counted = counted + 1
+    if counted ne open_rank
+      set rank = "$&counted"
+      meas tran on when gate=$&top rise=$rank td=$&begin
+      meas tran off when gate=$&top fall=1 td=$&on
+      meas tran stop_cmd when v(xdut.p)=$&middle fall=1 td=$&on
+      meas tran before find flipped at=$&on
+      meas tran after find flipped at=$&off
+      meas tran inductor find i(lind) at=$&off
+      let latch_from = on - 100u
+      let latch_to = on + 1u
+      meas tran latched when v(xdut.p)=$&middle rise=last from=$&latch_from to=$&latch_to
+      let ahead = latched - 0.5u
+      meas tran charging find i(vrect) at=$&ahead
+      let held = on + 1u
+      let latest = stop_cmd - 0.1u
+      if latest > held
+        meas tran sagged max sag from=$&held to=$&latest
+        let droop = max(droop, sagged)
+      end
+      let gamma = -after / before
+      if before > 0
+        let worst_rise = min(worst_rise, gamma)
+      else
+        let worst_fall = min(worst_fall, gamma)
+      end
+      let current_off = max(current_off, abs(inductor))
+      let widest = max(widest, off - on)
+      let narrowest = min(narrowest, off - on)
+
+      * lag from the end of conduction
+      * The bridge stops conducting when the source current falls to
+      * Vpk/rp. ngspice 45 has no asin, so it is taken through atan, with
+      * the ratio kept below 1.
+      if on > opening
+        meas tran peak max swing from=$&opening to=$&on
+      else
+        meas tran peak find swing at=$&on
+      end
+      let ratio = min(peak / reach, 0.999999)
+      let conduction_end = crossing - atan(ratio / sqrt(1 - ratio * ratio)) / omega
+      let lag = max(lag, abs(on - conduction_end))
+      let lag_early = min(lag_early, on - conduction_end)
+      let lag_late = max(lag_late, on - conduction_end)
+
+      * VRECT current as the gate starts to rise
+      * The latch and the gate rise within a few ns of each other, and
+      * the switching edge moves i(vrect) by tens of uA at the latch and
+      * by mA at 0.85 VDD. The bridge current is therefore read 0.5 us
+      * before the pulse latch rises through VDD/2, where it moves by
+      * under 0.1 uA a microsecond. i(vrect) is positive when the block
+      * charges VRECT.
+      let delivered = max(delivered, charging)
+      let measured = measured + 1
+    end
+    let index = index + 1
   end
-  let gamma = -after / before
-  if before > 0
-    let worst_rise = min(worst_rise, gamma)
-  else
-    let worst_fall = min(worst_fall, gamma)
-  end
-  let current_off = max(current_off, abs(inductor))
-  let widest = max(widest, off - on)
-  let narrowest = min(narrowest, off - on)
-  let index = index + 1
+  let crossing = crossing + half
 end
+echo "pulses_least = $&least"
+echo "pulses_most = $&most"
+
 let worst = min(worst_rise, worst_fall)
 echo "flip_efficiency = $&worst"
 echo "gamma_vn_rising = $&worst_rise"
@@ -144,6 +199,18 @@ let widest_us = widest * 1e6
 let narrowest_us = narrowest * 1e6
 echo "pulse_widest_us = $&widest_us"
 echo "pulse_narrowest_us = $&narrowest_us"
+
+* lag and VRECT current, only where a pulse was measured
+if measured > 0
+  let lag_us = lag * 1e6
+  echo "flip_lag_us = $&lag_us"
+  let early_us = lag_early * 1e6
+  let late_us = lag_late * 1e6
+  echo "flip_lag_early_us = $&early_us"
+  echo "flip_lag_late_us = $&late_us"
+  let delivered_ua = delivered * 1e6
+  echo "vrect_at_rise_ua = $&delivered_ua"
+end
 
 * supply, LX and the VLOW well
 meas tran supply avg i(vdd) from=$&first to=$&stop

@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {zc_side.sym} 380 0 0 0 {name=xsp}
+C {zc_side.sym} 380 0 0 0 {name=xsp replica_w="tcleval($replica_p_w)" replica_l="tcleval($replica_p_l)"}
 C {lab_pin.sym} 300 0 0 0 {name=lxsp0 sig_type=std_logic lab=VP}
 C {lab_pin.sym} 300 20 0 0 {name=lxsp1 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 300 40 0 0 {name=lxsp2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 300 60 0 0 {name=lxsp3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 80 0 0 {name=lxsp4 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 300 100 0 0 {name=lxsp5 sig_type=std_logic lab=VBP}
-C {zc_side.sym} 680 0 0 0 {name=xsn}
+C {zc_side.sym} 680 0 0 0 {name=xsn replica_w="tcleval($replica_n_w)" replica_l="tcleval($replica_n_l)"}
 C {lab_pin.sym} 600 0 0 0 {name=lxsn0 sig_type=std_logic lab=VN}
 C {lab_pin.sym} 600 20 0 0 {name=lxsn1 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 600 40 0 0 {name=lxsn2 sig_type=std_logic lab=VDD}

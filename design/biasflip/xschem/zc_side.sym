@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname replica_w=@replica_w replica_l=@replica_l"
+template="name=x1 replica_w=1 replica_l=1"
 }
 V {}
 S {}
