@@ -12,11 +12,12 @@ Flip control of the biasflip rectifier
 
 The control closes the flip switch for one half period of the inductor with
 the transducer capacitance at every zero crossing of the source current. A
-common-gate comparator on each terminal reports the terminal below ground,
-which is the bridge conducting. Once a terminal has conducted for the arm
-delay, its side is armed. When the source current reverses, the terminal
-rises through the comparator threshold, and the falling comparator output
-fires the flip pulse if EN is high and blanking is off. The pulse drives
+common-gate comparator on each terminal reports the lower bridge diode on
+that terminal conducting more than a threshold current of about 12 uA, set
+by a replica diode (section 2.4). Once a terminal has conducted for the arm
+delay, its side is armed. When the bridge current falls through the
+threshold at the end of conduction, the falling comparator output fires
+the flip pulse if EN is high and blanking is off. The pulse drives
 the switch gate to VDD and ends when the switch current crosses zero, or at
 the current-starved maximum width. Each pulse discharges the blanking
 capacitor, which masks the arming of both comparators until it has charged
@@ -24,8 +25,9 @@ again.
 
 Every cell is drawn in xschem from nfet_g5v0d10v5, pfet_g5v0d10v5,
 res_xhigh_po_0p35 and cap_mim_m3_1, and netlisted by ``make netlist``. The
-sizes that ``lectern-flip size`` owns (the comparator current, both delay
-capacitors and their currents) come from ``design/biasflip/params.tcl``.
+sizes that ``lectern-flip size`` owns (the comparator current, the sensing
+pair, both replica diodes, both delay capacitors and their currents) come
+from ``design/biasflip/params.tcl``.
 
 The cells are listed below.
 
@@ -38,8 +40,12 @@ bias_ref      subthreshold beta multiplier, 8:1 nfet pair over a 635 um
               and a 32 x 32 um MIM capacitor from VBN to VSS and from VBP to
               VDD
 zc_comp       two zc_side cells, on VP and on VN
-zc_side       common-gate nfet with its source on the terminal against a
-              diode-connected replica on VSS, 10 nA each, read by ``reader``
+zc_side       common-gate 4/8 um nfet in an isolated p-well on the terminal,
+              body on its source, its gate one replica pw2nd drop below
+              the gate of a 4/8 um nfet on VSS; replica 0.75 x 0.75 um on
+              VP and 0.55 x 0.55 um on VN, 25 nA in each branch from two
+              series pairs in parallel of the bias_ref unit; a 2/1 um
+              cascode with its gate on VDD; read by ``reader``
 reader        current-starved inverting Schmitt stage, 10 nA pull-up and
               40 nA pull-down mirrored from bias_ref, then an L = 8 um inverter
               and a buffer
@@ -108,6 +114,79 @@ at 10 nA afterwards, so blanking holds for about 0.5 ms after every pulse.
 The capacitor is the state, so no latch can be left set by a pulse that was
 never drawn. EN only enters the fire gate, so a pulse that is running ends
 on its own terms.
+
+2.4 Timing of the flip
+----------------------
+
+The flip belongs at the end of conduction, where Rp takes the whole source
+current and the bridge stops (lectern-flip architecture, section 5.5). The
+first comparators waited for the lower terminal to rise back through
+ground, about 0.5 ms later, which cost about 24 % of the power (design
+review L1).
+
+Each zc_side compares the forward drop of the lower bridge diode with that
+of a replica pw2nd diode DR at a reference current. MPR drives 25 nA into
+node A, through DR into GI and through MNR to VSS, whose gate sits on A, so
+GI stands one replica drop below the gate voltage of MNR at 25 nA. The
+sensing nfet MNI has its gate on GI and its source and body on the
+terminal, in an isolated p-well inside a deep n-well, both on the terminal.
+It carries the 25 nA of MPI while the bridge drop exceeds the replica drop,
+which is while the bridge diode carries more current density than the
+replica. The two diodes are the same device at the same temperature, so the
+threshold follows process and temperature with the reference current. The
+drain D of MNI's cascode rises once the bridge current falls below the
+threshold, and the reader fires when D nears 2.9 V.
+
+The threshold is set near 12 uA, not near the 2 uA that a 1 x 1 um replica
+at 10 nA would give. Cp integrates the diode currents after the ideal end
+of conduction, so the bridge current falls slowly through its last
+microamperes: ``power.trip_lag_s`` puts the bridge current of VN at 2 uA
+170 us to 246 us after the ideal end of conduction at tt, ss_cold and
+ff_hot and both amplitudes, before any comparator delay. The lag of the comparator's output comes from two parts. The
+first is the time for the bridge current to fall to the DC threshold, which
+is negative for a threshold above the current at the ideal end. The second
+is the time for D to swing to the reader's threshold on the growing
+difference of the two branch currents, about 40 us on the tail of the flip
+bench at Voc = 2 V (section 8). The tool sizes the replicas to hold the sum
+of the two within 70 us at every corner and amplitude, which leaves 30 us of
+the flip_lag row to mismatch (lectern-flip sizing of the biasflip cells,
+section 7).
+
+VP carries the lower clamp diode through the inductor as well as the lower
+bridge diode, 1.5 times the junction of VN, so its replica is larger. Both
+pairs and both current sources are four times the area of the first drawing
+(section 5).
+
+2.5 Current budget
+------------------
+
+The control current drawn from VDD is budgeted below against the plan's
+lines (lectern-flip architecture, section 6.1), at tt. The drawn currents
+are the mirror ratios of bias_ref; the measured ones name their bench.
+
+=======================  =======  ==========================================
+Consumer                 Plan     Drawn or measured at tt (nA)
+                         (nA)
+=======================  =======  ==========================================
+bias_ref, two branches   60       50 drawn
+zc_comp, two replica     220      75 drawn with one side conducting, 50
+branches and two                  with neither; with bias_ref, 151.7 with
+sensing branches                  both sides conducting and 100.0 with
+                                  neither, measured (``benches/zc_trip.sp``)
+flip_pulse ramp          25       25 drawn, during the pulse only
+blanking ramp            10       10 drawn
+zero_current, 1 uA for   7        about 7, 1 uA for 17 us at 400 flips a
+the pulse                         second
+switch gate and its      7        13, the 2 MOhm resistor while a pulse is
+resistor                          high (``benches/level_shift.sp``, section 7)
+level shifter inputs     10       0.044 measured idle
+restart timer            20       not built
+ov_detect                30       not built
+=======================  =======  ==========================================
+
+The flip bench measures the whole (section 4): the replica comparators
+raised it from about 0.22 uA to about 0.27 uA at tt. The restart timer and
+ov_detect would add their 50 nA of plan.
 
 3. Simulation
 =============
@@ -447,104 +526,165 @@ steps; the flips and the LX ring after them cost the rest.
 ==============================
 
 ``benches/flip.sp`` runs from Cp preset where the bridge conducts at a zero
-crossing, with VRECT held at 3.3 V, and counts over the half cycles after
-``settle`` periods. A pulse still high at the end of the run is counted and
-printed as ``pulses_open``, and only the pulses that ended are measured.
-The stand-in runs it in the forms below from one list of runs
-(``python -m lectern_flip.rows``).
+crossing, with VRECT held at 3.3 V, and counts pulses in windows centred on
+the zero crossings of the source current, a quarter period either side.
+It counts the crossings from the first at or after ``settle`` periods to
+the last whose window closes by the end of the run, so a short form never
+counts a window it does not simulate whole. A pulse still high at the end
+of the run is counted in its window and printed as ``pulses_open``, and
+only the pulses that ended are measured. The preset is 0.35 V forward on
+each lower diode: at 0.6 V the preset's diode current of some mA fell
+through the replica's trip at 0.15 ms, long before the bridge stopped, and
+gave a flip that stalled Voc at 2 V at tt and ff_hot in the first runs of
+the replica comparators.
+
+For each counted pulse the bench takes the end of conduction as t0 -
+asin(Vpk / (Rp Ip)) / omega, with t0 the window's zero crossing and Vpk the
+largest V(VP) - V(VN) from the window's opening to the pulse, and the lag
+as the time from there to the gate reaching 0.85 VDD. It prints
+``flip_lag_us``, the largest magnitude, with ``flip_lag_early_us`` and
+``flip_lag_late_us``, the least and the greatest signed lag, and
+``vrect_at_rise_ua``, the largest current into VRECT 0.5 us before the
+pulse latch rises (section 8.1). The stand-in runs the bench in the forms
+below from one list of runs (``python -m lectern_flip.rows``).
 
 ==========  =====================  ==========  =========  ===================
 Form        Corners                Amplitude   Samples    Length
 ==========  =====================  ==========  =========  ===================
-CI          tt, ss_cold, ff_hot    2 V, 3 V    1 to 8     2 periods, 2 half
-                                                          cycles counted
-full        all seven              2 V, 3 V    1 to 40    3 periods, 4 half
-                                                          cycles counted
-fault       tt                     3 V         none       1 period, the half
-                                                          cycle from 2.5 ms
+CI          tt, ss_cold, ff_hot    2 V, 3 V    1 to 8     2 periods, the
+                                                          windows of 5 and
+                                                          7.5 ms
+full        all seven              2 V, 3 V    1 to 40    3 periods, the
+                                                          windows of 5, 7.5,
+                                                          10 and 12.5 ms
+fault       tt                     3 V         none       1 period, the
+                                                          window of 2.5 ms
 ==========  =====================  ==========  =========  ===================
 
-The fault form counts the half cycle of the first flip after the preset
-(3.02 ms at tt), so a fault entry needs one period of the block, as the
-budget table of the plan (section 9.4) gives.
+The fault form counts the window of the first flip after the preset, so a
+fault entry needs one period of the block, as the budget table of the plan
+(section 9.4) gives.
 
 ``make standin`` runs the CI form, which ``make test`` and CI call, and
 ``make standin-full`` runs the full form, which is met before a release.
 Each fails on a run that does not complete and on a missed row that
 ``signoff/pending`` does not list as a stand-in miss. A worker is started
 for each CPU the process may use, and a run is bounded by its periods and
-step hold, with a guard of 180 minutes only against a hung ngspice.
+step hold, with a guard of 180 minutes only against a hung ngspice. The
+own rows flip_lag and flip_lag_mc of ``signoff/biasflip.toml`` run on the
+same runs as the locked rows and add none.
 
 4.1 CI form
 -----------
 
-The CI form ran in the two-core run of ``.ci/run`` on a clean clone of
-commit babce0a (netlist of commit 820aaa6, 1 us hold, KLU) and met every
-locked row of the bench. Pulses give the fewest and the most in any half
-cycle, and the flip columns the least flip of each direction.
+The CI form ran with ``make standin`` on the netlist and bench of commit
+17e5398, seven workers on the 8-core machine, in 627 s, and met every row
+of the bench, flip_lag and flip_lag_mc included. Pulses give the fewest and
+the most in any window, and the flip columns the least flip of each
+direction.
 
-==========  ===  ======  ========  =======  =======  =====  =======  ==============  ======
-Corner      Voc  Pulses  Control   Flip     Flip     Width  Current  LX              Droop
-                         current   VN       VN       max    at off   min, max (V)    (mV)
-                         (uA)      rising   falling  (us)   (mA)
-==========  ===  ======  ========  =======  =======  =====  =======  ==============  ======
-tt          3    1, 1    0.2181    0.828    0.639    19.6   12.0     -0.76, 4.16     66.9
-tt          2    1, 1    0.2166    0.828    0.638    19.6   11.9     -0.76, 4.16     67.0
-ss_cold     3    1, 1    0.1893    0.817    0.538    20.5   14.4     -0.82, 4.22     74.2
-ss_cold     2    1, 1    0.1870    0.813    0.536    20.5   14.4     -0.83, 4.22     73.9
-ff_hot      3    1, 1    0.2808    0.789    0.707    18.9   9.4      -0.70, 4.08     0.9
-ff_hot      2    1, 1    0.2795    0.798    0.707    18.9   9.4      -0.70, 4.08     0.9
-==========  ===  ======  ========  =======  =======  =====  =======  ==============  ======
+==========  ===  ======  ========  =======  =======  ==============  ======  ===============
+Corner      Voc  Pulses  Control   Flip     Flip     LX              Droop   Lag
+                         current   VN       VN       min, max (V)    (mV)    (us)
+                         (uA)      rising   falling
+==========  ===  ======  ========  =======  =======  ==============  ======  ===============
+tt          3    1, 1    0.2292    0.709    0.612    -0.75, 4.17     69.8    +39.3, +40.6
+tt          2    1, 1    0.2248    0.709    0.612    -0.75, 4.17     69.6    +8.0, +9.7
+ss_cold     3    1, 1    0.1916    0.681    0.522    -0.82, 4.23     75.7    +54.2, +65.7
+ss_cold     2    1, 1    0.1880    0.682    0.521    -0.82, 4.23     75.7    +31.2, +47.5
+ff_hot      3    1, 1    0.3022    0.684    0.675    -0.66, 4.09     4.7     +4.7, +9.3
+ff_hot      2    1, 1    0.2971    0.683    0.675    -0.66, 4.09     4.7     -43.6, -37.1
+==========  ===  ======  ========  =======  =======  ==============  ======  ===============
 
-Seeds 1 to 8 at tt and Voc = 3 V gave one pulse in every half cycle,
-0.2089 uA to 0.2268 uA, a least flip of 0.479 to 0.680 with VN falling and
-0.828 to 0.831 with VN rising. The least VDD - VLOW was 0.153 V over the
-fourteen runs. The stretch row flip_efficiency is missed, 0.536 at ss_cold
-against 0.8, because flips with VN falling start with VN above VDD and end
-at the maximum width with current left (design review R1).
-
-Each short run was set beside the long run of the same corner or seed in
-the full form of section 4.2. The counts were the same in all fourteen,
-and no figure moved by more than 1.7 % (the falling flip of sample 7); at
-tt and Voc = 3 V by at most 0.3 %.
+Seeds 1 to 8 at tt and Voc = 3 V gave one pulse in every window, 0.2160 uA
+to 0.2399 uA, lags of +7.3 us to +60.8 us (sample 8), a least flip of
+0.496 to 0.731 with VN falling and 0.708 to 0.711 with VN rising. Each
+short run was set beside the long run of the same corner or seed in the
+full form of section 4.2. The counts were the same in all fourteen, and
+none of the control current, the flips, LX, the lag, the VRECT current,
+the widest pulse and the current at switch-off moved by more than 1.6 %
+(the lag of sample 6, 0.55 us); the largest lag moved by at most 0.97 us
+(ss_cold, Voc = 3 V).
 
 4.2 Full form
 -------------
 
-The full form ran on the netlist and bench of commit babce0a with
-``make standin-full``, six workers on six cores, in 1240 s. All 54 runs
-gave one pulse in every half cycle and every locked row of the bench was
-met. The corners are listed below; the samples are in section 5.
+The full form ran on the netlist and bench of commit 17e5398 with
+``make standin-full`` on seven workers of the 8-core machine in 3289 s,
+with other runs sharing the cores. All 54 runs gave one pulse in every
+window and every row of the bench was met, flip_lag and flip_lag_mc
+included. The corners are listed below; the samples are in section 5.
+Lags are the least and the greatest signed lag over the four windows.
 
-==========  ===  ======  ========  =======  =======  ==============  ======
-Corner      Voc  Pulses  Control   Flip     Flip     LX              Droop
-                         current   VN       VN       min, max (V)    (mV)
-                         (uA)      rising   falling
-==========  ===  ======  ========  =======  =======  ==============  ======
-tt          3    1, 1    0.2181    0.828    0.637    -0.76, 4.16     66.9
-tt          2    1, 1    0.2166    0.828    0.638    -0.76, 4.16     67.1
-tt_cold     3    1, 1    0.1981    0.826    0.543    -0.82, 4.22     77.1
-tt_cold     2    1, 1    0.1958    0.824    0.540    -0.82, 4.22     77.1
-tt_hot      3    1, 1    0.2454    0.775    0.697    -0.71, 4.08     1.7
-tt_hot      2    1, 1    0.2441    0.773    0.699    -0.71, 4.08     1.7
-ss_cold     3    1, 1    0.1893    0.816    0.536    -0.83, 4.22     74.2
-ss_cold     2    1, 1    0.1871    0.813    0.534    -0.83, 4.22     74.3
-ss_hot      3    1, 1    0.2318    0.760    0.686    -0.71, 4.08     2.3
-ss_hot      2    1, 1    0.2305    0.758    0.684    -0.71, 4.08     2.3
-ff_cold     3    1, 1    0.2117    0.838    0.564    -0.82, 4.22     80.2
-ff_cold     2    1, 1    0.2095    0.835    0.567    -0.82, 4.22     80.1
-ff_hot      3    1, 1    0.2809    0.787    0.706    -0.70, 4.08     0.9
-ff_hot      2    1, 1    0.2795    0.797    0.707    -0.70, 4.08     0.9
-==========  ===  ======  ========  =======  =======  ==============  ======
+==========  ===  ======  ========  =======  =======  ==============  ======  ===============  ========
+Corner      Voc  Pulses  Control   Flip     Flip     LX              Droop   Lag              VRECT at
+                         current   VN       VN       min, max (V)    (mV)    (us)             rise
+                         (uA)      rising   falling                                           (uA)
+==========  ===  ======  ========  =======  =======  ==============  ======  ===============  ========
+tt          3    1, 1    0.2286    0.708    0.612    -0.75, 4.17     69.8    +39.2, +40.6     10.29
+tt          2    1, 1    0.2248    0.708    0.612    -0.75, 4.17     69.8    +8.0, +9.7       10.57
+tt_cold     3    1, 1    0.1994    0.692    0.530    -0.82, 4.23     77.8    +40.6, +61.5     9.30
+tt_cold     2    1, 1    0.1954    0.691    0.529    -0.82, 4.23     77.8    +12.3, +40.8     9.61
+tt_hot      3    1, 1    0.2687    0.669    0.666    -0.67, 4.09     5.5     +13.3, +18.8     13.62
+tt_hot      2    1, 1    0.2642    0.669    0.666    -0.67, 4.09     5.6     -31.8, -23.9     13.93
+ss_cold     3    1, 1    0.1915    0.681    0.522    -0.82, 4.23     75.7    +54.2, +66.6     8.18
+ss_cold     2    1, 1    0.1879    0.681    0.521    -0.82, 4.23     75.7    +31.2, +47.5     8.47
+ss_hot      3    1, 1    0.2553    0.643    0.655    -0.68, 4.09     6.3     +22.5, +28.4     12.83
+ss_hot      2    1, 1    0.2511    0.642    0.655    -0.68, 4.09     4.0     -19.2, -10.8     13.15
+ff_cold     3    1, 1    0.2106    0.702    0.553    -0.81, 4.23     80.7    +26.4, +58.7     10.60
+ff_cold     2    1, 1    0.2064    0.701    0.553    -0.81, 4.23     80.6    -7.6, +37.7      10.90
+ff_hot      3    1, 1    0.3021    0.684    0.675    -0.66, 4.09     4.7     +4.7, +9.3       14.38
+ff_hot      2    1, 1    0.2971    0.683    0.674    -0.66, 4.09     4.7     -43.6, -37.1     14.67
+==========  ===  ======  ========  =======  =======  ==============  ======  ===============  ========
 
-Over all corners the control current is at most 0.2809 uA (ff_hot), LX
-spans -0.825 V to 4.222 V, and the least VDD - VLOW is 0.130 V (ff_cold).
-The same form on commit 820aaa6 (chgtol = 1e-16, no KLU, 1604 s) gave the
-same counts and figures within 2.1 % (the narrowest pulse at ff_hot and
-Voc = 2 V; five figures of the 54 runs moved by more than 1 %), except
-the gate droop of samples 19 and 22, which read 21.9 mV and 25.2 mV
-against 60.7 mV and 61.7 mV. The droop is the 3.5 ns dip of section 3.5, which a step can still cross in
-some runs, so its largest reading over a form is the figure to quote.
+Over all corners the control current is at most 0.3021 uA (ff_hot), LX
+spans -0.821 V to 4.232 V, the least VDD - VLOW is 0.140 V (ff_cold) and
+the largest lag is 66.6 us (ss_cold, Voc = 3 V), so flip_lag holds with
+33 us to spare. The cold corners flip late and the hot corners at Voc =
+2 V early, because the trip follows the reference current, as the tool
+predicts (lectern-flip sizing of the biasflip cells, section 7). Taken by
+side, from the direction of each flip, the table below sets the bench's
+lag of greatest magnitude against the tool's.
+
+==========  ============  ============  ============  ============
+Corner      VP, 3 V       VP, 2 V       VN, 3 V       VN, 2 V
+            bench, tool   bench, tool   bench, tool   bench, tool
+            (us)          (us)          (us)          (us)
+==========  ============  ============  ============  ============
+tt          +39.3, +41.4  +8.0, +9.1    +40.6, +37.5  +9.7, +3.5
+tt_cold     +40.7, +63.7  +12.3, +42.8  +61.5, +60.4  +40.8, +38.3
+tt_hot      +18.8, +10.9  -24.0, -37.1  +13.3, +6.0   -31.8, -44.1
+ss_cold     +54.2, +66.9  +31.2, +47.1  +66.6, +63.7  +47.5, +42.6
+ss_hot      +28.4, +15.0  -10.8, -31.4  +22.5, +10.2  -19.2, -38.2
+ff_cold     +26.4, +60.5  -7.6, +38.5   +58.7, +57.2  +37.7, +33.9
+ff_hot      +9.3, +6.6    -37.1, -43.0  +4.7, +1.7    -43.6, -50.1
+==========  ============  ============  ============  ============
+
+VN's lags lie within 7 us of the tool's at tt and the cold corners and up
+to 20 us later at the hot ones. VP's agree at tt and ff_hot, but at the
+cold corners they come 13 us to 46 us earlier than the tool's, most at
+ff_cold and Voc = 2 V. The tool takes VP's junctions as the bridge diode
+and the lower clamp diode through the inductor; what else draws on VP or
+LX at the cold corners was not traced (section 9). Each window repeats the
+lag of the same direction to within 1 us, so the lags are periodic and not
+a settling of the preset.
+
+The flips fell from 0.828 to 0.708 with VN rising and from 0.637 to 0.612
+with VN falling at tt, Voc = 3 V. The first comparators flipped 0.5 ms
+after the zero crossing, when the terminals had already moved toward each
+other, so the ring started from a smaller swing. The flips now match the
+single flips of ``lectern-flip compare`` with the ideal gate at the zero
+crossing, 0.710 and 0.674 (section 8). The stretch row flip_efficiency
+stays missed, 0.521 at ss_cold against 0.8.
+
+The VRECT current 0.5 us before the pulse latch rises is 8.2 uA to 14.7 uA
+over the corners. The plan expected a few microamperes at most
+(lectern-flip architecture, section 5.5), but the bridge current at the
+ideal end of conduction is itself about 12 uA at tt, because Cp integrates
+the diode currents and the current falls slowly; the trip sits there so
+that the flip comes near that moment. The charge left is small: the
+measured lags cost at most 0.26 % of the power on the ideal-gate bench
+(lectern-flip sizing of the biasflip cells, section 8).
 
 5. Mismatch samples
 ===================
@@ -557,24 +697,38 @@ sample 16 run again printed the same figures to the last digit, and the
 sample's operating point gave the same VBN (0.7475 V) whatever else the deck
 held.
 
-In the full form of section 4.2 (commit babce0a, held latches, 1 us hold)
-all 40 samples gave one pulse in every half cycle at tt and Voc = 3 V.
-The control current was 0.2089 uA (sample 8) to 0.2333 uA (sample 16).
-The least flip with VN rising was 0.806 to 0.831, and with VN falling
-0.457 (sample 26) to 0.761. The falling flips below 0.55 (samples 1, 7,
-26, 27 and 39) are the widest pulses of the run, 20.6 us to 21.1 us, with
-14 mA to 15 mA left in the inductor at switch-off, the flips of design
-review R1.
+In the full form of section 4.2 all 40 samples gave one pulse in every
+window at tt and Voc = 3 V. Every lag was late, from +3.8 us (sample 14)
+to +66.2 us (sample 12), so flip_lag_mc holds with 34 us to spare. The
+control current was 0.2135 uA (sample 13) to 0.2430 uA (sample 18), except
+sample 32, which drew 0.5153 uA (section 9). The flip with VN rising was
+0.706 to 0.711, and with VN falling 0.440 (sample 19) to 0.731 (sample 2);
+the falling flips below 0.55 are the widest pulses of the run, up to
+21.8 us, with up to 17.0 mA left in the inductor at switch-off, the flips
+of design review R1. The VRECT current before the latch was 8.6 uA to
+13.2 uA.
 
-The samples ran twice before, on the NOR latches. The first run (netlist of
-commit 91208d7, before the bias lines were decoupled, 50 ns hold, default
-trtol) gave 0.205 uA to 0.236 uA. Sample 16 gave a half cycle with no
-pulse, and samples 8, 24, 26 and 28 gave flip efficiencies of -0.38,
--0.61, -0.40 and -0.33, pulses that undid their flip. Samples 16 and 8 were
-traced on their seeds to the latch events of section 3.1; sample 16 run
-once more on its seed with the logic nodes saved gave one pulse in every
-half cycle, so the event hung on the solver's steps and not on the draw.
-The second run, at a 250 ns hold, is section 3.3.
+The trip's spread over the samples set the sizes of the sensing pair and
+its current sources. On the first drawing (1/8 um pair, one 2/8 um unit
+for each source) the flip bench of the CI form gave lags of 37.5 us to
+97.3 us over the nominal run and samples 1, 2, 6 and 8, against 40.9 us
+and 57.2 us nominal. ``benches/zc_trip.sp`` on 16 fixed seeds gave a
+spread of the DC trip, as a standard deviation of its logarithm, of 0.195
+on VP and 0.125 on VN, and ``benches/zc_tail.sp`` of the trip on the tail
+0.209 and 0.138. A 4/8 um pair cut the tail spread to 0.152 and 0.097,
+and two series pairs of the unit in parallel for each source, which keep
+its current with four times its area, to 0.113 and 0.112, the drawing now
+used. A single 4/8 um unit for each source would have carried 32 nA, not
+50 nA, because the kit bins the device by width; so the sources repeat
+the unit of bias_ref.
+
+The samples ran before on the first comparators, on the NOR latches. The
+first run (netlist of commit 91208d7, before the bias lines were
+decoupled, 50 ns hold, default trtol) gave a half cycle with no pulse on
+sample 16 and flips of -0.38 to -0.61, pulses that undid their flip, on
+samples 8, 24, 26 and 28; they were traced to the latch events of section
+3.1. On the held latches (commit babce0a) all 40 gave one pulse in every
+half cycle, 0.2089 uA to 0.2333 uA.
 
 6. Faults
 =========
@@ -585,45 +739,56 @@ project, rebuilds the netlists there (``make netlist``) and runs
 ``python3 -m lectern_flip.rows --fault ROW``, which runs the flip bench in
 its fault form at tt and Voc = 3 V on that copy and prints ``ROW missed``
 where the row fails. signoff runs the same command on a clean copy too.
-signoff's fault check in the two-core run of ``.ci/run`` on a clean clone
-of commit babce0a gave the figures below, and the same command on commit
-820aaa6 (chgtol = 1e-16, no KLU) the figures in brackets.
+The same command on a patched copy of the working tree of commit 17e5398
+gave the figures below; in brackets are those of signoff's fault check in
+the two-core run of ``.ci/run`` on a clean clone of commit babce0a, on the
+first comparators.
 
 =================  ===================  ==================  ==================  ===========
 Fault              Row                  Clean               Patched             Verdict
 =================  ===================  ==================  ==================  ===========
-no_blanking        flip_pulses_most     1 (1)               8 (44)              caught
-mirror_times_four  control_current      0.2153 (0.2148) uA  0.2449 (0.2447) uA  survives
+no_blanking        flip_pulses_most     1 (1)               1 (8)               survives
+mirror_times_four  control_current      0.2206 (0.2153) uA  0.3015 (0.2449) uA  survives
 =================  ===================  ==================  ==================  ===========
 
-Without blanking the arm latches are never reset (their reset is BLANK with
-P low), so an armed side fires again as soon as each pulse ends. On commit
-820aaa6 the patched block gave 21 pulses from 3.02 ms to 3.91 ms, about
-one every 20 us. How many follow in a half cycle depends on the solver
-settings (8 against 44), because each new pulse starts from wherever the
-last one left the LC ring; both are far past the limit of 1. Its run is
-the costliest of the faults, about four minutes of one core against one
-for a clean run, because every pulse brings its LX ring (section 3.5). The two-core run of ``.ci/run`` on a clean clone of
-commit b87e3c0, on the NOR latches, had found no_blanking surviving with no
-pulse counted at all. That run was not traced further; with the held
-latches and the held end signal the fault is caught.
+Without blanking the fire signal, which holds until blanking reads high,
+never drops, and the arm latches are never reset (their reset is BLANK
+with P low). On the first comparators an armed side fired again as soon as
+each pulse ended, because the LC ring after each flip took the terminal
+back below ground and the output fell again: 8 or 44 pulses in the half
+cycle, caught. The replica comparators need the bridge current of the
+terminal above about 12 uA, which the ring does not give, so no second
+pulse follows. The patched block flips once, in the window of 2.5 ms, and then
+stops: the flip bench over three periods on the same patched copy counts
+no pulse from 3.75 ms on, with no pulse left open, and reads 11.55 uA of
+control current. The fault form counts only the window of the first flip,
+so it sees one pulse and the row holds. The fault is a listed miss
+(``biasflip:faults:no_blanking``). It would fail flip_pulses_least and
+control_current in any form that counts a window after the first flip,
+which the fault form of one period cannot hold; the design is not changed
+to catch it.
 
-mirror_times_four survives, as design review R8 predicts, because the two
-comparators of two branches draw about 40 nA, and four times that stays far
-under 1.5 uA. It is listed in ``signoff/pending`` under its signoff item.
+mirror_times_four makes every unit of the two current sources of each
+comparator four times as wide. It survives, as design review R8 predicts:
+the two replica branches and the sensing branch of the conducting side
+draw about 75 nA at tt, and four times that still lies far under 1.5 uA.
+The patched block read 0.3015 uA, 81 nA more than the clean one, not the
+225 nA more that four times the current would give; the sensing branch
+draws only while its terminal conducts, and the current of the widened
+units was not read on its own.
+It is listed in ``signoff/pending`` under its signoff item.
 
 7. Cases
 ========
 
 ``benches/en_cut.sp`` is the flip bench with EN dropped 5 us after the gate
-rises in every pulse and raised again after the pulse. On the netlist and
-bench of commit 2406c18 at tt and Voc = 3 V its pulses were 15.68 us to
-19.60 us wide, against 15.68 us to 19.6 us in the flip bench of the full
-form, with the same flips (0.828 and 0.638 against 0.828 and 0.637) and
-12.0 mA at switch-off, so EN ends no pulse. Its droop window ends at the
-pulse latch as the flip bench's does since commit 2406c18, and it read
-66.9 mV, as in the flip bench; it had read 151 mV with the window ending
-at the gate's own turn-off edge.
+rises in every pulse and raised again after the pulse, counted in the same
+windows. On the netlist and bench of commit 17e5398 at tt and Voc = 3 V
+it gave one pulse in every window, pulses 15.13 us to 20.33 us wide, flips
+of 0.708 and 0.612, 13.2 mA at switch-off and a droop of 69.8 mV, as the
+flip bench of the full form at the same corner (section 4.2), so EN ends
+no pulse. On commit 2406c18, with the first comparators, its pulses were
+15.68 us to 19.60 us wide against 15.68 us to 19.6 us.
 
 ``benches/level_shift.sp`` holds VLOW at -0.7 V with the pull-down on and
 then the pull-up on.
@@ -663,15 +828,96 @@ tt and VRECT = 3.3 V: 0.825 against 0.710 with VN rising and 0.606 against
 factor of 2. The cause of the difference, which puts the block's rising
 flip ahead of the ideal gate, has not been traced.
 
+8.1 Lag and windows
+-------------------
+
+The lag, the windows and the VRECT current of ``benches/flip.sp`` are
+checked in ``tests/test_rows.py`` on stubs of the block. A pulse 0.4 ms
+after the crossing at 2.5 ms must read +446 us and one 1 ms before the
+crossing at 7.5 ms -965 us, each against the hand value of t0 - asin(Vpk /
+(Rp Ip)) / omega within 0.2 us, and with both counted the earliest and the
+latest lag must be those two. A swapped sign of the conduction term would
+move them by 91 us and 70 us, a factor of 2 in it by 46 us and 35 us. A
+pulse 1 us either side of a window edge must land in its own window, a
+pulse 80 us before a crossing must count in that crossing's window, and
+two pulses 1 us either side of one crossing must count as two. A stub with
+known currents into VRECT at each pulse must read the current of the
+counted pulses only, in the fault form and in the short form.
+
+The VRECT current is read 0.5 us before the pulse latch rises through
+VDD/2. The latch and the gate rise within a few nanoseconds of each other,
+and on the block with the first drawing of the pair (1/8 um, section 5)
+at tt and Voc = 2 V i(vrect) read -52 uA at the latch's rise and 2.76 mA
+at the gate's 0.85 VDD, both from the switching edge, against 9.0 uA to
+9.3 uA from 5 us to 0.05 us before the latch.
+
+8.2 Trip and response of zc_comp
+--------------------------------
+
+``benches/zc_trip.sp`` sweeps a DC current down from 40 uA through a
+forward bridge diode on each comparator, with the lower clamp diode beside
+it on VP, and reads where the comparator output falls through VDD/2.
+``benches/zc_tail.sp`` lets the same currents fall at 70 nA/us, as the
+bridge current falls at the end of conduction on the flip bench at tt and
+Voc = 2 V, and reads the current at which the output falls. The delay after
+the DC trip is the difference over the fall rate. The tool's figures are
+``sizing.replica_trip`` and the scaled ``sizing.comparator_response_s`` at
+the same fall rate. The run below was made on the netlist of this section's
+commit, with ``tests/test_zc_trip.py`` and ``tests/test_zc_tail.py``
+passing on the same netlist.
+
+=========  ====  =========  =========  =====  ==========  ==========
+Corner     Side  Trip,      Trip,      Ratio  Delay,      Delay,
+                 bench      tool                bench       tool
+                 (uA)       (uA)              (us)        (us)
+=========  ====  =========  =========  =====  ==========  ==========
+tt         VP    12.55      12.95      0.969  40.9        39.2
+tt         VN    12.75      13.34      0.956  40.2        39.6
+ss_cold    VP    9.65       9.95       0.969  40.7        40.9
+ss_cold    VN    9.85       10.25      0.961  40.5        41.4
+ff_hot     VP    16.45      17.09      0.963  38.9        36.9
+ff_hot     VN    16.65      17.59      0.946  37.9        37.3
+=========  ====  =========  =========  =====  ==========  ==========
+
+The bench trips 3 % to 5 % below the tool, which leaves out the drain
+voltages of the pair and the reader's threshold. Doubling the replica's
+area or halving its current would halve the trip, so a factor of 2 shows.
+The tool's response carries the scale 1.68 fitted on the tail bench
+(lectern-flip sizing of the biasflip cells, section 7), so its agreement
+here checks the fit across corners, not the model's physics. On the
+unscaled model the bench is 1.58 to 1.81 times slower. The reader fires
+with D near 2.9 V: D took 31.6 us from the trip to mid-supply and 46.7 us
+to the reader's fire on the first drawing at tt.
+
+The bench reads the supply of bias_ref and both comparators with both
+terminals conducting and with neither. At a trip point itself a reader
+sits on its threshold and conducts through, so the supply is not read
+there.
+
+=========  ==================  ==============
+Corner     Conducting (nA)     Idle (nA)
+=========  ==================  ==============
+tt         151.7               100.0
+ss_cold    116.2               76.4
+ff_hot     205.4               135.8
+=========  ==================  ==============
+
 9. Open points
 ==============
 
 The restart timer and ov_detect are not built, so the control current above
 leaves out their 50 nA of budget. The power bench is not built, so the power
-rows, the cold-start row and the quarter-width fault are open. The flip
-still starts about 0.5 ms after the zero crossing of the source current,
-which the flip at the end of conduction will mend. The readers' Schmitt
-stages are bistable too, on small nodes driven by starved currents; no
-event of theirs was seen, but no step bound was measured for them as for
-the latches. The
-control cells have no layout yet.
+rows, the cold-start row and the quarter-width fault are open. The readers'
+Schmitt stages are bistable too, on small nodes driven by starved currents;
+no event of theirs was seen, but no step bound was measured for them as for
+the latches. The control cells have no layout yet, so the replica's
+subcircuit parameters and the sensing well, whose deep n-well on the
+terminal the schematic does not draw as a junction, have not been through
+LVS or extraction.
+
+Three findings of this bench are not traced. VP's lags at the cold corners
+come 13 us to 46 us earlier than the tool's while VN's agree (section
+4.2). Sample 32 draws 0.5153 uA against 0.2135 uA to 0.2430 uA for the
+others (section 5), within the row but not explained. The tool's
+comparator response carries a scale fitted on the tail bench, not a model
+of the output node's swing to the reader's threshold (section 8.2).

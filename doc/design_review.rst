@@ -312,7 +312,7 @@ in the inductor, so LX swings to +26 V and -19 V, which is the case of R2.
 
 The review of the first control cells (Design review of the bias-flip plan,
 sections 5 and 6) found the cases below. L1, U2, U3 and U4 belong to the
-flip at the end of conduction, which is not built yet.
+flip at the end of conduction.
 
 .. list-table::
    :header-rows: 1
@@ -330,8 +330,16 @@ flip at the end of conduction, which is not built yet.
      - loses power
      - ``zc_comp`` trips at the end of conduction on a replica pw2nd diode,
        and the own row flip_lag holds the lag within 100 us.
-     - not built yet. Listed as ``lectern:row:flip_lag`` in
-       ``signoff/pending``.
+     - the own rows flip_lag and flip_lag_mc on the stand-in. The full
+       form on the netlist of commit 17e5398 gave lags of -43.6 us to +66.6 us over the
+       seven corners and both amplitudes, and +3.8 us to +66.2 us over the 40 seeds
+       (Flip control of the biasflip rectifier, sections 4 and 5). The
+       ideal-gate bench delayed by the measured lag loses 0.03 % to 0.26 % of the
+       power at tt, ss_cold and ff_hot, against 24 % at the old 0.52 ms
+       (lectern-flip sizing of the biasflip cells, section 8). Listed as
+       'tool:' rows under ``biasflip:spec:flip_lag`` and
+       ``biasflip:spec:flip_lag_mc`` while signoff's library stalls the
+       bridge.
    * - L2
      - The stand-in seeded its mismatch samples with ``set rndseed``, which
        ngspice 45 does not apply to agauss, so each run of a sample drew a
@@ -409,21 +417,42 @@ flip at the end of conduction, which is not built yet.
        Voc = 2 V even for a perfect detector.
      - blocks an own row
      - The lag is measured from the end of conduction.
-     - not built yet, with L1.
+     - ``benches/flip.sp`` takes the end of conduction as t0 - asin(Vpk /
+       (Rp Ip)) / omega, with Vpk the largest V(VP) - V(VN) from the
+       window's opening to the pulse; ngspice 45 has no asin, so it is
+       taken through atan. ``tests/test_rows.py`` holds it against the hand
+       value on a stub with pulses at +446 us and -965 us, which a swapped
+       sign of the conduction term would move by 91 us and 70 us and a
+       factor of 2 in it by 46 us and 35 us. At Voc = 2 V the full form
+       gave +8.0 us to +9.7 us at tt and -43.6 us to
+       +47.5 us over the corners, within the row.
    * - U3
      - The replica was sized by area alone, with the sensing transistor's
        body on the substrate, so the tool's threshold would be off by about
        75 times.
      - fails a second reading
      - Densities count js A + jsw P, and the tool models the body as drawn.
-     - not built yet, with L1.
+     - the body of the sensing nfet is on its source, in an isolated p-well
+       on the terminal, and ``sizing.replica_trip`` models that body (and
+       the substrate one, for the test that it trips far lower). The DC
+       sweep ``benches/zc_trip.sp`` trips at 0.946 to 0.969 of the tool's
+       current at tt, ss_cold and ff_hot (``tests/test_zc_trip.py``, within
+       25 %), and the tail bench ``benches/zc_tail.sp`` fires within 6 % of
+       the tool's scaled response (``tests/test_zc_tail.py``, within 15 %).
+       Flip control of the biasflip rectifier, section 8.
    * - U4
      - Windows centred on the zero crossings cannot tile the span from 5 to
        15 ms, and the first flip falls inside the first period.
      - flip_pulses_least fails by the bench
      - The long form counts the four windows after the first period.
-     - not built yet, with L1. The flip bench still counts half cycles
-       that start at the zero crossings, which suits a flip 0.5 ms late.
+     - ``benches/flip.sp`` and ``benches/en_cut.sp`` count in windows
+       centred on the zero crossings, a quarter period either side: the
+       long form the crossings at 5, 7.5, 10 and 12.5 ms, the short forms
+       only windows they simulate whole. Stub cases in
+       ``tests/cases/`` hold a pulse 1 us either side of a window edge, a
+       pulse 80 us before a crossing and two pulses 1 us either side of
+       one crossing (``tests/test_rows.py``). The full form met both
+       pulse rows at every corner and seed with these windows.
 
 6. Open points
 ==============

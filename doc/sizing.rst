@@ -8,8 +8,9 @@ lectern-flip sizing of the biasflip cells
 ``lectern-flip size`` sweeps its own gm/ID tables of nfet_g5v0d10v5 and
 pfet_g5v0d10v5 from the kit (L from 0.5 um to 8 um, the seven corners of
 the specification), the forward law of the bridge diode and the two delay
-passives, and sizes the flip switch, the zero-crossing comparator bias, the
-current-starved maximum pulse width and the blanking delay. It writes
+passives, and sizes the flip switch, the zero-crossing comparator bias and
+its replica diodes, the current-starved maximum pulse width and the
+blanking delay. It writes
 ``design/biasflip/params.tcl`` (read by xschem and the Magic scripts) and
 ``design/biasflip/benches/sizes.spice`` (read by the benches), both from
 jinja2 templates in ``lectern_flip/templates/``. ``lectern-flip predict``
@@ -68,12 +69,22 @@ flip switch            2300/1.0 um,          Ron 2.37 Ohm at ss_hot, 1.68 Ohm at
                                              47.8 pC a flip
 zero-crossing          10 nA a branch        delay 2.20 us at ss_cold into
 comparator                                   10.2 fF, costs 0.0002 % of power
+replica on VP          0.75 x 0.75 um pw2nd  trips at 12.95 uA at tt, 9.95 to
+                       at 25 nA              17.09 uA over the corners; lag
+                                             -43 to +67 us
+replica on VN          0.55 x 0.55 um pw2nd  trips at 13.34 uA at tt, 10.25 to
+                       at 25 nA              17.59 uA; lag -50 to +64 us
 flip pulse timeout     MIM 23 x 23 um,       20.4 us at ff_hot (above 1.3 x
                        25 nA                 15.6 us) to 57.2 us at ss_cold,
                                              spread 2.80
 blanking               MIM 56 x 56 um,       303 us at ff_hot to 848 us at
                        10 nA                 ss_cold, under a quarter period
 =====================  ====================  ====================================
+
+The replica current is the least of 10, 25 and 50 nA, from the comparator
+bias up, at which a replica side holds the lag within 70 us at every corner
+and both amplitudes (section 7). It sets the branch current of zc_comp, so
+the 10 nA of the comparator bias is only its floor.
 
 The switch is the candidate of greatest net power at VRECT = 3.3 V whose
 estimated leakage stays within the bound. The estimate adds the off current
@@ -198,3 +209,90 @@ brute ngspice sweep            5.30
 The brute sweep takes 6.9 times the sizing run on cached tables, and 0.86
 times a run that sweeps its tables afresh. The tables serve every later
 sizing, so the second ratio is paid once.
+
+7. Replica diodes and the flip lag
+==================================
+
+Each comparator of ``zc_comp`` trips where its lower bridge junctions carry
+the current density of its replica (Flip control of the biasflip rectifier,
+section 2.4). The tool counts both terms of the kit's pw2nd law, js A + jsw
+P, for the replica and for the junctions, so a 0.75 x 0.75 um replica acts
+as 2.16 times its drawn area, a 0.55 x 0.55 um one as 2.59 times and a
+20 x 20 um bridge diode as 1.04 times.
+The reference current is the replica current scaled as absolute
+temperature over the sheet resistance of res_xhigh_po. The sensing
+transistor's body is on its source, as drawn; with it on the substrate the
+tool divides the replica drop by the slope factor, which trips far lower
+(``tests/test_sizing.py``).
+
+The lag of a side at a corner and amplitude is the sum of two terms. The
+first is ``power.trip_lag_s``, the time from the ideal end of conduction,
+placed from the peak Cp voltage as on the flip bench, to where the bridge
+current of the charge balance falls through the trip. The second is the
+response of the comparator's output node, sqrt(2 n Vt Q / (I r)), with r
+the fall rate of the bridge drop at the trip, scaled by 1.68. The scale is
+the mean ratio of the tail bench to the unscaled model, 1.58 to 1.81 over
+tt, ss_cold and ff_hot at 70 and 140 nA/us; the reader firing near 2.9 V
+instead of mid-supply and the node's 13.6 fF instead of 10.2 fF account for
+1.34 of it. The side is the one of 0.45 to 2.0 um, in steps of 0.05 um,
+whose largest lag over the seven corners and both amplitudes is least.
+
+The lags below are the tool's, from ``lectern-flip size`` on the sizes of
+section 3.
+
+=========  ===========  ===========  ==========  ==========  ==========  ==========
+Corner     Trip VP      Trip VN      VP, 3 V     VP, 2 V     VN, 3 V     VN, 2 V
+           (uA)         (uA)         (us)        (us)        (us)        (us)
+=========  ===========  ===========  ==========  ==========  ==========  ==========
+tt         12.95        13.34        +41.4       +9.1        +37.5       +3.5
+tt_cold    10.16        10.46        +63.7       +42.8       +60.4       +38.3
+tt_hot     16.73        17.23        +10.9       -37.1       +6.0        -44.1
+ss_cold    9.95         10.25        +66.9       +47.1       +63.7       +42.6
+ss_hot     16.39        16.87        +15.0       -31.4       +10.2       -38.2
+ff_cold    10.38        10.69        +60.5       +38.5       +57.2       +33.9
+ff_hot     17.09        17.59        +6.6        -43.0       +1.7        -50.1
+=========  ===========  ===========  ==========  ==========  ==========  ==========
+
+The trip follows the reference current, which spreads by 1.7 over the
+corners, so the cold corners flip late and the hot corners early, most of
+all at Voc = 2 V, where the bridge current falls more slowly.
+
+The flip bench of the full form gave lags within 7 us of these on VN at tt
+and the cold corners, up to 20 us later at the hot corners, and on VP at
+the cold corners 13 us to 46 us earlier (Flip control of the biasflip
+rectifier, section 4.2).
+
+8. Cost of the lag
+==================
+
+``power.point`` and ``power.half_cycle`` take the flip as a delay from the
+zero crossing or as a lag from the ideal end of conduction, placed from
+the peak Cp voltage as on the flip bench. ``benchmarks/lag_cost.py`` reads
+the lag of greatest magnitude at Voc = 3 V from a stand-in report, or takes
+it on the command line, and runs the ideal-gate bench ``compare.sp`` at
+VRECT = 3.3 V with the flip at the zero crossing and at that lag, beside
+the model at the same two points. The table below is from that command
+with the lags of the full form on commit 17e5398 (tt, ss_cold and ff_hot
+at Voc = 3 V).
+
+=========  ========  =========  =========  =========  =====  =========  =========  =====
+Corner     Lag (us)  Delay      Bench at   Bench at   Cost   Model at   Model at   Cost
+                     from the   zero (uW)  lag (uW)          zero (uW)  lag (uW)
+                     crossing
+                     (us)
+=========  ========  =========  =========  =========  =====  =========  =========  =====
+tt         +40.6     -12.8      162.12     162.00     0.07%  148.56     148.44     0.08%
+ss_cold    +66.6     +11.5      159.08     159.03     0.03%  142.37     142.36     0.01%
+ff_hot     +9.3      -41.7      166.59     166.16     0.26%  156.00     155.39     0.39%
+=========  ========  =========  =========  =========  =====  =========  =========  =====
+
+The predicted power at the measured lag is therefore 148.44 uW at tt,
+142.36 uW at ss_cold and 155.39 uW at ff_hot, before control power, and
+the lag costs at most 0.26 % on the bench and 0.39 % in the model. The
+same command with the first comparators' lags of 573, 597 and 547 us gave
+costs of 23.90 %, 27.71 % and 20.14 % on the bench and 25.73 %, 28.76 %
+and 22.71 % in the model, which agree within 3 points, so a factor of 2
+in the model's delay term would show. At all three corners the flip at
+the zero crossing gave more power than the flip at the measured lag, early
+or late, on the bench and in the model.
+

@@ -29,12 +29,14 @@ The tool has three commands. Their reports go to `build/sizing/`.
 
 | Command | What it does |
 | --- | --- |
-| `lectern-flip size` | sizes the flip switch, comparator bias, pulse timeout and blanking, writes `params.tcl` and `benches/sizes.spice` |
+| `lectern-flip size` | sizes the flip switch, comparator bias and replica diodes, pulse timeout and blanking, writes `params.tcl` and `benches/sizes.spice` |
 | `lectern-flip predict` | power of the full bridge and the bias-flip rectifier against VRECT at Voc 2 V and 3 V, as a table and PNG plots |
 | `lectern-flip compare` | the predicted power against ngspice on the power stage at four values of VRECT for each rectifier, within 15 % |
 
 `benchmarks/size_speed.py` times `lectern-flip size` against a brute
-ngspice sweep of the switch width.
+ngspice sweep of the switch width. `benchmarks/lag_cost.py` runs the
+ideal-gate bench of `compare` with the flip delayed by the lag that the flip
+bench measured, beside the power model at the same lag.
 
 Each installs what it needs with pip. Both write only below `build/`.
 
