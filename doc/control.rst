@@ -918,6 +918,12 @@ LVS or extraction.
 Three findings of this bench are not traced. VP's lags at the cold corners
 come 13 us to 46 us earlier than the tool's while VN's agree (section
 4.2). Sample 32 draws 0.5153 uA against 0.2135 uA to 0.2430 uA for the
-others (section 5), within the row but not explained. The tool's
-comparator response carries a scale fitted on the tail bench, not a model
+others (section 5), within the row but not explained. Its supply sits at
+0.46 uA between flips from the first period on, against 0.17 uA on sample
+31, while a DC operating point of the block on the same seed, with the
+terminals held at their voltages of 4.0 ms, draws 178 nA against 174 nA.
+Every saved device current of the two samples at 4.0 ms of a transient
+with all currents saved differs by less than 5 nA, except the source and the bridge and
+clamp diodes, which are not on VDD, so the extra current was not located.
+The tool's comparator response carries a scale fitted on the tail bench, not a model
 of the output node's swing to the reader's threshold (section 8.2).

@@ -411,7 +411,10 @@ flip at the end of conduction.
        core-minutes a millisecond with flips, and much less without, the
        remaining benches of the budget table are estimated at about 28
        minutes more on two cores (Flip control of the biasflip rectifier,
-       section 3.6).
+       section 3.6). With the replica comparators a flip run takes about
+       twice as long, and the two-core ``.ci/run`` on a clean clone of
+       1d6b732 took 47 minutes, so those benches no longer fit as
+       estimated (README, section 3).
    * - U2
      - A lag measured from the zero crossing of the source current fails at
        Voc = 2 V even for a perfect detector.

@@ -92,16 +92,20 @@ its step at 1 us (Flip control of the biasflip rectifier, section 3), and
 `benchmarks/step_hold.py` runs it at several holds and lengths side by
 side, so that the hold can be checked again when the circuit changes.
 
-On a machine confined to two cores (`taskset -c 2,3`) with an empty HOME,
-`.ci/run` on a clean clone of commit babce0a took 22 minutes (1322 s):
-about 4 minutes to install, build and test, 11 minutes for the stand-in's
-CI form and 8 minutes for `signoff run`, of which 5 minutes were its fault
-check. A short flip run (10 ms) took about 90 s to 110 s there, two at a
-time, and a long run (15 ms) about 140 s on average with six on six cores,
-which is about 0.13 to 0.16 core-minutes per simulated millisecond. The
-benches still to come (power, restart, vrect_bound and their faults) are
-estimated at about 28 minutes more on two cores. The first two-core run,
-of commit b87e3c0 at a 50 ns hold, took 88 minutes.
+On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME,
+`.ci/run` on a clean clone of commit 1d6b732 took 47 minutes (2830 s):
+about 14 minutes to install, build and test (the tests alone 9.7 minutes),
+27 minutes for the stand-in's CI form and 7 minutes for `signoff run`, of
+which 3 minutes were its fault check. A short flip run (10 ms) took about
+200 s there, two at a time, and 216 s alone on one core of the 8-core
+machine, about twice the 90 s to 110 s of the first comparators on commit
+babce0a, where the whole run took 22 minutes. Drawing each current source
+of the replica comparators as one unit instead of four cut the lone run to
+187 s; the rest of the rise was not traced. At about 0.35 core-minutes per
+simulated millisecond with flips, the benches still to come (power,
+restart, vrect_bound and their faults) would overrun the 60 minutes, so
+they need shorter forms or a faster flip bench before they join CI. The
+first two-core run, of commit b87e3c0 at a 50 ns hold, took 88 minutes.
 
 ## 4. Repository
 
