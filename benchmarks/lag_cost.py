@@ -77,8 +77,7 @@ def cost(corners_lags, workers=None):
     for corner, lag in corners_lags.items():
         _, _, gammas, drop = compare.model(corner, voc_v=VOC_V)
         flips = gammas(VRECT_V)
-        ending = power.conduction_end_s(VRECT_V, (power.peak_voltage(VRECT_V, drop, VOC_V) - VRECT_V) / 2, VOC_V)
-        delay = lag - ending
+        delay = lag - power.peak_conduction_end_s(VRECT_V, drop, VOC_V)
         at_zero = power.point(VRECT_V, drop, flips, delay_s=0.0, voc_v=VOC_V).power_w
         at_lag = power.point(VRECT_V, drop, flips, voc_v=VOC_V, lag_s=lag).power_w
         rows.append([corner, lag, delay, at_zero, at_lag])

@@ -220,6 +220,11 @@ def peak_voltage(vrect_v, drop, voc_v=3.0):
     return voltage
 
 
+def peak_conduction_end_s(vrect_v, drop, voc_v=3.0):
+    """Time from the ideal end of conduction to the zero crossing, placed from the peak Cp voltage."""
+    return conduction_end_s(vrect_v, (peak_voltage(vrect_v, drop, voc_v) - vrect_v) / 2, voc_v)
+
+
 def trip_lag_s(vrect_v, drop, trip_a, voc_v=3.0):
     """Time from the ideal end of conduction to where the bridge current falls through trip_a.
 
@@ -291,11 +296,7 @@ def point(vrect_v, drop, gammas=(-1.0, -1.0), delay_s=None, voc_v=3.0, control_a
     if len(gammas) != 2:
         raise PowerError(f"one gamma for each half cycle, got {gammas!r}")
     vrect_v = _number(vrect_v, "VRECT")
-
-    def reference():
-        return conduction_end_s(vrect_v, (peak_voltage(vrect_v, drop, voc_v) - vrect_v) / 2, voc_v)
-
-    delay_s = _flip_delay(delay_s, lag_s, reference)
+    delay_s = _flip_delay(delay_s, lag_s, lambda: peak_conduction_end_s(vrect_v, drop, voc_v))
     vd_v = (end_voltage(vrect_v, drop, voc_v, min(delay_s, 0.0)) - vrect_v) / 2
     charges = tuple(half_cycle(vrect_v, vd_v, value, delay_s, voc_v)[0] for value in gammas)
     current = source.FREQUENCY_HZ * sum(charges)

@@ -327,16 +327,22 @@ def comparator_response_s(tables, current_a, slope_v_s, drop_v, corner):
     return math.sqrt(2 * slope_factor(tables, corner) * thermal * charge / (current * slope_v_s))
 
 
+def tail_response_s(tables, law, terminal, current_a, corner, trip_a, later_a, span_s, densities=None):
+    """Scaled response of a comparator whose terminal current falls from trip_a to later_a in span_s."""
+    lower, _ = junction_scale(terminal, densities)
+    at_trip = law.drop(corner, trip_a / lower)
+    slope = (at_trip - law.drop(corner, later_a / lower)) / span_s
+    return RESPONSE_SCALE * comparator_response_s(tables, current_a, slope, at_trip, corner)
+
+
 def predicted_lag(tables, law, terminal, side_um, current_a, corner, voc_v, densities=None):
     """Lag of the comparator's output from the end of conduction, DC trip plus scaled response."""
     trip = replica_trip(tables, law, terminal, side_um, current_a, corner, densities=densities)
     drop = pair_drop(law, terminal, corner, densities)
-    lower, _ = junction_scale(terminal, densities)
     at_trip = power.trip_lag_s(VRECT_V, drop, trip, voc_v)
     later = power.trip_lag_s(VRECT_V, drop, trip * 0.9, voc_v)
-    slope = (law.drop(corner, trip / lower) - law.drop(corner, 0.9 * trip / lower)) / (later - at_trip)
-    response = comparator_response_s(tables, current_a, slope, law.drop(corner, trip / lower), corner)
-    return at_trip + RESPONSE_SCALE * response
+    response = tail_response_s(tables, law, terminal, current_a, corner, trip, 0.9 * trip, later - at_trip, densities)
+    return at_trip + response
 
 
 def replica(tables, law, terminal, current_a, sides_um=REPLICA_SIDES_UM, vocs=source.VOC_V, densities=None):

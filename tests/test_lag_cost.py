@@ -99,7 +99,8 @@ def test_missing_corner_stops_the_command(capsys):
 # the end of conduction to the crossing is no delay at all.
 def test_lag_of_the_conduction_span_is_a_flip_at_the_crossing():
     drop = lambda current_a: 0.55
-    ending = power.conduction_end_s(3.3, (power.peak_voltage(3.3, drop, 3.0) - 3.3) / 2, 3.0)
+    ending = power.peak_conduction_end_s(3.3, drop, 3.0)
+    assert ending == power.conduction_end_s(3.3, 0.55, 3.0)
     assert 40e-6 < ending < 60e-6
     flips = (0.7, 0.6)
     at_zero = power.point(3.3, drop, flips, delay_s=0.0, voc_v=3.0).power_w

@@ -46,12 +46,9 @@ def test_response_after_the_trip_matches_the_tool(run, tool, terminal):
     assert fire_a < trip_a, f"{corner} {terminal}: fired at {fire_a:.3g} A, above the DC trip {trip_a:.3g} A"
     measured = (trip_a - fire_a) / SLOPE
 
-    # drop slope of the lower junctions where the tail crosses the trip
-    lower, _ = sizing.junction_scale(terminal)
+    # the tail's fall over 1 us past the trip
     step = 1e-6
-    slope_v_s = (law.drop(corner, trip_a / lower) - law.drop(corner, (trip_a - SLOPE * step) / lower)) / step
-    response = sizing.comparator_response_s(tables, params["comparator_current"] * 1e-9, slope_v_s,
-                                            law.drop(corner, trip_a / lower), corner)
-    predicted = sizing.RESPONSE_SCALE * response
+    predicted = sizing.tail_response_s(tables, law, terminal, params["comparator_current"] * 1e-9, corner,
+                                       trip_a, trip_a - SLOPE * step, step)
     assert abs(measured / predicted - 1) < AGREE, \
         f"{corner} {terminal}: {measured * 1e6:.1f} us against {predicted * 1e6:.1f} us"
