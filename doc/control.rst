@@ -58,7 +58,8 @@ sr_hold       set-reset latch, Q = NOR(R, QB), whose held node QB is driven
               about 10 nA from VBN and VBP on a 5 x 5 um MIM
 zero_current  two common-gate pairs across LX and VN, nfet for VN below
               mid-supply and pfet (wells on their sources) above it, 0.5 uA a
-              branch, biased only while the pulse is high, and a selector on VN
+              branch, biased only while the pulse is high, the nfet gates
+              held on VLOW between pulses, and a selector on VN
 blanking      56 um MIM charged at 10 nA, held discharged while the pulse is
               high, read by ``reader``
 gate_driver   0.3 us turn-on delay, 40/0.5 um pull-up from VDD driven in the
@@ -205,6 +206,8 @@ step hold         1 us        sections 3.4 and 3.5
 klu                           the same solution in 13 % less time
 method            gear
 reltol            1e-3
+srcsteps          0           source stepping leaves a gmin shunt on every
+                              node for the whole run (section 5)
 ================  ==========  ===============================================
 
 3.1 Latches that changed state with no input
@@ -664,10 +667,10 @@ VN's lags lie within 7 us of the tool's at tt and the cold corners and up
 to 20 us later at the hot ones. VP's agree at tt and ff_hot, but at the
 cold corners they come 13 us to 46 us earlier than the tool's, most at
 ff_cold and Voc = 2 V. The tool takes VP's junctions as the bridge diode
-and the lower clamp diode through the inductor; what else draws on VP or
-LX at the cold corners was not traced (section 9). Each window repeats the
-lag of the same direction to within 1 us, so the lags are periodic and not
-a settling of the preset.
+and the lower clamp diode through the inductor. An nfet of zero_current
+on LX also conducted, most at the cold corners, and has since been changed
+(section 4.3). Each window repeats the lag of the same direction to within
+1 us, so the lags are periodic and not a settling of the preset.
 
 The flips fell from 0.828 to 0.708 with VN rising and from 0.637 to 0.612
 with VN falling at tt, Voc = 3 V. The first comparators flipped 0.5 ms
@@ -686,6 +689,71 @@ that the flip comes near that moment. The charge left is small: the
 measured lags cost at most 0.26 % of the power on the ideal-gate bench
 (lectern-flip sizing of the biasflip cells, section 8).
 
+4.3 LX nfet of zero_current
+---------------------------
+
+The early VP lags of section 4.2 came from MNR of ``zero_current``, the
+diode-connected nfet of the LX side, with its source on LX and its body on
+VSS. Between pulses MGZ held its gate and drain (GZ) on VSS. While VP
+conducts, LX follows it through the inductor, 0.44 V to 0.62 V below ground
+at the trip, and MNR conducted from VSS into LX with that voltage as its
+gate drive. The current joined the bridge and clamp diodes on VP, so the
+bridge diode fell through the replica's trip while the terminal still
+carried more than the tool's trip current. It is largest at the cold corners, where the
+diodes need a higher forward voltage for the same current. The VN nfet (MNI)
+had the same drive, but its drain is open between pulses. A DC sweep of the
+block with VP and LX held below ground put all of the extra LX current in
+MNR.
+
+The currents at the bridge diode's trip on the flip bench at Voc = 2 V
+(two periods, netlist of commit 17e5398) are listed below, with the trip's
+time from the bench's end of conduction beside the tool's.
+
+==========  ========  =======  ================  ===============
+Corner      V(VP)     MNR      VP terminal,      Trip time,
+            (V)       (uA)     DC trip (uA)      bench, tool (us)
+==========  ========  =======  ================  ===============
+tt          -0.539    0.94     13.52, 12.55      -40.7, -32.3
+tt_cold     -0.620    2.62     12.69, 10.05      -38.7, -1.2
+ss_cold     -0.619    1.72     11.39, 9.65       -19.3, +2.4
+ff_cold     -0.621    3.83     14.09, 10.25      -58.7, -4.8
+ff_hot      -0.440    0.72     17.20, 16.45      -82.7, -81.0
+==========  ========  =======  ================  ===============
+
+MGZ now holds GZ on VLOW, which body_select keeps at the lower of LX and
+VN, so neither nfet of the pair has gate drive between pulses. MGZ sits in
+a p-well on VLOW, as the pull-down of gate_driver does. The current drawn
+on LX beside the clamp at the trip fell to 0.08 uA to 0.23 uA at tt and
+the cold corners and to 0.62 uA at ff_hot. The pulse counts did not change,
+and the flips, the widest pulse, the inductor current at switch-off, the
+gate droop and the control current moved by under 0.4 %. The lag of each
+side on two periods is set beside the tool's below, before and after the
+change.
+
+==========  ===  =====================  =====================
+Corner      Voc  VP, before, after,     VN, before, after,
+                 tool (us)              tool (us)
+==========  ===  =====================  =====================
+tt          3    +39.3, +46.3, +41.4    +40.6, +41.8, +37.5
+tt          2    +8.1, +18.0, +9.1      +9.7, +11.5, +3.5
+tt_cold     3    +40.6, +65.7, +63.7    +61.4, +62.7, +60.4
+tt_cold     2    +12.4, +47.8, +42.8    +40.8, +42.5, +38.3
+ss_cold     3    +54.2, +71.0, +66.9    +66.6, +67.7, +63.7
+ss_cold     2    +31.2, +54.6, +47.1    +46.4, +48.5, +42.6
+ff_cold     3    +26.4, +62.6, +60.5    +58.8, +60.0, +57.2
+ff_cold     2    -7.5, +43.7, +38.5     +37.6, +39.5, +33.9
+ff_hot      3    +9.3, +10.2, +6.6      +4.6, +3.4, +1.7
+ff_hot      2    -37.1, -35.7, -43.0    -43.6, -45.3, -50.1
+==========  ===  =====================  =====================
+
+After the change both sides trip between 2.1 us ahead of and 3.4 us after
+the tool's time, and both lags lie 1.7 us to 8.9 us after the tool's. The
+rest is the comparator's response from the trip to the gate at 0.85 VDD,
+which the bench reads 1.1 us to 7.7 us longer than the tool's scaled
+response, most at Voc = 2 V. The largest lag is now 71.0 us (ss_cold, Voc =
+3 V), inside flip_lag. The full form and the samples have not been run
+again on the change.
+
 5. Mismatch samples
 ===================
 
@@ -701,12 +769,35 @@ In the full form of section 4.2 all 40 samples gave one pulse in every
 window at tt and Voc = 3 V. Every lag was late, from +3.8 us (sample 14)
 to +66.2 us (sample 12), so flip_lag_mc holds with 34 us to spare. The
 control current was 0.2135 uA (sample 13) to 0.2430 uA (sample 18), except
-sample 32, which drew 0.5153 uA (section 9). The flip with VN rising was
+sample 32, which drew 0.5153 uA (see below). The flip with VN rising was
 0.706 to 0.711, and with VN falling 0.440 (sample 19) to 0.731 (sample 2);
 the falling flips below 0.55 are the widest pulses of the run, up to
 21.8 us, with up to 17.0 mA left in the inductor at switch-off, the flips
 of design review R1. The VRECT current before the latch was 8.6 uA to
 13.2 uA.
+
+The extra current of sample 32 came from the simulator, not from the
+block. Its operating point failed both gmin stepping methods and went
+through source stepping, after which ngspice 45 keeps gmin (1e-10 S) from
+every node to ground for the rest of the run. Every node at VDD then
+draws about 0.33 nA. Most of these nodes are internal to the pfets (the
+body network and the series resistances), so the current reaches them
+through no channel and no saved device current shows it. The effect is
+listed below for the flip bench at tt and Voc = 3 V, two periods.
+
+==============================  ============  ======  ========  ===========
+Run                             Source        Pulses  Control   Flip lag
+                                stepping              (uA)      (us)
+==============================  ============  ======  ========  ===========
+sample 32                       failed        1, 1    0.5152    31.10
+sample 32, ``srcsteps=0``       skipped       1, 1    0.2357    25.22
+sample 31                       not needed    1, 1    0.2297    32.51
+sample 31, forced               failed        1, 1    0.5098    44.35
+==============================  ============  ======  ========  ===========
+
+The flip bench therefore sets ``srcsteps=0``, so an operating point that
+gmin stepping cannot reach goes straight to the transient op. A run is
+affected only where its log shows "Starting source stepping".
 
 The trip's spread over the samples set the sizes of the sensing pair and
 its current sources. On the first drawing (1/8 um pair, one 2/8 um unit
@@ -913,17 +1004,9 @@ no event of theirs was seen, but no step bound was measured for them as for
 the latches. The control cells have no layout yet, so the replica's
 subcircuit parameters and the sensing well, whose deep n-well on the
 terminal the schematic does not draw as a junction, have not been through
-LVS or extraction.
+LVS or extraction. MGZ of zero_current will need its own p-well on VLOW.
 
-Three findings of this bench are not traced. VP's lags at the cold corners
-come 13 us to 46 us earlier than the tool's while VN's agree (section
-4.2). Sample 32 draws 0.5153 uA against 0.2135 uA to 0.2430 uA for the
-others (section 5), within the row but not explained. Its supply sits at
-0.46 uA between flips from the first period on, against 0.17 uA on sample
-31, while a DC operating point of the block on the same seed, with the
-terminals held at their voltages of 4.0 ms, draws 178 nA against 174 nA.
-Every saved device current of the two samples at 4.0 ms of a transient
-with all currents saved differs by less than 5 nA, except the source and the bridge and
-clamp diodes, which are not on VDD, so the extra current was not located.
-The tool's comparator response carries a scale fitted on the tail bench, not a model
-of the output node's swing to the reader's threshold (section 8.2).
+The tool's comparator response carries a scale fitted on the tail bench,
+not a model of the output node's swing to the reader's threshold (section
+8.2), and on the flip bench it falls short of the bench's by up to 7.7 us
+(section 4.3).

@@ -457,7 +457,91 @@ flip at the end of conduction.
        one crossing (``tests/test_rows.py``). The full form met both
        pulse rows at every corner and seed with these windows.
 
-6. Open points
+6. Cases of the replica-comparator review
+=========================================
+
+The review of the replica comparators and the next steps (Design review of
+the bias-flip plan, section 7) found the cases below. K2, K3 and K4 belong
+to the end of the pulse and the LX ring, which step 3 closes before
+``gate_driver`` is laid out, and K5 and K6 to the layout of the whole block
+in step 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The fault run of no_blanking counted only the window of the first
+       flip. Without blanking the fire signal never drops, so the block
+       flips once and stops, and the patched copy met flip_pulses_most.
+     - a specification fault survives by the bench
+     - The patched copy is judged on both pulse rows over a run that counts
+       at least two windows after the first flip.
+     - FAULT_K1
+   * - K2
+     - Flips with VN falling ran 3.8 us past the reversal of the inductor
+       current and gave back a quarter of the flip, and flips with VN
+       rising reached only 0.714 because the switch chokes once VN passes
+       about 2.3 V.
+     - costs about 15 % of the power, misses the flip_efficiency stretch
+       row
+     - ``zero_current`` is mended first, with the own row
+       switch_off_current on the reversed current at the gate's fall, and
+       the overdrive is raised for both directions.
+     - step 3, the end of the pulse and the gate drive. The flip bench
+       already prints both flips and the current at switch-off (0.709 and
+       0.612, 13.2 mA at tt, Voc = 3 V, Flip control of the biasflip
+       rectifier, section 4.2); the row switch_off_current and the drives
+       are not built.
+   * - K3
+     - A bound of 0.5 mA on the current at the gate's fall leaves 0.12 us
+       for the comparator, the gate and the deglitch, and an early end in
+       the rising direction costs little.
+     - an own row that cannot pass
+     - The row bounds only the reversed current, at 1 mA, and an early end
+       is judged by flip_efficiency.
+     - step 3, with the own row switch_off_current (reverse_off_ma of the
+       flip bench, at most 1 mA). Not built.
+   * - K4
+     - Every opening leaves LX about gamma times the Cp voltage from VP, so
+       LX rings at about 5 MHz for some 30 us, and 59 % of a flip run's
+       time points lie in the 300 us after the pulse ends.
+     - with the power and restart benches, CI would end near 54 to 63
+       minutes on two cores
+     - An RC between LX and VP damps the ring before the power bench joins
+       CI, and the cost per millisecond on two cores is measured again with
+       each bench that joins.
+     - step 3, ahead of the power bench. Not built; the two-core CI time of
+       the present benches is recorded in the README, section 3.
+   * - K5
+     - An injection bench driven by k times the source current is quiet at
+       the flips and loud where nothing conducts, and the injector list
+       left out the ``zero_current`` wells on VN and LX and the deep n-well
+       of the upper clamp.
+     - the row would judge the ramp and the source phase, not the layout
+     - The bench draws k times the injectors' own currents, read through
+       replica diodes, and every well on a terminal is an injector.
+     - step 4, the top cell with its guard rings and the injection bench
+       (own row injection_margin). Not built.
+   * - K6
+     - Once CI runs on the extracted netlist, the schematic patches of
+       no_blanking and mirror x 4 would extract the unchanged layout and
+       read the clean figures.
+     - two faults survive by construction
+     - The faults that patch a schematic run on the schematic netlist at
+       tt, and only the layout faults run on the extracted block.
+     - the entries ``no_blanking`` and ``mirror_times_four`` name
+       ``build/netlist/biasflip.spice``, the schematic netlist, in their
+       command, and ``no_switch_guard_ring`` and ``upper_wells_on_vrect``
+       patch the layout. The move of the CI form to the extracted netlist
+       in step 4 keeps the schematic faults there.
+
+7. Open points
 ==============
 
 The power stage with ``lx_clamp`` does not simulate through flips in

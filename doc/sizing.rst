@@ -260,7 +260,10 @@ all at Voc = 2 V, where the bridge current falls more slowly.
 The flip bench of the full form gave lags within 7 us of these on VN at tt
 and the cold corners, up to 20 us later at the hot corners, and on VP at
 the cold corners 13 us to 46 us earlier (Flip control of the biasflip
-rectifier, section 4.2).
+rectifier, section 4.2). The VP difference came from an nfet of
+zero_current conducting on LX, which the junctions of the tool leave out.
+With that nfet held off, both sides lag the tool by 1.7 us to 8.9 us over
+two periods (same document, section 4.3).
 
 8. Cost of the lag
 ==================

@@ -210,14 +210,29 @@ def end_voltage(vrect_v, drop, voc_v=3.0, time_s=0.0):
     return float(solution.y[0, -1])
 
 
+def _conduction(vrect_v, law, voc_v):
+    """Cp from three eighths of a period before the zero crossing to a quarter period past it, and its peak."""
+    quarter = math.pi / (2 * OMEGA)
+    solution, diode = _sag(vrect_v, law, voc_v, -3 * quarter / 2, quarter)
+    return solution, diode, float(np.max(solution.y[0]))
+
+
 def peak_voltage(vrect_v, drop, voc_v=3.0):
-    """Largest Cp voltage of a half cycle, where the diodes carry the source current less the Rp current."""
+    """Largest Cp voltage of a half cycle, from the integrated sag of Cp.
+
+    The flip bench places the end of conduction from the largest swing of
+    the terminals, so the power model and the lag of a comparator both take
+    their peak from this one integration. A fixed drop, as in a hand
+    calculation, gives VRECT plus two drops.
+    """
     vrect_v = _number(vrect_v, "VRECT")
-    peak = source.source_current_amplitude(voc_v)
-    voltage = vrect_v + 2 * _number(drop(peak), "bridge drop")
-    for _ in range(3):
-        voltage = vrect_v + 2 * _number(drop(peak - voltage / source.RP_OHM), "bridge drop")
-    return voltage
+    voc_v = _number(voc_v, "Voc")
+    if vrect_v < 0 or voc_v <= 0:
+        raise PowerError(f"VRECT must not be negative and Voc must be positive, got {vrect_v} and {voc_v}")
+    law = _law(drop)
+    if len(law[1]) == 1:
+        return vrect_v + 2 * float(law[1][0])
+    return _conduction(vrect_v, law, voc_v)[2]
 
 
 def peak_conduction_end_s(vrect_v, drop, voc_v=3.0):
@@ -246,8 +261,7 @@ def trip_lag_s(vrect_v, drop, trip_a, voc_v=3.0):
     if not law[0][0] < trip_a:
         raise PowerError(f"trip current {trip_a:.3g} A lies below the diode law, which starts at {law[0][0]:g} A")
 
-    quarter = math.pi / (2 * OMEGA)
-    solution, diode = _sag(vrect_v, law, voc_v, -3 * quarter / 2, quarter)
+    solution, diode, clamp = _conduction(vrect_v, law, voc_v)
     times = solution.t
     currents = np.array([diode(value) for value in solution.y[0]])
     top = int(np.argmax(currents))
@@ -262,7 +276,6 @@ def trip_lag_s(vrect_v, drop, trip_a, voc_v=3.0):
     index = top + int(below[0])
     trip = scipy.optimize.brentq(lambda time: diode(solution.sol(time)[0]) - trip_a,
                                  times[index - 1], times[index], xtol=1e-10)
-    clamp = float(np.max(solution.y[0]))
     end = -conduction_end_s(vrect_v, (clamp - vrect_v) / 2, voc_v)
     return trip - end
 

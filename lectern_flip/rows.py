@@ -67,12 +67,17 @@ class Form:
 
 # one list of runs in two forms: CI runs the short one, a release the full one
 # A fault entry runs one period and counts its second half cycle, which
-# holds the first flip after the preset (architecture section 9.4).
+# holds the first flip after the preset (architecture section 9.4). A block
+# without blanking flips once and then stops, which only a later window
+# shows, so the windows form counts the first flip's window and the two
+# after it.
 FORMS = {
-    "ci":    Form("ci", ("tt", "ss_cold", "ff_hot"), 8, 2),
-    "full":  Form("full", (), 40, 3),
-    "fault": Form("fault", (TYPICAL,), 0, 1, 0.5),
+    "ci":      Form("ci", ("tt", "ss_cold", "ff_hot"), 8, 2),
+    "full":    Form("full", (), 40, 3),
+    "fault":   Form("fault", (TYPICAL,), 0, 1, 0.5),
+    "windows": Form("windows", (TYPICAL,), 0, 2, 0.5),
 }
+FAULT_FORMS = ("fault", "windows")
 
 
 @dataclasses.dataclass
@@ -307,24 +312,38 @@ def status(verdicts, listed, failures):
     return 0
 
 
-def fault_main(name, netlist):
-    """One row at the run of its fault entry; signoff runs this on a clean and a patched copy."""
+def fault_main(names, netlist, form=FORMS["fault"]):
+    """Rows of one bench judged on one run of a fault entry; signoff runs this on a clean and a patched copy."""
     named = {row.name: row for row in read_rows()}
-    if name not in named:
-        print(f"rows: no row {name} on a built bench; known are {', '.join(sorted(named))}", file=sys.stderr)
+    wanted = names.split(",")
+    unknown = [name for name in wanted if name not in named]
+    if unknown:
+        print(f"rows: no row {', '.join(unknown)} on a built bench; known are {', '.join(sorted(named))}",
+              file=sys.stderr)
         return 2
-    row = named[name]
-    job = fault_job(row)
-    [(job, figures, error)] = run_tasks([(job, netlist, RUNS / "fault" / name)], workers=1)
-    verdict = judge(row, [(job, figures)])
-    code = fault_status(verdict)
-    limit = f"{'>=' if row.sense == 'min' else '<='} {row.limit:g}"
-    if code == 2:
-        print(f"rows: {row.name} did not run at {label(job)}: {error or 'no figure ' + row.figure}", file=sys.stderr)
-    else:
-        print(f"{row.name} {'met' if code == 0 else 'missed'}: {verdict.worst:.4g} at {label(job)}, limit {limit}, "
-              f"netlist {netlist}")
-    return code
+    if len(set(wanted)) != len(wanted):
+        print(f"rows: {names} names a row twice", file=sys.stderr)
+        return 2
+    chosen = [named[name] for name in wanted]
+    jobs = {fault_job(row, form) for row in chosen}
+    if len(jobs) != 1:
+        print(f"rows: {names} need {len(jobs)} runs; a fault entry judges rows of one run", file=sys.stderr)
+        return 2
+    [job] = jobs
+    [(job, figures, error)] = run_tasks([(job, netlist, RUNS / "fault" / "_".join(wanted))], workers=1)
+    codes = []
+    for row in chosen:
+        verdict = judge(row, [(job, figures)])
+        code = fault_status(verdict)
+        limit = f"{'>=' if row.sense == 'min' else '<='} {row.limit:g}"
+        if code == 2:
+            print(f"rows: {row.name} did not run at {label(job)}: {error or 'no figure ' + row.figure}",
+                  file=sys.stderr)
+        else:
+            print(f"{row.name} {'met' if code == 0 else 'missed'}: {verdict.worst:.4g} at {label(job)}, "
+                  f"limit {limit}, netlist {netlist}")
+        codes.append(code)
+    return max(codes)
 
 
 def main(argv=None):
@@ -332,14 +351,16 @@ def main(argv=None):
                                      description="Judge the transient rows on the stand-in.")
     parser.add_argument("--full", action="store_true",
                         help="the full form: every corner, 40 samples, long benches")
-    parser.add_argument("--fault", metavar="ROW", help="judge one row at the run of its fault entry")
+    parser.add_argument("--fault", metavar="ROW[,ROW]", help="judge rows on the one run of a fault entry")
+    parser.add_argument("--fault-form", default="fault", choices=FAULT_FORMS,
+                        help="the run of the fault entry")
     parser.add_argument("--netlist", default=NETLIST)
     parser.add_argument("--workers", type=int)
     arguments = parser.parse_args(argv)
     form = FORMS["full" if arguments.full else "ci"]
     try:
         if arguments.fault:
-            return fault_main(arguments.fault, arguments.netlist)
+            return fault_main(arguments.fault, arguments.netlist, FORMS[arguments.fault_form])
         rows = read_rows()
         corners = list(standin.corners())
         listed = listed_misses()

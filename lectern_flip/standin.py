@@ -35,6 +35,14 @@ FAILURE = re.compile(
     re.I,
 )
 
+# After source stepping, even a failed one, ngspice 45 keeps gmin as a
+# shunt from every node to ground for the rest of the run. With gmin at
+# 1e-10 S that drew 0.28 uA from VDD on the flip bench of one mismatch
+# sample, through nodes that no saved device current shows, so such a run
+# is refused and the decks set srcsteps=0.
+STEPPING = re.compile(r"Starting source stepping", re.I)
+STEPPED  = "source stepping ran, which leaves gmin as a shunt on every node; set srcsteps=0 in the deck"
+
 SPICEINIT = """\
 set num_threads=1
 set ngbehavior=hsa
@@ -309,7 +317,8 @@ def write_deck(deck, netlists, name, settings, folder, models="ngspice", sidewal
 # ---------------------------------------------------------------------------
 
 def failures(log):
-    return [line.strip() for line in log.split("\n") if FAILURE.search(line) and not FIGURE.match(line)]
+    found = [STEPPED] if STEPPING.search(log) else []
+    return found + [line.strip() for line in log.split("\n") if FAILURE.search(line) and not FIGURE.match(line)]
 
 
 def figures(log):

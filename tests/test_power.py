@@ -227,6 +227,43 @@ def test_fixed_drop_has_no_trip():
         power.trip_lag_s(3.3, lambda current: 0.6, 2e-6)
 
 
+# Peak of Cp
+# At the peak Cp stands still, so the diodes carry the source current less
+# the Rp current; near the source peak that is the quasi-static fixed point
+# below, within a few tens of microvolts.
+def _quasi_static_peak(vrect, voc):
+    peak = source.source_current_amplitude(voc)
+    voltage = vrect + 2 * _exponential(peak)
+    for _ in range(5):
+        voltage = vrect + 2 * _exponential(peak - voltage / source.RP_OHM)
+    return voltage
+
+
+@pytest.mark.parametrize("vrect, voc", [(3.3, 3.0), (1.0, 2.0)])
+def test_peak_voltage_matches_quasi_static_hand(vrect, voc):
+    assert power.peak_voltage(vrect, _exponential, voc) == pytest.approx(_quasi_static_peak(vrect, voc), abs=1e-4)
+
+
+def test_power_and_lag_share_the_peak():
+    # trip_lag_s counts from the end of conduction that peak_conduction_end_s
+    # places, so the trip's time from the zero crossing is their difference
+    trips = [power.trip_lag_s(3.3, _exponential, trip, 2.0) - power.peak_conduction_end_s(3.3, _exponential, 2.0)
+             for trip in (10e-6, 2.2e-6)]
+    assert _simple_lag(10e-6, voc=2.0) - power.peak_conduction_end_s(3.3, _exponential, 2.0) == \
+        pytest.approx(trips[0], abs=2e-6)
+    assert trips[0] < trips[1]
+
+
+def test_fixed_drop_peak_is_the_clamp():
+    assert power.peak_voltage(3.3, lambda current: 0.55, 3.0) == pytest.approx(4.4)
+
+
+@pytest.mark.parametrize("vrect, voc", [(float("nan"), 3.0), (-0.1, 3.0), (3.3, 0.0), ("3.3", 3.0)])
+def test_garbled_peak_input_fails(vrect, voc):
+    with pytest.raises(power.PowerError):
+        power.peak_voltage(vrect, _exponential, voc)
+
+
 # ---------------------------------------------------------------------------
 # Flip model
 # ---------------------------------------------------------------------------

@@ -479,6 +479,57 @@ def test_fault_command_says_met_on_the_stub(tmp_path, monkeypatch, capsys):
     assert "lx_swing_high met: " in capsys.readouterr().out
 
 
+# The windows form counts the windows of 2.5, 5 and 7.5 ms on one run. A
+# block that flips once and stops reads no pulse in the later two, so the
+# least row misses by one pulse while the most row holds.
+@pytest.mark.sim
+@pytest.mark.parametrize("stub, code, lines", [
+    ("flip_stub_once.spice", 1, ["flip_pulses_least missed: 0 at tt Voc 3 V, 2 periods counted from period 0.5",
+                                 "flip_pulses_most met: 1 at"]),
+    ("flip_stub_vrect.spice", 0, ["flip_pulses_least met: 1 at tt Voc 3 V, 2 periods counted from period 0.5",
+                                  "flip_pulses_most met: 1 at"]),
+    ("flip_stub.spice", 1, ["flip_pulses_least missed: 0 at", "flip_pulses_most missed: 2 at"]),
+])
+def test_windows_fault_judges_both_pulse_rows(tmp_path, monkeypatch, capsys, stub, code, lines):
+    monkeypatch.setattr(rows, "RUNS", tmp_path)
+    arguments = ["--fault", "flip_pulses_least,flip_pulses_most", "--fault-form", "windows",
+                 "--netlist", str(CASES / stub)]
+    assert rows.main(arguments) == code
+    out = capsys.readouterr().out
+    for line in lines:
+        assert line in out
+
+
+def test_windows_form_counts_two_windows_after_the_first_flip(tmp_path):
+    job = rows.fault_job(_row(), rows.FORMS["windows"])
+    assert job == rows.Job("flip", "tt", 3.0, 0, 2, 0.5)
+    text = rows.deck_for(job, tmp_path).read_text()
+    assert re.search(r"(?m)^\.param periods = 2$", text) and re.search(r"(?m)^\.param settle = 0\.5$", text)
+
+
+@pytest.mark.parametrize("names, words", [
+    ("flip_pulses_least,nokit", "no row nokit"),
+    ("flip_pulses_most,flip_pulses_most", "names a row twice"),
+    ("flip_pulses_least,", "no row  on a built bench"),
+])
+def test_garbled_fault_row_list_fails(capsys, names, words):
+    assert rows.main(["--fault", names, "--fault-form", "windows"]) == 2
+    assert words in capsys.readouterr().err
+
+
+def test_unknown_fault_form_fails():
+    with pytest.raises(SystemExit):
+        rows.main(["--fault", "flip_pulses_most", "--fault-form", "nokit"])
+
+
+def test_blanking_fault_judges_both_pulse_rows_on_the_windows_form():
+    entries = {entry["name"]: entry for entry in tomllib.loads(CONFIG.read_text())["fault"]}
+    command = entries["no_blanking"]["command"].split()
+    assert command[command.index("--fault") + 1] == "flip_pulses_least,flip_pulses_most"
+    assert command[command.index("--fault-form") + 1] == "windows"
+    assert entries["no_blanking"]["says"] == "flip_pulses_least missed"
+
+
 def test_fault_patches_are_marked():
     for patch in (ROOT / "tests" / "faults").glob("*.patch"):
         assert patch.read_text().startswith("Deliberate test bug"), patch.name

@@ -34,6 +34,26 @@ def test_timestep_stall_is_a_failure():
     assert standin.failures(log)
 
 
+def test_source_stepping_in_the_log_is_a_failure():
+    assert standin.STEPPED in standin.failures("Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert not standin.failures("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+# The divider reads 1.65 V by hand; the gmin shunt that source stepping
+# leaves would hold it at 1.571 V.
+@pytest.mark.sim
+def test_run_through_source_stepping_fails(tmp_path):
+    with pytest.raises(standin.StandinError, match="source stepping"):
+        standin.simulate(CASES / "source_stepping.sp", CELLS, "tt", runs=tmp_path)
+
+
+@pytest.mark.sim
+def test_run_without_source_stepping_has_no_shunt(tmp_path):
+    deck = tmp_path / "source_stepping.sp"
+    deck.write_text((CASES / "source_stepping.sp").read_text().replace("gminsteps=0", "gminsteps=0 srcsteps=0"))
+    assert standin.simulate(deck, CELLS, "tt", runs=tmp_path).figures["divided_v"] == pytest.approx(1.65, abs=1e-3)
+
+
 # ---------------------------------------------------------------------------
 # Refusals before a run
 # ---------------------------------------------------------------------------

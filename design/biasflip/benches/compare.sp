@@ -61,7 +61,7 @@ egate  g     vlow  vol='(vdd - v(vlow)) * (v(rise) + v(fall))'
 * The stand-in folds the pw2nd sidewalls into their areas (kit trap P2 in
 * the design review table). Without lx_clamp LX rings on the inductor after
 * each pulse and the run stops at 3.3 V.
-.options gmin=1e-10 reltol=1e-3 method=gear
+.options gmin=1e-10 reltol=1e-3 method=gear srcsteps=0
 
 .tran 0.2u 20m 0 0.5u
 

@@ -58,8 +58,11 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * The latches of flip_pulse move at most 0.35 V in a step of 1 us
 * (sr_hold), and every hold from 50 ns to 2 us gave the figures of a 10 ns
 * hold within 0.5 % at tt (Flip control of the biasflip rectifier,
-* section 3.6). KLU solves the same matrix faster.
-.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu
+* section 3.6). KLU solves the same matrix faster. Source stepping is left
+* out, because after it ngspice 45 keeps gmin as a shunt on every node for
+* the whole run, 0.28 uA of control current on one sample (Flip control
+* of the biasflip rectifier, section 5).
+.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0
 
 .csparam stop  = {periods/freq}
 .csparam first = {settle/freq}

@@ -55,7 +55,7 @@ egate  g     vlow vol='(vdd - v(vlow)) * v(pulse)'
 * One flip
 * ---------------------------------------------------------------------------
 
-.options gmin=1e-10 reltol=1e-3 method=gear
+.options gmin=1e-10 reltol=1e-3 method=gear srcsteps=0
 
 .tran 0.05u 50u 0 0.05u uic
 

@@ -55,7 +55,7 @@ xswitch lx vn g vlow vrect 0 power_switch
 * With the default gmin of 1e-12 S the floating common-source node of the
 * switch stops the run with "Timestep too small" before the first flip.
 * 1e-10 S leaks under 0.1 uA across all junctions, against tens of uA here.
-.options gmin=1e-10 reltol=1e-3
+.options gmin=1e-10 reltol=1e-3 srcsteps=0
 
 .tran 0.5u 10m 0 0.5u
 

@@ -52,6 +52,7 @@ C {lab_pin.sym} 900 340 0 0 {name=lxzero0 sig_type=std_logic lab=VN}
 C {lab_pin.sym} 900 360 0 0 {name=lxzero1 sig_type=std_logic lab=LX}
 C {lab_pin.sym} 900 380 0 0 {name=lxzero2 sig_type=std_logic lab=P}
 C {lab_pin.sym} 900 400 0 0 {name=lxzero3 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 900 420 0 0 {name=lxzero4 sig_type=std_logic lab=VLOW}
 C {lab_pin.sym} 900 440 0 0 {name=lxzero5 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 900 460 0 0 {name=lxzero6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 480 0 0 {name=lxzero7 sig_type=std_logic lab=VSS}

@@ -488,8 +488,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1520 610 0 1 {name=lMGZd sig_type=std_logic lab=GZ}
 C {lab_pin.sym} 1480 640 0 0 {name=lMGZg sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1520 670 0 1 {name=lMGZs sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 640 0 1 {name=lMGZb sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 670 0 1 {name=lMGZs sig_type=std_logic lab=VLOW}
+C {lab_pin.sym} 1520 640 0 1 {name=lMGZb sig_type=std_logic lab=VLOW}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 640 0 0 {name=MPE
 L=0.5
 W=4
@@ -545,6 +545,7 @@ C {iopin.sym} 0 -200 0 0 {name=pVN lab=VN}
 C {iopin.sym} 0 -160 0 0 {name=pLX lab=LX}
 C {iopin.sym} 0 -120 0 0 {name=pP lab=P}
 C {iopin.sym} 0 -80 0 0 {name=pPB lab=PB}
+C {iopin.sym} 0 -40 0 0 {name=pVLOW lab=VLOW}
 C {iopin.sym} 0 0 0 0 {name=pZ lab=Z}
 C {iopin.sym} 0 40 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} 0 80 0 0 {name=pVSS lab=VSS}

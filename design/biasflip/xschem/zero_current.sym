@@ -23,6 +23,9 @@ T {P} -55 34 0 0 0.2 0.2 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=PB dir=inout}
 L 7 -80 60 -60 60 {}
 T {PB} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=VLOW dir=inout}
+L 7 -80 80 -60 80 {}
+T {VLOW} -55 74 0 0 0.2 0.2 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=Z dir=inout}
 L 7 -80 100 -60 100 {}
 T {Z} -55 94 0 0 0.2 0.2 {}
