@@ -228,7 +228,12 @@ tool divides the replica drop by the slope factor, which trips far lower
 The lag of a side at a corner and amplitude is the sum of two terms. The
 first is ``power.trip_lag_s``, the time from the ideal end of conduction,
 placed from the peak Cp voltage as on the flip bench, to where the bridge
-current of the charge balance falls through the trip. The second is the
+current of the charge balance falls through the trip. The peak Cp voltage
+comes from one integration of Cp through the peak and the end of
+conduction (``power.peak_voltage``), which the power model of section 8
+takes as well. The quasi-static estimate that the power model used before
+lay within 0.03 mV of it at 1 V to 3.3 V and both amplitudes, under 0.01 us
+of the end of conduction, so no lag moved. The second is the
 response of the comparator's output node, sqrt(2 n Vt Q / (I r)), with r
 the fall rate of the bridge drop at the trip, scaled by 1.68. The scale is
 the mean ratio of the tail bench to the unscaled model, 1.58 to 1.81 over

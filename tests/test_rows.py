@@ -317,6 +317,25 @@ def test_flip_lag_against_the_hand_value(tmp_path, periods, settle, pulses):
     assert figures["flip_lag_late_us"] == pytest.approx(max(lags), abs=0.2)
 
 
+# Each side keeps its signed lag of greatest magnitude. The side is the
+# terminal below the other before the flip: VN where VP - VN is positive.
+# On flip_stub VN's larger lag comes first (5.5 ms against 10.5 ms) and so
+# does VP's (6.0 ms against 13.0 ms); on flip_stub_lag both pulses are VN's
+# and the larger comes second, with no VP pulse to print.
+@pytest.mark.sim
+def test_flip_lag_of_each_side(tmp_path):
+    for name in ("both", "one"):
+        (tmp_path / name).mkdir()
+    figures = _bench(tmp_path / "both", "flip_stub.spice", 3, 1.0)
+    assert figures["flip_lag_vn_us"] == pytest.approx(_lag_us(5.5e-3, 5e-3, 2.0), abs=0.2)
+    assert figures["flip_lag_vp_us"] == pytest.approx(_lag_us(6.0e-3, 5e-3, 2.0), abs=0.2)
+    assert abs(figures["flip_lag_vn_us"] - _lag_us(10.5e-3, 10e-3, 1.2)) > 5
+
+    figures = _bench(tmp_path / "one", "flip_stub_lag.spice", 2, 0.5)
+    assert figures["flip_lag_vn_us"] == pytest.approx(_lag_us(6.5e-3, 7.5e-3, 3.0), abs=0.2)
+    assert "flip_lag_vp_us" not in figures
+
+
 # The fault form counts the pulse at 3 ms alone, with -4 uA into VRECT, and
 # the short form the two at +6 uA and -2 uA. Every other time has +20 uA.
 @pytest.mark.sim

@@ -120,6 +120,10 @@ let narrowest = 1
 let lag = 0
 let lag_early = 1
 let lag_late = -1
+let lag_vn = 0
+let lag_vp = 0
+let measured_vn = 0
+let measured_vp = 0
 let delivered = -1e9
 while crossing le last + half / 4
   let opening = crossing - half / 2
@@ -174,6 +178,22 @@ while crossing le last + half / 4
       let lag_early = min(lag_early, on - conduction_end)
       let lag_late = max(lag_late, on - conduction_end)
 
+      * lag of each side
+      * VP above VN before the flip means VN conducted and its comparator
+      * fired, so the flip belongs to VN.
+      let signed = on - conduction_end
+      if before > 0
+        if abs(signed) > abs(lag_vn)
+          let lag_vn = signed
+        end
+        let measured_vn = measured_vn + 1
+      else
+        if abs(signed) > abs(lag_vp)
+          let lag_vp = signed
+        end
+        let measured_vp = measured_vp + 1
+      end
+
       * VRECT current as the gate starts to rise
       * The latch and the gate rise within a few ns of each other, and
       * the switching edge moves i(vrect) by tens of uA at the latch and
@@ -213,6 +233,14 @@ if measured > 0
   echo "flip_lag_late_us = $&late_us"
   let delivered_ua = delivered * 1e6
   echo "vrect_at_rise_ua = $&delivered_ua"
+end
+if measured_vn > 0
+  let vn_us = lag_vn * 1e6
+  echo "flip_lag_vn_us = $&vn_us"
+end
+if measured_vp > 0
+  let vp_us = lag_vp * 1e6
+  echo "flip_lag_vp_us = $&vp_us"
 end
 
 * supply, LX and the VLOW well
