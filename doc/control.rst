@@ -581,96 +581,100 @@ same runs as the locked rows and add none.
 -----------
 
 The CI form ran with ``make standin`` on the netlist and bench of commit
-17e5398, seven workers on the 8-core machine, in 627 s, and met every row
-of the bench, flip_lag and flip_lag_mc included. Pulses give the fewest and
-the most in any window, and the flip columns the least flip of each
-direction.
+c5e1ebd, seven workers on the 8-core machine, and met every row of the
+bench, flip_lag and flip_lag_mc included. Pulses give the fewest and the
+most in any window, and the flip columns the least flip of each direction.
+The lag of each side is the signed lag of greatest magnitude over the
+flips of that side, VN's where VN rises.
 
-==========  ===  ======  ========  =======  =======  ==============  ======  ===============
-Corner      Voc  Pulses  Control   Flip     Flip     LX              Droop   Lag
-                         current   VN       VN       min, max (V)    (mV)    (us)
+==========  ===  ======  ========  =======  =======  ==============  ======  ========  ========
+Corner      Voc  Pulses  Control   Flip     Flip     LX              Droop   Lag VP    Lag VN
+                         current   VN       VN       min, max (V)    (mV)    (us)      (us)
                          (uA)      rising   falling
-==========  ===  ======  ========  =======  =======  ==============  ======  ===============
-tt          3    1, 1    0.2292    0.709    0.612    -0.75, 4.17     69.8    +39.3, +40.6
-tt          2    1, 1    0.2248    0.709    0.612    -0.75, 4.17     69.6    +8.0, +9.7
-ss_cold     3    1, 1    0.1916    0.681    0.522    -0.82, 4.23     75.7    +54.2, +65.7
-ss_cold     2    1, 1    0.1880    0.682    0.521    -0.82, 4.23     75.7    +31.2, +47.5
-ff_hot      3    1, 1    0.3022    0.684    0.675    -0.66, 4.09     4.7     +4.7, +9.3
-ff_hot      2    1, 1    0.2971    0.683    0.675    -0.66, 4.09     4.7     -43.6, -37.1
-==========  ===  ======  ========  =======  =======  ==============  ======  ===============
+==========  ===  ======  ========  =======  =======  ==============  ======  ========  ========
+tt          3    1, 1    0.2285    0.710    0.612    -0.75, 4.17     69.8    +46.4     +41.8
+tt          2    1, 1    0.2248    0.710    0.612    -0.75, 4.17     69.8    +17.9     +11.4
+ss_cold     3    1, 1    0.1915    0.681    0.522    -0.82, 4.23     75.7    +71.0     +67.7
+ss_cold     2    1, 1    0.1878    0.682    0.523    -0.82, 4.23     75.7    +54.7     +49.1
+ff_hot      3    1, 1    0.3020    0.683    0.675    -0.66, 4.09     4.8     +10.2     +3.4
+ff_hot      2    1, 1    0.2971    0.683    0.675    -0.66, 4.09     4.8     -35.7     -45.3
+==========  ===  ======  ========  =======  =======  ==============  ======  ========  ========
 
-Seeds 1 to 8 at tt and Voc = 3 V gave one pulse in every window, 0.2160 uA
-to 0.2399 uA, lags of +7.3 us to +60.8 us (sample 8), a least flip of
-0.496 to 0.731 with VN falling and 0.708 to 0.711 with VN rising. Each
+Seeds 1 to 8 at tt and Voc = 3 V gave one pulse in every window, 0.2162 uA
+to 0.2398 uA, lags of +15.2 us to +62.0 us (sample 8), a least flip of
+0.497 to 0.731 with VN falling and 0.708 to 0.712 with VN rising. Each
 short run was set beside the long run of the same corner or seed in the
 full form of section 4.2. The counts were the same in all fourteen, and
 none of the control current, the flips, LX, the lag, the VRECT current,
-the widest pulse and the current at switch-off moved by more than 1.6 %
-(the lag of sample 6, 0.55 us); the largest lag moved by at most 0.97 us
-(ss_cold, Voc = 3 V).
+the widest pulse and the current at switch-off moved by more than 0.8 %
+(the falling flip of sample 7); the largest lag moved by at most 0.09 us.
 
 4.2 Full form
 -------------
 
-The full form ran on the netlist and bench of commit 17e5398 with
-``make standin-full`` on seven workers of the 8-core machine in 3289 s,
-with other runs sharing the cores. All 54 runs gave one pulse in every
-window and every row of the bench was met, flip_lag and flip_lag_mc
-included. The corners are listed below; the samples are in section 5.
-Lags are the least and the greatest signed lag over the four windows.
+The full form ran on the netlist and bench of commit 3f245b6 with
+``make standin-full`` on seven workers of the 8-core machine in about
+1290 s. All 54 runs gave one pulse in every window and every row of the
+bench was met, flip_lag and flip_lag_mc included. The fourteen corner runs
+were repeated on the bench of commit c5e1ebd, which also prints the lag of
+each side, and every figure came out the same. The corners are listed
+below; the samples are in section 5. Lags are the least and the greatest
+signed lag over the four windows.
 
 ==========  ===  ======  ========  =======  =======  ==============  ======  ===============  ========
 Corner      Voc  Pulses  Control   Flip     Flip     LX              Droop   Lag              VRECT at
                          current   VN       VN       min, max (V)    (mV)    (us)             rise
                          (uA)      rising   falling                                           (uA)
 ==========  ===  ======  ========  =======  =======  ==============  ======  ===============  ========
-tt          3    1, 1    0.2286    0.708    0.612    -0.75, 4.17     69.8    +39.2, +40.6     10.29
-tt          2    1, 1    0.2248    0.708    0.612    -0.75, 4.17     69.8    +8.0, +9.7       10.57
-tt_cold     3    1, 1    0.1994    0.692    0.530    -0.82, 4.23     77.8    +40.6, +61.5     9.30
-tt_cold     2    1, 1    0.1954    0.691    0.529    -0.82, 4.23     77.8    +12.3, +40.8     9.61
-tt_hot      3    1, 1    0.2687    0.669    0.666    -0.67, 4.09     5.5     +13.3, +18.8     13.62
-tt_hot      2    1, 1    0.2642    0.669    0.666    -0.67, 4.09     5.6     -31.8, -23.9     13.93
-ss_cold     3    1, 1    0.1915    0.681    0.522    -0.82, 4.23     75.7    +54.2, +66.6     8.18
-ss_cold     2    1, 1    0.1879    0.681    0.521    -0.82, 4.23     75.7    +31.2, +47.5     8.47
-ss_hot      3    1, 1    0.2553    0.643    0.655    -0.68, 4.09     6.3     +22.5, +28.4     12.83
-ss_hot      2    1, 1    0.2511    0.642    0.655    -0.68, 4.09     4.0     -19.2, -10.8     13.15
-ff_cold     3    1, 1    0.2106    0.702    0.553    -0.81, 4.23     80.7    +26.4, +58.7     10.60
-ff_cold     2    1, 1    0.2064    0.701    0.553    -0.81, 4.23     80.6    -7.6, +37.7      10.90
-ff_hot      3    1, 1    0.3021    0.684    0.675    -0.66, 4.09     4.7     +4.7, +9.3       14.38
-ff_hot      2    1, 1    0.2971    0.683    0.674    -0.66, 4.09     4.7     -43.6, -37.1     14.67
+tt          3    1, 1    0.2286    0.710    0.612    -0.75, 4.17     69.9    +41.8, +46.4     10.03
+tt          2    1, 1    0.2248    0.708    0.612    -0.75, 4.17     69.8    +11.4, +18.0     10.32
+tt_cold     3    1, 1    0.1992    0.692    0.525    -0.82, 4.23     78.0    +62.6, +65.6     7.42
+tt_cold     2    1, 1    0.1954    0.690    0.530    -0.82, 4.23     77.8    +42.2, +47.5     7.70
+tt_hot      3    1, 1    0.2685    0.669    0.667    -0.67, 4.09     5.5     +11.3, +18.5     13.78
+tt_hot      2    1, 1    0.2642    0.668    0.666    -0.67, 4.09     5.6     -34.6, -24.3     14.09
+ss_cold     3    1, 1    0.1915    0.681    0.522    -0.82, 4.23     75.7    +67.7, +71.0     7.07
+ss_cold     2    1, 1    0.1878    0.680    0.521    -0.82, 4.23     75.7    +49.0, +54.7     7.34
+ss_hot      3    1, 1    0.2551    0.650    0.655    -0.68, 4.09     6.3     +20.0, +27.3     13.03
+ss_hot      2    1, 1    0.2509    0.649    0.655    -0.68, 4.09     6.3     -22.6, -12.3     13.35
+ff_cold     3    1, 1    0.2101    0.702    0.555    -0.81, 4.23     80.5    +59.6, +62.7     7.63
+ff_cold     2    1, 1    0.2065    0.702    0.554    -0.81, 4.23     80.7    +39.4, +43.7     7.86
+ff_hot      3    1, 1    0.3019    0.683    0.675    -0.66, 4.09     4.8     +3.4, +10.2      14.46
+ff_hot      2    1, 1    0.2971    0.683    0.675    -0.66, 4.09     4.8     -45.3, -35.7     14.76
 ==========  ===  ======  ========  =======  =======  ==============  ======  ===============  ========
 
-Over all corners the control current is at most 0.3021 uA (ff_hot), LX
-spans -0.821 V to 4.232 V, the least VDD - VLOW is 0.140 V (ff_cold) and
-the largest lag is 66.6 us (ss_cold, Voc = 3 V), so flip_lag holds with
-33 us to spare. The cold corners flip late and the hot corners at Voc =
+Over all corners the control current is at most 0.3019 uA (ff_hot), LX
+spans -0.822 V to 4.232 V, the least VDD - VLOW is 0.140 V (ff_cold) and
+the largest lag is 71.0 us (ss_cold, Voc = 3 V), so flip_lag holds with
+29 us to spare. The cold corners flip late and the hot corners at Voc =
 2 V early, because the trip follows the reference current, as the tool
-predicts (lectern-flip sizing of the biasflip cells, section 7). Taken by
-side, from the direction of each flip, the table below sets the bench's
-lag of greatest magnitude against the tool's.
+predicts (lectern-flip sizing of the biasflip cells, section 7). The
+table below sets the bench's lag of each side, the signed lag of greatest
+magnitude over the flips of that side, against the tool's.
 
 ==========  ============  ============  ============  ============
 Corner      VP, 3 V       VP, 2 V       VN, 3 V       VN, 2 V
             bench, tool   bench, tool   bench, tool   bench, tool
             (us)          (us)          (us)          (us)
 ==========  ============  ============  ============  ============
-tt          +39.3, +41.4  +8.0, +9.1    +40.6, +37.5  +9.7, +3.5
-tt_cold     +40.7, +63.7  +12.3, +42.8  +61.5, +60.4  +40.8, +38.3
-tt_hot      +18.8, +10.9  -24.0, -37.1  +13.3, +6.0   -31.8, -44.1
-ss_cold     +54.2, +66.9  +31.2, +47.1  +66.6, +63.7  +47.5, +42.6
-ss_hot      +28.4, +15.0  -10.8, -31.4  +22.5, +10.2  -19.2, -38.2
-ff_cold     +26.4, +60.5  -7.6, +38.5   +58.7, +57.2  +37.7, +33.9
-ff_hot      +9.3, +6.6    -37.1, -43.0  +4.7, +1.7    -43.6, -50.1
+tt          +46.4, +41.4  +18.0, +9.1   +41.9, +37.5  +11.5, +3.5
+tt_cold     +65.6, +63.7  +47.5, +42.8  +62.6, +60.4  +42.5, +38.3
+tt_hot      +18.5, +10.9  -24.4, -37.1  +11.3, +6.0   -34.6, -44.1
+ss_cold     +71.0, +66.9  +54.7, +47.1  +67.7, +63.7  +49.1, +42.6
+ss_hot      +27.3, +15.0  -12.3, -31.4  +20.0, +10.2  -22.6, -38.2
+ff_cold     +62.7, +60.5  +43.7, +38.5  +60.0, +57.2  +39.5, +33.9
+ff_hot      +10.2, +6.6   -37.0, -43.0  +3.4, +1.7    -45.3, -50.1
 ==========  ============  ============  ============  ============
 
-VN's lags lie within 7 us of the tool's at tt and the cold corners and up
-to 20 us later at the hot ones. VP's agree at tt and ff_hot, but at the
-cold corners they come 13 us to 46 us earlier than the tool's, most at
-ff_cold and Voc = 2 V. The tool takes VP's junctions as the bridge diode
-and the lower clamp diode through the inductor. An nfet of zero_current
-on LX also conducted, most at the cold corners, and has since been changed
-(section 4.3). Each window repeats the lag of the same direction to within
-1 us, so the lags are periodic and not a settling of the preset.
+Both sides now come after the tool, by 1.7 us to 8.9 us at tt and the
+cold corners and by up to 19.1 us at the hot ones (ss_hot, Voc = 2 V), and
+the two sides lie within 4 us of each other in their distance from the
+tool. On the netlist of commit c3c4715 VP's lags at the cold corners had
+come 13 us to 46 us earlier than the tool's, while VN's agreed, because
+an nfet of zero_current conducted on LX (section 4.3). The rest is the
+comparator's response from the trip to the gate, which the tool's scaled
+model sets short (section 8.2). Each window repeats the lag of the same
+direction to within 1 us, so the lags are periodic and not a settling of
+the preset.
 
 The flips fell from 0.828 to 0.708 with VN rising and from 0.637 to 0.612
 with VN falling at tt, Voc = 3 V. The first comparators flipped 0.5 ms
@@ -680,7 +684,7 @@ single flips of ``lectern-flip compare`` with the ideal gate at the zero
 crossing, 0.710 and 0.674 (section 8). The stretch row flip_efficiency
 stays missed, 0.521 at ss_cold against 0.8.
 
-The VRECT current 0.5 us before the pulse latch rises is 8.2 uA to 14.7 uA
+The VRECT current 0.5 us before the pulse latch rises is 7.1 uA to 14.8 uA
 over the corners. The plan expected a few microamperes at most
 (lectern-flip architecture, section 5.5), but the bridge current at the
 ideal end of conduction is itself about 12 uA at tt, because Cp integrates
@@ -706,7 +710,7 @@ block with VP and LX held below ground put all of the extra LX current in
 MNR.
 
 The currents at the bridge diode's trip on the flip bench at Voc = 2 V
-(two periods, netlist of commit 17e5398) are listed below, with the trip's
+(two periods, netlist of commit c3c4715) are listed below, with the trip's
 time from the bench's end of conduction beside the tool's.
 
 ==========  ========  =======  ================  ===============
@@ -727,8 +731,8 @@ on LX beside the clamp at the trip fell to 0.08 uA to 0.23 uA at tt and
 the cold corners and to 0.62 uA at ff_hot. The pulse counts did not change,
 and the flips, the widest pulse, the inductor current at switch-off, the
 gate droop and the control current moved by under 0.4 %. The lag of each
-side on two periods is set beside the tool's below, before and after the
-change.
+side on two periods is set beside the tool's below, before the change on
+the netlist of commit c3c4715 and after it on that of commit 3f245b6.
 
 ==========  ===  =====================  =====================
 Corner      Voc  VP, before, after,     VN, before, after,
@@ -751,8 +755,7 @@ the tool's time, and both lags lie 1.7 us to 8.9 us after the tool's. The
 rest is the comparator's response from the trip to the gate at 0.85 VDD,
 which the bench reads 1.1 us to 7.7 us longer than the tool's scaled
 response, most at Voc = 2 V. The largest lag is now 71.0 us (ss_cold, Voc =
-3 V), inside flip_lag. The full form and the samples have not been run
-again on the change.
+3 V), inside flip_lag. The full form on the change is in section 4.2.
 
 5. Mismatch samples
 ===================
@@ -766,24 +769,28 @@ sample's operating point gave the same VBN (0.7475 V) whatever else the deck
 held.
 
 In the full form of section 4.2 all 40 samples gave one pulse in every
-window at tt and Voc = 3 V. Every lag was late, from +3.8 us (sample 14)
-to +66.2 us (sample 12), so flip_lag_mc holds with 34 us to spare. The
-control current was 0.2135 uA (sample 13) to 0.2430 uA (sample 18), except
-sample 32, which drew 0.5153 uA (see below). The flip with VN rising was
-0.706 to 0.711, and with VN falling 0.440 (sample 19) to 0.731 (sample 2);
-the falling flips below 0.55 are the widest pulses of the run, up to
-21.8 us, with up to 17.0 mA left in the inductor at switch-off, the flips
-of design review R1. The VRECT current before the latch was 8.6 uA to
-13.2 uA.
+window at tt and Voc = 3 V. Every lag was late, from +5.3 us (sample 14)
+to +68.3 us (sample 12), so flip_lag_mc holds with 32 us to spare. The
+control current was 0.2135 uA (sample 13) to 0.2429 uA (sample 18), a mean
+of 0.2311 uA with a standard deviation of 7.6 nA, and sample 32 drew
+0.2357 uA. The flip with VN rising was 0.706 to 0.712, and with VN falling
+0.443 (sample 19) to 0.731 (sample 2); the falling flips below 0.55 are the
+widest pulses of the run, up to 21.8 us, with up to 17.0 mA left in the
+inductor at switch-off, the flips of design review R1. The VRECT current
+before the latch was 8.2 uA to 13.1 uA.
 
-The extra current of sample 32 came from the simulator, not from the
-block. Its operating point failed both gmin stepping methods and went
-through source stepping, after which ngspice 45 keeps gmin (1e-10 S) from
-every node to ground for the rest of the run. Every node at VDD then
-draws about 0.33 nA. Most of these nodes are internal to the pfets (the
-body network and the series resistances), so the current reaches them
-through no channel and no saved device current shows it. The effect is
-listed below for the flip bench at tt and Voc = 3 V, two periods.
+Sample 32 drew 0.5153 uA in the full form before, from a source of the
+simulator and not of the block. Its operating point failed both gmin
+stepping methods and went through source stepping, after which ngspice 45
+keeps gmin (1e-10 S) from every node to ground for the rest of the run.
+Every node at VDD then draws about 0.33 nA. Most of these nodes are
+internal to the pfets (the body network and the series resistances), so
+the current reaches them through no channel, and no saved device current
+showed it. The same sample with eight ammeters on the VDD pins of the top
+cell's instances took another path through the operating point and drew
+178.7 nA between flips, the 178 nA of a DC operating point with the
+terminals held. The effect is listed below for the flip bench at tt and
+Voc = 3 V, two periods, on the netlist of commit c3c4715.
 
 ==============================  ============  ======  ========  ===========
 Run                             Source        Pulses  Control   Flip lag
@@ -795,9 +802,18 @@ sample 31                       not needed    1, 1    0.2297    32.51
 sample 31, forced               failed        1, 1    0.5098    44.35
 ==============================  ============  ======  ========  ===========
 
-The flip bench therefore sets ``srcsteps=0``, so an operating point that
-gmin stepping cannot reach goes straight to the transient op. A run is
-affected only where its log shows "Starting source stepping".
+The shunt moves the lag as well as the current, so every figure of a run
+that went through source stepping is wrong. The flip bench and the other
+benches that set gmin to 1e-10 S therefore set ``srcsteps=0``, so an
+operating point that gmin stepping cannot reach goes straight to the
+transient op, and the stand-in refuses every run whose log shows "Starting
+source stepping" (``tests/cases/source_stepping.sp``, a divider that
+reads 1.650 V without the shunt and 1.571 V with it). The patched copy of
+no_blanking went through source stepping too (section 6).
+``tests/test_samples.py`` runs
+samples 1 and 32 for one period and holds sample 32 within 1.3 times the
+control current of sample 1; they read 0.2345 uA and 0.2357 uA in the
+full form.
 
 The trip's spread over the samples set the sizes of the sensing pair and
 its current sources. On the first drawing (1/8 um pair, one 2/8 um unit

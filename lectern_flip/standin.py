@@ -38,10 +38,15 @@ FAILURE = re.compile(
 # After source stepping, even a failed one, ngspice 45 keeps gmin as a
 # shunt from every node to ground for the rest of the run. With gmin at
 # 1e-10 S that drew 0.28 uA from VDD on the flip bench of one mismatch
-# sample, through nodes that no saved device current shows, so such a run
-# is refused and the decks set srcsteps=0.
-STEPPING = re.compile(r"Starting source stepping", re.I)
-STEPPED  = "source stepping ran, which leaves gmin as a shunt on every node; set srcsteps=0 in the deck"
+# sample, through nodes that no saved device current shows. The transient
+# op that follows failed gmin stepping does not hold the deck's .ic, and
+# on one patched block it started the run with VP at -1.28 V against a
+# preset of 3.65 V. Both kinds of run are refused, and the flip decks
+# raise itl1 so that Newton iteration alone reaches the operating point.
+STEPPING         = re.compile(r"Starting source stepping", re.I)
+STEPPED          = "source stepping ran, which leaves gmin as a shunt on every node; set srcsteps=0 in the deck"
+TRANSIENT_OP     = re.compile(r"Transient op started", re.I)
+TRANSIENT_OP_RAN = "the operating point came from the transient op, which does not hold the deck's .ic; raise itl1"
 
 SPICEINIT = """\
 set num_threads=1
@@ -318,6 +323,7 @@ def write_deck(deck, netlists, name, settings, folder, models="ngspice", sidewal
 
 def failures(log):
     found = [STEPPED] if STEPPING.search(log) else []
+    found += [TRANSIENT_OP_RAN] if TRANSIENT_OP.search(log) else []
     return found + [line.strip() for line in log.split("\n") if FAILURE.search(line) and not FIGURE.match(line)]
 
 

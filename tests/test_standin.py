@@ -39,6 +39,11 @@ def test_source_stepping_in_the_log_is_a_failure():
     assert not standin.failures("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
 
 
+def test_transient_op_in_the_log_is_a_failure():
+    log = "Warning: True gmin stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert standin.TRANSIENT_OP_RAN in standin.failures(log)
+
+
 # The divider reads 1.65 V by hand; the gmin shunt that source stepping
 # leaves would hold it at 1.571 V.
 @pytest.mark.sim
@@ -48,9 +53,17 @@ def test_run_through_source_stepping_fails(tmp_path):
 
 
 @pytest.mark.sim
-def test_run_without_source_stepping_has_no_shunt(tmp_path):
+def test_run_through_the_transient_op_fails(tmp_path):
     deck = tmp_path / "source_stepping.sp"
     deck.write_text((CASES / "source_stepping.sp").read_text().replace("gminsteps=0", "gminsteps=0 srcsteps=0"))
+    with pytest.raises(standin.StandinError, match="transient op"):
+        standin.simulate(deck, CELLS, "tt", runs=tmp_path)
+
+
+@pytest.mark.sim
+def test_run_without_source_stepping_has_no_shunt(tmp_path):
+    deck = tmp_path / "source_stepping.sp"
+    deck.write_text((CASES / "source_stepping.sp").read_text().replace(" noopiter gminsteps=0", ""))
     assert standin.simulate(deck, CELLS, "tt", runs=tmp_path).figures["divided_v"] == pytest.approx(1.65, abs=1e-3)
 
 

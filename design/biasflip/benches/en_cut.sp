@@ -53,7 +53,7 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * ---------------------------------------------------------------------------
 
 * Solver settings and step hold as in the flip bench.
-.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0
+.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0 itl1=1000
 
 .tran 1u 15m 0 1u
 

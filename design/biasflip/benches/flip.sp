@@ -60,9 +60,11 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * hold within 0.5 % at tt (Flip control of the biasflip rectifier,
 * section 3.6). KLU solves the same matrix faster. Source stepping is left
 * out, because after it ngspice 45 keeps gmin as a shunt on every node for
-* the whole run, 0.28 uA of control current on one sample (Flip control
-* of the biasflip rectifier, section 5).
-.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0
+* the whole run, 0.28 uA of control current on one sample, and the
+* transient op that follows failed gmin stepping ignores the preset. With
+* itl1 at 1000 Newton iteration alone reaches the operating point (Flip
+* control of the biasflip rectifier, section 5).
+.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0 itl1=1000
 
 .csparam stop  = {periods/freq}
 .csparam first = {settle/freq}
