@@ -612,14 +612,16 @@ the widest pulse and the current at switch-off moved by more than 0.8 %
 4.2 Full form
 -------------
 
-The full form ran on the netlist and bench of commit 3f245b6 with
-``make standin-full`` on seven workers of the 8-core machine in about
-1290 s. All 54 runs gave one pulse in every window and every row of the
-bench was met, flip_lag and flip_lag_mc included. The fourteen corner runs
-were repeated on the bench of commit c5e1ebd, which also prints the lag of
-each side, and every figure came out the same. The corners are listed
-below; the samples are in section 5. Lags are the least and the greatest
-signed lag over the four windows.
+The full form ran on the netlist and bench of commit bc8cddc with
+``make standin-full`` on six workers of the 8-core machine in about
+1600 s. All 54 runs gave one pulse in every window and every row of the
+bench was met, flip_lag and flip_lag_mc included. No run went through
+source stepping or the transient op. The same form on commit 3f245b6,
+where some operating points still came from gmin stepping, gave the same
+counts, and no figure moved by more than 1.1 % (the control current of
+sample 23) or 1.1 us of lag. The corners are listed below; the samples are
+in section 5. Lags are the least and the greatest signed lag over the four
+windows.
 
 ==========  ===  ======  ========  =======  =======  ==============  ======  ===============  ========
 Corner      Voc  Pulses  Control   Flip     Flip     LX              Droop   Lag              VRECT at
@@ -628,21 +630,21 @@ Corner      Voc  Pulses  Control   Flip     Flip     LX              Droop   Lag
 ==========  ===  ======  ========  =======  =======  ==============  ======  ===============  ========
 tt          3    1, 1    0.2286    0.710    0.612    -0.75, 4.17     69.9    +41.8, +46.4     10.03
 tt          2    1, 1    0.2248    0.708    0.612    -0.75, 4.17     69.8    +11.4, +18.0     10.32
-tt_cold     3    1, 1    0.1992    0.692    0.525    -0.82, 4.23     78.0    +62.6, +65.6     7.42
-tt_cold     2    1, 1    0.1954    0.690    0.530    -0.82, 4.23     77.8    +42.2, +47.5     7.70
-tt_hot      3    1, 1    0.2685    0.669    0.667    -0.67, 4.09     5.5     +11.3, +18.5     13.78
-tt_hot      2    1, 1    0.2642    0.668    0.666    -0.67, 4.09     5.6     -34.6, -24.3     14.09
+tt_cold     3    1, 1    0.1992    0.692    0.528    -0.82, 4.23     77.8    +61.9, +65.8     7.47
+tt_cold     2    1, 1    0.1954    0.691    0.530    -0.82, 4.23     77.8    +42.5, +47.8     7.69
+tt_hot      3    1, 1    0.2685    0.669    0.666    -0.67, 4.09     5.6     +11.3, +18.5     13.78
+tt_hot      2    1, 1    0.2641    0.668    0.666    -0.67, 4.09     5.6     -34.6, -24.3     14.09
 ss_cold     3    1, 1    0.1915    0.681    0.522    -0.82, 4.23     75.7    +67.7, +71.0     7.07
 ss_cold     2    1, 1    0.1878    0.680    0.521    -0.82, 4.23     75.7    +49.0, +54.7     7.34
 ss_hot      3    1, 1    0.2551    0.650    0.655    -0.68, 4.09     6.3     +20.0, +27.3     13.03
-ss_hot      2    1, 1    0.2509    0.649    0.655    -0.68, 4.09     6.3     -22.6, -12.3     13.35
-ff_cold     3    1, 1    0.2101    0.702    0.555    -0.81, 4.23     80.5    +59.6, +62.7     7.63
-ff_cold     2    1, 1    0.2065    0.702    0.554    -0.81, 4.23     80.7    +39.4, +43.7     7.86
-ff_hot      3    1, 1    0.3019    0.683    0.675    -0.66, 4.09     4.8     +3.4, +10.2      14.46
-ff_hot      2    1, 1    0.2971    0.683    0.675    -0.66, 4.09     4.8     -45.3, -35.7     14.76
+ss_hot      2    1, 1    0.2510    0.642    0.655    -0.68, 4.09     6.2     -22.7, -12.3     13.35
+ff_cold     3    1, 1    0.2103    0.702    0.551    -0.81, 4.23     80.5    +60.0, +62.6     7.60
+ff_cold     2    1, 1    0.2065    0.701    0.554    -0.81, 4.23     80.7    +39.4, +43.3     7.87
+ff_hot      3    1, 1    0.3018    0.683    0.675    -0.66, 4.09     4.7     +3.4, +10.2      14.47
+ff_hot      2    1, 1    0.2974    0.683    0.675    -0.66, 4.09     4.7     -45.4, -35.7     14.76
 ==========  ===  ======  ========  =======  =======  ==============  ======  ===============  ========
 
-Over all corners the control current is at most 0.3019 uA (ff_hot), LX
+Over all corners the control current is at most 0.3018 uA (ff_hot), LX
 spans -0.822 V to 4.232 V, the least VDD - VLOW is 0.140 V (ff_cold) and
 the largest lag is 71.0 us (ss_cold, Voc = 3 V), so flip_lag holds with
 29 us to spare. The cold corners flip late and the hot corners at Voc =
@@ -657,24 +659,25 @@ Corner      VP, 3 V       VP, 2 V       VN, 3 V       VN, 2 V
             (us)          (us)          (us)          (us)
 ==========  ============  ============  ============  ============
 tt          +46.4, +41.4  +18.0, +9.1   +41.9, +37.5  +11.5, +3.5
-tt_cold     +65.6, +63.7  +47.5, +42.8  +62.6, +60.4  +42.5, +38.3
-tt_hot      +18.5, +10.9  -24.4, -37.1  +11.3, +6.0   -34.6, -44.1
+tt_cold     +65.8, +63.7  +47.8, +42.8  +62.7, +60.4  +42.5, +38.3
+tt_hot      +18.5, +10.9  -24.5, -37.1  +11.3, +6.0   -34.6, -44.1
 ss_cold     +71.0, +66.9  +54.7, +47.1  +67.7, +63.7  +49.1, +42.6
-ss_hot      +27.3, +15.0  -12.3, -31.4  +20.0, +10.2  -22.6, -38.2
-ff_cold     +62.7, +60.5  +43.7, +38.5  +60.0, +57.2  +39.5, +33.9
-ff_hot      +10.2, +6.6   -37.0, -43.0  +3.4, +1.7    -45.3, -50.1
+ss_hot      +27.3, +15.0  -12.3, -31.4  +20.0, +10.2  -22.7, -38.2
+ff_cold     +62.6, +60.5  +43.3, +38.5  +60.0, +57.2  +39.5, +33.9
+ff_hot      +10.2, +6.6   -35.7, -43.0  +3.5, +1.7    -45.4, -50.1
 ==========  ============  ============  ============  ============
 
-Both sides now come after the tool, by 1.7 us to 8.9 us at tt and the
+Both sides now come after the tool, by 1.8 us to 8.9 us at tt and the
 cold corners and by up to 19.1 us at the hot ones (ss_hot, Voc = 2 V), and
 the two sides lie within 4 us of each other in their distance from the
 tool. On the netlist of commit c3c4715 VP's lags at the cold corners had
 come 13 us to 46 us earlier than the tool's, while VN's agreed, because
 an nfet of zero_current conducted on LX (section 4.3). The rest is the
 comparator's response from the trip to the gate, which the tool's scaled
-model sets short (section 8.2). Each window repeats the lag of the same
-direction to within 1 us, so the lags are periodic and not a settling of
-the preset.
+model sets short (section 8.2). On the netlist of commit 17e5398 each
+window repeated the lag of the same direction to within 1 us, so the lags
+are periodic and not a settling of the preset; this was not read again on
+the present netlist.
 
 The flips fell from 0.828 to 0.708 with VN rising and from 0.637 to 0.612
 with VN falling at tt, Voc = 3 V. The first comparators flipped 0.5 ms
@@ -769,15 +772,15 @@ sample's operating point gave the same VBN (0.7475 V) whatever else the deck
 held.
 
 In the full form of section 4.2 all 40 samples gave one pulse in every
-window at tt and Voc = 3 V. Every lag was late, from +5.3 us (sample 14)
-to +68.3 us (sample 12), so flip_lag_mc holds with 32 us to spare. The
+window at tt and Voc = 3 V. Every lag was late, from +5.2 us (sample 14)
+to +68.2 us (sample 12), so flip_lag_mc holds with 31 us to spare. The
 control current was 0.2135 uA (sample 13) to 0.2429 uA (sample 18), a mean
-of 0.2311 uA with a standard deviation of 7.6 nA, and sample 32 drew
-0.2357 uA. The flip with VN rising was 0.706 to 0.712, and with VN falling
-0.443 (sample 19) to 0.731 (sample 2); the falling flips below 0.55 are the
+of 0.2312 uA with a standard deviation of 7.5 nA, and sample 32 drew
+0.2356 uA. The flip with VN rising was 0.706 to 0.712, and with VN falling
+0.445 (sample 19) to 0.731 (sample 2); the falling flips below 0.55 are the
 widest pulses of the run, up to 21.8 us, with up to 17.0 mA left in the
 inductor at switch-off, the flips of design review R1. The VRECT current
-before the latch was 8.2 uA to 13.1 uA.
+before the latch was 8.1 uA to 13.1 uA.
 
 Sample 32 drew 0.5153 uA in the full form before, from a source of the
 simulator and not of the block. Its operating point failed both gmin
@@ -812,7 +815,7 @@ reads 1.650 V without the shunt and 1.571 V with it). The patched copy of
 no_blanking went through source stepping too (section 6).
 ``tests/test_samples.py`` runs
 samples 1 and 32 for one period and holds sample 32 within 1.3 times the
-control current of sample 1; they read 0.2345 uA and 0.2357 uA in the
+control current of sample 1; they read 0.2345 uA and 0.2356 uA in the
 full form.
 
 The trip's spread over the samples set the sizes of the sensing pair and
@@ -843,46 +846,66 @@ half cycle, 0.2089 uA to 0.2333 uA.
 The two fault patches of the flip rows are ``[[fault]]`` entries of
 ``signoff/biasflip.toml``. signoff plants each patch in a copy of the
 project, rebuilds the netlists there (``make netlist``) and runs
-``python3 -m lectern_flip.rows --fault ROW``, which runs the flip bench in
-its fault form at tt and Voc = 3 V on that copy and prints ``ROW missed``
-where the row fails. signoff runs the same command on a clean copy too.
-The same command on a patched copy of the working tree of commit 17e5398
-gave the figures below; in brackets are those of signoff's fault check in
-the two-core run of ``.ci/run`` on a clean clone of commit babce0a, on the
-first comparators.
+``python3 -m lectern_flip.rows --fault ROW[,ROW]``, which runs the flip
+bench at tt and Voc = 3 V on that copy, judges each row named on that one
+run and prints ``ROW missed`` where a row fails. signoff runs the same
+command on a clean copy too. Two runs serve the entries, as below.
 
-=================  ===================  ==================  ==================  ===========
-Fault              Row                  Clean               Patched             Verdict
-=================  ===================  ==================  ==================  ===========
-no_blanking        flip_pulses_most     1 (1)               1 (8)               survives
-mirror_times_four  control_current      0.2206 (0.2153) uA  0.3015 (0.2449) uA  survives
-=================  ===================  ==================  ==================  ===========
+=========  ==========  =========================================
+Run        Length      Windows counted
+=========  ==========  =========================================
+fault      1 period    2.5 ms, the first flip after the preset
+windows    2 periods   2.5, 5 and 7.5 ms
+=========  ==========  =========================================
+
+The same commands on patched copies of commit bc8cddc gave the figures
+below.
+
+=================  ===================  ===============  ===============  ===========
+Fault              Rows and run         Clean            Patched          Verdict
+=================  ===================  ===============  ===============  ===========
+no_blanking        flip_pulses_least,   1, 1 pulses      1, 5 pulses      caught
+                   flip_pulses_most,
+                   windows
+mirror_times_four  control_current,     0.2094 uA        0.3016 uA        survives
+                   fault
+=================  ===================  ===============  ===============  ===========
 
 Without blanking the fire signal, which holds until blanking reads high,
 never drops, and the arm latches are never reset (their reset is BLANK
-with P low). On the first comparators an armed side fired again as soon as
-each pulse ended, because the LC ring after each flip took the terminal
-back below ground and the output fell again: 8 or 44 pulses in the half
-cycle, caught. The replica comparators need the bridge current of the
-terminal above about 12 uA, which the ring does not give, so no second
-pulse follows. The patched block flips once, in the window of 2.5 ms, and then
-stops: the flip bench over three periods on the same patched copy counts
-no pulse from 3.75 ms on, with no pulse left open, and reads 11.55 uA of
-control current. The fault form counts only the window of the first flip,
-so it sees one pulse and the row holds. The fault is a listed miss
-(``biasflip:faults:no_blanking``). It would fail flip_pulses_least and
-control_current in any form that counts a window after the first flip,
-which the fault form of one period cannot hold; the design is not changed
-to catch it.
+with P low). The patched block fired five times in the window of 2.5 ms,
+each pulse starting again as the one before ended, and then held the gate
+high for 3.3 ms, past the end of the run, with the transducer shorted
+through the inductor. It read 18.8 uA of control current. Its run took 734 s against 99 s for
+the clean copy, on the 8-core machine with other runs sharing the cores,
+because each of the short pulses rings LX.
+flip_pulses_most catches it in the first window, and the entry's says line
+names that row.
+
+The fault form of one period had let the fault survive (design review
+K1), and the patched copy had read one pulse and then none. Those runs went
+through source stepping or the transient op (section 5). On the netlist
+of commit c3c4715 the windows form went through source stepping and read
+0 and 1 pulses and 11.45 uA. On that of commit c5e1ebd, with source
+stepping left out, the transient op started the run with VP at -1.28 V
+against a preset of 3.65 V. Only the runs whose operating point
+holds the preset, as every run of the stand-in now must, show the
+repeated firing. On the first comparators (commit babce0a) the armed side
+fired again after each pulse because the LC ring took the terminal back
+below ground: 8 or 44 pulses in the half cycle.
 
 mirror_times_four makes every unit of the two current sources of each
 comparator four times as wide. It survives, as design review R8 predicts:
 the two replica branches and the sensing branch of the conducting side
 draw about 75 nA at tt, and four times that still lies far under 1.5 uA.
-The patched block read 0.3015 uA, 81 nA more than the clean one, not the
+The patched block read 0.3016 uA, 92 nA more than the clean one, not the
 225 nA more that four times the current would give; the sensing branch
 draws only while its terminal conducts, and the current of the widened
-units was not read on its own.
+units was not read on its own. The clean copy read 0.2206 uA on the
+netlist of commit c3c4715 and 0.2094 uA since zero_current holds its
+nfets on VLOW, in the period after the preset; the full form's figure
+from the second period on did not move (0.2286 uA). The difference in the
+first period was not traced.
 It is listed in ``signoff/pending`` under its signoff item.
 
 7. Cases

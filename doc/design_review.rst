@@ -117,10 +117,11 @@ step 6 the ADC.
        analysis, and the design is never weakened to catch it.
      - the guard-ring fault is an entry and is caught by lvs. no_blanking
        and mirror_times_four are entries run by signoff on patched copies
-       through the stand-in: no_blanking is caught with 15 pulses in a half
-       cycle, and mirror_times_four survives at 0.2464 uA against 0.215 uA,
-       listed in ``signoff/pending`` (Flip control of the biasflip
-       rectifier, section 6). The quarter-width fault waits for the power
+       through the stand-in: no_blanking is caught by flip_pulses_most
+       with 5 pulses in the window of the first flip (K1), and
+       mirror_times_four survives at 0.3016 uA against 0.2094 uA, listed in
+       ``signoff/pending`` (Flip control of the biasflip rectifier,
+       section 6). The quarter-width fault waits for the power
        bench.
    * - R9
      - A full VRECT search at every corner overruns the CI budget.
@@ -482,7 +483,16 @@ in step 4.
      - a specification fault survives by the bench
      - The patched copy is judged on both pulse rows over a run that counts
        at least two windows after the first flip.
-     - FAULT_K1
+     - the entry ``no_blanking`` runs the windows form (two periods, the
+       windows of 2.5, 5 and 7.5 ms) and judges flip_pulses_least and
+       flip_pulses_most on that one run. On patched copies of commit
+       bc8cddc the clean copy read 1 and 1 pulses and the patched copy 1
+       and 5, so flip_pulses_most catches it. The patched block fires again
+       after each pulse once its operating point holds the preset; the
+       reading of one pulse and then none came from runs through source
+       stepping (Flip control of the biasflip rectifier, sections 5 and
+       6). ``tests/test_rows.py`` runs the command on stubs that flip once
+       and stop, flip once in each window and flip twice in a window.
    * - K2
      - Flips with VN falling ran 3.8 us past the reversal of the inductor
        current and gave back a quarter of the flip, and flips with VN

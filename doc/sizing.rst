@@ -262,13 +262,42 @@ The trip follows the reference current, which spreads by 1.7 over the
 corners, so the cold corners flip late and the hot corners early, most of
 all at Voc = 2 V, where the bridge current falls more slowly.
 
-The flip bench of the full form gave lags within 7 us of these on VN at tt
-and the cold corners, up to 20 us later at the hot corners, and on VP at
-the cold corners 13 us to 46 us earlier (Flip control of the biasflip
-rectifier, section 4.2). The VP difference came from an nfet of
-zero_current conducting on LX, which the junctions of the tool leave out.
-With that nfet held off, both sides lag the tool by 1.7 us to 8.9 us over
-two periods (same document, section 4.3).
+The flip bench prints the lag of each side, the signed lag of greatest
+magnitude over the flips in which that terminal rises. Its full form on
+the netlist and bench of commit bc8cddc gave the lags below at tt,
+ss_cold and ff_hot, beside the tool's (Flip control of the biasflip
+rectifier, section 4.2, which lists all seven corners).
+
+=========  ===  ================  ================
+Corner     Voc  VP, bench, tool   VN, bench, tool
+                (us)              (us)
+=========  ===  ================  ================
+tt         3    +46.4, +41.4      +41.9, +37.5
+tt         2    +18.0, +9.1       +11.5, +3.5
+ss_cold    3    +71.0, +66.9      +67.7, +63.7
+ss_cold    2    +54.7, +47.1      +49.1, +42.6
+ff_hot     3    +10.2, +6.6       +3.5, +1.7
+ff_hot     2    -35.7, -43.0      -45.4, -50.1
+=========  ===  ================  ================
+
+Both sides come after the tool, by 1.8 us to 8.9 us here and at the other
+cold corners and by up to 19.1 us at ss_hot, and the two sides stand within
+4 us of each other in that distance. In two-period runs with the junction
+currents saved, at tt, ff_hot and the cold corners, the trip itself lay
+between 2.1 us ahead of and 3.4 us after the tool's time on both sides, so
+the rest is the comparator's response, which the tool's scaled model sets
+1.1 us to 7.7 us short, most at Voc = 2 V (same document, section 4.3).
+
+On the netlist of commit c3c4715 VP's lags at the cold corners came 13 us
+to 46 us earlier than the tool's while VN's agreed. The cause was in the
+cell, not in the tool or the bench: the LX nfet of zero_current, whose
+gate was held on VSS between pulses, conducted from VSS into LX while VP
+conducted, 0.9 uA at tt and up to 3.8 uA at ff_cold at the trip, so the
+bridge diode fell through the replica's trip while the terminal still
+carried more. The bench's end of conduction agreed with the tool's within
+0.6 us, and the clamp took 0.51 of the bridge diode's current at every
+corner, as the tool takes it. The gate of that nfet is now held on VLOW
+(same document, section 4.3).
 
 8. Cost of the lag
 ==================

@@ -67,10 +67,10 @@ class Form:
 
 # one list of runs in two forms: CI runs the short one, a release the full one
 # A fault entry runs one period and counts its second half cycle, which
-# holds the first flip after the preset (architecture section 9.4). A block
-# without blanking flips once and then stops, which only a later window
-# shows, so the windows form counts the first flip's window and the two
-# after it.
+# holds the first flip after the preset (architecture section 9.4). Without
+# blanking the fire signal never drops, and what follows the first flip
+# shows only in later windows, so the windows form counts the first flip's
+# window and the two after it.
 FORMS = {
     "ci":      Form("ci", ("tt", "ss_cold", "ff_hot"), 8, 2),
     "full":    Form("full", (), 40, 3),

@@ -546,7 +546,7 @@ def test_blanking_fault_judges_both_pulse_rows_on_the_windows_form():
     command = entries["no_blanking"]["command"].split()
     assert command[command.index("--fault") + 1] == "flip_pulses_least,flip_pulses_most"
     assert command[command.index("--fault-form") + 1] == "windows"
-    assert entries["no_blanking"]["says"] == "flip_pulses_least missed"
+    assert entries["no_blanking"]["says"] == "flip_pulses_most missed"
 
 
 def test_fault_patches_are_marked():

@@ -90,7 +90,27 @@ corners, the 40 seeds and three periods a run, and is met before a release.
 Both start one worker for each CPU the process may use. The flip bench holds
 its step at 1 us (Flip control of the biasflip rectifier, section 3), and
 `benchmarks/step_hold.py` runs it at several holds and lengths side by
-side, so that the hold can be checked again when the circuit changes.
+side, so that the hold can be checked again when the circuit changes. The
+stand-in refuses a run whose operating point went through source stepping
+or ngspice's transient op: the first leaves gmin as a shunt on every node,
+and the second does not hold the bench's preset (Flip control of the
+biasflip rectifier, section 5).
+
+CI simulates the whole block in the runs below, counted in simulated
+milliseconds. The two fault entries run under `signoff run`, each on a
+clean and on a patched copy.
+
+| Runs | Count | Simulated time |
+| --- | --- | --- |
+| flip bench, CI form, tt, ss_cold and ff_hot at both amplitudes, 2 periods | 6 | 60 ms |
+| mismatch samples 1 to 8 at tt, Voc 3 V, 2 periods | 8 | 80 ms |
+| samples 1 and 32, 1 period (`tests/test_samples.py`) | 2 | 10 ms |
+| no_blanking, windows form, 2 periods, clean and patched | 2 | 20 ms |
+| mirror_times_four, fault form, 1 period, clean and patched | 2 | 10 ms |
+| Total | 20 | 180 ms |
+
+A patched copy of no_blanking fires again after each pulse and costs about
+seven times a clean run of the same length.
 
 On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME,
 `.ci/run` on a clean clone of commit 1d6b732 took 47 minutes (2830 s):
