@@ -113,19 +113,15 @@ A patched copy of no_blanking fires again after each pulse and costs about
 seven times a clean run of the same length.
 
 On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME,
-`.ci/run` on a clean clone of commit 1d6b732 took 47 minutes (2830 s):
-about 14 minutes to install, build and test (the tests alone 9.7 minutes),
-27 minutes for the stand-in's CI form and 7 minutes for `signoff run`, of
-which 3 minutes were its fault check. A short flip run (10 ms) took about
-200 s there, two at a time, and 216 s alone on one core of the 8-core
-machine, about twice the 90 s to 110 s of the first comparators on commit
-babce0a, where the whole run took 22 minutes. Drawing each current source
-of the replica comparators as one unit instead of four cut the lone run to
-187 s; the rest of the rise was not traced. At about 0.35 core-minutes per
-simulated millisecond with flips, the benches still to come (power,
-restart, vrect_bound and their faults) would overrun the 60 minutes, so
-they need shorter forms or a faster flip bench before they join CI. The
-first two-core run, of commit b87e3c0 at a 50 ns hold, took 88 minutes.
+`.ci/run` on a clean clone of commit 4e17826 took 32 minutes (1899 s):
+9 minutes to install, build and test (the tests alone 6.9 minutes), 9.5
+minutes for the stand-in's CI form and 13 minutes for `signoff run`, of
+which 11.7 minutes were its fault check. A flip run of 10 ms took 72 s to
+94 s there, two at a time, about 0.14 core-minutes a simulated
+millisecond. Earlier two-core runs took 47 minutes on commit 1d6b732, whose
+flip runs took about 200 s each, and 88 minutes on commit b87e3c0 at a
+50 ns hold. Why the flip runs of 1d6b732 took twice as long as those of the
+commits before and after it was not traced.
 
 ## 4. Repository
 
