@@ -15,7 +15,7 @@ from lectern_flip import rows, source, standin
 RUNS    = standin.ROOT / "build" / "standin" / "step_hold"
 COUNTS  = ("pulses_least", "pulses_most")
 SHOWN   = ("control_current_ua", "gamma_vn_rising", "gamma_vn_falling", "pulse_widest_us", "pulse_narrowest_us",
-           "inductor_off_ma", "gate_droop_v", "lx_max_v", "lx_min_v")
+           "inductor_off_ma", "gate_droop_v", "lx_max_v", "lx_min_v", "lx_ring_mv")
 
 
 def one(arguments):

@@ -22,8 +22,19 @@ CONFIG  = ROOT / "signoff" / "biasflip.toml"
 PENDING = ROOT / "signoff" / "pending"
 RUNS    = ROOT / "build" / "standin" / "rows"
 
-BUILT   = ("flip",)
+BUILT   = ("flip", "power")
 TYPICAL = "tt"
+
+# The power bench runs both amplitudes and every point of its rectifiers in
+# one ngspice process (design review R9), so its rows name no amplitude and
+# its jobs carry none. The parameters that a job writes into each deck:
+OWN_AMPLITUDES = ("power",)
+JOB_PARAMS     = {"flip": ("voc", "periods", "settle"), "power": ("periods", "amplitudes", "coldstart")}
+
+# A fault entry runs only the series that its figure reads: the amplitudes
+# of the block and bridge series (3 V, or 3 V and 2 V) and whether the EN-low
+# and cold-start series run.
+POWER_EXTENT = {"ratio_3v": (1, 0), "ratio_2v": (2, 0), "coldstart_fraction": (1, 1)}
 BLOCK   = "biasflip"
 
 # a listed row that the stand-in still misses says so in its reason
@@ -54,6 +65,8 @@ class Job:
     seed:    int = 0
     periods: int = 3
     settle:  float = 1.0
+    amplitudes: int = 2
+    coldstart:  int = 1
 
 
 @dataclasses.dataclass(frozen=True)
@@ -63,6 +76,7 @@ class Form:
     seeds:   int
     periods: int
     settle:  float = 1.0
+    power:   int = 1
 
 
 # one list of runs in two forms: CI runs the short one, a release the full one
@@ -70,12 +84,13 @@ class Form:
 # holds the first flip after the preset (architecture section 9.4). Without
 # blanking the fire signal never drops, and what follows the first flip
 # shows only in later windows, so the windows form counts the first flip's
-# window and the two after it.
+# window and the two after it. A power point runs power periods after its
+# preset and is measured over the last.
 FORMS = {
-    "ci":      Form("ci", ("tt", "ss_cold", "ff_hot"), 8, 2),
-    "full":    Form("full", (), 40, 3),
-    "fault":   Form("fault", (TYPICAL,), 0, 1, 0.5),
-    "windows": Form("windows", (TYPICAL,), 0, 2, 0.5),
+    "ci":      Form("ci", ("tt", "ss_cold", "ff_hot"), 8, 2, power=1),
+    "full":    Form("full", (), 40, 3, power=2),
+    "fault":   Form("fault", (TYPICAL,), 0, 1, 0.5, power=1),
+    "windows": Form("windows", (TYPICAL,), 0, 2, 0.5, power=1),
 }
 FAULT_FORMS = ("fault", "windows")
 
@@ -146,7 +161,11 @@ def read_rows(config=None, benches=BUILT):
             raise RowsError(f"row {spec['name']} needs exactly one of min and max")
         at = spec.get("at", {})
         voc = at.get("voc") if isinstance(at, dict) else None
-        if voc is None:
+        if bench in OWN_AMPLITUDES:
+            if voc is not None:
+                raise RowsError(f"row {spec['name']} names an amplitude, which the {bench} bench sets itself")
+            voc = []
+        elif voc is None:
             raise RowsError(f"row {spec['name']} names no open-circuit amplitude")
         sense = "min" if "min" in spec else "max"
         try:
@@ -168,11 +187,24 @@ def form_corners(form, corners):
     return [name for name in corners if name in form.corners]
 
 
+def _amplitudes(row):
+    """The amplitudes of a row's jobs; 0 stands for the bench's own."""
+    return row.vocs or (0.0,)
+
+
+def _periods(row, form):
+    return form.power if row.bench == "power" else form.periods
+
+
 def jobs_of(row, corners, form=FORMS["full"]):
+    """The runs of a row in a form; a power run carries both amplitudes and the cold-start series."""
+    periods = _periods(row, form)
+    if row.bench in OWN_AMPLITUDES:
+        return [Job(row.bench, corner, 0.0, 0, periods) for corner in form_corners(form, corners)]
     if row.samples:
         seeds = range(1, min(row.samples, form.seeds) + 1)
-        return [Job(row.bench, TYPICAL, voc, seed, form.periods) for voc in row.vocs for seed in seeds]
-    return [Job(row.bench, corner, voc, 0, form.periods) for corner in form_corners(form, corners) for voc in row.vocs]
+        return [Job(row.bench, TYPICAL, voc, seed, periods) for voc in _amplitudes(row) for seed in seeds]
+    return [Job(row.bench, corner, voc, 0, periods) for corner in form_corners(form, corners) for voc in _amplitudes(row)]
 
 
 def judge(row, results):
@@ -209,6 +241,9 @@ def listed_misses(pending=PENDING, kind="spec", words=LISTED_MISS, block=BLOCK):
 def fault_job(row, form=FORMS["fault"]):
     """The run that a fault entry of signoff makes for its row: the form's corner, the larger amplitude."""
     [corner] = form.corners
+    if row.bench in OWN_AMPLITUDES:
+        amplitudes, coldstart = POWER_EXTENT.get(row.figure, (2, 1))
+        return Job(row.bench, corner, 0.0, 0, form.power, amplitudes=amplitudes, coldstart=coldstart)
     return Job(row.bench, corner, max(row.vocs), 0, form.periods, form.settle)
 
 
@@ -226,11 +261,22 @@ def fault_status(verdict):
 def deck_for(job, folder, hold=None):
     """The bench deck of a job; hold, where given, replaces the deck's step hold."""
     source = BENCHES / f"{job.bench}.sp"
+    if job.bench not in JOB_PARAMS:
+        raise RowsError(f"no bench {job.bench!r} takes jobs; known are {', '.join(JOB_PARAMS)}")
     text = source.read_text()
-    if not 0 < job.settle <= job.periods - 0.5:
+    written = {"voc": f"{job.voc:g}", "periods": f"{job.periods:d}", "settle": f"{job.settle:g}",
+               "amplitudes": f"{job.amplitudes:d}", "coldstart": f"{job.coldstart:d}"}
+    params = JOB_PARAMS[job.bench]
+    if job.periods < 1:
+        raise RowsError(f"a run of {job.periods} periods holds no whole period")
+    if job.amplitudes not in (1, 2) or job.coldstart not in (0, 1):
+        raise RowsError(f"a power run takes one or two amplitudes and the cold-start series or not, "
+                        f"not {job.amplitudes} and {job.coldstart}")
+    if "settle" in params and not 0 < job.settle <= job.periods - 0.5:
         raise RowsError(f"a run of {job.periods} periods counted from period {job.settle:g} holds no whole half cycle")
-    values = [("voc", f"{job.voc:g}"), ("periods", f"{job.periods:d}"), ("settle", f"{job.settle:g}")] + \
-             ([("hold", hold)] if hold else [])
+    if "voc" in params and job.voc <= 0:
+        raise RowsError(f"a {job.bench} job needs an open-circuit amplitude, not {job.voc:g}")
+    values = [(name, written[name]) for name in params] + ([("hold", hold)] if hold else [])
     for name, value in values:
         lines = re.findall(rf"(?m)^\.param {name}\s*=.*$", text)
         if len(lines) != 1:
@@ -238,7 +284,9 @@ def deck_for(job, folder, hold=None):
         text = text.replace(lines[0], f".param {name} = {value}")
     seed = f"_seed{job.seed}" if job.seed else ""
     settle = "" if job.settle == 1 else f"_s{job.settle:g}"
-    path = folder / f"{job.bench}_{job.corner}_voc{job.voc:g}_p{job.periods}{settle}{seed}{f'_h{hold}' if hold else ''}.sp"
+    extent = "" if (job.amplitudes, job.coldstart) == (2, 1) else f"_a{job.amplitudes}c{job.coldstart}"
+    path = folder / (f"{job.bench}_{job.corner}_voc{job.voc:g}_p{job.periods}{settle}{extent}{seed}"
+                     f"{f'_h{hold}' if hold else ''}.sp")
     path.write_text(text)
     return path
 
@@ -276,9 +324,20 @@ def run_tasks(tasks, workers=None):
 # Report
 # ---------------------------------------------------------------------------
 
+def job_order(job):
+    """Sort key of the runs: power runs, the longest, first, so that the last to end is a short one."""
+    return (job.bench != "power", job.bench, job.corner, job.voc, job.seed)
+
+
 def label(job):
     counted = "" if job.settle == 1 else f" counted from period {job.settle:g}"
-    return f"{job.corner} Voc {job.voc:g} V" + (f" sample {job.seed}" if job.seed else "") + f", {job.periods} periods{counted}"
+    if job.voc:
+        amplitude = f"Voc {job.voc:g} V"
+    else:
+        amplitude = ("Voc 3 and 2 V" if job.amplitudes == 2 else "Voc 3 V") + \
+                    ("" if job.coldstart else " without the cold-start series")
+    periods = f"{job.periods} period" + ("" if job.periods == 1 else "s")
+    return f"{job.corner} {amplitude}" + (f" sample {job.seed}" if job.seed else "") + f", {periods}{counted}"
 
 
 def report(verdicts, listed):
@@ -364,8 +423,7 @@ def main(argv=None):
         rows = read_rows()
         corners = list(standin.corners())
         listed = listed_misses()
-        jobs = sorted({job for row in rows for job in jobs_of(row, corners, form)},
-                      key=lambda job: (job.bench, job.corner, job.voc, job.seed))
+        jobs = sorted({job for row in rows for job in jobs_of(row, corners, form)}, key=job_order)
         runs = RUNS / form.name
         shutil.rmtree(runs, ignore_errors=True)
         workers = worker_count(arguments.workers, len(jobs))

@@ -240,6 +240,15 @@ def test_en_cut_bench_counts_known_pulses(tmp_path):
     assert figures["gate_droop_v"] == pytest.approx(0.25, abs=0.01)
 
 
+# The ring is judged from 5 us to 100 us after each gate fall, on the
+# magnitude of V(LX) - V(VP), so the 20 mV bump before and the 40 mV bump
+# after are left out and the -15 mV bump is the largest.
+@pytest.mark.sim
+def test_lx_ring_against_the_known_steps(tmp_path):
+    figures = _bench(tmp_path, "flip_stub_ring.spice", 3, 1.0)
+    assert figures["lx_ring_mv"] == pytest.approx(15.0, abs=0.05)
+
+
 # A pulse still high at the end is counted in its window, and only the
 # pulses that ended are measured, so the flip is the first pulse's alone.
 @pytest.mark.sim
@@ -487,7 +496,7 @@ def test_fault_of_an_unknown_row_fails(capsys):
 def test_fault_command_says_missed_on_the_stub(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(rows, "RUNS", tmp_path)
     assert rows.main(["--fault", "flip_pulses_most", "--netlist", str(CASES / "flip_stub.spice")]) == 1
-    assert ("flip_pulses_most missed: 2 at tt Voc 3 V, 1 periods counted from period 0.5, limit <= 1"
+    assert ("flip_pulses_most missed: 2 at tt Voc 3 V, 1 period counted from period 0.5, limit <= 1"
             in capsys.readouterr().out)
 
 

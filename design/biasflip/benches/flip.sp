@@ -87,6 +87,7 @@ let swing = abs(flipped)
 let sag = v(vdd) - v(xdut.g)
 let room = v(vdd) - v(xdut.vlow)
 let over = v(xdut.vlow) - v(vrect)
+let gap = abs(v(lx) - v(vp))
 let size = length(gate)
 let rising = (gate[1,size-1] gt top) gt (gate[0,size-2] gt top)
 let times = time[1,size-1]
@@ -127,6 +128,7 @@ let lag_vp = 0
 let measured_vn = 0
 let measured_vp = 0
 let delivered = -1e9
+let ring = 0
 while crossing le last + half / 4
   let opening = crossing - half / 2
   let inside = (times ge opening) and (times lt crossing + half / 2)
@@ -162,6 +164,17 @@ while crossing le last + half / 4
         let worst_fall = min(worst_fall, gamma)
       end
       let current_off = max(current_off, abs(inductor))
+
+      * LX ring after the opening
+      * The damper holds V(LX) - V(VP) within 10 mV from 5 us after the
+      * gate falls (design review K4). The ring of the undamped block died
+      * out within about 30 us, so 100 us covers it.
+      let ring_from = off + 5u
+      let ring_to = min(off + 100u, stop)
+      if ring_to > ring_from
+        meas tran ringing max gap from=$&ring_from to=$&ring_to
+        let ring = max(ring, ringing)
+      end
       let widest = max(widest, off - on)
       let narrowest = min(narrowest, off - on)
 
@@ -235,6 +248,8 @@ if measured > 0
   echo "flip_lag_late_us = $&late_us"
   let delivered_ua = delivered * 1e6
   echo "vrect_at_rise_ua = $&delivered_ua"
+  let ring_mv = ring * 1e3
+  echo "lx_ring_mv = $&ring_mv"
 end
 if measured_vn > 0
   let vn_us = lag_vn * 1e6
