@@ -23,7 +23,6 @@ C {lab_pin.sym} 1060 20 0 1 {name=lxclamp2 sig_type=std_logic lab=VSS}
 C {lx_damp.sym} 980 -200 0 0 {name=xdamp}
 C {lab_pin.sym} 900 -200 0 0 {name=lxdamp0 sig_type=std_logic lab=LX}
 C {lab_pin.sym} 1060 -220 0 1 {name=lxdamp1 sig_type=std_logic lab=VP}
-C {lab_pin.sym} 1060 -180 0 1 {name=lxdamp2 sig_type=std_logic lab=VSS}
 C {bias_ref.sym} 1280 0 0 0 {name=xbias}
 C {lab_pin.sym} 1200 0 0 0 {name=lxbias0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 20 0 0 {name=lxbias1 sig_type=std_logic lab=VSS}
