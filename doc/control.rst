@@ -24,7 +24,8 @@ capacitor, which masks the arming of both comparators until it has charged
 again.
 
 Every cell is drawn in xschem from nfet_g5v0d10v5, pfet_g5v0d10v5,
-res_xhigh_po_0p35 and cap_mim_m3_1, and netlisted by ``make netlist``. The
+res_xhigh_po_0p35, res_generic_po and cap_mim_m3_1, and netlisted by
+``make netlist``. The
 sizes that ``lectern-flip size`` owns (the comparator current, the sensing
 pair, both replica diodes, both delay capacitors and their currents) come
 from ``design/biasflip/params.tcl``.
@@ -66,7 +67,11 @@ gate_driver   0.3 us turn-on delay, 40/0.5 um pull-up from VDD driven in the
               VSS..VDD domain, 20/0.5 um pull-down on VLOW driven by a level
               shifter with pfet inputs and a cross-coupled nfet latch, 2 MOhm
               from the gate to VLOW
-biasflip      the power stage cells, the control cells and an EN buffer
+lx_damp       0.8/82 um res_generic_po of about 5.3 kOhm in series with
+              16 MIM squares of 30 um, about 29 pF, from LX to VP, which
+              damps the LX ring after each opening (section 2.6)
+biasflip      the power stage cells, the control cells, lx_damp and an EN
+              buffer
 ============  ===============================================================
 
 2. Operation
@@ -181,6 +186,8 @@ the pulse                         second
 switch gate and its      7        13, the 2 MOhm resistor while a pulse is
 resistor                          high (``benches/level_shift.sp``, section 7)
 level shifter inputs     10       0.044 measured idle
+gate_driver overlap in   none     23, 112 pC in each flip with VN falling
+flips with VN falling             (section 2.6)
 restart timer            20       not built
 ov_detect                30       not built
 =======================  =======  ==========================================
@@ -188,6 +195,72 @@ ov_detect                30       not built
 The flip bench measures the whole (section 4): the replica comparators
 raised it from about 0.22 uA to about 0.27 uA at tt. The restart timer and
 ov_detect would add their 50 nA of plan.
+
+2.6 LX ring
+-----------
+
+When the switch opens, LX is left about gamma times the Cp voltage away
+from VP, and without a damper the inductor rings with the 1.2 pF on LX at
+about 5 MHz. ``lx_damp`` puts 5.30 kOhm and 29.1 pF in series from LX to VP
+at tt (5.88 kOhm and 32.6 pF at ss_cold, 4.47 kOhm and 25.7 pF at ff_cold,
+6.45 kOhm at ss_hot, from an AC run of the cell), near sqrt(L / C) for the
+820 uH inductor. The resistor is silicided poly, whose model is linear. A
+first drawing on res_high_po_1p41 stalled the flip and power benches at
+the cold corners: that model writes its voltage coefficient with abs() and
+min() of the voltage across the resistor, whose slope jumps at 0 V, and
+the damper rests near 0 V between flips. At ff_cold its flip run had
+reached 27 us after 8 minutes, where the run on res_generic_po takes 30 us
+in seconds.
+During a flip LX sits on VN, so the pair lies across Cp and carries only
+C dV/dt, about 14 uA. The own row lx_ring holds V(LX) - V(VP) within
+10 mV from 5 us to 100 us after each gate fall.
+
+The flip bench at tt, Voc = 3 V, two periods, ran once on the netlist of
+commit 8073443 and once on the same netlist without the damper, at the same
+time as other runs and each on its own core of the 8-core machine. The
+openings and the ring are compared below.
+
+=============================  ==============  ==============
+Figure                         lx_damp         none
+=============================  ==============  ==============
+wall time                      47 s            94 s
+time points, whole run         14,828          31,758
+time points, 300 us after      551 to 654      5,747 to 7,135
+each opening
+ring above 10 mV until,        2.9 us, 2.9 us  21.8 us, 21.8 us
+openings at 2.4 mA
+ring above 10 mV until,        5.6 us          25.5 us
+opening at 13.2 mA
+lx_ring_mv                     53.5            2647
+control_current_ua             0.2513          0.2285
+flip efficiency, VN rising,    0.708, 0.611    0.710, 0.612
+VN falling
+=============================  ==============  ==============
+
+At ff_cold, the corner where the first drawing stalled, the same pair of
+runs took 46 s and 106 s and read lx_ring_mv at 180 mV and 2548 mV, with
+15.7 mA left in the inductor at the opening of the falling flip.
+
+The opening at 13.2 mA belongs to the flips with VN falling, whose pulse
+runs past the reversal of the inductor current (section 2.2). That current
+first flows through the clamp diode and takes about 2.5 us to fall, and
+the ring that follows is held within 10 mV from 5.6 us, so lx_ring is
+missed at 53 mV until the switch-off current is mended (design review K2).
+The openings near 2 mA settle within 3 us.
+
+The damper raised the control current by 23 nA. Each flip with VN falling
+drew 183.2 pC from VDD in the 0.1 ms around its start against 70.4 pC
+without the damper, while the flips with VN rising drew the same. At the
+start of such a flip LX rises only to about 2.4 V, where the switch chokes,
+and VLOW follows it, 0.9 V below VDD. Both the pull-up and the pull-down
+of ``gate_driver`` then conduct: over the first 0.45 us the pull-up passed
+131.5 pC and the pull-down 120.3 pC, which body_select takes on to LX
+(device currents of the damped run on the first drawing, commit
+99cb47a, whose damper differed only in its resistor). The damper holds LX there for
+0.45 us while its capacitor charges, against about 0.15 us without it. The
+overlap is a weakness of the level shifter at a small VDD - VLOW, which the
+gate drive of design review K2 will meet; at 400 flips a second its cost
+is 23 nA, well within the budget.
 
 3. Simulation
 =============

@@ -121,15 +121,22 @@ step 6 the ADC.
        with 5 pulses in the window of the first flip (K1), and
        mirror_times_four survives at 0.3016 uA against 0.2094 uA, listed in
        ``signoff/pending`` (Flip control of the biasflip rectifier,
-       section 6). The quarter-width fault waits for the power
-       bench.
+       section 6). quarter_switch is an entry run by signoff through the
+       stand-in's power bench and survives at a ratio of 5.469 against
+       7.539 clean (Power of the biasflip rectifier, section 6), listed in
+       ``signoff/pending``.
    * - R9
      - A full VRECT search at every corner overruns the CI budget.
      - blocks the CI time budget
      - Five points a rectifier, a parabola through the best three, two
        periods a point, one ngspice process a corner.
-     - not covered yet: the power bench is not built, so its run time is
-       not recorded. The cost of a flip bench run is in the README.
+     - ``benches/power.sp`` runs the 30 points of a corner in 20
+       transients of one ngspice process, the bridge alone beside the block
+       in each. One period a point, the CI form, took 339 s at tt on the
+       8-core machine, and two periods 637 s, with every figure within
+       0.3 % (Power of the biasflip rectifier, section 4). The wall time of
+       the full form's run at ss_cold is in the README; the extracted run
+       waits for the top layout.
    * - R10
      - The bridge drop in the kit is 0.50 to 0.68 V at 50 to 100 uA, not
        0.45 V.
@@ -223,16 +230,20 @@ the description of its part in ``signoff/pending`` until then.
        the bridge and inflates the ratio, 2.79 reading 3.06 at -20 C.
      - inflates the power rows
      - The divisor is the VRECT power of the ``bridge`` cell alone.
-     - not built yet. The rule stands in the power bench's row of
-       ``signoff/pending``.
+     - the power bench divides by the VRECT power of the ``bridge`` cell
+       alone, on its own transducer in the same transient. The hand value
+       of the bridge is held by a test (Power of the biasflip rectifier,
+       section 3).
    * - S5
      - A parabola through three rising points peaks beyond the 3.3 V limit
        and overstates the bias-flip power by 27 %.
      - inflates the power rows
      - The peak is used only where the best point is interior and the peak
        lies between its neighbours. 3.3 V is always a point.
-     - not built yet. The rule stands in the power bench's row of
-       ``signoff/pending``.
+     - the power bench keeps 3.3 V among the bias-flip points and takes
+       the parabola's peak only under both conditions. Stub cases hold a
+       peak between points, a best first point and a best last point whose
+       parabola would reach past it (``tests/test_power_bench.py``).
    * - S6
      - The ADC ramp follows 1/(R*C), so a mid-scale input reads 97 to 166
        over the corners, and no locked row sees a gain error.
@@ -526,8 +537,15 @@ in step 4.
      - An RC between LX and VP damps the ring before the power bench joins
        CI, and the cost per millisecond on two cores is measured again with
        each bench that joins.
-     - step 3, ahead of the power bench. Not built; the two-core CI time of
-       the present benches is recorded in the README, section 3.
+     - ``lx_damp``, 5.30 kOhm of res_generic_po and 29.1 pF at tt, with
+       the own row lx_ring (flip bench, at most 10 mV from 5 us to 100 us
+       after each gate fall). Openings near 2.4 mA settle within 2.9 us,
+       but the opening at 13.2 mA of the flips with VN falling reads
+       53.5 mV at tt and 180 mV at ff_cold, a listed miss until K2 is
+       mended. A flip run at tt took 47 s against 94 s and 14,828 time
+       points against 31,758 (Flip control of the biasflip rectifier,
+       section 2.6). The two-core CI time with the power bench is in the
+       README, section 3.
    * - K5
      - An injection bench driven by k times the source current is quiet at
        the flips and loud where nothing conducts, and the injector list

@@ -83,10 +83,12 @@ and the stand-in figures.
 `make standin` runs the CI form of the transient rows on the stand-in
 (`python -m lectern_flip.rows`): the flip bench on the schematic of the
 whole block at tt, ss_cold and ff_hot and both amplitudes, and the first 8
-fixed mismatch seeds, each over two periods. It prints each row against
-its limit and fails on a miss that `signoff/pending` does not list or on a
-run that cannot complete. `make standin-full` runs the full form, the seven
-corners, the 40 seeds and three periods a run, and is met before a release.
+fixed mismatch seeds, each over two periods, and the power bench at the
+same three corners, one period a point. It prints each row against its
+limit and fails on a miss that `signoff/pending` does not list or on a run
+that cannot complete. `make standin-full` runs the full form, the seven
+corners, the 40 seeds, three periods a flip run and two a power point, and
+is met before a release.
 Both start one worker for each CPU the process may use. The flip bench holds
 its step at 1 us (Flip control of the biasflip rectifier, section 3), and
 `benchmarks/step_hold.py` runs it at several holds and lengths side by
@@ -97,20 +99,29 @@ and the second does not hold the bench's preset (Flip control of the
 biasflip rectifier, section 5).
 
 CI simulates the whole block in the runs below, counted in simulated
-milliseconds. The two fault entries run under `signoff run`, each on a
-clean and on a patched copy.
+milliseconds of transients that flip. A power run also holds ten passive
+transients of 5.3 ms (EN low and VDD at 0 V) at a 10 us hold, which cost
+little. The three fault entries run under `signoff run`, each on a clean
+and on a patched copy.
 
 | Runs | Count | Simulated time |
 | --- | --- | --- |
 | flip bench, CI form, tt, ss_cold and ff_hot at both amplitudes, 2 periods | 6 | 60 ms |
 | mismatch samples 1 to 8 at tt, Voc 3 V, 2 periods | 8 | 80 ms |
+| power bench, CI form, tt, ss_cold and ff_hot, ten block points of 5.3 ms each | 3 | 159 ms |
 | samples 1 and 32, 1 period (`tests/test_samples.py`) | 2 | 10 ms |
 | no_blanking, windows form, 2 periods, clean and patched | 2 | 20 ms |
 | mirror_times_four, fault form, 1 period, clean and patched | 2 | 10 ms |
-| Total | 20 | 180 ms |
+| quarter_switch, power bench at tt, five block points at 3 V, clean and patched | 2 | 53 ms |
+| Total | 25 | 392 ms |
 
 A patched copy of no_blanking fires again after each pulse and costs about
 seven times a clean run of the same length.
+
+A power run of the full form, two periods a point on the schematic, took
+517 s at ss_cold on the 8-core machine while five flip runs shared it
+(commit 8073443, Power of the biasflip rectifier, section 5). The
+extracted power run waits for the top layout.
 
 On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME,
 `.ci/run` on a clean clone of commit 4e17826 took 32 minutes (1899 s):
