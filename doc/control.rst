@@ -833,6 +833,49 @@ which the bench reads 1.1 us to 7.7 us longer than the tool's scaled
 response, most at Voc = 2 V. The largest lag is now 71.0 us (ss_cold, Voc =
 3 V), inside flip_lag. The full form on the change is in section 4.2.
 
+4.4 Full form with lx_damp
+--------------------------
+
+The full form ran again with ``make standin-full`` on the netlist and
+benches of commit 8073443, which add ``lx_damp`` and the power bench, six
+workers of the 8-core machine, in about 35 minutes with the seven power
+runs. All 54 flip runs gave one pulse in every window, and every row of the
+bench was met but lx_ring (section 2.6), a listed miss. The corners are
+listed below, lags as the least and the greatest signed lag over the four
+windows.
+
+==========  ===  ======  ========  =======  =======  ==============  ===============  =======
+Corner      Voc  Pulses  Control   Flip     Flip     LX              Lag              LX ring
+                         current   VN       VN       min, max (V)    (us)             (mV)
+                         (uA)      rising   falling
+==========  ===  ======  ========  =======  =======  ==============  ===============  =======
+tt          3    1, 1    0.2512    0.708    0.611    -0.75, 4.16     +41.9, +46.3     53.5
+tt          2    1, 1    0.2476    0.708    0.611    -0.75, 4.16     +11.5, +18.0     52.8
+tt_cold     3    1, 1    0.2493    0.690    0.530    -0.81, 4.23     +62.6, +65.8     147.3
+tt_cold     2    1, 1    0.2456    0.691    0.530    -0.81, 4.23     +42.4, +47.8     120.4
+tt_hot      3    1, 1    0.2767    0.669    0.666    -0.66, 4.08     +11.2, +18.5     21.3
+tt_hot      2    1, 1    0.2724    0.668    0.665    -0.66, 4.08     -34.7, -24.4     21.2
+ss_cold     3    1, 1    0.2460    0.678    0.518    -0.82, 4.23     +67.6, +71.0     86.6
+ss_cold     2    1, 1    0.2423    0.679    0.521    -0.82, 4.23     +49.0, +54.6     85.4
+ss_hot      3    1, 1    0.2640    0.649    0.655    -0.66, 4.08     +19.3, +27.3     5.0
+ss_hot      2    1, 1    0.2599    0.649    0.654    -0.66, 4.08     -22.7, -12.3     5.1
+ff_cold     3    1, 1    0.2488    0.700    0.550    -0.81, 4.23     +60.0, +62.6     179.7
+ff_cold     2    1, 1    0.2451    0.700    0.551    -0.81, 4.23     +39.4, +43.7     159.0
+ff_hot      3    1, 1    0.3065    0.683    0.674    -0.65, 4.08     +3.5, +10.2     51.9
+ff_hot      2    1, 1    0.3019    0.683    0.674    -0.65, 4.08     -45.3, -35.6     51.9
+==========  ===  ======  ========  =======  =======  ==============  ===============  =======
+
+Against the undamped netlist of section 4.2 the counts are the same, and
+the control current rose by 5 nA (ff_hot) to 55 nA (ss_cold), most at the
+cold corners; at tt the rise is the gate driver's overlap of section 2.6,
+and at the other corners it was not traced. The largest lag stayed at
+71.0 us (ss_cold, Voc = 3 V). Over the 40 samples the control current was
+0.2354 uA (sample 3) to 0.2800 uA (sample 22), a mean of 0.2524 uA with a
+standard deviation of 9.7 nA, sample 32 drew 0.2620 uA and sample 1
+0.2604 uA. The largest lag was 82.8 us (sample 36), inside flip_lag_mc,
+against 68.2 us undamped, and the least falling flip 0.487 (sample 8).
+lx_ring over the samples read 25.8 mV to 105.2 mV.
+
 5. Mismatch samples
 ===================
 
