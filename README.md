@@ -124,15 +124,17 @@ A power run of the full form, two periods a point on the schematic, took
 extracted power run waits for the top layout.
 
 On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME,
-`.ci/run` on a clean clone of commit 4e17826 took 32 minutes (1899 s):
-9 minutes to install, build and test (the tests alone 6.9 minutes), 9.5
-minutes for the stand-in's CI form and 13 minutes for `signoff run`, of
-which 11.7 minutes were its fault check. A flip run of 10 ms took 72 s to
-94 s there, two at a time, about 0.14 core-minutes a simulated
-millisecond. Earlier two-core runs took 47 minutes on commit 1d6b732, whose
-flip runs took about 200 s each, and 88 minutes on commit b87e3c0 at a
-50 ns hold. Why the flip runs of 1d6b732 took twice as long as those of the
-commits before and after it was not traced.
+`.ci/run` on a clean clone of commit 8f05e07, with the power bench and
+lx_damp, took 40 minutes (2378 s): 8 minutes to install, build and test
+(the tests alone 6.3 minutes), 11.2 minutes for the stand-in's CI form (14
+flip runs and 3 power runs) and 20 minutes for `signoff run`, of which
+15.3 minutes were its fault check. It exited with 2, because the patched
+copy of no_blanking did not reach its operating point by Newton iteration
+there (listed in `signoff/pending`). Commit 4e17826, before the power
+bench and lx_damp, took 32 minutes (1899 s) with a stand-in CI form of
+9.5 minutes. Earlier two-core runs took 47 minutes on commit 1d6b732,
+whose flip runs took about 200 s each, and 88 minutes on commit b87e3c0 at
+a 50 ns hold.
 
 ## 4. Repository
 
