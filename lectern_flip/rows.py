@@ -187,13 +187,8 @@ def form_corners(form, corners):
     return [name for name in corners if name in form.corners]
 
 
-def _amplitudes(row):
-    """The amplitudes of a row's jobs; 0 stands for the bench's own."""
-    return row.vocs or (0.0,)
-
-
 def _periods(row, form):
-    return form.power if row.bench == "power" else form.periods
+    return form.power if row.bench in OWN_AMPLITUDES else form.periods
 
 
 def jobs_of(row, corners, form=FORMS["full"]):
@@ -203,8 +198,8 @@ def jobs_of(row, corners, form=FORMS["full"]):
         return [Job(row.bench, corner, 0.0, 0, periods) for corner in form_corners(form, corners)]
     if row.samples:
         seeds = range(1, min(row.samples, form.seeds) + 1)
-        return [Job(row.bench, TYPICAL, voc, seed, periods) for voc in _amplitudes(row) for seed in seeds]
-    return [Job(row.bench, corner, voc, 0, periods) for corner in form_corners(form, corners) for voc in _amplitudes(row)]
+        return [Job(row.bench, TYPICAL, voc, seed, periods) for voc in row.vocs for seed in seeds]
+    return [Job(row.bench, corner, voc, 0, periods) for corner in form_corners(form, corners) for voc in row.vocs]
 
 
 def judge(row, results):
