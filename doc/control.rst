@@ -876,6 +876,15 @@ standard deviation of 9.7 nA, sample 32 drew 0.2620 uA and sample 1
 against 68.2 us undamped, and the least falling flip 0.487 (sample 8).
 lx_ring over the samples read 25.8 mV to 105.2 mV.
 
+Three runs of that form had reached their operating point through gmin
+stepping at itl1 = 1000: ff_cold at both amplitudes and sample 21. Run
+again with the flip bench at itl1 = 30000 (section 6), which reaches it by
+Newton iteration alone, ff_cold printed the same figures to the last
+digit. Sample 21 read 0.2382 uA against 0.2383 uA, flips of 0.709 and
+0.622 against 0.708 and 0.622, a largest lag of 74.3 us against 74.4 us
+and an LX ring of 46.3 mV against 52.6 mV, so the rows and the ranges
+above stand.
+
 5. Mismatch samples
 ===================
 
@@ -975,7 +984,9 @@ windows    2 periods   2.5, 5 and 7.5 ms
 =========  ==========  =========================================
 
 The same commands on patched copies of commit bc8cddc gave the figures
-below.
+below, and on the netlist with ``lx_damp`` (section 4.4) and the flip
+bench at itl1 = 30000 the no_blanking copy read 0 and 6 pulses (last
+row).
 
 =================  ===================  ===============  ===============  ===========
 Fault              Rows and run         Clean            Patched          Verdict
@@ -985,6 +996,9 @@ no_blanking        flip_pulses_least,   1, 1 pulses      1, 5 pulses      caught
                    windows
 mirror_times_four  control_current,     0.2094 uA        0.3016 uA        survives
                    fault
+no_blanking,       flip_pulses_least,   1, 1 pulses      0, 6 pulses      caught
+lx_damp            flip_pulses_most,
+                   windows
 =================  ===================  ===============  ===============  ===========
 
 Without blanking the fire signal, which holds until blanking reads high,
@@ -997,6 +1011,20 @@ the clean copy, on the 8-core machine with other runs sharing the cores,
 because each of the short pulses rings LX.
 flip_pulses_most catches it in the first window, and the entry's says line
 names that row.
+
+With ``lx_damp`` in the block the patched copy's operating point failed
+Newton iteration at itl1 = 1000 and both gmin steppings, and came from the
+transient op, which the stand-in refuses; so the entry did not run, in CI
+on a clean clone of commit 8f05e07 confined to two cores and on the 8-core
+machine alike. A run of the same deck cut to 2 ns reached the preset
+(VP = 3.65 V) through true gmin stepping at itl1 = 3000, through dynamic
+gmin stepping at 10000 and by Newton iteration alone at 30000, the value
+the flip bench now sets. The patched copy then read 0 and 6 pulses in the
+windows form, with a pulse still high at the end, widest 1971.5 us, and
+18.75 uA of control current, in a run of 543 s beside three others on the
+8-core machine. The bench change moves no run whose operating point
+Newton iteration reached at 1000; of the full form of section 4.4 three
+had needed gmin stepping, and section 4.4 gives them again.
 
 The fault form of one period had let the fault survive (design review
 K1), and the patched copy had read one pulse and then none. Those runs went

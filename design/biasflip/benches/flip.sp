@@ -62,9 +62,11 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * out, because after it ngspice 45 keeps gmin as a shunt on every node for
 * the whole run, 0.28 uA of control current on one sample, and the
 * transient op that follows failed gmin stepping ignores the preset. With
-* itl1 at 1000 Newton iteration alone reaches the operating point (Flip
-* control of the biasflip rectifier, section 5).
-.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0 itl1=1000
+* itl1 at 30000 Newton iteration alone reaches the operating point of the
+* block with lx_damp and of its no_blanking copy, which at 1000 fell
+* through both gmin steppings to the transient op (Flip control of the
+* biasflip rectifier, section 5).
+.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0 itl1=30000
 
 .csparam stop  = {periods/freq}
 .csparam first = {settle/freq}
