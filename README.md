@@ -124,17 +124,18 @@ A power run of the full form, two periods a point on the schematic, took
 extracted power run waits for the top layout.
 
 On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME,
-`.ci/run` on a clean clone of commit 8f05e07, with the power bench and
-lx_damp, took 40 minutes (2378 s): 8 minutes to install, build and test
-(the tests alone 6.3 minutes), 11.2 minutes for the stand-in's CI form (14
-flip runs and 3 power runs) and 20 minutes for `signoff run`, of which
-15.3 minutes were its fault check. It exited with 2, because the patched
-copy of no_blanking did not reach its operating point by Newton iteration
-there (listed in `signoff/pending`). Commit 4e17826, before the power
-bench and lx_damp, took 32 minutes (1899 s) with a stand-in CI form of
-9.5 minutes. Earlier two-core runs took 47 minutes on commit 1d6b732,
-whose flip runs took about 200 s each, and 88 minutes on commit b87e3c0 at
-a 50 ns hold.
+`.ci/run` on a clean clone of commit 6746d42, with the power bench,
+lx_damp and the flip bench at itl1 = 30000, exited with 0 in 38 minutes
+(2308 s). The tests took 6.6 minutes (381 passed, 1 expected failure), the
+stand-in's CI form (14 flip runs and 3 power runs) ended 22.3 minutes after
+the start, and `signoff run` took 16.2 minutes, of which 11 minutes were
+its fault check, where no_blanking is caught and mirror_times_four and
+quarter_switch survive as listed. Commit 8f05e07 took 40 minutes (2378 s)
+and exited with 2, because the patched copy of no_blanking missed its
+operating point at itl1 = 1000. Commit 4e17826, before the power bench and
+lx_damp, took 32 minutes (1899 s). Earlier two-core runs took 47 minutes
+on commit 1d6b732, whose flip runs took about 200 s each, and 88 minutes
+on commit b87e3c0 at a 50 ns hold.
 
 ## 4. Repository
 
