@@ -14,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 LAID_OUT := bridge lx_clamp flip_switch body_select power_switch
 CONTROL  := inv_hv nand2_hv nor2_hv nor3_hv sr_hold reader bias_ref zc_side zc_comp lx_damp \
-            zero_current flip_pulse blanking gate_driver biasflip
+            zero_current flip_pulse blanking gate_driver restart ov_detect biasflip
 CELLS    := $(LAID_OUT) $(CONTROL)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAID_OUT:%=build/gds/%.gds)

@@ -188,13 +188,16 @@ resistor                          high (``benches/level_shift.sp``, section 7)
 level shifter inputs     10       0.044 measured idle
 gate_driver overlap in   none     23, 112 pC in each flip with VN falling
 flips with VN falling             (section 2.6)
-restart timer            20       not built
-ov_detect                30       not built
+restart timer and its    20       27.8 measured with the timer running
+reader                            (``benches/timer.sp``)
+ov_detect and its        30       6.6 measured (``benches/ov_trip.sp``)
+reader
 =======================  =======  ==========================================
 
 The flip bench measures the whole (section 4): the replica comparators
-raised it from about 0.22 uA to about 0.27 uA at tt. The restart timer and
-ov_detect would add their 50 nA of plan.
+raised it from about 0.22 uA to about 0.27 uA at tt, and the restart timer
+and ov_detect added about 36 nA more (Restart timer and overvoltage block
+of biasflip, section 2).
 
 2.6 LX ring
 -----------

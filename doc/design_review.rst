@@ -198,11 +198,13 @@ the description of its part in ``signoff/pending`` until then.
      - blocks operation after a stall
      - ``restart``: a kick timer, restarted by every flip, starts one flip
        after a source period without one.
-     - the case holds: the passive bridge with VRECT held at 3.3 V and Cp
-       preset to its open-circuit steady state takes -0.16 pC in six periods
-       (reverse leakage) while VP - VN peaks at 3.00 V (section 4). The
-       restart timer is not built yet, and its row ``restart`` is listed in
-       ``signoff/pending``.
+     - the case holds for the bridge alone: with VRECT held at 3.3 V and Cp
+       preset to its open-circuit steady state it takes -0.16 pC in six
+       periods (reverse leakage) while VP - VN peaks at 3.00 V (section 4).
+       ``restart`` is in the top cell and its rows ``restart`` and
+       ``restart_mc`` run on the stand-in (Restart timer and overvoltage
+       block of biasflip, section 3). From the same preset the whole block
+       came back without the timer (section 8, T4).
    * - S2
      - An upper bridge diode whose deep n-well sits on VRECT is forward
        biased against that well while it conducts, and the p-well, deep
@@ -224,8 +226,9 @@ the description of its part in ``signoff/pending`` until then.
        VDD + 100 mV.
      - the case holds: ideal flips at every zero crossing raise VRECT on
        1 uF from 3.2 V to 3.66 V in two periods, 46 uA on average (section
-       4). ``ov_detect`` is not built yet, and its row ``vrect_bound`` is
-       listed in ``signoff/pending``.
+       4). ``ov_detect`` is in the top cell, and the block on 1 uF stops at
+       3.477 V (rows ``vrect_bound`` and ``vrect_bound_mc``, Restart timer
+       and overvoltage block of biasflip, section 4).
    * - S4
      - Dividing by the net power with EN low charges the control current to
        the bridge and inflates the ratio, 2.79 reading 3.06 at -20 C.
@@ -588,3 +591,61 @@ over bridge power with EN low and VDD at 3.3 V, while the plan divides by the
 ``bridge`` cell alone. Both divisors carry no control power, so the S4 case
 does not arise, but the power bench must follow the limits file's wording and
 the datasheet must say which divisor was used.
+
+8. Cases of the review of the changes
+=====================================
+
+The review of the second review's fixes (Design review of the bias-flip
+plan, section 4) gave the cases below. Each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Case
+     - Covered by
+   * - T1
+     - ov_detect tripping at VDD blocks the bench points at VRECT = VDD by
+       the sign of its offset, and a parabola can peak beside a zero point.
+     - ov_detect trips 94 mV to 128 mV over VDD at the corners and releases
+       at least 61 mV over it, 99 mV to 119 mV over 16 samples
+       (``benchmarks/restart_cells.py``), and the power bench of the CI form
+       on the block with ov_detect meets power_ratio_3v at its three corners
+       with the 3.3 V point flipping. The parabola rule and its test of both
+       sides are those of the power bench (Power of the biasflip rectifier,
+       section 1). A blocked kick waits, since KICK holds until a pulse
+       starts. The power bench at every corner and sample with ov_detect
+       (the full form) is not run yet.
+   * - T2
+     - VRECT dwelling near the trip leaves a 20 nA comparator between the
+       rails, and a plain inverter reading it draws up to 30 uA.
+     - ov_detect has 33 mV to 45 mV of hysteresis from a switched sink and
+       is read by ``reader``; it draws 4.5 nA to 11.1 nA with its reader
+       (Restart timer and overvoltage block of biasflip, section 2). The
+       block run with VRECT swept slowly through the trip (3.35 V to 3.50 V
+       and back over 100 ms at three corners) is not run yet.
+   * - T3
+     - The half cycle after the last permitted flip still conducts about
+       104 nC, so a 100 nF store passes 3.6 V.
+     - the bound rows use 1 uF, and the block stops at 3.477 V (section 4
+       of that datasheet, with the hand check of the last half cycle).
+   * - T4
+     - From Cp at 0 V the bridge conducts without any kick, so the restart
+       row passes without the timer.
+     - the restart bench presets Cp to the open-circuit steady state with
+       the lower terminal on ground, at four phases, and the fault
+       ``no_restart`` removes the timer's current. From that preset the
+       whole block still came back at 1.498 periods at tt from 0 degrees
+       without the timer, against 1.497 periods with it, so the fault
+       survives and is listed in ``signoff/pending`` (section 3 of that
+       datasheet).
+   * - T5
+     - A plain RC timer spreads too far over the corners, and one kick in
+       four phases does nothing.
+     - the timer's period is 11 R C of one resistor and one capacitor, 3.13
+       ms to 5.41 ms at the corners, printed by the restart bench at each
+       corner, and the row runs four phases with a limit of 4 periods. The
+       full form's corners gave 4.002 periods at tt_cold from 0 degrees,
+       a listed miss (section 3 of that datasheet).
+

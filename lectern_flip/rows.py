@@ -22,14 +22,17 @@ CONFIG  = ROOT / "signoff" / "biasflip.toml"
 PENDING = ROOT / "signoff" / "pending"
 RUNS    = ROOT / "build" / "standin" / "rows"
 
-BUILT   = ("flip", "power")
+BUILT   = ("flip", "power", "restart", "vrect_bound")
 TYPICAL = "tt"
 
 # The power bench runs both amplitudes and every point of its rectifiers in
 # one ngspice process (design review R9), so its rows name no amplitude and
 # its jobs carry none. The parameters that a job writes into each deck:
 OWN_AMPLITUDES = ("power",)
-JOB_PARAMS     = {"flip": ("voc", "periods", "settle"), "power": ("periods", "amplitudes", "coldstart")}
+JOB_PARAMS     = {"flip": ("voc", "periods", "settle"), "power": ("periods", "amplitudes", "coldstart"),
+                  "restart": ("voc", "periods", "phase"), "vrect_bound": ("voc", "periods")}
+LONG           = ("restart", "vrect_bound")
+PHASED         = ("restart",)
 
 # A fault entry runs only the series that its figure reads: the amplitudes
 # of the block and bridge series (3 V, or 3 V and 2 V) and whether the EN-low
@@ -55,6 +58,7 @@ class Row:
     vocs:    tuple
     samples: int
     stretch: bool
+    phases:  tuple = ()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -67,6 +71,7 @@ class Job:
     settle:  float = 1.0
     amplitudes: int = 2
     coldstart:  int = 1
+    phase:      float = 0.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -77,6 +82,11 @@ class Form:
     periods: int
     settle:  float = 1.0
     power:   int = 1
+    long:    tuple = ()
+    phases:  tuple = ()
+    long_seeds: int = 40
+    restart: int = 6
+    bound:   int = 20
 
 
 # one list of runs in two forms: CI runs the short one, a release the full one
@@ -87,9 +97,10 @@ class Form:
 # window and the two after it. A power point runs power periods after its
 # preset and is measured over the last.
 FORMS = {
-    "ci":      Form("ci", ("tt", "ss_cold", "ff_hot"), 8, 2, power=1),
+    "ci":      Form("ci", ("tt", "ss_cold", "ff_hot"), 8, 2, power=1, long=(TYPICAL,), phases=(0.0,),
+                    long_seeds=1, restart=5, bound=2),
     "full":    Form("full", (), 40, 3, power=2),
-    "fault":   Form("fault", (TYPICAL,), 0, 1, 0.5, power=1),
+    "fault":   Form("fault", (TYPICAL,), 0, 1, 0.5, power=1, phases=(0.0,), restart=5, bound=2),
     "windows": Form("windows", (TYPICAL,), 0, 2, 0.5, power=1),
 }
 FAULT_FORMS = ("fault", "windows")
@@ -167,11 +178,16 @@ def read_rows(config=None, benches=BUILT):
             voc = []
         elif voc is None:
             raise RowsError(f"row {spec['name']} names no open-circuit amplitude")
+        phase = at.get("phase") if isinstance(at, dict) else None
+        if (phase is None) == (bench in PHASED):
+            raise RowsError(f"row {spec['name']} must name start phases exactly where its bench is "
+                            f"{' or '.join(PHASED)}")
         sense = "min" if "min" in spec else "max"
         try:
             vocs = tuple(float(value) for value in (voc if isinstance(voc, list) else [voc]))
+            phases = () if phase is None else tuple(float(value) for value in (phase if isinstance(phase, list) else [phase]))
             rows.append(Row(spec["name"], bench, figure, float(spec[sense]), sense, vocs,
-                            int(spec.get("samples", 0)), bool(spec.get("stretch", False))))
+                            int(spec.get("samples", 0)), bool(spec.get("stretch", False)), phases))
         except (TypeError, ValueError) as error:
             raise RowsError(f"row {spec['name']} does not read: {error}") from None
     return rows
@@ -188,12 +204,50 @@ def form_corners(form, corners):
 
 
 def _periods(row, form):
-    return form.power if row.bench in OWN_AMPLITUDES else form.periods
+    return {"power": form.power, "restart": form.restart, "vrect_bound": form.bound}.get(row.bench, form.periods)
+
+
+def _phases(row, form):
+    """Start phases of a row that a form runs; a bench without phases runs once at 0."""
+    if not row.phases:
+        return (0.0,)
+    if not form.phases:
+        return row.phases
+    chosen = tuple(phase for phase in row.phases if phase in form.phases)
+    if not chosen:
+        raise RowsError(f"form {form.name} runs none of the start phases of row {row.name}")
+    return chosen
+
+
+def _long_periods(row, form):
+    """Periods of a long bench; a restart run must outlast the row's limit, since the bench prints its length where no comparator flip came."""
+    periods = _periods(row, form)
+    if row.bench in PHASED and periods <= row.limit:
+        raise RowsError(f"form {form.name} runs {periods} periods, and the restart bench prints the run length "
+                        f"where no comparator flip came, which would meet the limit of {row.limit:g}")
+    return periods
+
+
+def _long_jobs(row, corners, form):
+    """Runs of a long bench: the form's long corners, or its few samples at the first phase it runs."""
+    periods = _long_periods(row, form)
+    phases = _phases(row, form)
+    if row.samples:
+        seeds = range(1, min(row.samples, form.long_seeds) + 1)
+        chosen = phases[:1] if form.phases else phases
+        return [Job(row.bench, TYPICAL, voc, seed, periods, phase=phase)
+                for voc in row.vocs for seed in seeds for phase in chosen]
+    names = form_corners(dataclasses.replace(form, corners=form.long), corners) if form.long \
+        else form_corners(form, corners)
+    return [Job(row.bench, corner, voc, 0, periods, phase=phase)
+            for corner in names for voc in row.vocs for phase in phases]
 
 
 def jobs_of(row, corners, form=FORMS["full"]):
     """The runs of a row in a form; a power run carries both amplitudes and the cold-start series."""
     periods = _periods(row, form)
+    if row.bench in LONG:
+        return _long_jobs(row, corners, form)
     if row.bench in OWN_AMPLITUDES:
         return [Job(row.bench, corner, 0.0, 0, periods) for corner in form_corners(form, corners)]
     if row.samples:
@@ -239,6 +293,8 @@ def fault_job(row, form=FORMS["fault"]):
     if row.bench in OWN_AMPLITUDES:
         amplitudes, coldstart = POWER_EXTENT.get(row.figure, (2, 1))
         return Job(row.bench, corner, 0.0, 0, form.power, amplitudes=amplitudes, coldstart=coldstart)
+    if row.bench in LONG:
+        return Job(row.bench, corner, max(row.vocs), 0, _long_periods(row, form), phase=_phases(row, form)[0])
     return Job(row.bench, corner, max(row.vocs), 0, form.periods, form.settle)
 
 
@@ -260,7 +316,7 @@ def deck_for(job, folder, hold=None):
         raise RowsError(f"no bench {job.bench!r} takes jobs; known are {', '.join(JOB_PARAMS)}")
     text = source.read_text()
     written = {"voc": f"{job.voc:g}", "periods": f"{job.periods:d}", "settle": f"{job.settle:g}",
-               "amplitudes": f"{job.amplitudes:d}", "coldstart": f"{job.coldstart:d}"}
+               "amplitudes": f"{job.amplitudes:d}", "coldstart": f"{job.coldstart:d}", "phase": f"{job.phase:g}"}
     params = JOB_PARAMS[job.bench]
     if job.periods < 1:
         raise RowsError(f"a run of {job.periods} periods holds no whole period")
@@ -280,7 +336,8 @@ def deck_for(job, folder, hold=None):
     seed = f"_seed{job.seed}" if job.seed else ""
     settle = "" if job.settle == 1 else f"_s{job.settle:g}"
     extent = "" if (job.amplitudes, job.coldstart) == (2, 1) else f"_a{job.amplitudes}c{job.coldstart}"
-    path = folder / (f"{job.bench}_{job.corner}_voc{job.voc:g}_p{job.periods}{settle}{extent}{seed}"
+    phase = f"_ph{job.phase:g}" if "phase" in params else ""
+    path = folder / (f"{job.bench}_{job.corner}_voc{job.voc:g}_p{job.periods}{settle}{extent}{phase}{seed}"
                      f"{f'_h{hold}' if hold else ''}.sp")
     path.write_text(text)
     return path
@@ -321,7 +378,7 @@ def run_tasks(tasks, workers=None):
 
 def job_order(job):
     """Sort key of the runs: power runs, the longest, first, so that the last to end is a short one."""
-    return (job.bench != "power", job.bench, job.corner, job.voc, job.seed)
+    return (job.bench not in ("power",) + LONG, job.bench, job.corner, job.voc, job.seed, job.phase)
 
 
 def label(job):
@@ -332,7 +389,8 @@ def label(job):
         amplitude = ("Voc 3 and 2 V" if job.amplitudes == 2 else "Voc 3 V") + \
                     ("" if job.coldstart else " without the cold-start series")
     periods = f"{job.periods} period" + ("" if job.periods == 1 else "s")
-    return f"{job.corner} {amplitude}" + (f" sample {job.seed}" if job.seed else "") + f", {periods}{counted}"
+    phase = f" from {job.phase:g} deg" if job.bench in PHASED else ""
+    return f"{job.corner} {amplitude}{phase}" + (f" sample {job.seed}" if job.seed else "") + f", {periods}{counted}"
 
 
 def report(verdicts, listed):

@@ -135,9 +135,10 @@ def test_row_without_limit_fails(tmp_path):
         rows.read_rows(limits)
 
 
-def test_own_rows_add_no_run():
-    own = {spec["name"] for spec in tomllib.loads(CONFIG.read_text())["spec"]}
-    every = rows.read_rows()
+def test_own_rows_of_the_flip_bench_add_no_run():
+    own = {spec["name"] for spec in tomllib.loads(CONFIG.read_text())["spec"]
+           if spec["figure"].startswith("flip.")}
+    every = [row for row in rows.read_rows() if row.bench not in rows.LONG]
     locked = [row for row in every if row.name not in own]
     assert own and len(every) - len(locked) == len(own)
     for form in (rows.FORMS["ci"], rows.FORMS["full"]):

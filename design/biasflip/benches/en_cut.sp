@@ -48,6 +48,10 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * 0.15 ms, long before the bridge stops, so the preset is 0.35 V.
 .ic v(vp)={vrect+0.35} v(vn)=-0.35
 
+* The restart timer starts from its reset, as just after a flip; from its
+* operating point the ramp sits at VDD and would kick at the first step.
+.ic v(xdut.xrestart.ramp)=0
+
 * ---------------------------------------------------------------------------
 * Three periods from rest, counted at the zero crossings from 5 ms
 * ---------------------------------------------------------------------------

@@ -49,6 +49,10 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * 0.15 ms, long before the bridge stops, so the preset is 0.35 V.
 .ic v(vp)={vrect+0.35} v(vn)=-0.35
 
+* The restart timer starts from its reset, as just after a flip; from its
+* operating point the ramp sits at VDD and would kick at the first step.
+.ic v(xdut.xrestart.ramp)=0
+
 * ---------------------------------------------------------------------------
 * Periods from the preset, counted after the first settle periods
 * ---------------------------------------------------------------------------

@@ -70,6 +70,10 @@ xbrg  vpb vnb vrb 0 bridge
 
 .ic v(vp)={vrect+preset} v(vn)={-preset} v(vpb)={vbridge+preset} v(vnb)={-preset}
 
+* The restart timer starts from its reset, as just after a flip; from its
+* operating point the ramp sits at VDD and would kick at the first step.
+.ic v(xdut.xrestart.ramp)=0
+
 * Solver settings as in the flip bench: no source stepping, whose gmin
 * stays as a shunt on every node, and Newton iteration alone to the
 * operating point (Flip control of the biasflip rectifier, section 5).

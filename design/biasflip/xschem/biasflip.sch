@@ -46,6 +46,7 @@ C {lab_pin.sym} 600 420 0 0 {name=lxpulse4 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 600 440 0 0 {name=lxpulse5 sig_type=std_logic lab=P}
 C {lab_pin.sym} 600 460 0 0 {name=lxpulse6 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 600 480 0 0 {name=lxpulse7 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 600 500 0 0 {name=lxpulse8 sig_type=std_logic lab=KICK}
 C {lab_pin.sym} 600 520 0 0 {name=lxpulse9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 540 0 0 {name=lxpulse10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 560 0 0 {name=lxpulse11 sig_type=std_logic lab=VBN}
@@ -80,11 +81,26 @@ C {lab_pin.sym} 600 680 0 0 {name=lxen10 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 600 700 0 0 {name=lxen11 sig_type=std_logic lab=ENN}
 C {lab_pin.sym} 600 720 0 0 {name=lxen12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 740 0 0 {name=lxen13 sig_type=std_logic lab=VSS}
-C {inv_hv.sym} 980 680 0 0 {name=xen2}
+C {nor2_hv.sym} 980 680 0 0 {name=xen2}
 C {lab_pin.sym} 900 680 0 0 {name=lxen20 sig_type=std_logic lab=ENN}
-C {lab_pin.sym} 900 700 0 0 {name=lxen21 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 900 720 0 0 {name=lxen22 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 740 0 0 {name=lxen23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 700 0 0 {name=lxen21 sig_type=std_logic lab=OV}
+C {lab_pin.sym} 900 720 0 0 {name=lxen22 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 900 740 0 0 {name=lxen23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 760 0 0 {name=lxen24 sig_type=std_logic lab=VSS}
+C {restart.sym} 1280 680 0 0 {name=xrestart}
+C {lab_pin.sym} 1200 680 0 0 {name=lxrestart0 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1200 700 0 0 {name=lxrestart1 sig_type=std_logic lab=KICK}
+C {lab_pin.sym} 1200 720 0 0 {name=lxrestart2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 740 0 0 {name=lxrestart3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 760 0 0 {name=lxrestart4 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1200 780 0 0 {name=lxrestart5 sig_type=std_logic lab=VBP}
+C {ov_detect.sym} 1580 680 0 0 {name=xov}
+C {lab_pin.sym} 1500 680 0 0 {name=lxov0 sig_type=std_logic lab=VRECT}
+C {lab_pin.sym} 1500 700 0 0 {name=lxov1 sig_type=std_logic lab=OV}
+C {lab_pin.sym} 1500 720 0 0 {name=lxov2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 740 0 0 {name=lxov3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 760 0 0 {name=lxov4 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1500 780 0 0 {name=lxov5 sig_type=std_logic lab=VBP}
 C {iopin.sym} 0 -200 0 0 {name=pVP lab=VP}
 C {iopin.sym} 0 -160 0 0 {name=pVN lab=VN}
 C {iopin.sym} 0 -120 0 0 {name=pLX lab=LX}

@@ -310,12 +310,13 @@ C {lab_pin.sym} 1200 1900 0 0 {name=lxtp1 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 1200 1920 0 0 {name=lxtp2 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1200 1940 0 0 {name=lxtp3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 1960 0 0 {name=lxtp4 sig_type=std_logic lab=VSS}
-C {nor2_hv.sym} 380 2220 0 0 {name=xu}
+C {nor3_hv.sym} 380 2220 0 0 {name=xu}
 C {lab_pin.sym} 300 2220 0 0 {name=lxu0 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 300 2240 0 0 {name=lxu1 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 300 2260 0 0 {name=lxu2 sig_type=std_logic lab=U}
-C {lab_pin.sym} 300 2280 0 0 {name=lxu3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 2300 0 0 {name=lxu4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 2260 0 0 {name=lxu2 sig_type=std_logic lab=KICK}
+C {lab_pin.sym} 300 2280 0 0 {name=lxu3 sig_type=std_logic lab=U}
+C {lab_pin.sym} 300 2300 0 0 {name=lxu4 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 2320 0 0 {name=lxu5 sig_type=std_logic lab=VSS}
 C {inv_hv.sym} 680 2220 0 0 {name=xie}
 C {lab_pin.sym} 600 2220 0 0 {name=lxie0 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 600 2240 0 0 {name=lxie1 sig_type=std_logic lab=NEN}
@@ -454,6 +455,7 @@ C {iopin.sym} 0 -40 0 0 {name=pZ lab=Z}
 C {iopin.sym} 0 0 0 0 {name=pP lab=P}
 C {iopin.sym} 0 40 0 0 {name=pPB lab=PB}
 C {iopin.sym} 0 80 0 0 {name=pPD lab=PD}
+C {iopin.sym} 0 120 0 0 {name=pKICK lab=KICK}
 C {iopin.sym} 0 160 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} 0 200 0 0 {name=pVSS lab=VSS}
 C {iopin.sym} 0 240 0 0 {name=pVBN lab=VBN}

@@ -47,5 +47,8 @@ T {VBN} -55 214 0 0 0.2 0.2 {}
 B 5 -82.5 237.5 -77.5 242.5 {name=VBP dir=inout}
 L 7 -80 240 -60 240 {}
 T {VBP} -55 234 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=KICK dir=inout}
+L 7 -80 160 -60 160 {}
+T {KICK} -55 154 0 0 0.2 0.2 {}
 T {@symname} -55 265 0 0 0.25 0.25 {}
 T {@name} -55 -35 0 0 0.25 0.25 {}

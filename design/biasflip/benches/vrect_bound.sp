@@ -1,0 +1,104 @@
+vrect bound bench
+* ---------------------------------------------------------------------------
+* vrect_bound.sp  VRECT on 1 uF with no load
+* ---------------------------------------------------------------------------
+
+.param voc    = 3.0
+.param vstart = 3.2
+.param store  = 1u
+.param en     = 1
+.param vdd    = 3.3
+.param cp     = 30n
+.param rp     = 600k
+.param freq   = 200
+.param lind   = 820u
+.param rind   = 10
+
+* run length and step hold
+.param periods = 20
+.param hold    = 1u
+
+* Numparam has no pi in the kit's compatibility mode, so 2*pi is written out.
+.param ip = {voc*sqrt(1/rp**2 + (6.283185307179586*freq*cp)**2)}
+
+* transducer
+iin   vn    vp    sin(0 {ip} {freq})
+cp    vp    vn    {cp}
+rp    vp    vn    {rp}
+
+* off-chip inductor
+lind  vp    lx_l  {lind}
+rind  lx_l  lx    {rind}
+
+* supplies and store, no load
+vdd    vdd   0     {vdd}
+ven    en    0     {en*vdd}
+cstore vrect 0     {store}
+
+* start of the store
+* A store on .ic alone left Newton iteration and both gmin steppings
+* without an operating point, and the transient op does not hold the
+* preset, so a source holds VRECT through a switch that opens at 1 us.
+vhold  hold    0     {vstart}
+vfree  release 0     pwl(0 1 1u 1 1.1u 0)
+shold  vrect   hold  release 0 release
+.model release sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
+xdut  vp vn lx vrect vdd 0 en biasflip
+
+* preset
+* Cp starts 0.35 V past each bridge diode, as in flip.sp, so the first zero
+* crossing already gives a comparator edge.
+.ic v(vp)={vstart+0.35} v(vn)=-0.35
+
+* The restart timer starts from its reset, as just after a flip; from its
+* operating point the ramp sits at VDD and would kick at the first step.
+.ic v(xdut.xrestart.ramp)=0
+
+* ---------------------------------------------------------------------------
+* Twenty periods
+* ---------------------------------------------------------------------------
+
+* Source stepping stays off, because the stand-in refuses a run after it
+* (gmin is left as a shunt on every node), and itl1 is raised so that
+* Newton iteration alone reaches the operating point that holds the preset.
+* trtol and the hold follow flip.sp.
+.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0 itl1=30000
+
+.tran {hold} {periods/freq} 0 {hold}
+
+.control
+run
+
+* pulse and block vectors
+let middle = 0.5 * mean(v(vdd))
+let pulse = v(xdut.p)
+let level = v(vrect)
+let blocked = v(xdut.ov) gt middle
+let size = length(pulse)
+let rising = (pulse[1,size-1] gt middle) gt (pulse[0,size-2] gt middle)
+let steps = time[1,size-1] - time[0,size-2]
+
+* flips
+let flips = floor(mean(rising) * (size - 1) + 0.5)
+echo "flips = $&flips"
+if flips > 0
+  meas tran last_flip when v(xdut.p)=$&middle rise=last
+  let last_flip_ms = last_flip * 1e3
+  echo "last_flip_ms = $&last_flip_ms"
+  meas tran vrect_at_last find v(vrect) at=$&last_flip
+  let rise_after_last_v = vecmax(level) - vrect_at_last
+  echo "rise_after_last_v = $&rise_after_last_v"
+end
+
+* time blocked by ov_detect
+let ov_blocked_ms = mean(blocked[0,size-2] * steps) * (size - 1) * 1e3
+echo "ov_blocked_ms = $&ov_blocked_ms"
+
+* VRECT
+meas tran vrect_max_v max v(vrect)
+let vrect_end_v = level[size-1]
+echo "vrect_end_v = $&vrect_end_v"
+.endc
+
+.end

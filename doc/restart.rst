@@ -1,0 +1,205 @@
+..
+   ---------------------------------------------------------------------------
+   restart.rst  Restart timer and overvoltage block of biasflip
+   ---------------------------------------------------------------------------
+
+=================================================
+Restart timer and overvoltage block of biasflip
+=================================================
+
+1. Design
+=========
+
+Two control cells keep the block flipping after a beam stall and keep a
+lightly loaded store below the rating of the terminals (design review S1
+and S3). ``restart`` starts one flip when none has come for about one
+source period, and ``ov_detect`` blocks the start of a flip while VRECT is
+more than about 100 mV above VDD. Both run from the bias lines of
+``bias_ref`` and are read by the current-limited Schmitt stage ``reader``.
+Their sizes are drawn in the schematics, because the sizing tool does not
+size them.
+
+1.1 restart
+-----------
+
+One pfet unit on VBP (0.42/8 um) feeds twelve equal pfets (2/16 um) whose
+gates sit on VSS. One of them charges the ramp capacitor (MIM, 69 x 69 um,
+9.57 pF), and the other eleven carry their current into a res_xhigh_po
+resistor of 0.35 x 7000 um (40 MOhm), whose voltage is the threshold
+(about 0.72 V at tt). The split is set by the symmetry of the twelve
+devices, so the period is 11 R C, about 4.2 ms by hand at tt, whatever the
+unit current. The current of bias_ref follows T/R, and it cancels between
+the ramp and the threshold, so the spread over the corners is that of the
+kit's res_xhigh_po and MIM corners alone.
+
+A pfet pair (4/2 um) on a tail of three series units compares the ramp
+with the threshold, and a second stage (one nfet on a load of three series
+units) drives the reader, whose output is KICK. Every pulse discharges the
+ramp through an nfet of 0.42/4 um with P on its gate, so the timer restarts
+at each flip. KICK stays high from the expiry until a pulse starts. It is
+the third input of the trigger NOR of ``flip_pulse``, beside the two
+comparator triggers, so a kick passes the same EN, ov_detect and blanking
+gate as a comparator edge, and a kick that EN or ov_detect blocks waits
+until it is released (design review T1).
+
+The resistor is one device of 7000 um. Ten series devices of 700 um gave
+the same period, but their internal nodes sent Newton iteration of the
+restart bench out of range (an "out of range" error of the resistor's
+voltage coefficient) at seven of twelve corner and phase points.
+
+1.2 ov_detect
+-------------
+
+A pfet diode (4/4 um) on VDD, biased by one nfet unit on VBN, sets a gate
+line VDD - VSG. The sensing pfet (8/4 um) has its source and its n-well on
+VRECT and its gate on that line, so it conducts its bias once VRECT rises
+above VDD by a margin set by the width ratio and the sink. Its drain sinks
+into twelve nfet units on VBN, five of which are switched off while OV is
+high, so the release lies below the trip by positive feedback (design
+review T2). The reader and an inverter give OV, which goes into the EN
+path of the top cell (ENB = NOR(ENN, OV)), so ov_detect blocks only the
+start of a pulse.
+
+1.3 Pins
+--------
+
+The pins of both cells are listed below.
+
+=========  =====  ==============================================
+Cell       Pin    Function
+=========  =====  ==============================================
+restart    P      pulse latch, resets the ramp
+restart    KICK   high from the timer's expiry to the next pulse
+ov_detect  VRECT  sensed node, source and n-well of the sense pfet
+ov_detect  OV     high while VRECT is above the trip
+both       VBN    nfet bias of bias_ref
+both       VBP    pfet bias of bias_ref
+=========  =====  ==============================================
+
+2. Cell figures
+===============
+
+The cells were run alone, each with bias_ref on a supply of its own, by
+``python3 benchmarks/restart_cells.py --seeds 16`` on the netlist of this
+change: ``benches/timer.sp`` releases the ramp with one pulse and reads
+KICK, and ``benches/ov_trip.sp`` sweeps VRECT from VDD to VDD + 0.2 V and
+back at 20 mV/ms. The corners are listed below.
+
+==========  =======  =========  ========  ========  ==========  ========
+Corner      Timer    restart    Trip      Release   Hysteresis  ov_detect
+            (ms)     supply     (mV over  (mV over  (mV)        supply
+                     (nA)       VDD)      VDD)                  (nA)
+==========  =======  =========  ========  ========  ==========  ========
+tt          4.164    27.8       108.8     70.8      38.0        6.6
+tt_cold     4.465    26.8       94.5      61.1      33.4        5.8
+tt_hot      3.863    29.0       127.0     82.9      44.2        7.7
+ss_cold     5.406    25.0       95.5      61.3      34.2        4.5
+ss_hot      4.673    26.3       128.2     82.9      45.3        5.9
+ff_cold     3.629    28.2       94.1      61.5      32.7        7.9
+ff_hot      3.129    31.1       126.5     83.0      43.5        11.1
+==========  =======  =========  ========  ========  ==========  ========
+
+Over samples 1 to 16 at tt the timer ran 3.855 ms to 4.592 ms, the trip
+lay 99.1 mV to 119.0 mV over VDD and the hysteresis 33.8 mV to 43.2 mV.
+The timer stays inside its window of 3 ms to 5.5 ms with 4 % to spare at
+ff_hot and 2 % at ss_cold, and its spread of 1.73 is the product of the
+res_xhigh_po corners (about 1.27 from ss_cold to ff_hot with the
+temperature coefficient) and the MIM corners. The hand value of 11 R C
+with the kit's sheet and MIM values is 4.213 ms at tt, against 4.164 ms
+simulated, and ``tests/test_restart_cells.py`` holds the two within 10 %.
+The trip follows temperature, as the sense pfet works in weak inversion,
+and its release stays at least 61 mV above VDD, so a bench point at VRECT =
+VDD flips whatever the offset of the samples (design review T1).
+
+The drawn supplies give the two lines of the current budget (Flip control
+of the biasflip rectifier, section 2.5): 27.8 nA for the timer against the
+plan's 20 nA, most of it the 18 nA of the split unit through the
+threshold resistor, and 6.6 nA for ov_detect against 30 nA. On the block
+the CI form of the flip bench read 0.2876 uA at tt, Voc = 3 V, and 0.3472
+uA at ff_hot, against 0.2512 uA (full form without the two cells) and
+0.3066 uA (CI form of commit 6746d42), with one pulse in every window and
+a largest lag of 70.97 us against 71.02 us (ss_cold). No kick came in any
+flip run, since the 2.5 ms between flips lies below the fastest timer.
+
+3. Restart rows
+===============
+
+``benches/restart.sp`` holds VRECT at 3.3 V with EN high and presets Cp to
+its open-circuit steady state at Voc = 3 V, VP - VN = Voc sin(phase - 87.5
+deg) with the lower terminal on ground, and the timer's ramp at 0 V, a
+stall that began just after a flip. Sources hold both terminals through
+switches that open at 1 us, because Newton iteration found no operating
+point from an .ic on both terminals at three of four phases. The bench
+prints ``restart_periods``, the time to the first pulse that starts while
+KICK is low (a comparator flip), and prints the run length where none
+comes, so the run must outlast the row's limit of 4 periods (the stand-in
+refuses a shorter form). It also prints the number of kicks and the timer
+period.
+
+The full form's corners ran with ``rows.jobs_of`` on the restart row, 28
+runs of 6 periods in 1336 s on four workers of the 8-core machine, on the
+netlist of this change. They are listed below, each cell with the periods
+to the first comparator flip and, in parentheses, the kicks before it.
+
+==========  =======  ============  ============  ============  ============
+Corner      Timer    0 deg         90 deg        180 deg       270 deg
+            (ms)
+==========  =======  ============  ============  ============  ============
+tt          4.150    1.497 (1)     1.248 (1)     1.996 (2)     1.241 (1)
+tt_cold     4.446    4.002 (4)     2.252 (2)     1.501 (1)     2.252 (2)
+tt_hot      3.845    1.992 (2)     1.242 (1)     1.992 (2)     1.243 (1)
+ss_cold     5.392    1.503 (1)     2.752 (2)     1.503 (1)     2.752 (2)
+ss_hot      4.666    1.494 (1)     2.244 (2)     1.495 (1)     3.245 (3)
+ff_cold     3.609    2.001 (2)     1.251 (1)     2.001 (2)     1.252 (1)
+ff_hot      3.120    2.491 (3)     1.240 (1)     0.991 (1)     1.740 (2)
+==========  =======  ============  ============  ============  ============
+
+tt_cold from 0 degrees misses the row by 0.002 periods (10 us) after four
+kicks, and it is listed in ``signoff/pending``. A timer of 4.45 ms steps
+each kick 0.11 periods (40 degrees) back from the one before, so two or
+three kicks in a row can fall where the Cp voltage is below the 1.1 V that
+a kick needs (design review T5), and each costs a timer period. The
+comparator flips come at quarter and half periods after the start, since
+they follow the zero crossings of the source current. The 40 samples at
+four phases (160 runs) are not run yet. In the CI form sample 1 from 0
+degrees gave 3.496 periods after four kicks, with a timer of 3.893 ms.
+
+From this preset the block does not stay stalled without the timer. The
+patched copy of ``no_restart``, whose timer current is off, gave its first
+comparator flip at 1.498 periods at tt from 0 degrees, against 1.497
+periods with the timer, whose one kick at 4.15 ms did not restart the
+bridge. The bridge alone holds the stall from the same preset (design
+review S1, -0.16 pC in six periods), so something of the block's own
+network on the terminals, not traced here, lets the bridge conduct again
+within 1.5 periods. The preset is therefore not the stall that the row
+means (design review T4), and the fault survives at the fault form's point.
+
+4. Bound rows
+=============
+
+``benches/vrect_bound.sp`` starts VRECT at 3.2 V on 1 uF with no load,
+Voc = 3 V and Cp preset 0.35 V past each bridge diode, as the flip bench
+does, and prints the largest VRECT. A source holds VRECT through a switch
+until 1 us, because a store on .ic alone gave no operating point. At tt
+over 4 periods the block flipped once, at 2.484 ms, with VRECT at 3.346 V,
+after which ov_detect blocked every start (16.1 ms of the 20 ms), and VRECT
+stopped at 3.477 V, 0.123 V under the limit. Sample 1 gave 3.476 V. The CI
+form runs 2 periods, which hold the flip and the half cycle after it, and
+the full form of 20 periods at the seven corners and 40 samples is not run
+yet.
+
+As a hand check, the half cycle after the last permitted flip delivers
+about 104 nC (design review T3), 0.104 V on 1 uF. The run rose 0.131 V
+after its last flip, 1.26 times the hand value, well inside a factor of 2.
+The difference was not traced.
+
+5. Faults
+=========
+
+``tests/faults/no_restart.patch`` ties the gate of the timer's unit to VDD.
+Its ``[[fault]]`` entry runs ``python3 -m lectern_flip.rows --fault
+restart`` on the patched copy, the restart bench at tt from 0 degrees for 5
+periods. The clean copy read 1.497 periods and the patched copy 1.498
+periods, so the fault survives (section 3) and is listed in
+``signoff/pending`` with this analysis. The design is not changed to catch
+it.

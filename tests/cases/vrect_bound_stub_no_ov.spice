@@ -1,0 +1,19 @@
+* ---------------------------------------------------------------------------
+* vrect_bound_stub_no_ov.spice  VRECT stub that lacks the OV net
+* ---------------------------------------------------------------------------
+
+* vrect_bound_stub.spice with its OV source removed. The bench reads
+* v(xdut.ov), which does not exist, and the run must fail.
+.subckt biasflip VP VN LX VRECT VDD VSS EN
+vlatch P VSS pwl(0 0 2.5m 0 2.5001m 3.3 2.515m 3.3 2.5151m 0
++ 5.0m 0 5.0001m 3.3 5.015m 3.3 5.0151m 0
++ 7.5m 0 7.5001m 3.3 7.515m 3.3 7.5151m 0
++ 10.0m 0 10.0001m 3.3 10.015m 3.3 10.0151m 0)
+icharge VSS VRECT pwl(0 0 2.5m 0 2.5001m 2m 2.525m 2m 2.5251m 0
++ 5.0m 0 5.0001m 2m 5.025m 2m 5.0251m 0
++ 7.5m 0 7.5001m 2m 7.525m 2m 7.5251m 0
++ 10.0m 0 10.0001m 2m 10.025m 2m 10.0251m 0
++ 20.0m 0 20.001m -10u 30.0m -10u 30.001m 0)
+vkick KICK VSS 0
+rtie VN VSS 1k
+.ends

@@ -1,0 +1,107 @@
+# ---------------------------------------------------------------------------
+# test_restart_bench.py  Restart bench on stubs with known kicks
+# ---------------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from lectern_flip import standin
+
+ROOT    = Path(__file__).resolve().parent.parent
+CASES   = Path(__file__).resolve().parent / "cases"
+RESTART = ROOT / "design" / "biasflip" / "benches" / "restart.sp"
+
+# source of the restart bench
+VOC  = 3.0
+RP   = 600e3
+CP   = 30e-9
+FREQ = 200.0
+
+# The stubs ramp every edge in 100 ns, so it crosses VDD/2 50 ns after it
+# starts.
+MIDDLE = 50e-9
+
+
+def _bench(folder, stub, phase=None):
+    deck = RESTART
+    if phase is not None:
+        deck = folder / "restart.sp"
+        text, count = re.subn(r"(?m)^\.param phase\s*=.*$", f".param phase = {phase}", RESTART.read_text())
+        assert count == 1, f"{RESTART.name} has no single .param phase line"
+        deck.write_text(text)
+    return standin.simulate(deck, CASES / stub, "tt", runs=folder).figures
+
+
+def _open_circuit(time, phase):
+    """VP - VN of the open-circuit steady state, V."""
+    omega = 2 * math.pi * FREQ
+    return VOC * math.sin(omega * time + math.radians(phase) - math.atan(omega * RP * CP))
+
+
+@pytest.fixture(scope="module")
+def stub(tmp_path_factory):
+    return _bench(tmp_path_factory.mktemp("restart"), "restart_stub.spice")
+
+
+# ---------------------------------------------------------------------------
+# Known kicks and comparator pulses
+# ---------------------------------------------------------------------------
+
+# Two kicks, the second held 200 us before its pulse, then the first
+# comparator pulse at 10.3 ms and a third kick after it.
+@pytest.mark.sim
+def test_restart_after_two_kicks(stub):
+    assert stub["restart_found"] == 1
+    assert stub["restart_periods"] == pytest.approx((10.3e-3 + MIDDLE) * FREQ, abs=1e-4)
+    assert stub["kicks"] == 3
+
+
+@pytest.mark.sim
+def test_timer_and_first_kick(stub):
+    assert stub["timer_ms"] == pytest.approx((4.0e-3 + MIDDLE) * 1e3, abs=1e-4)
+    assert stub["first_kick_ms"] == pytest.approx((4.0005e-3 + MIDDLE) * 1e3, abs=1e-4)
+    assert stub["ramp_peak_v"] == pytest.approx(1.2, abs=0.01)
+
+
+# Nothing on the stub loads Cp, so the preset must hold the open-circuit
+# steady state up to the first kick.
+@pytest.mark.sim
+def test_cp_keeps_the_open_circuit_state(stub):
+    assert stub["first_kick_cp_v"] == pytest.approx(_open_circuit(4.0005e-3 + MIDDLE, 0), abs=0.01)
+
+
+@pytest.mark.sim
+def test_no_comparator_pulse_gives_the_run_length(tmp_path):
+    figures = _bench(tmp_path, "restart_stub_none.spice")
+    assert figures["restart_found"] == 0
+    assert figures["restart_periods"] == 6
+    assert figures["kicks"] == 5
+    assert figures["timer_ms"] == pytest.approx((5.0e-3 + MIDDLE) * 1e3, abs=1e-4)
+
+
+# A kick one source period after the preset meets Cp at its voltage of
+# t = 0, inside the window of about 1.1 V at 90 degrees and outside it at 180.
+@pytest.mark.sim
+@pytest.mark.parametrize("phase, inside", [(90, True), (180, False)])
+def test_phase_sets_the_cp_voltage_at_the_kick(tmp_path, phase, inside):
+    figures = _bench(tmp_path, "restart_stub_none.spice", phase)
+    expected = _open_circuit(5.0005e-3 + MIDDLE, phase)
+    assert figures["first_kick_cp_v"] == pytest.approx(expected, abs=0.01)
+    assert (abs(figures["first_kick_cp_v"]) < 1.1) == inside
+
+
+# ---------------------------------------------------------------------------
+# Broken stubs
+# ---------------------------------------------------------------------------
+
+@pytest.mark.sim
+@pytest.mark.parametrize("stub, words", [
+    ("restart_stub_no_kick.spice", "ngspice"),
+    ("restart_stub_none_such.spice", "no netlist"),
+])
+def test_restart_bench_on_a_broken_stub_fails(tmp_path, stub, words):
+    with pytest.raises(standin.StandinError, match=words):
+        _bench(tmp_path, stub)

@@ -1,0 +1,57 @@
+# ---------------------------------------------------------------------------
+# test_vrect_bound_bench.py  VRECT bound bench on a stub with known charge
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from lectern_flip import standin
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+BOUND = ROOT / "design" / "biasflip" / "benches" / "vrect_bound.sp"
+
+# store and stub charges (vrect_bound_stub.spice)
+START  = 3.2
+STORE  = 1e-6
+CHARGE = 4 * 2e-3 * 25e-6
+DRAWN  = 10e-6 * 10e-3
+
+# The stub ramps every edge in 100 ns, so it crosses VDD/2 50 ns after it
+# starts.
+MIDDLE = 50e-9
+
+
+@pytest.fixture(scope="module")
+def stub(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("vrect_bound")
+    return standin.simulate(BOUND, CASES / "vrect_bound_stub.spice", "tt", runs=folder).figures
+
+
+@pytest.mark.sim
+def test_vrect_against_charge_over_capacitance(stub):
+    assert stub["vrect_max_v"] == pytest.approx(START + CHARGE / STORE, abs=1e-3)
+    assert stub["vrect_end_v"] == pytest.approx(START + (CHARGE - DRAWN) / STORE, abs=1e-3)
+
+
+@pytest.mark.sim
+def test_flips_and_the_last_one(stub):
+    assert stub["flips"] == 4
+    assert stub["last_flip_ms"] == pytest.approx((10.0e-3 + MIDDLE) * 1e3, abs=1e-4)
+
+
+# The step is held at 1 us, so the blocked time is read within that.
+@pytest.mark.sim
+def test_time_blocked_by_ov(stub):
+    assert stub["ov_blocked_ms"] == pytest.approx(5.0, abs=2e-3)
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("stub, words", [
+    ("vrect_bound_stub_no_ov.spice", "ngspice"),
+    ("vrect_bound_stub_none_such.spice", "no netlist"),
+])
+def test_vrect_bound_bench_on_a_broken_stub_fails(tmp_path, stub, words):
+    with pytest.raises(standin.StandinError, match=words):
+        standin.simulate(BOUND, CASES / stub, "tt", runs=tmp_path)

@@ -101,8 +101,8 @@ biasflip rectifier, section 5).
 CI simulates the whole block in the runs below, counted in simulated
 milliseconds of transients that flip. A power run also holds ten passive
 transients of 5.3 ms (EN low and VDD at 0 V) at a 10 us hold, which cost
-little. The three fault entries run under `signoff run`, each on a clean
-and on a patched copy.
+little. The four fault entries of the stand-in run under `signoff run`,
+each on a clean and on a patched copy.
 
 | Runs | Count | Simulated time |
 | --- | --- | --- |
@@ -113,7 +113,10 @@ and on a patched copy.
 | no_blanking, windows form, 2 periods, clean and patched | 2 | 20 ms |
 | mirror_times_four, fault form, 1 period, clean and patched | 2 | 10 ms |
 | quarter_switch, power bench at tt, five block points at 3 V, clean and patched | 2 | 53 ms |
-| Total | 25 | 392 ms |
+| restart bench, CI form, tt from 0 degrees and sample 1, 5 periods | 2 | 50 ms |
+| vrect_bound bench, CI form, tt and sample 1, 2 periods | 2 | 20 ms |
+| no_restart, fault form, 5 periods, clean and patched | 2 | 50 ms |
+| Total | 31 | 512 ms |
 
 A patched copy of no_blanking fires again after each pulse and costs about
 seven times a clean run of the same length.
