@@ -203,3 +203,19 @@ periods. The clean copy read 1.497 periods and the patched copy 1.498
 periods, so the fault survives (section 3) and is listed in
 ``signoff/pending`` with this analysis. The design is not changed to catch
 it.
+
+6. Cost in CI
+=============
+
+This change was timed once with ``.ci/run`` on a clean clone of commit
+c92c0ca, confined to two cores (``taskset -c 0,1``) with an empty HOME,
+and stopped at 46 minutes, before the end, because it could not meet the
+60-minute budget. The tests took 7.2 minutes (415 passed, 1 expected
+failure) and the stand-in's CI form (21 runs) ended 32 minutes after the
+start with every gating row met. ``signoff run`` then ran the four new
+rows on its combined library at every corner, phase and sample, 235 runs
+of about 37 s each before the bridge stalls at the first step, some 70
+minutes on two cores, ahead of the fault check with the no_restart runs.
+The branch therefore does not land on main until those rows cost less
+under signoff, for instance by a bench that fails at once under that
+library, or until the stand-in carries them alone with 'tool:' rows.
