@@ -19,7 +19,7 @@ CELLS    := $(LAID_OUT) $(CONTROL)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAID_OUT:%=build/gds/%.gds)
 
-.PHONY: all run test install size compare standin standin-full netlist layout extract wells signoff clean
+.PHONY: all run test unit install size compare standin standin-full netlist layout extract wells signoff clean
 
 all: netlist layout
 
@@ -132,10 +132,13 @@ signoff: netlist layout
 
 run: install size netlist layout wells signoff
 
-test: install netlist layout extract
+# The tests and the proof each run one process at a time, so they share the
+# cores with the stand-in's workers; each prints its output when it ends.
+unit: install netlist layout extract
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) compare
-	$(MAKE) standin
+
+test: install netlist layout extract
+	$(MAKE) --no-print-directory -j3 --output-sync=target unit compare standin
 	$(MAKE) signoff
 
 clean:

@@ -203,8 +203,9 @@ the description of its part in ``signoff/pending`` until then.
        periods (reverse leakage) while VP - VN peaks at 3.00 V (section 4).
        ``restart`` is in the top cell and its rows ``restart`` and
        ``restart_mc`` run on the stand-in (Restart timer and overvoltage
-       block of biasflip, section 3). From the same preset the whole block
-       came back without the timer (section 8, T4).
+       block of biasflip, section 3). From the same preset the block stays
+       stalled until a kick, and without the timer it gives no pulse
+       (section 8, T4).
    * - S2
      - An upper bridge diode whose deep n-well sits on VRECT is forward
        biased against that well while it conducts, and the p-well, deep
@@ -622,9 +623,13 @@ plan, section 4) gave the cases below. Each names the run that covers it.
        rails, and a plain inverter reading it draws up to 30 uA.
      - ov_detect has 33 mV to 45 mV of hysteresis from a switched sink and
        is read by ``reader``; it draws 4.5 nA to 11.1 nA with its reader
-       (Restart timer and overvoltage block of biasflip, section 2). The
-       block run with VRECT swept slowly through the trip (3.35 V to 3.50 V
-       and back over 100 ms at three corners) is not run yet.
+       (Restart timer and overvoltage block of biasflip, section 2). With
+       VRECT swept slowly through the trip (``benches/ov_sweep.sp``, 3.35 V
+       to 3.50 V and back over 100 ms, Voc = 3 V, stand-in on the schematic
+       of this change) the block's VDD current averaged 0.206 uA at tt,
+       0.173 uA at ss_cold and 0.285 uA at ff_hot, and its largest
+       one-period average was 0.286, 0.295 and 0.376 uA, against the
+       control_current limit of 1.5 uA (section 7 of that datasheet).
    * - T3
      - The half cycle after the last permitted flip still conducts about
        104 nC, so a 100 nF store passes 3.6 V.
@@ -635,11 +640,13 @@ plan, section 4) gave the cases below. Each names the run that covers it.
        row passes without the timer.
      - the restart bench presets Cp to the open-circuit steady state with
        the lower terminal on ground, at four phases, and the fault
-       ``no_restart`` removes the timer's current. From that preset the
-       whole block still came back at 1.498 periods at tt from 0 degrees
-       without the timer, against 1.497 periods with it, so the fault
-       survives and is listed in ``signoff/pending`` (section 3 of that
-       datasheet).
+       ``no_restart`` holds the timer's ramp at VSS. Up to its first kick
+       the block leaves the preset stalled (VN above 66 mV, -0.03 nC into
+       VRECT at tt from 0 degrees), and the patched copy gives no pulse, so
+       the fault command reads 5 periods against the limit of 4 (sections
+       3 and 5 of that datasheet). A first patch that cut the timer's
+       current left its threshold at 0 V too, so the timer still expired
+       and that copy met the row.
    * - T5
      - A plain RC timer spreads too far over the corners, and one kick in
        four phases does nothing.

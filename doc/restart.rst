@@ -136,6 +136,32 @@ comes, so the run must outlast the row's limit of 4 periods (the stand-in
 refuses a shorter form). It also prints the number of kicks and the timer
 period.
 
+The bench runs its start phases one after another in one ngspice run: from
+``.param phase`` in steps of 90 degrees, ``.param phases`` of them, each
+after ``alterparam`` and ``reset``, and it prints ``restart_periods`` for
+each. By default it runs all four, as signoff runs it, so the restart rows
+name no phase and signoff judges four figures in every run. A stand-in job
+writes ``phases = 1`` and its own phase, so the full form still spreads
+the phases over its workers. On the block at tt over 5 periods the
+four-phase deck gave 1.49687, 1.24774, 1.99575 and 1.24073 periods in
+582 s, the figures of the one-phase runs of the table below.
+
+Newton iteration from zero wanders on three weak nodes of the block: the
+timer threshold, a current into 40 MOhm, which under signoff's combined
+library is a voltage-dependent behavioural resistor; the ov_detect
+comparator, fed by nanoamperes; and the bias lines. With ``itl1 = 30000``
+a run spent 20 to 25 s on them before gmin stepping. The restart and bound
+benches therefore set ``.nodeset`` guesses at their tt values and ``itl1 =
+1000``. In probes of the operating point alone on the stand-in, that
+reached it by Newton iteration or dynamic gmin stepping at all four phases
+at tt and tt_cold, at ss_cold from 90 degrees and on sample 3, and for the
+bound bench at tt, tt_cold, ss_hot and ff_hot and on sample 2, where
+without the guesses the bound bench ended in the transient op, which the
+stand-in refuses. The flip, power, en_cut and ov_sweep benches carry the
+threshold guess alone and keep their iteration limits. The stand-in's CI
+form gave the same figures as before within 0.06 us of lag and 1.7 mV of
+LX ring.
+
 The full form's corners ran with ``rows.jobs_of`` on the restart row, 28
 runs of 6 periods in 1336 s on four workers of the 8-core machine, on the
 netlist of this change. They are listed below, each cell with the periods
@@ -164,15 +190,16 @@ they follow the zero crossings of the source current. The 40 samples at
 four phases (160 runs) are not run yet. In the CI form sample 1 from 0
 degrees gave 3.496 periods after four kicks, with a timer of 3.893 ms.
 
-From this preset the block does not stay stalled without the timer. The
-patched copy of ``no_restart``, whose timer current is off, gave its first
-comparator flip at 1.498 periods at tt from 0 degrees, against 1.497
-periods with the timer, whose one kick at 4.15 ms did not restart the
-bridge. The bridge alone holds the stall from the same preset (design
-review S1, -0.16 pC in six periods), so something of the block's own
-network on the terminals, not traced here, lets the bridge conduct again
-within 1.5 periods. The preset is therefore not the stall that the row
-means (design review T4), and the fault survives at the fault form's point.
+The preset is a stall (design review T4). A first fault patch, which tied
+the gate of the timer's unit to VDD, did not disable the timer: with no
+unit current the threshold falls to 0 V as well, and the ramp, lifted to
+0.23 V by leakage, still crossed it, so the patched copy kicked at 4.21 ms
+and its comparator flip at 1.498 periods followed that kick, as the clean
+copy's 1.497 periods follow its kick at 4.15 ms. On that copy at tt from 0
+degrees, from 2 us to 20 us before its first pulse VN stayed above 66 mV
+and VP above 0.6 mV, and the charge into VRECT was -0.03 nC, so the bridge
+did not conduct until the kick. The patch of section 5 holds the ramp at
+VSS instead, and that copy gave no pulse at all in 2 periods.
 
 4. Bound rows
 =============
@@ -196,13 +223,14 @@ The difference was not traced.
 5. Faults
 =========
 
-``tests/faults/no_restart.patch`` ties the gate of the timer's unit to VDD.
-Its ``[[fault]]`` entry runs ``python3 -m lectern_flip.rows --fault
-restart`` on the patched copy, the restart bench at tt from 0 degrees for 5
-periods. The clean copy read 1.497 periods and the patched copy 1.498
-periods, so the fault survives (section 3) and is listed in
-``signoff/pending`` with this analysis. The design is not changed to catch
-it.
+``tests/faults/no_restart.patch`` ties the gate of the nfet that resets the
+ramp to VDD in place of P, so the ramp stays at VSS below the threshold and
+the timer never expires. Its ``[[fault]]`` entry runs ``python3 -m
+lectern_flip.rows --fault restart`` on the patched copy, the restart bench
+at tt from 0 degrees for 5 periods. On the schematic netlist with the
+patch applied by hand, that command printed "restart missed: 5 at tt Voc 3
+V from 0 deg, 5 periods, limit <= 4" and exited with 1, against 1.497
+periods on the clean netlist.
 
 6. Cost in CI
 =============
@@ -219,3 +247,27 @@ minutes on two cores, ahead of the fault check with the no_restart runs.
 The branch therefore does not land on main until those rows cost less
 under signoff, for instance by a bench that fails at once under that
 library, or until the stand-in carries them alone with 'tool:' rows.
+
+7. Slow sweep through the trip
+==============================
+
+``benches/ov_sweep.sp`` sweeps VRECT from 3.35 V to 3.50 V and back over
+100 ms at Voc = 3 V, so the block flips, ov_detect trips and releases, and
+the bench prints the VDD current averaged over the run and over its worst
+source period (design review T2). The three corners of the review ran on
+the stand-in on the schematic netlist of this change, beside other runs
+on the 8-core machine. They are listed below.
+
+========  ============  ============  ==============  ========
+Corner    Trip (V)      Release (V)   Average (uA)    Worst
+                                                      period (uA)
+========  ============  ============  ==============  ========
+tt        3.4085        3.3712        0.206           0.286
+ss_cold   3.3949        3.3617        0.173           0.295
+ff_hot    3.4263        3.3833        0.285           0.376
+========  ============  ============  ==============  ========
+
+The worst period stays below a quarter of the control_current limit of
+1.5 uA, so the reader holds its current while VRECT dwells at the trip.
+The trip and release on the block lie within 1 mV of the cell figures of
+section 2 at tt (108.8 and 70.8 mV over VDD).

@@ -30,9 +30,15 @@ TYPICAL = "tt"
 # its jobs carry none. The parameters that a job writes into each deck:
 OWN_AMPLITUDES = ("power",)
 JOB_PARAMS     = {"flip": ("voc", "periods", "settle"), "power": ("periods", "amplitudes", "coldstart"),
-                  "restart": ("voc", "periods", "phase"), "vrect_bound": ("voc", "periods")}
+                  "restart": ("voc", "periods", "phase", "phases"), "vrect_bound": ("voc", "periods")}
 LONG           = ("restart", "vrect_bound")
 PHASED         = ("restart",)
+
+# The restart bench runs its start phases one after another in one ngspice
+# run, from .param phase in steps of 90 degrees, .param phases of them, so a
+# signoff run covers them all. A stand-in job runs one phase.
+PHASE_STEP = 90.0
+PHASE_LOOP = "let start = base + 90 * turn"
 
 # A fault entry runs only the series that its figure reads: the amplitudes
 # of the block and bridge series (3 V, or 3 V and 2 V) and whether the EN-low
@@ -178,19 +184,40 @@ def read_rows(config=None, benches=BUILT):
             voc = []
         elif voc is None:
             raise RowsError(f"row {spec['name']} names no open-circuit amplitude")
-        phase = at.get("phase") if isinstance(at, dict) else None
-        if (phase is None) == (bench in PHASED):
-            raise RowsError(f"row {spec['name']} must name start phases exactly where its bench is "
-                            f"{' or '.join(PHASED)}")
+        if isinstance(at, dict) and "phase" in at:
+            raise RowsError(f"row {spec['name']} names start phases, which the bench runs itself")
         sense = "min" if "min" in spec else "max"
         try:
             vocs = tuple(float(value) for value in (voc if isinstance(voc, list) else [voc]))
-            phases = () if phase is None else tuple(float(value) for value in (phase if isinstance(phase, list) else [phase]))
+            phases = deck_phases(bench) if bench in PHASED else ()
             rows.append(Row(spec["name"], bench, figure, float(spec[sense]), sense, vocs,
                             int(spec.get("samples", 0)), bool(spec.get("stretch", False)), phases))
         except (TypeError, ValueError) as error:
             raise RowsError(f"row {spec['name']} does not read: {error}") from None
     return rows
+
+
+def deck_phases(bench, benches=None):
+    """The start phases that a phased bench runs by default, read from its deck."""
+    source = (benches or BENCHES) / f"{bench}.sp"
+    if not source.is_file():
+        raise RowsError(f"no deck {source}")
+    text = source.read_text()
+    values = {}
+    for name in ("phase", "phases"):
+        lines = re.findall(rf"(?m)^\.param {name}\s*=\s*(\S+)\s*$", text)
+        if len(lines) != 1:
+            raise RowsError(f"{source.name} has no single .param {name} line")
+        try:
+            values[name] = float(lines[0])
+        except ValueError:
+            raise RowsError(f"{source.name}: .param {name} = {lines[0]} is not a number") from None
+    if PHASE_LOOP not in text:
+        raise RowsError(f"{source.name} does not step its start phase by {PHASE_STEP:g} degrees")
+    count = values["phases"]
+    if count != int(count) or not 1 <= count <= 360 / PHASE_STEP:
+        raise RowsError(f"{source.name}: .param phases = {count:g} is not a whole number from 1 to {360 / PHASE_STEP:g}")
+    return tuple(values["phase"] + PHASE_STEP * turn for turn in range(int(count)))
 
 
 def form_corners(form, corners):
@@ -316,7 +343,7 @@ def deck_for(job, folder, hold=None):
         raise RowsError(f"no bench {job.bench!r} takes jobs; known are {', '.join(JOB_PARAMS)}")
     text = source.read_text()
     written = {"voc": f"{job.voc:g}", "periods": f"{job.periods:d}", "settle": f"{job.settle:g}",
-               "amplitudes": f"{job.amplitudes:d}", "coldstart": f"{job.coldstart:d}", "phase": f"{job.phase:g}"}
+               "amplitudes": f"{job.amplitudes:d}", "coldstart": f"{job.coldstart:d}", "phase": f"{job.phase:g}", "phases": "1"}
     params = JOB_PARAMS[job.bench]
     if job.periods < 1:
         raise RowsError(f"a run of {job.periods} periods holds no whole period")

@@ -39,18 +39,51 @@ def test_long_rows_are_read():
 
 
 @pytest.mark.parametrize("at", [
-    ("restart.restart_periods", "{voc = 3.0}"),
+    ("restart.restart_periods", "{voc = 3.0, phase = [0.0, 90.0]}"),
     ("vrect_bound.vrect_max_v", "{voc = 3.0, phase = 90.0}"),
     ("flip.pulses_most", "{voc = 3.0, phase = [0.0]}"),
 ])
-def test_start_phases_only_on_the_restart_bench(tmp_path, at):
+def test_rows_name_no_start_phases(tmp_path, at):
     with pytest.raises(rows.RowsError, match="start phases"):
         rows.read_rows(_config(tmp_path, at))
 
 
-def test_garbled_phase_fails(tmp_path):
-    with pytest.raises(rows.RowsError, match="does not read"):
-        rows.read_rows(_config(tmp_path, ("restart.restart_periods", '{voc = 3.0, phase = ["late"]}')))
+# ---------------------------------------------------------------------------
+# Start phases of the deck
+# ---------------------------------------------------------------------------
+
+def _phased(folder, phase="0", phases="4", loop=rows.PHASE_LOOP):
+    (folder / "restart.sp").write_text(f"restart\n.param phase = {phase}\n.param phases = {phases}\n{loop}\n")
+    return folder
+
+
+def test_deck_gives_four_phases():
+    assert rows.deck_phases("restart") == PHASES
+
+
+@pytest.mark.parametrize("phases, expected", [("1", (0.0,)), ("4", PHASES)])
+def test_deck_phase_count_at_its_limits(tmp_path, phases, expected):
+    assert rows.deck_phases("restart", _phased(tmp_path, phases=phases)) == expected
+
+
+@pytest.mark.parametrize("phase, phases, loop, words", [
+    ("0", "0", rows.PHASE_LOOP, "whole number"),
+    ("0", "5", rows.PHASE_LOOP, "whole number"),
+    ("0", "2.5", rows.PHASE_LOOP, "whole number"),
+    ("late", "4", rows.PHASE_LOOP, "not a number"),
+    ("0", "4", "let start = base + 45 * turn", "90 degrees"),
+])
+def test_bad_deck_phases_fail(tmp_path, phase, phases, loop, words):
+    with pytest.raises(rows.RowsError, match=words):
+        rows.deck_phases("restart", _phased(tmp_path, phase, phases, loop))
+
+
+def test_deck_without_its_phase_lines_fails(tmp_path):
+    (tmp_path / "restart.sp").write_text("restart\n.param phase = 0\n")
+    with pytest.raises(rows.RowsError, match="single .param phases"):
+        rows.deck_phases("restart", tmp_path)
+    with pytest.raises(rows.RowsError, match="no deck"):
+        rows.deck_phases("nosuch", tmp_path)
 
 
 # ---------------------------------------------------------------------------
@@ -107,6 +140,7 @@ def test_restart_deck_takes_its_phase_and_periods(tmp_path):
     path = rows.deck_for(rows.Job("restart", "tt", 3.0, 0, 5, phase=270.0), tmp_path)
     text = path.read_text()
     assert ".param phase = 270\n" in text and ".param periods = 5\n" in text
+    assert ".param phases = 1\n" in text
     assert path.name == "restart_tt_voc3_p5_ph270.sp"
     assert ".param voc = 3\n" in text
 

@@ -25,14 +25,21 @@ FREQ = 200.0
 MIDDLE = 50e-9
 
 
+def _deck(folder, phase=None, phases=1):
+    """The restart deck at one start phase, as a stand-in job writes it, or at its own phases."""
+    text = RESTART.read_text()
+    for name, value in (("phase", phase), ("phases", phases)):
+        if value is None:
+            continue
+        text, count = re.subn(rf"(?m)^\.param {name}\s*=.*$", f".param {name} = {value}", text)
+        assert count == 1, f"{RESTART.name} has no single .param {name} line"
+    deck = folder / "restart.sp"
+    deck.write_text(text)
+    return deck
+
+
 def _bench(folder, stub, phase=None):
-    deck = RESTART
-    if phase is not None:
-        deck = folder / "restart.sp"
-        text, count = re.subn(r"(?m)^\.param phase\s*=.*$", f".param phase = {phase}", RESTART.read_text())
-        assert count == 1, f"{RESTART.name} has no single .param phase line"
-        deck.write_text(text)
-    return standin.simulate(deck, CASES / stub, "tt", runs=folder).figures
+    return standin.simulate(_deck(folder, phase), CASES / stub, "tt", runs=folder).figures
 
 
 def _open_circuit(time, phase):
@@ -91,6 +98,26 @@ def test_phase_sets_the_cp_voltage_at_the_kick(tmp_path, phase, inside):
     expected = _open_circuit(5.0005e-3 + MIDDLE, phase)
     assert figures["first_kick_cp_v"] == pytest.approx(expected, abs=0.01)
     assert (abs(figures["first_kick_cp_v"]) < 1.1) == inside
+
+
+# The deck as signoff runs it takes the four start phases one after another
+# and prints a figure for each; the stand-in keeps the last.
+@pytest.mark.sim
+def test_deck_runs_its_four_phases_in_one_run(tmp_path):
+    run = standin.simulate(_deck(tmp_path, phases=None), CASES / "restart_stub_none.spice", "tt", runs=tmp_path)
+    assert re.findall(r"(?m)^start_phase_deg = (\S+)$", run.log) == ["0", "90", "180", "270"]
+    assert len(re.findall(r"(?m)^restart_periods = ", run.log)) == 4
+    assert run.figures["first_kick_cp_v"] == pytest.approx(_open_circuit(5.0005e-3 + MIDDLE, 270), abs=0.01)
+
+
+# A run that stops at its start ends the bench after the first phase.
+@pytest.mark.sim
+def test_stopped_run_ends_the_four_phases(tmp_path):
+    with pytest.raises(standin.StandinError, match="ngspice failed") as failure:
+        standin.simulate(_deck(tmp_path, phases=None), CASES / "restart_stub_singular.spice", "tt", runs=tmp_path)
+    log = (Path(str(failure.value).rsplit("see ", 1)[1])).read_text()
+    assert re.findall(r"(?m)^start_phase_deg = (\S+)$", log) == ["0"]
+    assert "restart bench: the run from 0 degrees ended at 0 s" in log
 
 
 # ---------------------------------------------------------------------------

@@ -27,4 +27,11 @@ vflip VP VN pwl(0 2 5.5001m 2 5.515m -1.5 6.0001m -1.5 6.015m 1.2 10.5001m 1.2 1
 + 13.0001m -0.6 13.015m 0.54)
 vcommon VN VSS 0
 rload LX VSS 1k
+* net that the benches' operating point guess names
+xrestart VSS guess_timer
+.ends
+
+* the timer threshold net of the guesses
+.subckt guess_timer VSS
+rvtr vtr VSS 1g
 .ends

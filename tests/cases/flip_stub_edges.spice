@@ -32,4 +32,11 @@ vlow VLOW VSS 0
 vflip VP VN 2
 vcommon VN VSS 0
 rload LX VSS 1k
+* net that the benches' operating point guess names
+xrestart VSS guess_timer
+.ends
+
+* the timer threshold net of the guesses
+.subckt guess_timer VSS
+rvtr vtr VSS 1g
 .ends

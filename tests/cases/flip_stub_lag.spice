@@ -17,4 +17,11 @@ vflip VP VN pwl(0 9 1.1m 9 1.2m 3.9 2.9001m 3.9 2.915m -3.2 3.0m -3.2 3.05m -8 3
 + 6.0m -3.0 6.1m -9 6.2m 3.0 6.5001m 3.0 6.515m -3.5 6.6m -3.5 6.65m 8 6.7m -3.5)
 vcommon VN VSS 0
 rload LX VSS 1k
+* net that the benches' operating point guess names
+xrestart VSS guess_timer
+.ends
+
+* the timer threshold net of the guesses
+.subckt guess_timer VSS
+rvtr vtr VSS 1g
 .ends

@@ -26,4 +26,11 @@ vflip VP VN pwl(0 2 5.5001m 2 5.515m -1.5 6.0001m -1.5 6.015m 1.2 10.5001m 1.2 1
 vcommon VN VSS 0
 vring LX VP pwl(0 0 5.5185m 0 5.519m 20m 5.5195m 0 5.5215m 0 5.522m 8m 5.5225m 0
 + 6.0445m 0 6.045m -15m 6.0455m 0 10.6395m 0 10.64m 40m 10.6405m 0 13.0345m 0 13.035m 12m 13.0355m 0)
+* net that the benches' operating point guess names
+xrestart VSS guess_timer
+.ends
+
+* the timer threshold net of the guesses
+.subckt guess_timer VSS
+rvtr vtr VSS 1g
 .ends

@@ -15,4 +15,11 @@ vlow VLOW VSS 0
 vflip VP VN pwl(0 2 5.5001m 2 5.515m -1.5 8.0001m -1.5 8.015m 1.2)
 vcommon VN VSS 0
 rload LX VSS 1k
+* net that the benches' operating point guess names
+xrestart VSS guess_timer
+.ends
+
+* the timer threshold net of the guesses
+.subckt guess_timer VSS
+rvtr vtr VSS 1g
 .ends

@@ -23,6 +23,13 @@ vgate G VSS pulse(0 3.3 0.1m 1u 1u 15u 2.5m)
 rterm VP VN 1k
 rtie  VN VSS 1k
 rlx   LX VN 1k
+* net that the benches' operating point guess names
+xrestart VSS guess_timer
+.ends
+
+* the timer threshold net of the guesses
+.subckt guess_timer VSS
+rvtr vtr VSS 1g
 .ends
 
 .subckt bridge VP VN VRECT VSS

@@ -12,6 +12,13 @@ bout  VSS VRECT i = 1e-6 / v(VRECT) * (v(EN) > 1.65 ?
 rterm VP VN 1k
 rtie  VN VSS 1k
 rlx   LX VN 1k
+* net that the benches' operating point guess names
+xrestart VSS guess_timer
+.ends
+
+* the timer threshold net of the guesses
+.subckt guess_timer VSS
+rvtr vtr VSS 1g
 .ends
 
 .subckt bridge VP VN VRECT VSS

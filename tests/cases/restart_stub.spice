@@ -22,11 +22,24 @@ vkick KICK VSS pwl(0 0 4.0m 0 4.0001m 3.3 4.0008m 3.3 4.0009m 0
 vov OV VSS 0
 xrestart VSS timer_stub
 rtie VN VSS 1k
+* nets that the benches' operating point guesses name
+rvbn VBN VSS 1g
+rvbp VBP VSS 1g
+renb ENB VSS 1g
+rov OV VSS 1g
+xov VSS guess_ov
 .ends
 
 .subckt timer_stub VSS
+* the timer threshold net of the guesses
+rvtr vtr VSS 1g
 vdrive drive VSS pwl(0 0 4.0m 1.2 4.0005m 1.2 4.0006m 0 8.0m 1.2 8.2m 1.2 8.2001m 0
 + 10.3m 0.63 10.3001m 0 12.8m 0.75 12.8001m 0 16.8m 1.2 16.8005m 1.2 16.8006m 0)
 rramp drive ramp 1k
 cramp ramp VSS 1n
+.ends
+
+* the ov_detect comparator net of the guesses
+.subckt guess_ov VSS
+rcmp cmp VSS 1g
 .ends

@@ -18,12 +18,25 @@ vkick KICK VSS pwl(0 0 5.0m 0 5.0001m 3.3 5.0008m 3.3 5.0009m 0
 vov OV VSS 0
 xrestart VSS timer_stub
 rtie VN VSS 1k
+* nets that the benches' operating point guesses name
+rvbn VBN VSS 1g
+rvbp VBP VSS 1g
+renb ENB VSS 1g
+rov OV VSS 1g
+xov VSS guess_ov
 .ends
 
 .subckt timer_stub VSS
+* the timer threshold net of the guesses
+rvtr vtr VSS 1g
 vdrive drive VSS pwl(0 0 5.0m 1.2 5.0005m 1.2 5.0006m 0 10.0m 1.2 10.0005m 1.2 10.0006m 0
 + 15.0m 1.2 15.0005m 1.2 15.0006m 0 20.0m 1.2 20.0005m 1.2 20.0006m 0
 + 25.0m 1.2 25.0005m 1.2 25.0006m 0 30.0m 1.2)
 rramp drive ramp 1k
 cramp ramp VSS 1n
+.ends
+
+* the ov_detect comparator net of the guesses
+.subckt guess_ov VSS
+rcmp cmp VSS 1g
 .ends

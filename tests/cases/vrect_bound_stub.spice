@@ -19,4 +19,21 @@ icharge VSS VRECT pwl(0 0 2.5m 0 2.5001m 2m 2.525m 2m 2.5251m 0
 vov OV VSS pwl(0 0 12.0m 0 12.0001m 3.3 17.0m 3.3 17.0001m 0)
 vkick KICK VSS 0
 rtie VN VSS 1k
+* nets that the benches' operating point guesses name
+rvbn VBN VSS 1g
+rvbp VBP VSS 1g
+renb ENB VSS 1g
+rov OV VSS 1g
+xov VSS guess_ov
+xrestart VSS guess_timer
+.ends
+
+* the timer threshold net of the guesses
+.subckt guess_timer VSS
+rvtr vtr VSS 1g
+.ends
+
+* the ov_detect comparator net of the guesses
+.subckt guess_ov VSS
+rcmp cmp VSS 1g
 .ends

@@ -52,6 +52,13 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * operating point the ramp sits at VDD and would kick at the first step.
 .ic v(xdut.xrestart.ramp)=0
 
+* timer threshold guess
+* The threshold is a current into 40 MOhm. Under signoff's combined
+* library, whose res_xhigh_po is a voltage-dependent behavioural resistor,
+* Newton iteration from zero spent its whole iteration limit there before
+* gmin stepping; a start near its value (0.72 to 0.84 V at tt) avoids it.
+.nodeset v(xdut.xrestart.vtr)=0.75
+
 * ---------------------------------------------------------------------------
 * Three periods from rest, counted at the zero crossings from 5 ms
 * ---------------------------------------------------------------------------

@@ -13,8 +13,10 @@ restart bench
 .param lind  = 820u
 .param rind  = 10
 
-* start phase, run length and step hold
+* first start phase, number of phases 90 degrees apart, run length and step hold
+* signoff runs the four phases in one run; the stand-in runs one a job.
 .param phase   = 0
+.param phases  = 4
 .param periods = 6
 .param hold    = 1u
 
@@ -77,19 +79,53 @@ sholdn vn      holdn release 0 release
 * Periods from the stall
 * ---------------------------------------------------------------------------
 
+* operating point guesses
+* Newton iteration from zero wanders on three weak nodes: the timer
+* threshold, a current into 40 MOhm (0.72 to 0.84 V), the ov_detect
+* comparator fed by nanoamperes, and the bias lines. Guesses at their tt
+* values, which .nodeset drops once the first solution is found, bring the
+* operating point within 1000 iterations or dynamic gmin stepping at every
+* phase and at tt, tt_cold, ss_cold and ff_hot.
+.nodeset v(xdut.xrestart.vtr)=0.75 v(xdut.vbn)=0.836 v(xdut.vbp)=2.159
+.nodeset v(xdut.xov.cmp)=0 v(xdut.ov)=0 v(xdut.enb)=3.3
+
 * Source stepping stays off, because the stand-in refuses a run after it
-* (gmin is left as a shunt on every node), and itl1 is raised so that
-* Newton iteration alone reaches the operating point that holds the preset.
-* trtol and the hold follow flip.sp.
-.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0 itl1=30000
+* (gmin is left as a shunt on every node), and so does the transient op,
+* which itl1 = 1000 with the guesses above never reached in the runs of
+* the restart datasheet. trtol and the hold follow flip.sp.
+.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0 itl1=1000
 
 .csparam stop   = {periods/freq}
 .csparam rate   = {freq}
 .csparam span   = {periods}
+.csparam first  = {phase}
+.csparam count  = {phases}
 .tran {hold} {periods/freq} 0 {hold}
 
 .control
+* each start phase
+* reset evaluates the .csparam values again, so the first phase is read
+* once; every phase prints its own restart_periods, and each is judged.
+let base = first
+let turn = 0
+while turn < count
+let start = base + 90 * turn
+alterparam phase = $&start
+reset
 run
+echo "start_phase_deg = $&start"
+
+* a stopped run ends the bench
+* ngspice goes on with the control block after a failed run, so a run that
+* stopped short would make the later phases run for nothing.
+let reached = 0
+if length(time) > 1
+  let reached = time[length(time) - 1]
+end
+if reached < 0.999 * stop
+  echo "restart bench: the run from $&start degrees ended at $&reached s"
+  quit
+end
 
 * pulse, kick and ramp vectors
 let middle = 0.5 * mean(v(vdd))
@@ -160,6 +196,8 @@ if expiries > 0
   echo "timer_ms = $&timer_ms"
 end
 meas tran ramp_peak_v max ramp
+let turn = turn + 1
+end
 .endc
 
 .end

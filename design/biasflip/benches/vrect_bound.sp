@@ -59,11 +59,20 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * Twenty periods
 * ---------------------------------------------------------------------------
 
+* operating point guesses
+* As in restart.sp: the timer threshold, the ov_detect comparator and the
+* bias lines, at their tt values, which .nodeset drops once the first
+* solution is found.
+.nodeset v(xdut.xrestart.vtr)=0.75 v(xdut.vbn)=0.836 v(xdut.vbp)=2.159
+.nodeset v(xdut.xov.cmp)=0 v(xdut.ov)=0 v(xdut.enb)=3.3
+
 * Source stepping stays off, because the stand-in refuses a run after it
-* (gmin is left as a shunt on every node), and itl1 is raised so that
-* Newton iteration alone reaches the operating point that holds the preset.
+* (gmin is left as a shunt on every node), and so does the transient op.
+* Without the guesses, itl1 = 1000 to 10000 ended at tt in the transient
+* op; with them, 1000 iterations or dynamic gmin stepping reach the
+* operating point at tt, tt_cold, ss_hot and ff_hot and on samples 1 and 2.
 * trtol and the hold follow flip.sp.
-.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0 itl1=30000
+.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0 itl1=1000
 
 .tran {hold} {periods/freq} 0 {hold}
 
