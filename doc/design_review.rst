@@ -616,8 +616,13 @@ plan, section 4) gave the cases below. Each names the run that covers it.
        with the 3.3 V point flipping. The parabola rule and its test of both
        sides are those of the power bench (Power of the biasflip rectifier,
        section 1). A blocked kick waits, since KICK holds until a pulse
-       starts. The power bench at every corner and sample with ov_detect
-       (the full form) is not run yet.
+       starts. The flip bench, which holds VRECT at 3.3 V, the power
+       bench's top point, gave one pulse in every window with ov_detect in
+       place at the four corners that the CI form leaves out, at both
+       amplitudes, and on samples 9 to 40 (40 runs of 3 periods on the
+       stand-in, schematic netlist of this change), as the CI form does at
+       tt, ss_cold and ff_hot and on samples 1 to 8 (section 8 of that
+       datasheet). The power bench's full form with ov_detect is not run.
    * - T2
      - VRECT dwelling near the trip leaves a 20 nA comparator between the
        rails, and a plain inverter reading it draws up to 30 uA.

@@ -240,13 +240,28 @@ c92c0ca, confined to two cores (``taskset -c 0,1``) with an empty HOME,
 and stopped at 46 minutes, before the end, because it could not meet the
 60-minute budget. The tests took 7.2 minutes (415 passed, 1 expected
 failure) and the stand-in's CI form (21 runs) ended 32 minutes after the
-start with every gating row met. ``signoff run`` then ran the four new
-rows on its combined library at every corner, phase and sample, 235 runs
-of about 37 s each before the bridge stalls at the first step, some 70
-minutes on two cores, ahead of the fault check with the no_restart runs.
-The branch therefore does not land on main until those rows cost less
-under signoff, for instance by a bench that fails at once under that
-library, or until the stand-in carries them alone with 'tool:' rows.
+start. ``signoff run`` then ran its rows at about 37 s a run.
+
+Most of that time was Newton iteration at itl1 = 30000 on the weak nodes
+of section 3: the flip runs that took about 3 s each under signoff without
+the two cells took 4 s to 77 s with them, and the restart runs 20 s to 36
+s, before the bridge stalled at the first step or at the switches' release.
+Three changes bring it down: the operating point guesses, the restart
+bench's four phases in one run, which cuts its signoff runs from 188 to 47,
+and an end to the bench after a run that stopped, so a stalled run does not
+go on to the other phases. ``signoff run --only spec`` on commit 06a9205,
+confined to two cores beside other runs, then gave the flip bench's 54 runs
+in 518 s of run time (median 4 s), the restart bench's 47 runs in 322 s
+(median 7 s) and 46 of the bound bench's 47 runs in 434 s (median 6 s).
+
+The 47th, sample 13 of vrect_bound_mc, neither stalled nor ended: under
+the combined library its transient went on for more than 16 minutes of its
+20 periods, where the stand-in runs the whole 20 periods at tt in about 3
+minutes at a 10 us hold. Its bench's time-out is 120 minutes, so one such
+sample alone would hold a core of CI past the budget. The branch therefore
+still does not land on main. The next step is to bound that run by its
+count of time points in the bench, and to time ``.ci/run`` again on two
+cores; the tests and the stand-in now run side by side in ``make test``.
 
 7. Slow sweep through the trip
 ==============================
@@ -271,3 +286,18 @@ The worst period stays below a quarter of the control_current limit of
 1.5 uA, so the reader holds its current while VRECT dwells at the trip.
 The trip and release on the block lie within 1 mV of the cell figures of
 section 2 at tt (108.8 and 70.8 mV over VDD).
+
+8. Flips at VRECT = 3.3 V
+=========================
+
+With ov_detect in the block, a flip at the power bench's top point of
+VRECT = 3.3 V must start at every corner and sample (design review T1).
+The flip bench holds VRECT there, and its runs of 3 periods on the
+stand-in, on the schematic netlist of this change, covered the four
+corners that the CI form leaves out (tt_cold, tt_hot, ss_hot and ff_cold)
+at Voc = 2 V and 3 V and samples 9 to 40 at tt, Voc = 3 V: 40 runs in
+1549 s on three workers of the 8-core machine. Every run gave one pulse in
+every window of a zero crossing. The control current read 0.269 uA to
+0.314 uA (tt_hot, Voc = 3 V) and the largest lag 82.8 us (sample 36),
+both within their rows. The CI form covers tt, ss_cold and ff_hot and
+samples 1 to 8 in the same way.
