@@ -244,8 +244,10 @@ start. ``signoff run`` then ran its rows at about 37 s a run.
 
 Most of that time was Newton iteration at itl1 = 30000 on the weak nodes
 of section 3: the flip runs that took about 3 s each under signoff without
-the two cells took 4 s to 77 s with them, and the restart runs 20 s to 36
-s, before the bridge stalled at the first step or at the switches' release.
+the two cells took 4 s to 77 s with them at tt and the corners, and 164
+restart runs at tt took 2 s to 81 s (median 13 s), all under ``signoff
+sim`` on the 8-core machine, before the bridge stalled at the first step
+or at the switches' release.
 Three changes bring it down: the operating point guesses, the restart
 bench's four phases in one run, which cuts its signoff runs from 188 to 47,
 and an end to the bench after a run that stopped, so a stalled run does not
