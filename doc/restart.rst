@@ -259,11 +259,18 @@ in 518 s of run time (median 4 s), the restart bench's 47 runs in 322 s
 The 47th, sample 13 of vrect_bound_mc, neither stalled nor ended: under
 the combined library its transient went on for more than 16 minutes of its
 20 periods, where the stand-in runs the whole 20 periods at tt in about 3
-minutes at a 10 us hold. Its bench's time-out is 120 minutes, so one such
+minutes at a 10 us hold. A copy of that run stopped after 5000 time points
+(``stop after 5000``) had reached 4.2 ps in 266 s: its steps sit near 1 fs
+without falling to ngspice's floor, so the run crawls where the others
+stop. An option ``delmin = 1e-13`` did not change it, so a count of time
+points alone does not bound it in useful time either. Its bench's time-out is 120 minutes, so one such
 sample alone would hold a core of CI past the budget. The branch therefore
-still does not land on main. The next step is to bound that run by its
-count of time points in the bench, and to time ``.ci/run`` again on two
-cores; the tests and the stand-in now run side by side in ``make test``.
+still does not land on main. The next step is a bound bench whose run
+under that library ends, stalled or measured, in a bounded time, and a
+new two-core timing of ``.ci/run``; the tests and the stand-in now run
+side by side in ``make test``. The no_blanking fault command on the
+patched branch netlist read 6 pulses and exited with 1, so the guesses
+keep that fault caught.
 
 7. Slow sweep through the trip
 ==============================
