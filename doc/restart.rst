@@ -263,7 +263,11 @@ minutes at a 10 us hold. A copy of that run stopped after 5000 time points
 (``stop after 5000``) had reached 4.2 ps in 266 s: its steps sit near 1 fs
 without falling to ngspice's floor, so the run crawls where the others
 stop. An option ``delmin = 1e-13`` did not change it, so a count of time
-points alone does not bound it in useful time either. Its bench's time-out is 120 minutes, so one such
+points alone does not bound it in useful time either. Holding both
+terminals through switches until 1 us, as the restart bench does, ended
+sample 13 in 10 s at its operating point, but under ``signoff sim`` other
+samples then crawled in the same way (sample 17 for 402 s before its step
+fell to the floor at 2.6 ps), so the bench keeps its .ic preset. Its bench's time-out is 120 minutes, so one such
 sample alone would hold a core of CI past the budget. The branch therefore
 still does not land on main. The next step is a bound bench whose run
 under that library ends, stalled or measured, in a bounded time, and a
