@@ -262,19 +262,33 @@ the combined library its transient went on for more than 16 minutes of its
 minutes at a 10 us hold. A copy of that run stopped after 5000 time points
 (``stop after 5000``) had reached 4.2 ps in 266 s: its steps sit near 1 fs
 without falling to ngspice's floor, so the run crawls where the others
-stop. An option ``delmin = 1e-13`` did not change it, so a count of time
-points alone does not bound it in useful time either. Holding both
+stop. An option ``delmin = 1e-13`` did not change it. Holding both
 terminals through switches until 1 us, as the restart bench does, ended
 sample 13 in 10 s at its operating point, but under ``signoff sim`` other
 samples then crawled in the same way (sample 17 for 402 s before its step
-fell to the floor at 2.6 ps), so the bench keeps its .ic preset. Its bench's time-out is 120 minutes, so one such
-sample alone would hold a core of CI past the budget. The branch therefore
-still does not land on main. The next step is a bound bench whose run
-under that library ends, stalled or measured, in a bounded time, and a
-new two-core timing of ``.ci/run``; the tests and the stand-in now run
-side by side in ``make test``. The no_blanking fault command on the
-patched branch netlist read 6 pulses and exited with 1, so the guesses
-keep that fault caught.
+fell to the floor at 2.6 ps), so the bench keeps its .ic preset.
+
+The bound bench therefore carries a stall guard counted in time points.
+It stops the transient after 2000 accepted points (``stop after``), and
+a run that has not yet passed the release of the hold switch at 1.1 us
+prints "stalled at" with the time reached, whether its step fell to the floor or crawled, and quits with exit code 1 and
+no figure, which voids the run; any other run resumes to its end. On the
+stand-in at tt the bench passes 1.1 us within 100 points, 20 times inside
+the guard, and its 2-period figures stayed at 3.47704 V with the guard. A
+copy of signoff's run folder of sample 13 with the guard ended in 114 s
+with "stalled" at 2.8 ps and exit code 1. ``tests/test_vrect_bound_bench.py``
+holds a guard of one point, which must fail on the stub without a figure.
+``make signoff`` on the branch with the guard, on the 8-core machine
+otherwise idle, ended every one of the 47 bound runs short of 1.1 us
+(sample 13 at 2.8 ps, the others where their step fell to the floor), the
+spec group in 357 s and the fault group in 882 s, of which the no_blanking
+command alone ran 13.4 minutes; the whole of ``make signoff`` took 1241 s
+with the verdict SIGNOFF OPEN and the faults as listed in section 5.
+The guard bounds a crawl from the start only; a crawl after 1.1 us is not
+bounded by it, and none has been seen under signoff's library, where
+every other run stops at the first step.
+The no_blanking fault command on the patched branch netlist read 6 pulses
+and exited with 1, so the guesses keep that fault caught.
 
 7. Slow sweep through the trip
 ==============================

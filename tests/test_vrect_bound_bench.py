@@ -55,3 +55,18 @@ def test_time_blocked_by_ov(stub):
 def test_vrect_bound_bench_on_a_broken_stub_fails(tmp_path, stub, words):
     with pytest.raises(standin.StandinError, match=words):
         standin.simulate(BOUND, CASES / stub, "tt", runs=tmp_path)
+
+
+# stall guard
+# One accepted time point lies short of the switch's release, so the bench
+# quits without a figure; the stub's default run above passes the guard.
+@pytest.mark.sim
+def test_a_run_short_of_the_release_after_the_guard_fails(tmp_path):
+    text = BOUND.read_text()
+    assert ".param guard   = 2000\n" in text
+    deck = tmp_path / "vrect_bound_guard_1.sp"
+    deck.write_text(text.replace(".param guard   = 2000\n", ".param guard   = 1\n"))
+    with pytest.raises(standin.StandinError, match="exited with 1"):
+        standin.simulate(deck, CASES / "vrect_bound_stub.spice", "tt", runs=tmp_path)
+    log = next(tmp_path.rglob("run.log")).read_text()
+    assert "stalled at" in log and "vrect_max_v" not in log

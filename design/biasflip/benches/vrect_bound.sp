@@ -18,6 +18,16 @@ vrect bound bench
 .param periods = 20
 .param hold    = 1u
 
+* stall guard
+* The hold switch is open from free on. A run that has not passed it after
+* guard accepted time points is crawling, and quits with exit code 1 and
+* no figure. The stand-in passes free within 100 points at tt; under
+* signoff's combined library sample 13 crawled at steps near 1 fs.
+.param free    = 1.1u
+.param guard   = 2000
+.csparam free_s  = {free}
+.csparam guard_n = {guard}
+
 * Numparam has no pi in the kit's compatibility mode, so 2*pi is written out.
 .param ip = {voc*sqrt(1/rp**2 + (6.283185307179586*freq*cp)**2)}
 
@@ -40,7 +50,7 @@ cstore vrect 0     {store}
 * without an operating point, and the transient op does not hold the
 * preset, so a source holds VRECT through a switch that opens at 1 us.
 vhold  hold    0     {vstart}
-vfree  release 0     pwl(0 1 1u 1 1.1u 0)
+vfree  release 0     pwl(0 1 1u 1 {free} 0)
 shold  vrect   hold  release 0 release
 .model release sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
@@ -77,7 +87,14 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 .tran {hold} {periods/freq} 0 {hold}
 
 .control
+stop after $&guard_n
 run
+let reached = vecmax(time)
+if reached < free_s
+  echo "stalled at $&reached s, short of $&free_s s within $&guard_n time points"
+  quit 1
+end
+resume
 
 * pulse and block vectors
 let middle = 0.5 * mean(v(vdd))
