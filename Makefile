@@ -133,13 +133,13 @@ signoff: netlist layout
 run: install size netlist layout wells signoff
 
 # The tests and the proof each run one process at a time, so they share the
-# cores with the stand-in's workers; each prints its output when it ends.
+# cores with the stand-in's workers and with signoff, whose fault check ends
+# on one long run; each prints its output when it ends.
 unit: install netlist layout extract
 	$(PYTHON) -m pytest -q tests
 
 test: install netlist layout extract
-	$(MAKE) --no-print-directory -j3 --output-sync=target unit compare standin
-	$(MAKE) signoff
+	$(MAKE) --no-print-directory -j4 --output-sync=target unit compare standin signoff
 
 clean:
 	rm -rf build

@@ -269,24 +269,49 @@ samples then crawled in the same way (sample 17 for 402 s before its step
 fell to the floor at 2.6 ps), so the bench keeps its .ic preset.
 
 The bound bench therefore carries a stall guard counted in time points.
-It stops the transient after 2000 accepted points (``stop after``), and
-a run that has not yet passed the release of the hold switch at 1.1 us
-prints "stalled at" with the time reached, whether its step fell to the floor or crawled, and quits with exit code 1 and
-no figure, which voids the run; any other run resumes to its end. On the
-stand-in at tt the bench passes 1.1 us within 100 points, 20 times inside
-the guard, and its 2-period figures stayed at 3.47704 V with the guard. A
-copy of signoff's run folder of sample 13 with the guard ended in 114 s
-with "stalled" at 2.8 ps and exit code 1. ``tests/test_vrect_bound_bench.py``
+It stops the transient after 500 accepted points (``stop after``), and a
+run that has not yet passed the release of the hold switch at 1.1 us
+prints "stalled at" with the time reached, whether its step fell to the
+floor or crawled, and quits with exit code 1 and no figure, which voids
+the run; any other run resumes to its end. On the stand-in the bench
+passed 1.1 us within 50 points at each of the seven corners and on sample
+13 (runs of 0.01 periods with a guard of 50), and its 2-period figures at
+tt stayed at 3.47704 V with the guard. A copy of signoff's run folder of
+sample 13 ended in 114 s with a guard of 2000 points and in 30 s with 500,
+each "stalled" at 2.8 ps with exit code 1. ``tests/test_vrect_bound_bench.py``
 holds a guard of one point, which must fail on the stub without a figure.
-``make signoff`` on the branch with the guard, on the 8-core machine
-otherwise idle, ended every one of the 47 bound runs short of 1.1 us
-(sample 13 at 2.8 ps, the others where their step fell to the floor), the
-spec group in 357 s and the fault group in 882 s, of which the no_blanking
-command alone ran 13.4 minutes; the whole of ``make signoff`` took 1241 s
-with the verdict SIGNOFF OPEN and the faults as listed in section 5.
-The guard bounds a crawl from the start only; a crawl after 1.1 us is not
-bounded by it, and none has been seen under signoff's library, where
-every other run stops at the first step.
+``make signoff`` on the branch with the guard at 2000, on the 8-core
+machine otherwise idle, ended every one of the 47 bound runs short of
+1.1 us (sample 13 at 2.8 ps, the others where their step fell to the
+floor or their operating point failed), the spec group in 357 s and the
+fault group in 882 s, of which the no_blanking command alone ran 13.4
+minutes; the whole of ``make signoff`` took 1241 s with the verdict
+SIGNOFF OPEN and the faults as listed in section 5. The guard bounds a
+crawl from the start only; a crawl after 1.1 us is not bounded by it, and
+none has been seen under signoff's library, where every other run stops
+at the first step or at its operating point.
+
+The power bench likewise ends after a point whose transient stopped short
+of its end, with "power bench: the point at ... ended short" and exit
+code 1, where it used to go on through its other 19 transients, each
+stalling again. Under signoff this cut a power run at tt from 86 s
+(median of the seven corners in the two-core timing below) to 4 s
+(``signoff sim`` at tt on the schematic). ``tests/test_power_bench.py``
+cuts one transient of the block series and one of the passive series at
+the start of the counted period, and each must end the bench without a
+figure.
+
+The two-core timing of ``.ci/run`` on a clean clone of commit 386820a
+(guard at 2000, the power bench without its end, and ``make test``
+running signoff after the tests and the stand-in) exited with 0 in 62.7
+minutes (3762 s), over the 60-minute budget: the tests and the stand-in
+took 30.8 minutes side by side, signoff's spec group 1045 s, in which the
+power bench's seven runs took 603 s of run time and the bound bench's 47
+runs 629 s, and its
+fault group 871 s, where the no_blanking command's patched run alone took
+771 s while the other core stood idle for its last 194 s. Hence the
+500-point guard, the power bench's end, and ``make test`` running signoff
+beside the tests and the stand-in, so that the cores stay busy.
 The no_blanking fault command on the patched branch netlist read 6 pulses
 and exited with 1, so the guesses keep that fault caught.
 

@@ -97,6 +97,26 @@ def test_power_bench_on_a_broken_stub_fails(tmp_path, stub, words):
         _power(tmp_path, stub, amplitudes=1, coldstart=0)
 
 
+# A point whose transient ends at the start of its counted period, short of
+# its stop, ends the bench with exit code 1 and no figure, in the block's
+# series and in the passive one.
+@pytest.mark.parametrize("step, words", [
+    ("steph", "power bench: the point at"),
+    ("stepc", "power bench: the passive point at"),
+])
+def test_a_point_that_stops_short_ends_the_bench(tmp_path, step, words):
+    job = rows.Job("power", "tt", 0.0, 0, 1, amplitudes=1, coldstart=1)
+    text = rows.deck_for(job, tmp_path).read_text()
+    whole = f"tran $&{step} $&stop 0 $&{step}"
+    assert text.count(whole) == 1
+    deck = tmp_path / f"power_short_{step}.sp"
+    deck.write_text(text.replace(whole, f"tran $&{step} $&begin 0 $&{step}"))
+    with pytest.raises(standin.StandinError, match="exited with 1"):
+        standin.simulate(deck, CASES / "power_stub.spice", "tt", runs=tmp_path)
+    log = next(tmp_path.rglob("run.log")).read_text()
+    assert words in log and "ratio_3v" not in log
+
+
 # ---------------------------------------------------------------------------
 # Bridge cell against the hand value
 # ---------------------------------------------------------------------------

@@ -137,6 +137,11 @@ let runs = 0
 * ngspice 45 reads a vector of another plot as const.name but cannot
 * assign one, so each run's figures go back to the const plot through
 * shell variables after its plot is destroyed.
+*
+* a stopped point ends the bench
+* ngspice goes on with the control block after a failed run, so a point
+* that stopped short would make the later points run for nothing; the
+* bench quits with exit code 1 and no figure.
 let amplitude = 0
 while amplitude lt amplitudes_now
   let ran[amplitude] = 1
@@ -153,6 +158,10 @@ while amplitude lt amplitudes_now
     alterparam supply = 1
     reset
     tran $&steph $&stop 0 $&steph
+    if vecmax(time) lt 0.999 * const.stop
+      echo "power bench: the point at $&const.here V ended short of $&const.stop s"
+      quit 1
+    end
     meas tran charge avg i(vrect) from=$&const.begin to=$&const.stop
     meas tran supplied avg i(vdd) from=$&const.begin to=$&const.stop
     meas tran alone avg i(vbrg) from=$&const.begin to=$&const.stop
@@ -205,6 +214,10 @@ while mode lt 2 * coldstart_now
     alterparam supply = $&powered
     reset
     tran $&stepc $&stop 0 $&stepc
+    if vecmax(time) lt 0.999 * const.stop
+      echo "power bench: the passive point at $&const.here V ended short of $&const.stop s"
+      quit 1
+    end
     meas tran charge avg i(vrect) from=$&const.begin to=$&const.stop
     let passive_uw = charge * const.here * 1e6
     set passive_now = "$&passive_uw"

@@ -21,10 +21,10 @@ vrect bound bench
 * stall guard
 * The hold switch is open from free on. A run that has not passed it after
 * guard accepted time points is crawling, and quits with exit code 1 and
-* no figure. The stand-in passes free within 100 points at tt; under
+* no figure. The stand-in passes free within 50 points at every corner; under
 * signoff's combined library sample 13 crawled at steps near 1 fs.
 .param free    = 1.1u
-.param guard   = 2000
+.param guard   = 500
 .csparam free_s  = {free}
 .csparam guard_n = {guard}
 

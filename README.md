@@ -23,7 +23,7 @@ Two commands, from a clone of the repository:
 | Command | What it does |
 | --- | --- |
 | `make run` | installs the package, sizes the cells with `lectern-flip size`, builds the netlists and layouts from source and signs them off |
-| `make test` | installs the package, builds, extracts, runs every test, `lectern-flip compare` and the transient rows on the stand-in (`make standin`) side by side, then `signoff run` on both configurations |
+| `make test` | installs the package, builds, extracts, runs every test, `lectern-flip compare`, the transient rows on the stand-in (`make standin`) and `signoff run` on both configurations side by side |
 
 The tool has three commands. Their reports go to `build/sizing/`.
 
