@@ -133,13 +133,15 @@ signoff: netlist layout
 run: install size netlist layout wells signoff
 
 # The tests and the proof each run one process at a time, so they share the
-# cores with the stand-in's workers and with signoff, whose fault check ends
-# on one long run; each prints its output when it ends.
+# cores with the stand-in's workers; each prints its output when it ends.
+# signoff runs after them: beside them its spec check slowed, and its fault
+# check, which ends on one long run, started late.
 unit: install netlist layout extract
 	$(PYTHON) -m pytest -q tests
 
 test: install netlist layout extract
-	$(MAKE) --no-print-directory -j4 --output-sync=target unit compare standin signoff
+	$(MAKE) --no-print-directory -j3 --output-sync=target unit compare standin
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

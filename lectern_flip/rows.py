@@ -93,9 +93,12 @@ class Form:
     long_seeds: int = 40
     restart: int = 6
     bound:   int = 20
+    power_amplitudes: int = 2
 
 
 # one list of runs in two forms: CI runs the short one, a release the full one
+# The CI form runs the power bench at 3 V alone: the 2 V series feeds only
+# the stretch row power_ratio_2v, and it is 40 % of a power run.
 # A fault entry runs one period and counts its second half cycle, which
 # holds the first flip after the preset (architecture section 9.4). Without
 # blanking the fire signal never drops, and what follows the first flip
@@ -104,7 +107,7 @@ class Form:
 # preset and is measured over the last.
 FORMS = {
     "ci":      Form("ci", ("tt", "ss_cold", "ff_hot"), 8, 2, power=1, long=(TYPICAL,), phases=(0.0,),
-                    long_seeds=1, restart=5, bound=2),
+                    long_seeds=1, restart=5, bound=2, power_amplitudes=1),
     "full":    Form("full", (), 40, 3, power=2),
     "fault":   Form("fault", (TYPICAL,), 0, 1, 0.5, power=1, phases=(0.0,), restart=5, bound=2),
     "windows": Form("windows", (TYPICAL,), 0, 2, 0.5, power=1),
@@ -276,7 +279,14 @@ def jobs_of(row, corners, form=FORMS["full"]):
     if row.bench in LONG:
         return _long_jobs(row, corners, form)
     if row.bench in OWN_AMPLITUDES:
-        return [Job(row.bench, corner, 0.0, 0, periods) for corner in form_corners(form, corners)]
+        amplitudes = form.power_amplitudes
+        if POWER_EXTENT.get(row.figure, (1, 0))[0] > amplitudes:
+            if not row.stretch:
+                raise RowsError(f"form {form.name} runs {amplitudes} amplitude of the {row.bench} bench, "
+                                f"and row {row.name} gates on the 2 V series")
+            return []
+        return [Job(row.bench, corner, 0.0, 0, periods, amplitudes=amplitudes)
+                for corner in form_corners(form, corners)]
     if row.samples:
         seeds = range(1, min(row.samples, form.seeds) + 1)
         return [Job(row.bench, TYPICAL, voc, seed, periods) for voc in row.vocs for seed in seeds]
@@ -429,6 +439,8 @@ def report(verdicts, listed):
         where = label(verdict.where) if verdict.where else "-"
         if verdict.met:
             state = "met"
+        elif not verdict.where and not verdict.missing:
+            state = "not in this form" + (", stretch" if row.stretch else "")
         elif verdict.missing:
             state = f"did not run at {len(verdict.missing)} points"
         elif row.stretch:

@@ -168,18 +168,39 @@ def test_power_jobs_of_each_form():
     ci = rows.jobs_of(_power_row(), CORNERS, rows.FORMS["ci"])
     full = rows.jobs_of(_power_row(), CORNERS, rows.FORMS["full"])
     assert [(job.corner, job.voc, job.periods, job.amplitudes, job.coldstart) for job in ci] == \
-        [("tt", 0, 1, 2, 1), ("ss_cold", 0, 1, 2, 1), ("ff_hot", 0, 1, 2, 1)]
+        [("tt", 0, 1, 1, 1), ("ss_cold", 0, 1, 1, 1), ("ff_hot", 0, 1, 1, 1)]
     assert [job.corner for job in full] == CORNERS and {job.periods for job in full} == {2}
     assert {(job.amplitudes, job.coldstart) for job in full} == {(2, 1)}
 
 
-# The three power rows read the same runs in each form.
-@pytest.mark.parametrize("form", ["ci", "full"])
-def test_power_rows_share_their_runs(form):
-    jobs = [rows.jobs_of(_power_row(name, figure), CORNERS, rows.FORMS[form])
+# The three power rows read the same runs in the full form; the CI form
+# runs 3 V alone, so the stretch row at 2 V has no run there.
+def test_power_rows_share_their_runs():
+    jobs = [rows.jobs_of(_power_row(name, figure), CORNERS, rows.FORMS["full"])
             for name, figure in (("power_ratio_3v", "ratio_3v"), ("power_ratio_2v", "ratio_2v"),
                                  ("coldstart_fraction", "coldstart_fraction"))]
     assert jobs[0] == jobs[1] == jobs[2]
+    ci = [rows.jobs_of(_power_row(name, figure), CORNERS, rows.FORMS["ci"])
+          for name, figure in (("power_ratio_3v", "ratio_3v"), ("coldstart_fraction", "coldstart_fraction"))]
+    assert ci[0] == ci[1] and len(ci[0]) == 3
+
+
+def _stretch_2v(stretch=True):
+    return rows.Row("power_ratio_2v", "power", "ratio_2v", 4.0, "min", (), 0, stretch)
+
+
+def test_stretch_row_at_2v_is_not_in_the_ci_form():
+    row = _stretch_2v()
+    assert rows.jobs_of(row, CORNERS, rows.FORMS["ci"]) == []
+    verdict = rows.judge(row, [])
+    assert "not in this form, stretch" in rows.report([verdict], set())
+    assert rows.status([verdict], set(), []) == 0
+
+
+def test_gating_row_at_2v_in_the_ci_form_fails():
+    with pytest.raises(rows.RowsError, match="gates on the 2 V series"):
+        rows.jobs_of(_stretch_2v(stretch=False), CORNERS, rows.FORMS["ci"])
+    assert len(rows.jobs_of(_stretch_2v(stretch=False), CORNERS, rows.FORMS["full"])) == len(CORNERS)
 
 
 # A row whose runs gave nothing is never met, stretch or not, and fails

@@ -23,7 +23,7 @@ Two commands, from a clone of the repository:
 | Command | What it does |
 | --- | --- |
 | `make run` | installs the package, sizes the cells with `lectern-flip size`, builds the netlists and layouts from source and signs them off |
-| `make test` | installs the package, builds, extracts, runs every test, `lectern-flip compare`, the transient rows on the stand-in (`make standin`) and `signoff run` on both configurations side by side |
+| `make test` | installs the package, builds, extracts, runs every test, `lectern-flip compare` and the transient rows on the stand-in (`make standin`) side by side, then `signoff run` on both configurations |
 
 The tool has three commands. Their reports go to `build/sizing/`.
 
@@ -108,7 +108,7 @@ each on a clean and on a patched copy.
 | --- | --- | --- |
 | flip bench, CI form, tt, ss_cold and ff_hot at both amplitudes, 2 periods | 6 | 60 ms |
 | mismatch samples 1 to 8 at tt, Voc 3 V, 2 periods | 8 | 80 ms |
-| power bench, CI form, tt, ss_cold and ff_hot, ten block points of 5.3 ms each | 3 | 159 ms |
+| power bench, CI form, tt, ss_cold and ff_hot, five block points at 3 V of 5.3 ms each | 3 | 79.5 ms |
 | samples 1 and 32, 1 period (`tests/test_samples.py`) | 2 | 10 ms |
 | no_blanking, windows form, 2 periods, clean and patched | 2 | 20 ms |
 | mirror_times_four, fault form, 1 period, clean and patched | 2 | 10 ms |
@@ -116,10 +116,12 @@ each on a clean and on a patched copy.
 | restart bench, CI form, tt from 0 degrees and sample 1, 5 periods | 2 | 50 ms |
 | vrect_bound bench, CI form, tt and sample 1, 2 periods | 2 | 20 ms |
 | no_restart, fault form, 5 periods, clean and patched | 2 | 50 ms |
-| Total | 31 | 512 ms |
+| Total | 31 | 432.5 ms |
 
 A patched copy of no_blanking fires again after each pulse and costs about
-seven times a clean run of the same length.
+seven times a clean run of the same length. The CI form leaves out the
+power bench's 2 V series, which feeds only the stretch row power_ratio_2v
+and is 40 % of a power run; the full form runs it.
 
 A power run of the full form, two periods a point on the schematic, took
 517 s at ss_cold on the 8-core machine while five flip runs shared it
