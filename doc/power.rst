@@ -94,7 +94,10 @@ this gives about 178 uW before the losses in Rp. The bench found 163.4 uW.
 ============================
 
 The CI form runs every point over one period after its preset and the
-full form over two, measured over the last. Both ran at tt on the schematic
+full form over two, measured over the last. Since commit 74af059 the CI
+form runs the 3 V series alone and leaves the 2 V series, which feeds only
+the stretch row power_ratio_2v, to the full form (Restart timer and
+overvoltage block of biasflip, section 6). Both ran at tt on the schematic
 netlist of commit 8073443, at the same time and each on its own core of the
 8-core machine. The figures read by the rows are compared below.
 

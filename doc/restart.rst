@@ -309,9 +309,28 @@ took 30.8 minutes side by side, signoff's spec group 1045 s, in which the
 power bench's seven runs took 603 s of run time and the bound bench's 47
 runs 629 s, and its
 fault group 871 s, where the no_blanking command's patched run alone took
-771 s while the other core stood idle for its last 194 s. Hence the
-500-point guard, the power bench's end, and ``make test`` running signoff
-beside the tests and the stand-in, so that the cores stay busy.
+771 s while the other core stood idle for its last 194 s.
+
+Commit a14bccb added the 500-point guard and the power bench's end, and
+ran signoff beside the tests and the stand-in so that the cores would stay
+busy. Its two-core timing exited with 0 in 67.3 minutes (4039 s): beside
+the other work signoff's spec group took 2820 s, so its fault group, which
+ends on the no_blanking run, started late and took 1193 s, and the tests
+took 20.7 minutes in place of 17.3. ``make test`` runs signoff after the
+tests and the stand-in again, and the CI form of the power bench runs its
+3 V series alone (commit 74af059): its 2 V series feeds only the stretch
+row power_ratio_2v, gates nothing in CI, and was 40 % of a power run
+(about 135 s of 337 s at ff_hot on the 8-core machine, 27 s a block
+point). The full form still runs both series. The two-core timing of
+commit 74af059 then exited with 0 in 58.2 minutes (3490 s), 1.8 minutes
+inside the budget: the tests 16.1 minutes beside the stand-in, which ended
+25.8 minutes after the start, then signoff in 1944 s, its spec group 952
+s and its fault group 991 s. The spec group's largest runs are operating
+point searches that fail under the combined library after gmin stepping
+and the transient op: the power bench at tt_hot, ss_hot and ff_hot (about
+125 s each, against 23 s at tt) and the bound bench at ff_hot (196 s).
+Guesses for the bias lines in the power bench, as in the restart and
+bound benches, are the next cut of that margin; they are not tried yet.
 The no_blanking fault command on the patched branch netlist read 6 pulses
 and exited with 1, so the guesses keep that fault caught.
 

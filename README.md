@@ -129,7 +129,18 @@ A power run of the full form, two periods a point on the schematic, took
 extracted power run waits for the top layout.
 
 On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME,
-`.ci/run` on a clean clone of commit 6746d42, with the power bench,
+`.ci/run` on a clean clone of commit 74af059, with the restart and
+ov_detect cells, their benches and rows and the no_restart fault, exited
+with 0 in 58.2 minutes (3490 s), 1.8 minutes inside the budget. The tests
+took 16.1 minutes (429 passed, 1 expected failure), the stand-in's CI form
+(21 runs) ended 25.8 minutes after the start, and `signoff run` took 32.4
+minutes: its spec check 952 s, where the operating point searches of the
+power bench at tt_hot, ss_hot and ff_hot (about 125 s each) and of the
+bound bench at ff_hot (196 s) are the largest runs, and its fault check
+991 s, where the no_blanking command ends last. Commit 386820a took 62.7
+minutes and commit a14bccb 67.3 minutes (Restart timer and overvoltage
+block of biasflip, section 6). Before the two cells, `.ci/run` on a clean
+clone of commit 6746d42, with the power bench,
 lx_damp and the flip bench at itl1 = 30000, exited with 0 in 38 minutes
 (2308 s). The tests took 6.6 minutes (381 passed, 1 expected failure), the
 stand-in's CI form (14 flip runs and 3 power runs) ended 22.3 minutes after
