@@ -235,6 +235,19 @@ periods on the clean netlist.
 6. Cost in CI
 =============
 
+The commits named in this section were made and timed on the branch
+restart-ov and landed on main as cherry-picks with the same trees, listed
+below.
+
+==========  ==========
+Branch      Main
+==========  ==========
+06a9205     23694a5
+386820a     7d8778d
+a14bccb     82788d3
+74af059     6712d48
+==========  ==========
+
 This change was timed once with ``.ci/run`` on a clean clone of commit
 c92c0ca, confined to two cores (``taskset -c 0,1``) with an empty HOME,
 and stopped at 46 minutes, before the end, because it could not meet the

@@ -129,7 +129,8 @@ A power run of the full form, two periods a point on the schematic, took
 extracted power run waits for the top layout.
 
 On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME,
-`.ci/run` on a clean clone of commit 74af059, with the restart and
+`.ci/run` on a clean clone of commit 74af059 of the branch restart-ov
+(6712d48 on main, the same tree), with the restart and
 ov_detect cells, their benches and rows and the no_restart fault, exited
 with 0 in 58.2 minutes (3490 s), 1.8 minutes inside the budget. The tests
 took 16.1 minutes (429 passed, 1 expected failure), the stand-in's CI form
