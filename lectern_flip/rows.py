@@ -38,12 +38,13 @@ PHASED         = ("restart",)
 # run, from .param phase in steps of 90 degrees, .param phases of them, so a
 # signoff run covers them all. A stand-in job runs one phase.
 PHASE_STEP = 90.0
-PHASE_LOOP = "let start = base + 90 * turn"
+PHASE_LOOP = f"let start = base + {PHASE_STEP:g} * turn"
 
 # A fault entry runs only the series that its figure reads: the amplitudes
 # of the block and bridge series (3 V, or 3 V and 2 V) and whether the EN-low
-# and cold-start series run.
+# and cold-start series run. A figure not listed takes the whole bench.
 POWER_EXTENT = {"ratio_3v": (1, 0), "ratio_2v": (2, 0), "coldstart_fraction": (1, 1)}
+WHOLE_EXTENT = (2, 1)
 BLOCK   = "biasflip"
 
 # a listed row that the stand-in still misses says so in its reason
@@ -280,10 +281,10 @@ def jobs_of(row, corners, form=FORMS["full"]):
         return _long_jobs(row, corners, form)
     if row.bench in OWN_AMPLITUDES:
         amplitudes = form.power_amplitudes
-        if POWER_EXTENT.get(row.figure, (1, 0))[0] > amplitudes:
+        if POWER_EXTENT.get(row.figure, WHOLE_EXTENT)[0] > amplitudes:
             if not row.stretch:
                 raise RowsError(f"form {form.name} runs {amplitudes} amplitude of the {row.bench} bench, "
-                                f"and row {row.name} gates on the 2 V series")
+                                f"and row {row.name} gates on a figure that needs the 2 V series")
             return []
         return [Job(row.bench, corner, 0.0, 0, periods, amplitudes=amplitudes)
                 for corner in form_corners(form, corners)]
@@ -328,7 +329,7 @@ def fault_job(row, form=FORMS["fault"]):
     """The run that a fault entry of signoff makes for its row: the form's corner, the larger amplitude."""
     [corner] = form.corners
     if row.bench in OWN_AMPLITUDES:
-        amplitudes, coldstart = POWER_EXTENT.get(row.figure, (2, 1))
+        amplitudes, coldstart = POWER_EXTENT.get(row.figure, WHOLE_EXTENT)
         return Job(row.bench, corner, 0.0, 0, form.power, amplitudes=amplitudes, coldstart=coldstart)
     if row.bench in LONG:
         return Job(row.bench, corner, max(row.vocs), 0, _long_periods(row, form), phase=_phases(row, form)[0])

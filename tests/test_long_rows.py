@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import re
 
 import pytest
 
@@ -18,6 +19,16 @@ def _restart(samples=0, phases=PHASES):
 
 def _bound(samples=0):
     return rows.Row("vrect_bound", "vrect_bound", "vrect_max_v", 3.6, "max", (3.0,), samples, False)
+
+
+# The three long decks end a run that stopped short the same way, each
+# quit of theirs with exit code 1, which voids the run under signoff and
+# the stand-in alike.
+@pytest.mark.parametrize("bench", ["power", "restart", "vrect_bound"])
+def test_long_decks_quit_with_one_code(bench):
+    text = (rows.BENCHES / f"{bench}.sp").read_text()
+    quits = re.findall(r"(?m)^\s*quit\b.*$", text)
+    assert quits and all(line.split() == ["quit", "1"] for line in quits), quits
 
 
 def _config(folder, at):
@@ -59,6 +70,12 @@ def _phased(folder, phase="0", phases="4", loop=rows.PHASE_LOOP):
 
 def test_deck_gives_four_phases():
     assert rows.deck_phases("restart") == PHASES
+
+
+# The loop that the deck must carry is written from the step.
+def test_phase_loop_follows_the_step():
+    assert rows.PHASE_LOOP == f"let start = base + {rows.PHASE_STEP:g} * turn"
+    assert PHASES == tuple(rows.PHASE_STEP * turn for turn in range(4))
 
 
 @pytest.mark.parametrize("phases, expected", [("1", (0.0,)), ("4", PHASES)])

@@ -66,10 +66,10 @@ def test_points_net_of_the_vdd_power(stub):
     assert stub["vdd_power_most_uw"] == pytest.approx(VDD_UW, rel=2e-3)
 
 
-# Each transient carries a block point and a bridge point, so the 30 points
-# take 20 runs.
+# Each point runs in a transient of its own, the block's and the bridge's
+# apart, so the 30 points take 30 runs.
 def test_every_point_runs_and_gate_rises_are_counted(stub):
-    assert stub["runs"] == 20
+    assert stub["runs"] == 30
     assert stub["flips_least"] == stub["flips_most"] == 2
 
 
@@ -81,7 +81,7 @@ def test_second_period_gives_the_same_best(tmp_path):
 
 def test_fault_extent_runs_the_3v_series_alone(tmp_path):
     figures = _power(tmp_path, amplitudes=1, coldstart=0)
-    assert figures["runs"] == 5
+    assert figures["runs"] == 10
     assert figures["ratio_3v"] == pytest.approx(BLOCK_3V / BRIDGE_3V, rel=2e-3)
     assert not {"ratio_2v", "coldstart_fraction", "biasflip_2v_uw_1", "enlow_uw_1"} & set(figures)
 
@@ -99,18 +99,22 @@ def test_power_bench_on_a_broken_stub_fails(tmp_path, stub, words):
 
 # A point whose transient ends at the start of its counted period, short of
 # its stop, ends the bench with exit code 1 and no figure, in the block's
-# series and in the passive one.
-@pytest.mark.parametrize("step, words", [
-    ("steph", "power bench: the point at"),
-    ("stepc", "power bench: the passive point at"),
+# series, in the bridge's beside it and in the passive one. The bridge and
+# the passive series share the coarser hold, in that order in the deck.
+@pytest.mark.parametrize("step, which, words", [
+    ("steph", 0, "power bench: the point at"),
+    ("stepc", 0, "power bench: the bridge point at"),
+    ("stepc", 1, "power bench: the passive point at"),
 ])
-def test_a_point_that_stops_short_ends_the_bench(tmp_path, step, words):
+def test_a_point_that_stops_short_ends_the_bench(tmp_path, step, which, words):
     job = rows.Job("power", "tt", 0.0, 0, 1, amplitudes=1, coldstart=1)
     text = rows.deck_for(job, tmp_path).read_text()
     whole = f"tran $&{step} $&stop 0 $&{step}"
-    assert text.count(whole) == 1
-    deck = tmp_path / f"power_short_{step}.sp"
-    deck.write_text(text.replace(whole, f"tran $&{step} $&begin 0 $&{step}"))
+    places = text.split(whole)
+    assert len(places) == {"steph": 2, "stepc": 3}[step]
+    cut = f"tran $&{step} $&begin 0 $&{step}"
+    deck = tmp_path / f"power_short_{step}_{which}.sp"
+    deck.write_text(whole.join(places[:which + 1]) + cut + whole.join(places[which + 1:]))
     with pytest.raises(standin.StandinError, match="exited with 1"):
         standin.simulate(deck, CASES / "power_stub.spice", "tt", runs=tmp_path)
     log = next(tmp_path.rglob("run.log")).read_text()
@@ -138,6 +142,22 @@ def test_bridge_cell_against_the_hand_value(tmp_path):
     voc, vd, f, cp = 3.0, 0.55, 200, 30e-9
     best = (voc - 2 * vd) / 2
     assert figures["bridge_best_v_3v"] == pytest.approx(best, abs=0.05)
+    assert figures["bridge_best_uw_3v"] == pytest.approx(4 * f * cp * best * (voc - best - 2 * vd) * 1e6, rel=0.1)
+
+
+# A fast edge in the block while the bridge alone idles between its half
+# cycles stalled the bench when the two shared a transient. Each now runs
+# with the other's source off, so the bench ends with the bridge near the
+# hand value of the test above.
+@pytest.mark.sim
+def test_fast_edge_in_the_block_leaves_the_bridge_alone(tmp_path):
+    assert BRIDGE.is_file(), f"no netlist at {BRIDGE}; make netlist writes it"
+    job = rows.Job("power", "tt", 0.0, 0, 1, amplitudes=1, coldstart=0)
+    deck = rows.deck_for(job, tmp_path)
+    figures = standin.simulate(deck, [CASES / "power_stub_edge.spice", BRIDGE], "tt", runs=tmp_path).figures
+    voc, vd, f, cp = 3.0, 0.55, 200, 30e-9
+    best = (voc - 2 * vd) / 2
+    assert figures["biasflip_best_uw_3v"] == pytest.approx(BLOCK_3V, rel=2e-3)
     assert figures["bridge_best_uw_3v"] == pytest.approx(4 * f * cp * best * (voc - best - 2 * vd) * 1e6, rel=0.1)
 
 
@@ -198,9 +218,22 @@ def test_stretch_row_at_2v_is_not_in_the_ci_form():
 
 
 def test_gating_row_at_2v_in_the_ci_form_fails():
-    with pytest.raises(rows.RowsError, match="gates on the 2 V series"):
+    with pytest.raises(rows.RowsError, match="needs the 2 V series"):
         rows.jobs_of(_stretch_2v(stretch=False), CORNERS, rows.FORMS["ci"])
     assert len(rows.jobs_of(_stretch_2v(stretch=False), CORNERS, rows.FORMS["full"])) == len(CORNERS)
+
+
+# A figure that the extent table does not list takes the whole bench, in the
+# CI form's jobs as in a fault entry, so a gating row on it is refused where
+# the CI form leaves out the 2 V series.
+def test_unlisted_gating_figure_is_refused_in_the_ci_form():
+    row = _power_row("power_best", "biasflip_best_uw_3v")
+    assert "biasflip_best_uw_3v" not in rows.POWER_EXTENT
+    with pytest.raises(rows.RowsError, match="needs the 2 V series"):
+        rows.jobs_of(row, CORNERS, rows.FORMS["ci"])
+    full = rows.jobs_of(row, CORNERS, rows.FORMS["full"])
+    assert {(job.amplitudes, job.coldstart) for job in full} == {rows.WHOLE_EXTENT}
+    assert (rows.fault_job(row).amplitudes, rows.fault_job(row).coldstart) == rows.WHOLE_EXTENT
 
 
 # A row whose runs gave nothing is never met, stretch or not, and fails

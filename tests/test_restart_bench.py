@@ -110,14 +110,18 @@ def test_deck_runs_its_four_phases_in_one_run(tmp_path):
     assert run.figures["first_kick_cp_v"] == pytest.approx(_open_circuit(5.0005e-3 + MIDDLE, 270), abs=0.01)
 
 
-# A run that stops at its start ends the bench after the first phase.
+# A run that stops at its start, or part way, ends the bench after the
+# first phase with exit code 1 and no figure.
 @pytest.mark.sim
-def test_stopped_run_ends_the_four_phases(tmp_path):
-    with pytest.raises(standin.StandinError, match="ngspice failed") as failure:
-        standin.simulate(_deck(tmp_path, phases=None), CASES / "restart_stub_singular.spice", "tt", runs=tmp_path)
+@pytest.mark.parametrize("stub, reached", [("restart_stub_singular.spice", "0"),
+                                           ("restart_stub_short.spice", "0.002")])
+def test_stopped_run_ends_the_four_phases(tmp_path, stub, reached):
+    with pytest.raises(standin.StandinError, match="exited with 1") as failure:
+        standin.simulate(_deck(tmp_path, phases=None), CASES / stub, "tt", runs=tmp_path)
     log = (Path(str(failure.value).rsplit("see ", 1)[1])).read_text()
     assert re.findall(r"(?m)^start_phase_deg = (\S+)$", log) == ["0"]
-    assert "restart bench: the run from 0 degrees ended at 0 s" in log
+    assert f"restart bench: the run from 0 degrees ended at {reached}" in log
+    assert "restart_periods" not in log
 
 
 # ---------------------------------------------------------------------------

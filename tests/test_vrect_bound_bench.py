@@ -70,3 +70,13 @@ def test_a_run_short_of_the_release_after_the_guard_fails(tmp_path):
         standin.simulate(deck, CASES / "vrect_bound_stub.spice", "tt", runs=tmp_path)
     log = next(tmp_path.rglob("run.log")).read_text()
     assert "stalled at" in log and "vrect_max_v" not in log
+
+
+# A run that stops after the release ends the bench with exit code 1 and no
+# figure, as the power and restart benches do.
+@pytest.mark.sim
+def test_a_run_that_stops_short_after_the_release_fails(tmp_path):
+    with pytest.raises(standin.StandinError, match="exited with 1"):
+        standin.simulate(BOUND, CASES / "vrect_bound_stub_short.spice", "tt", runs=tmp_path)
+    log = next(tmp_path.rglob("run.log")).read_text()
+    assert "vrect bound bench: the run ended at 0.002" in log and "vrect_max_v" not in log

@@ -10,13 +10,14 @@
 *   point 3.3 V, 95.1 uW, where a parabola would reach past it to 4 V;
 *   EN low, VDD at 3.3 V: 20 - 50 (V - 0.8)^2 uW, best at 0.8 V, 20 uW;
 *   VDD at 0 V: 18 - 50 (V - 1.0)^2 uW, best at 1.0 V, 18 uW.
-* Its gate rises every 2.5 ms. The bridge alone gives
+* Its gate rises every 2.5 ms. With VRECT at 0 V, where the bench holds the
+* idle block, it takes the current of 0.1 V. The bridge alone gives
 *   Voc 3 V: 10 - 10 (V - 0.3)^2 uW, falling, best at the first point
 *   0.5 V, 9.6 uW, where a parabola would reach past it to 0.3 V;
 *   Voc 2 V: 4 - 100 (V - 0.35)^2 uW, best at 0.35 V, 4 uW.
 .subckt biasflip VP VN LX VRECT VDD VSS EN
 rvdd  VDD VSS 33meg
-bout  VSS VRECT i = 1e-6 / v(VRECT) * (v(EN) > 1.65 ?
+bout  VSS VRECT i = 1e-6 / max(v(VRECT), 0.1) * (v(EN) > 1.65 ?
 + ({voc} > 2.5 ? 100 - 25 * (v(VRECT) - 2) * (v(VRECT) - 2) : 100 - 10 * (v(VRECT) - 4) * (v(VRECT) - 4)) :
 + (v(VDD) > 1.65 ? 20 - 50 * (v(VRECT) - 0.8) * (v(VRECT) - 0.8) : 18 - 50 * (v(VRECT) - 1) * (v(VRECT) - 1)))
 vgate G VSS pulse(0 3.3 0.1m 1u 1u 15u 2.5m)

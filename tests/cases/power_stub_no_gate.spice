@@ -6,7 +6,7 @@
 * reads v(xdut.g), which does not exist, and the run must fail.
 .subckt biasflip VP VN LX VRECT VDD VSS EN
 rvdd  VDD VSS 33meg
-bout  VSS VRECT i = 1e-6 / v(VRECT) * (v(EN) > 1.65 ?
+bout  VSS VRECT i = 1e-6 / max(v(VRECT), 0.1) * (v(EN) > 1.65 ?
 + ({voc} > 2.5 ? 100 - 25 * (v(VRECT) - 2) * (v(VRECT) - 2) : 100 - 10 * (v(VRECT) - 4) * (v(VRECT) - 4)) :
 + (v(VDD) > 1.65 ? 20 - 50 * (v(VRECT) - 0.8) * (v(VRECT) - 0.8) : 18 - 50 * (v(VRECT) - 1) * (v(VRECT) - 1)))
 rterm VP VN 1k

@@ -4,14 +4,17 @@ power bench
 * ---------------------------------------------------------------------------
 
 * The points of every rectifier run in this one ngspice process (design
-* review R9). Each transient carries the block on one transducer and the
-* bridge cell alone on a second, each with its own VRECT source, and
-* alterparam with reset moves both to their next point.
+* review R9). The block sits on one transducer and the bridge cell alone on
+* a second, each with its own VRECT source, and alterparam with reset moves
+* both to their next point. Each point runs the block and the bridge in
+* transients of their own, the other one's source off.
 .param voc     = 3.0
 .param vrect   = 3.3
 .param vbridge = 0.9
 .param en      = 1
 .param supply  = 1
+.param block   = 1
+.param alone   = 1
 .param vdd     = 3.3
 .param cp      = 30n
 .param rp      = 600k
@@ -51,24 +54,36 @@ power bench
 .param phase = {180 - 360*freq*lead}
 
 * block: transducer, inductor and supplies
-iin   vn    vp    sin(0 {ip} {freq} 0 0 {phase})
+iin   vn    vp    sin(0 {ip*block} {freq} 0 0 {phase})
 cp    vp    vn    {cp}
 rp    vp    vn    {rp}
 lind  vp    lx_l  {lind}
 rind  lx_l  lx    {rind}
-vdd   vdd   0     {vdd*supply}
-vrect vrect 0     {vrect}
-ven   en    0     {en*supply*vdd}
+vdd   vdd   0     {vdd*supply*block}
+vrect vrect 0     {vrect*block}
+ven   en    0     {en*supply*vdd*block}
 xdut  vp vn lx vrect vdd 0 en biasflip
 
 * bridge cell alone on its own transducer
-iinb  vnb   vpb   sin(0 {ip} {freq} 0 0 {phase})
+iinb  vnb   vpb   sin(0 {ip*alone} {freq} 0 0 {phase})
 cpb   vpb   vnb   {cp}
 rpb   vpb   vnb   {rp}
 vbrg  vrb   0     {vbridge}
 xbrg  vpb vnb vrb 0 bridge
 
-.ic v(vp)={vrect+preset} v(vn)={-preset} v(vpb)={vbridge+preset} v(vnb)={-preset}
+* idle rectifier
+* The block and the bridge alone once shared each transient. Where a kick
+* started a flip from rest (the 2 V series at 2.3 V and 2.8 V at tt_cold
+* and ff_cold), the block's gate charge lifted both floating terminals by
+* 0.8 V within 1 ns, the step fell to 10 ps, and the idle bridge, its
+* diodes at 0.26 V forward on 30 nF, no longer converged on its source
+* current: "Timestep too small" on vbrg#branch at 4.4458 ms. The rectifier
+* that is not measured now sits with its source off and its terminals at
+* 0 V, so its currents stay at leakage whatever the other one's steps. The
+* idle block also has VRECT and VDD at 0 V, since with VRECT held up it
+* still took 9,996 time points of the bridge's 5.3 ms against 538.
+.ic v(vp)={(vrect+preset)*block} v(vn)={-preset*block}
+.ic v(vpb)={(vbridge+preset)*alone} v(vnb)={-preset*alone}
 
 * The restart timer starts from its reset, as just after a flip; from its
 * operating point the ramp sits at VDD and would kick at the first step.
@@ -156,6 +171,8 @@ while amplitude lt amplitudes_now
     alterparam vbridge = $&there
     alterparam en = 1
     alterparam supply = 1
+    alterparam block = 1
+    alterparam alone = 0
     reset
     tran $&steph $&stop 0 $&steph
     if vecmax(time) lt 0.999 * const.stop
@@ -164,7 +181,6 @@ while amplitude lt amplitudes_now
     end
     meas tran charge avg i(vrect) from=$&const.begin to=$&const.stop
     meas tran supplied avg i(vdd) from=$&const.begin to=$&const.stop
-    meas tran alone avg i(vbrg) from=$&const.begin to=$&const.stop
     let top = 0.85 * const.vdd_now
     let gate = v(xdut.g)
     let size = length(gate)
@@ -172,14 +188,28 @@ while amplitude lt amplitudes_now
     let rising = ((gate[1,size-1] gt top) gt (gate[0,size-2] gt top)) * inside
     let count = floor(mean(rising) * length(rising) + 0.5)
     let block_uw = (charge * const.here + supplied * const.vdd_now) * 1e6
-    let bridge_uw = alone * const.there * 1e6
     let control_uw = -supplied * const.vdd_now * 1e6
     set block_now = "$&block_uw"
-    set bridge_now = "$&bridge_uw"
     set control_now = "$&control_uw"
     set count_now = "$&count"
     destroy all
     setplot const
+
+    * bridge alone, no flip, so the coarser hold
+    alterparam block = 0
+    alterparam alone = 1
+    reset
+    tran $&stepc $&stop 0 $&stepc
+    if vecmax(time) lt 0.999 * const.stop
+      echo "power bench: the bridge point at $&const.there V ended short of $&const.stop s"
+      quit 1
+    end
+    meas tran alone avg i(vbrg) from=$&const.begin to=$&const.stop
+    let bridge_uw = alone * const.there * 1e6
+    set bridge_now = "$&bridge_uw"
+    destroy all
+    setplot const
+    let runs = runs + 1
     let watts[5 * amplitude + point] = $block_now
     let watts[10 + 5 * amplitude + point] = $bridge_now
     let vdd_most = max(vdd_most, $control_now)
@@ -212,6 +242,8 @@ while mode lt 2 * coldstart_now
     alterparam vbridge = $&there
     alterparam en = 0
     alterparam supply = $&powered
+    alterparam block = 1
+    alterparam alone = 0
     reset
     tran $&stepc $&stop 0 $&stepc
     if vecmax(time) lt 0.999 * const.stop

@@ -117,14 +117,15 @@ echo "start_phase_deg = $&start"
 
 * a stopped run ends the bench
 * ngspice goes on with the control block after a failed run, so a run that
-* stopped short would make the later phases run for nothing.
+* stopped short would make the later phases run for nothing. The bench
+* quits with exit code 1 and no figure, as the power and bound benches do.
 let reached = 0
 if length(time) > 1
   let reached = time[length(time) - 1]
 end
 if reached < 0.999 * stop
   echo "restart bench: the run from $&start degrees ended at $&reached s"
-  quit
+  quit 1
 end
 
 * pulse, kick and ramp vectors

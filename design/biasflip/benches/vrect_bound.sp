@@ -27,6 +27,7 @@ vrect bound bench
 .param guard   = 500
 .csparam free_s  = {free}
 .csparam guard_n = {guard}
+.csparam stop_s  = {periods/freq}
 
 * Numparam has no pi in the kit's compatibility mode, so 2*pi is written out.
 .param ip = {voc*sqrt(1/rp**2 + (6.283185307179586*freq*cp)**2)}
@@ -95,6 +96,16 @@ if reached < free_s
   quit 1
 end
 resume
+
+* a stopped run ends the bench
+* ngspice goes on with the control block after a failed run, so a run that
+* stopped short quits with exit code 1 and no figure, as the power and
+* restart benches do.
+let reached = vecmax(time)
+if reached < 0.999 * stop_s
+  echo "vrect bound bench: the run ended at $&reached s, short of $&stop_s s"
+  quit 1
+end
 
 * pulse and block vectors
 let middle = 0.5 * mean(v(vdd))
