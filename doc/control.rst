@@ -888,6 +888,50 @@ digit. Sample 21 read 0.2382 uA against 0.2383 uA, flips of 0.709 and
 and an LX ring of 46.3 mV against 52.6 mV, so the rows and the ranges
 above stand.
 
+4.5 Full form with restart and ov_detect
+----------------------------------------
+
+The full form ran with ``python3 -m lectern_flip.rows --full`` on a clean
+clone of commit 9adb48b, with ``restart`` and ``ov_detect`` in the block,
+eight workers of the 8-core machine, about 95 s a flip run of 3 periods.
+All 54 flip runs gave one pulse in every window, and every row of the
+bench was met but lx_ring (section 2.6), a listed miss, and the stretch
+row flip_efficiency. The corners are listed below in the form of section
+4.4.
+
+==========  ===  ======  ========  =======  =======  ==============  ===============  =======
+Corner      Voc  Pulses  Control   Flip     Flip     LX              Lag              LX ring
+                         current   VN       VN       min, max (V)    (us)             (mV)
+                         (uA)      rising   falling
+==========  ===  ======  ========  =======  =======  ==============  ===============  =======
+tt          3    1, 1    0.2862    0.708    0.613    -0.74, 4.16     +41.9, +46.4     76.0
+tt          2    1, 1    0.2826    0.708    0.613    -0.74, 4.16     +11.4, +18.0     49.0
+tt_cold     3    1, 1    0.2825    0.691    0.532    -0.81, 4.23     +62.5, +65.8     127.4
+tt_cold     2    1, 1    0.2787    0.690    0.532    -0.81, 4.23     +42.6, +47.7     126.7
+tt_hot      3    1, 1    0.3142    0.669    0.667    -0.66, 4.08     +11.2, +18.4     21.2
+tt_hot      2    1, 1    0.3097    0.669    0.666    -0.66, 4.08     -34.6, -24.4     21.2
+ss_cold     3    1, 1    0.2761    0.679    0.520    -0.82, 4.23     +67.2, +71.0     87.2
+ss_cold     2    1, 1    0.2725    0.680    0.523    -0.81, 4.23     +49.1, +54.7     87.1
+ss_hot      3    1, 1    0.2970    0.642    0.655    -0.67, 4.08     +19.9, +27.3     5.0
+ss_hot      2    1, 1    0.2929    0.643    0.655    -0.67, 4.08     -22.7, -12.4     5.0
+ff_cold     3    1, 1    0.2758    0.700    0.554    -0.81, 4.23     +60.0, +62.6     179.3
+ff_cold     2    1, 1    0.2722    0.700    0.555    -0.81, 4.23     +39.5, +43.7     168.4
+ff_hot      3    1, 1    0.3472    0.683    0.676    -0.65, 4.08     +3.4, +10.2      51.7
+ff_hot      2    1, 1    0.3426    0.683    0.675    -0.65, 4.08     -45.4, -35.7     51.7
+==========  ===  ======  ========  =======  =======  ==============  ===============  =======
+
+Against section 4.4 the counts, the flips, LX and the lags stayed within
+0.01, 0.01 V and 0.6 us, and the control current rose by 27 nA to 41 nA
+at every corner, the two cells' supplies of the restart datasheet
+(Restart timer and overvoltage block of biasflip, section 2) and their
+readers. The largest is 0.3472 uA at ff_hot, Voc = 3 V. No kick came in
+any flip run. Over the 40 samples the control current was 0.2686 uA
+(sample 12) to 0.3124 uA (sample 22), a mean of 0.2884 uA with a standard
+deviation of 11.0 nA, the largest lag 82.8 us (sample 36), the flip with
+VN rising 0.705 to 0.711 and with VN falling 0.405 (sample 12) to 0.689,
+LX -0.75 V to 4.19 V and lx_ring 27.2 mV to 90.8 mV. VLOW stayed at least
+0.29 V below VRECT in every run.
+
 5. Mismatch samples
 ===================
 

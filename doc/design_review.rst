@@ -661,3 +661,97 @@ plan, section 4) gave the cases below. Each names the run that covers it.
        full form's corners gave 4.002 periods at tt_cold from 0 degrees,
        a listed miss (section 3 of that datasheet).
 
+
+9. Cases of the review of the restart timer
+===========================================
+
+The review of the restart timer and the full form on the netlist of
+commit 97cb6fe (Design review of the bias-flip plan, section 9) found the
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The power bench's full-form job at tt_cold and ff_cold stops with
+       "Timestep too small" on the source of the bridge alone at the timer's
+       period, on block points of the 2 V series, and gives no figure.
+     - the full form of three rows cannot be met at two corners
+     - The block and the bridge alone run in transients of their own, each
+       with the other idle, after the kick's edge was traced as the trigger
+       and the shared time steps as the cause (Power of the biasflip
+       rectifier, section 5.1).
+     - ``tests/test_power_bench.py``, whose fast-edge stub stopped the
+       shared bench at tt, tt_cold and ff_cold and ends the mended one, and
+       the full form of section 10, where the power bench gives its figures
+       at all seven corners.
+   * - L2
+     - restart at tt_cold from 0 degrees needs four kicks, 4.002 periods,
+       although the first kick meets Cp at -2.38 V.
+     - an own row missed at a locked corner
+     - Traced: each kicked flip fails on the end of its pulse, not on the
+       Cp voltage it meets. Three timer periods were tried and each moves
+       the miss to another point (Restart timer and overvoltage block of
+       biasflip, section 3.1), so the row stays listed until the end of the
+       pulse is mended.
+     - the full form of section 10, and the restart row in
+       ``signoff/pending`` with its figure and the three attempts.
+   * - L3
+     - The full forms of restart and vrect_bound have never run, and the
+       pending list quotes the full form of commit 8073443.
+     - the release bar's figures are not today's
+     - The full form runs once on main after L1 and L2, and every pending
+       row is rewritten from it with its commit.
+     - the full form of section 10.
+   * - L4
+     - signoff's spec stage takes 14 of CI's 50.6 minutes on two cores on
+       runs that give no value under the combined library.
+     - 9 minutes of CI margin before an extracted transient joins
+     - The decks' operating point and first steps are made cheaper for
+       both libraries with the move of the CI form to the extracted
+       netlist, with no deck that tests its library or runner.
+     - step 4 of the order of work, the move of the CI form to the
+       extracted netlist. Not built. The two-core timing of section 10
+       records the spec stage on today's decks.
+
+10. Full form after the fifth review
+====================================
+
+The full form ran once after the mends of L1 and L2, with ``python3 -m
+lectern_flip.rows --full`` on a clean clone of commit 9adb48b, eight
+workers of the 8-core machine: 296 runs in 114.5 minutes, every run with
+its figures. The rows are listed below, each with its worst figure.
+
+====================  ==========  ==========  ==========================================
+Row                   Limit       Worst       Where
+====================  ==========  ==========  ==========================================
+power_ratio_3v        >= 3        5.918       ss_hot
+power_ratio_2v        >= 4        4.098       tt_cold (stretch)
+coldstart_fraction    >= 0.9      0.9990      ss_hot
+flip_pulses_least     >= 1        1           every corner, both amplitudes
+flip_pulses_most      <= 1        1           every corner, both amplitudes
+flip_pulses_*_mc      1           1           every sample
+control_current       <= 1.5 uA   0.3472      ff_hot, Voc 3 V
+control_current_mc    <= 1.5 uA   0.3124      sample 22
+flip_efficiency       >= 0.8      0.520       ss_cold, Voc 3 V (stretch, missed)
+lx_swing_high         <= 5.5 V    4.227       tt_cold, Voc 2 V
+lx_swing_low          >= -1 V     -0.817      ss_cold, Voc 3 V
+flip_lag              <= 100 us   71.0        ss_cold, Voc 3 V
+flip_lag_mc           <= 100 us   82.8        sample 36
+lx_ring               <= 10 mV    179.3       ff_cold, Voc 3 V (missed, listed)
+restart               <= 4        4.002       tt_cold from 0 deg (missed, listed)
+restart_mc            <= 4        4.497       sample 34 from 0 deg (missed, listed)
+vrect_bound           <= 3.6 V    3.477       tt
+vrect_bound_mc        <= 3.6 V    3.477       sample 25
+====================  ==========  ==========  ==========================================
+
+The figures of each bench are in its datasheet: Power of the biasflip
+rectifier, section 5, Flip control of the biasflip rectifier, section 4.5,
+and Restart timer and overvoltage block of biasflip, sections 3 and 4.
+Each row of ``signoff/pending`` quotes this run.

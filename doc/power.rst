@@ -43,20 +43,21 @@ coldstart_fraction    >= 0.9     yes    best power of the block with VDD at
 ========
 
 ``benches/power.sp`` runs every point of a corner in one ngspice process
-(design review R9). Each transient carries the block on one transducer and
-the bridge cell alone on a second, each with its own VRECT source, and
-``alterparam`` with ``reset`` moves both to their next point. The six
-series and their points are listed below.
+(design review R9). The block sits on one transducer and the bridge cell
+alone on a second, each with its own VRECT source, and ``alterparam`` with
+``reset`` moves both to their next point. Each point of the block and each
+point of the bridge alone runs in a transient of its own, with the other
+rectifier idle: its source off, its terminals preset to 0 V and, for the
+block, VRECT and VDD at 0 V (section 5.1). The six series and their points
+are listed below.
 
 ==============================  =====  =======================  ==========
 Series                          Voc    VRECT points (V)         Step hold
 ==============================  =====  =======================  ==========
 block, EN high                  3 V    1.3, 1.8, 2.3, 2.8, 3.3  1 us
 block, EN high                  2 V    1.3, 1.8, 2.3, 2.8, 3.3  1 us
-bridge alone                    3 V    0.5, 0.7, 0.9, 1.1, 1.3  with the
-                                                                block
-bridge alone                    2 V    0.2, 0.3, 0.4, 0.5, 0.6  with the
-                                                                block
+bridge alone                    3 V    0.5, 0.7, 0.9, 1.1, 1.3  10 us
+bridge alone                    2 V    0.2, 0.3, 0.4, 0.5, 0.6  10 us
 block, EN low, VDD 3.3 V        3 V    0.5, 0.7, 0.9, 1.1, 1.3  10 us
 block, VDD 0 V                  3 V    0.5, 0.7, 0.9, 1.1, 1.3  10 us
 ==============================  =====  =======================  ==========
@@ -130,38 +131,88 @@ uW and 21.994 uW, and a coldstart_fraction of 0.9995 against 0.9999.
 5. Full form
 ============
 
-The full form ran with ``make standin-full`` on the netlist and benches of
-commit 8073443, six workers of the 8-core machine, two periods a point.
-The best power of each series, the two ratios and both cold-start
-fractions are listed below.
+The full form ran with ``python3 -m lectern_flip.rows --full`` on a clean
+clone of commit 9adb48b, eight workers of the 8-core machine, two periods
+a point. The best power of each series, the two ratios and both
+cold-start fractions are listed below.
 
 ==========  =======  ======  ======  =======  ======  =======  =======  =======
 Corner      Block    Bridge  Ratio   Block    Bridge  Ratio    Cold     Cold
             3 V      3 V     3 V     2 V      2 V     2 V      start    over
             (uW)     (uW)            (uW)     (uW)             frac.    bridge
 ==========  =======  ======  ======  =======  ======  =======  =======  =======
-tt            163.4   21.68   7.539    84.96   5.183   16.390   0.9992   1.0145
-tt_cold       149.2   17.97   8.301    -0.30   3.445   -0.087   1.0002   1.0134
-tt_hot        160.9   26.81   6.002    84.85   7.844   10.817   0.9990   1.0161
-ss_cold       154.0   17.97   8.572    -0.36   3.444   -0.106   0.9998   1.0132
-ss_hot        158.1   26.80   5.897    83.85   7.844   10.690   0.9988   1.0160
-ff_cold       157.8   17.97   8.781    -0.39   3.444   -0.114   1.0005   1.0138
-ff_hot        162.5   26.81   6.061    85.76   7.844   10.932   0.9991   1.0161
+tt            163.4   21.67   7.538    84.94   5.180   16.398   0.9997   1.0147
+tt_cold       155.5   17.96   8.655    14.11   3.442    4.098   0.9998   1.0131
+tt_hot        160.8   26.80   6.001    84.80   7.840   10.816   0.9991   1.0164
+ss_cold       154.1   17.96   8.580    40.49   3.442   11.764   0.9999   1.0135
+ss_hot        158.6   26.80   5.918    83.75   7.840   10.682   0.9990   1.0162
+ff_cold       157.9   17.96   8.790    18.65   3.442    5.417   1.0002   1.0139
+ff_hot        162.4   26.80   6.059    85.70   7.840   10.931   0.9992   1.0162
 ==========  =======  ======  ======  =======  ======  =======  =======  =======
 
-power_ratio_3v is met at every corner, least at ss_hot, and
-coldstart_fraction at every corner, least 0.9988 at ss_hot. At Voc = 3 V
-the block is best at 3.3 V at every corner but tt_cold, where the
-parabola's peak lies at 2.62 V; why tt_cold alone peaks inside the range
-was not traced. At Voc = 2 V the hot corners
-and tt give 10.7 to 16.4, but at the three cold corners the block gives no
-net power: the preset of 0.5 V across each diode lies below the cold drop,
-the bridge does not conduct past the comparator's trip in the first half
-cycle, and no flip starts (the fewest gate rises in a measured period is
-0). A stalled block is started only by the restart timer, which is not
-built, so the stretch row power_ratio_2v is listed as missed with this
-cause. Each power run took 506 s to 628 s there, 517 s at ss_cold, while
-the other five workers ran flip runs.
+Every power run gave its figures. power_ratio_3v is met at every corner,
+least 5.918 at ss_hot, and coldstart_fraction at every corner, least
+0.9990 at ss_hot. At Voc = 3 V the block is best at 3.3 V at every corner.
+At Voc = 2 V the stretch row power_ratio_2v is met at every corner, least
+4.098 at tt_cold. At tt_cold and ff_cold the block flips in the measured
+period only at 1.3 V, where it gives 14.1 uW and 18.7 uW, and at the four
+points from 1.8 V to 3.3 V it gives -0.97 uW to +0.75 uW, about the
+control's own draw (the fewest gate rises in a measured period is 1 at
+the three cold corners). The preset of 0.5 V across each diode lies below the cold
+drop, so the first half cycle does not reach the comparator's trip, and
+the restart timer's first kick, at 4.45 ms and 3.61 ms, fails as the kicks
+of the restart row do (Restart timer and overvoltage block of biasflip,
+section 3.1). ss_cold gives 18.2 uW to 39.6 uW at all five points and is
+best at 2.17 V, between its points. Each power
+run took 715 s to 824 s while the other seven workers ran restart runs.
+
+5.1 Stall of a shared transient
+------------------------------
+
+With the restart timer in the block, the full-form job stopped at tt_cold
+and ff_cold with "Timestep too small" on ``vbrg#branch``, the source of the
+bridge alone, at 4.4458 ms and 3.6145 ms, on the block points of 2.3 V and
+2.8 V at Voc = 2 V (design review L1). The stall was traced at tt_cold on
+that point alone, with the waveforms written out, on the schematic netlist
+of commit 97cb6fe. The block did not conduct there (VP 2.31 V, VN 0.54 V
+against a VRECT of 2.3 V), so the timer's first kick started a flip from
+rest at 4.4458 ms. The switch's gate charge then lifted both floating
+terminals by 0.8 V within about 1 ns, VP went from 2.31 V to 3.12 V, and
+5.5 mA ran into VRECT through the upper diode. The step fell to about
+10 ps. The bridge alone lay idle in the same transient with VPB at 0.659 V
+and VNB at -0.259 V, its conducting-side diodes 0.26 V forward and 0.25 nA
+in its source, across 30 nF. At such steps its source current no longer
+converged, and the step fell to 1.25e-18 s.
+
+The three suspects of the review were run apart. The block alone on that
+point, without the second transducer, ran the whole 10.3 ms. The same
+shared deck with the sidewalls kept, not folded, stopped sooner, at
+1.19 ms, on the same node, which is kit trap P2 (Bridge diode trap and
+stand-in, section 7), so the fold is not the cause. The kick's edge is the
+trigger, and the shared time steps are the cause.
+
+The bench therefore runs each rectifier in a transient of its own, with
+the other idle, and takes the bridge alone at the 10 us hold of the
+passive series, since it does not flip. With the block's VRECT still held
+at its point, the idle block took 9,996 time points over the bridge's
+5.3 ms against 538 with VRECT at 0 V, so the idle block has its VRECT, VDD
+and source at 0 V. On the bridge alone at Voc = 3 V and 0.9 V the idle
+block moved the power by 0.03 % against the bridge cell without any block.
+``tests/cases/power_stub_edge.spice`` puts a fast edge at 4.4458 ms into
+the stub block, with no breakpoint and off while the block's VDD is off.
+Beside the drawn bridge cell it stopped the bench of commit 97cb6fe on
+``vbrg#branch`` at tt, tt_cold and ff_cold over two periods, and the
+mended bench ends at all three. ``tests/test_power_bench.py`` runs it at
+tt and holds the bridge to the hand value of section 3.
+
+The mended bench ran the full form of section 5 to the end at every
+corner. At tt the CI form's 3 V series with the cold-start series gave
+163.35 uW for the block and 21.67 uW for the bridge, ratio_3v 7.538,
+against 163.35 uW, 21.675 uW and 7.536 with the shared transient of commit
+97cb6fe. Both ran side by side on the 8-core machine on one netlist, that
+of the timer attempt with a 67.8 um ramp capacitor (Restart timer and
+overvoltage block of biasflip, section 3.1), and the mended run took 229 s
+against 221 s, 4 % more, for its five bridge transients.
 
 6. Faults
 =========

@@ -162,10 +162,11 @@ threshold guess alone and keep their iteration limits. The stand-in's CI
 form gave the same figures as before within 0.06 us of lag and 1.7 mV of
 LX ring.
 
-The full form's corners ran with ``rows.jobs_of`` on the restart row, 28
-runs of 6 periods in 1336 s on four workers of the 8-core machine, on the
-netlist of this change. They are listed below, each cell with the periods
-to the first comparator flip and, in parentheses, the kicks before it.
+The full form ran with ``python3 -m lectern_flip.rows --full`` on a clean
+clone of commit 9adb48b, eight workers of the 8-core machine, 6 periods a
+run and one start phase a run. The corners are listed below, each cell
+with the periods to the first comparator flip and, in parentheses, the
+kicks before it.
 
 ==========  =======  ============  ============  ============  ============
 Corner      Timer    0 deg         90 deg        180 deg       270 deg
@@ -173,22 +174,39 @@ Corner      Timer    0 deg         90 deg        180 deg       270 deg
 ==========  =======  ============  ============  ============  ============
 tt          4.150    1.497 (1)     1.248 (1)     1.996 (2)     1.241 (1)
 tt_cold     4.446    4.002 (4)     2.252 (2)     1.501 (1)     2.252 (2)
-tt_hot      3.845    1.992 (2)     1.242 (1)     1.992 (2)     1.243 (1)
-ss_cold     5.392    1.503 (1)     2.752 (2)     1.503 (1)     2.752 (2)
+tt_hot      3.846    1.992 (2)     1.242 (1)     1.992 (2)     1.243 (1)
+ss_cold     5.392    1.503 (1)     2.752 (2)     1.503 (1)     2.753 (2)
 ss_hot      4.666    1.494 (1)     2.244 (2)     1.495 (1)     3.245 (3)
-ff_cold     3.609    2.001 (2)     1.251 (1)     2.001 (2)     1.252 (1)
-ff_hot      3.120    2.491 (3)     1.240 (1)     0.991 (1)     1.740 (2)
+ff_cold     3.609    2.001 (2)     1.251 (1)     2.001 (2)     1.251 (1)
+ff_hot      3.120    2.490 (3)     1.241 (1)     0.991 (1)     1.740 (2)
 ==========  =======  ============  ============  ============  ============
 
 tt_cold from 0 degrees misses the row by 0.002 periods (10 us) after four
-kicks, and it is listed in ``signoff/pending``. A timer of 4.45 ms steps
-each kick 0.11 periods (40 degrees) back from the one before, so two or
-three kicks in a row can fall where the Cp voltage is below the 1.1 V that
-a kick needs (design review T5), and each costs a timer period. The
-comparator flips come at quarter and half periods after the start, since
-they follow the zero crossings of the source current. The 40 samples at
-four phases (160 runs) are not run yet. In the CI form sample 1 from 0
-degrees gave 3.496 periods after four kicks, with a timer of 3.893 ms.
+kicks, as in the one-phase runs before the operating point guesses, and it
+is listed in ``signoff/pending`` (section 3.1). The comparator flips come
+at quarter and half periods after the start, since they follow the zero
+crossings of the source current. The 40 samples ran at the four phases,
+160 runs, with the timer at 3.714 ms to 4.581 ms. They are summarized
+below.
+
+=========  ==============  ==============  ======  =============
+Phase      Least           Most            Median  Most kicks
+(deg)      (periods)       (periods)
+=========  ==============  ==============  ======  =============
+0          1.487 (s 11)    4.497 (s 34)    1.992   5
+90         1.240 (s 11)    2.244 (s 19)    1.248   2
+180        1.493 (s 19)    3.001 (s 10)    1.998   3
+270        0.004 (s 40)    3.749 (s 8)     1.252   4
+=========  ==============  ==============  ======  =============
+
+Sample 34 from 0 degrees misses restart_mc at 4.497 periods after five
+kicks, its first kick meeting Cp at -0.92 V, inside the band where the
+plan expects a kick to do nothing, and the next four failing as the kicks
+of section 3.1 do. It is listed. Sample 40 from 270 degrees gave a
+comparator pulse 20.5 us after the start, with no kick, so its 0.004
+periods count a pulse that came from the release of the preset and not a
+restart. The row's figure for that sample is therefore not a reading of
+the timer, and the bench does not yet tell such a pulse from a restart.
 
 The preset is a stall (design review T4). A first fault patch, which tied
 the gate of the timer's unit to VDD, did not disable the timer: with no
@@ -201,6 +219,64 @@ and VP above 0.6 mV, and the charge into VRECT was -0.03 nC, so the bridge
 did not conduct until the kick. The patch of section 5 holds the ramp at
 VSS instead, and that copy gave no pulse at all in 2 periods.
 
+3.1 Kicks at tt_cold from 0 degrees
+-----------------------------------
+
+The four kicks of tt_cold from 0 degrees were traced with the waveforms
+written out (restart bench at that point alone, 5 periods, stand-in on the
+schematic netlist of commit 9adb48b), and each is listed below with the
+Cp voltage 2 us before its pulse and 20 us after the pulse ends.
+
+==========  ==========  ===========  ===========  ========================
+Kick        Width (us)  Cp before    Cp after     Terminals before (V)
+                        (V)          (V)
+==========  ==========  ===========  ===========  ========================
+4.4458 ms   23.73       -2.380       -0.968       VP 0.815, VN 3.195
+8.9211 ms   6.22        0.420        0.255        VP 2.116, VN 1.696
+13.3771 ms  6.31        2.111        0.587        VP 2.935, VN 0.824
+17.8336 ms  6.28        2.252        0.609        VP 2.831, VN 0.580
+==========  ==========  ===========  ===========  ========================
+
+The first kick met Cp at -2.38 V, well inside the window of design review
+T5, and its flip did invert the charge: 15.9 us after the pulse began Cp
+stood at +1.99 V. But zero_current did not report the reversal, which is
+the fault of flips with VN falling (design review K2), so the pulse ran
+to its maximum width of 23.7 us and the reversed current took Cp back to
+-0.97 V. The third and fourth kicks met Cp at +2.1 V and +2.3 V with VN
+near ground. There zero_current fired 2.9 us into the pulse, well before
+the reversal, and the pulses ended at 6.3 us, a fifth of the way, with Cp
+at +0.59 V and +0.61 V. After the fourth the bridge conducted again from
+19.54 ms, and the comparator flip came at the zero crossing of 20 ms,
+9.7 us past 4 periods. A kick does not fail here on the Cp voltage that it meets but on
+the end of its pulse. The same ends cost the comparator flips little,
+because they start from Cp near 4.5 V.
+
+Three timer periods were tried at tt_cold from 0 degrees, each by the side
+of the ramp capacitor in the netlist, inside the window that the cell
+figures of section 2 leave (a side of 67.56 um to 69.6 um keeps the seven
+corners within 3 ms to 5.5 ms). They are listed below.
+
+=========  =========  =============  ===============================================
+Side (um)  tt_cold    0 deg          Other points
+           timer (ms)
+=========  =========  =============  ===============================================
+68.4       4.369      4.002 (4)      not run
+69.5       4.510      1.501 (1)      not run; ss_cold would lie at about 5.485 ms,
+                                     0.3 % under the window
+67.8       4.293      1.502 (1)      18 of the 28 corner and phase points: tt_cold
+                                     from 180 deg 4.002 (4), ss_cold from 90 deg
+                                     5.753 (5), the other 16 met
+=========  =========  =============  ===============================================
+
+With the side of 67.8 um the cell bench gave 3.029 ms at ff_hot to 5.225 ms
+at ss_cold (``benchmarks/restart_cells.py --seeds 16``), inside the window,
+and the row still failed at two other points. A period that fixes one
+point moves the failing kicks to another, because every kick's flip ends
+in the wrong place, so the capacitor keeps its side of 69 um and the row
+stays listed with the figure of the full form. The mend is the end of the
+pulse (the end of the flip pulse and a damped LX), which every kicked flip
+needs.
+
 4. Bound rows
 =============
 
@@ -211,9 +287,34 @@ until 1 us, because a store on .ic alone gave no operating point. At tt
 over 4 periods the block flipped once, at 2.484 ms, with VRECT at 3.346 V,
 after which ov_detect blocked every start (16.1 ms of the 20 ms), and VRECT
 stopped at 3.477 V, 0.123 V under the limit. Sample 1 gave 3.476 V. The CI
-form runs 2 periods, which hold the flip and the half cycle after it, and
-the full form of 20 periods at the seven corners and 40 samples is not run
-yet.
+form runs 2 periods, which hold the flip and the half cycle after it.
+
+The full form of 20 periods at the seven corners and on the 40 samples
+ran on a clean clone of commit 9adb48b with the other long rows (section
+3), 196 s to 388 s a run on the 8-core machine. The corners are listed
+below.
+
+==========  ===========  =====  ==========  ==========  ===========
+Corner      Largest      Flips  Last flip   Rise after  Blocked by
+            VRECT (V)           (ms)        it (V)      ov_detect
+                                                        (ms)
+==========  ===========  =====  ==========  ==========  ===========
+tt          3.4769       1      2.484       0.1307      96.1
+tt_cold     3.4718       1      2.503       0.1307      96.2
+tt_hot      3.4702       1      2.455       0.1176      95.8
+ss_cold     3.4708       1      2.508       0.1297      96.2
+ss_hot      3.4682       1      2.464       0.1154      95.8
+ff_cold     3.4727       1      2.501       0.1317      96.2
+ff_hot      3.4718       1      2.447       0.1192      95.8
+==========  ===========  =====  ==========  ==========  ===========
+
+Every corner flipped once, at the first zero crossing, and ov_detect then
+blocked every start, kicks included, for the rest of the 100 ms. The 40
+samples each flipped once and read 3.4756 V (sample 30) to 3.4775 V
+(sample 25), with a rise after the flip of 0.1297 V to 0.1312 V. Both
+bound rows are met with at least 0.12 V to spare, and the figure of 20
+periods is that of the CI form's 2 periods within 1 mV, since nothing
+flips after the first period.
 
 As a hand check, the half cycle after the last permitted flip delivers
 about 104 nC (design review T3), 0.104 V on 1 uF. The run rose 0.131 V

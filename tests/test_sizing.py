@@ -228,15 +228,14 @@ def test_blanking_masks_next_crossing(tables):
 # Whole block
 # ---------------------------------------------------------------------------
 
-def test_size_carries_every_choice(tables):
-    sizes = sizing.size(tables)
-    assert (sizes.switch_w, sizes.switch_l, sizes.switch_fingers) == (
-        sizes.switch.width_um, sizes.switch.length_um, sizes.switch.fingers)
-    assert sizes.pulse_cap_w == sizes.pulse_cap_l == sizes.pulse.side_um
-    assert sizes.blanking_current == 10
-    assert sizes.comparator_current == sizes.replicas["vp"].current_a * 1e9
-    assert (sizes.replica_p_w, sizes.replica_n_w) == (sizes.replicas["vp"].side_um, sizes.replicas["vn"].side_um)
-    assert list(sizes.variables()) == list(sizing.VARIABLES)
+def test_size_carries_every_choice(sized):
+    assert (sized.switch_w, sized.switch_l, sized.switch_fingers) == (
+        sized.switch.width_um, sized.switch.length_um, sized.switch.fingers)
+    assert sized.pulse_cap_w == sized.pulse_cap_l == sized.pulse.side_um
+    assert sized.blanking_current == 10
+    assert sized.comparator_current == sized.replicas["vp"].current_a * 1e9
+    assert (sized.replica_p_w, sized.replica_n_w) == (sized.replicas["vp"].side_um, sized.replicas["vn"].side_um)
+    assert list(sized.variables()) == list(sizing.VARIABLES)
 
 
 def test_missing_tables_file(tmp_path):

@@ -99,9 +99,10 @@ and the second does not hold the bench's preset (Flip control of the
 biasflip rectifier, section 5).
 
 CI simulates the whole block in the runs below, counted in simulated
-milliseconds of transients that flip. A power run also holds ten passive
-transients of 5.3 ms (EN low and VDD at 0 V) at a 10 us hold, which cost
-little. The four fault entries of the stand-in run under `signoff run`,
+milliseconds of transients that flip. A power run also holds, at a 10 us
+hold, a transient of the bridge alone beside each block point and ten
+passive transients of the block (EN low and VDD at 0 V), each of 5.3 ms,
+which cost little. The four fault entries of the stand-in run under `signoff run`,
 each on a clean and on a patched copy.
 
 | Runs | Count | Simulated time |
@@ -124,9 +125,9 @@ power bench's 2 V series, which feeds only the stretch row power_ratio_2v
 and is 40 % of a power run; the full form runs it.
 
 A power run of the full form, two periods a point on the schematic, took
-517 s at ss_cold on the 8-core machine while five flip runs shared it
-(commit 8073443, Power of the biasflip rectifier, section 5). The
-extracted power run waits for the top layout.
+715 s to 824 s on the 8-core machine while seven restart runs shared it
+(clean clone of commit 9adb48b, Power of the biasflip rectifier, section
+5). The extracted power run waits for the top layout.
 
 On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME,
 `.ci/run` on a clean clone of commit 74af059 of the branch restart-ov
