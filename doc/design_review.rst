@@ -755,3 +755,12 @@ The figures of each bench are in its datasheet: Power of the biasflip
 rectifier, section 5, Flip control of the biasflip rectifier, section 4.5,
 and Restart timer and overvoltage block of biasflip, sections 3 and 4.
 Each row of ``signoff/pending`` quotes this run.
+
+``.ci/run`` on a clean clone of commit ebfa791, confined to two cores with
+an empty HOME and nothing else simulating, exited with 0 in 41.3 minutes.
+Its ``signoff run`` took 22.3 minutes, 619 s of them in the spec stage,
+where every flip, power, restart and bound run still stops at its first
+step or its operating point under the combined library, and 716 s in the
+fault stage (README, section 3). That session's machine ran a full-form
+flip run in about 95 s against about 140 s in the earlier full forms, so
+the figure comes largely from the host and does not show L4 closed.

@@ -25,9 +25,9 @@ power bench
 * run length and step holds
 * A point runs lead - 0.2 ms plus periods source periods and is measured
 * over its last whole period. The block with EN high holds its step as the
-* flip bench does; the runs without flips (EN low, VDD at 0 V) take a
-* coarser hold. The forms of the stand-in set periods (architecture
-* section 9.4).
+* flip bench does; the runs without flips (the bridge alone, the block with
+* EN low or VDD at 0 V) take a coarser hold. The forms of the stand-in set
+* periods (architecture section 9.4).
 .param periods = 2
 .param hold    = 1u
 .param coarse  = 10u

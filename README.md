@@ -129,7 +129,23 @@ A power run of the full form, two periods a point on the schematic, took
 (clean clone of commit 9adb48b, Power of the biasflip rectifier, section
 5). The extracted power run waits for the top layout.
 
-On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME,
+On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME
+and nothing else simulating, `.ci/run` on a clean clone of commit ebfa791,
+with the power bench's block and bridge in transients of their own,
+exited with 0 in 41.3 minutes (2479 s). The tests took 11.7 minutes (438
+passed, 1 expected failure) beside the stand-in's CI form (21 runs), which
+ended 19.0 minutes after the start, and `signoff run` took 22.3 minutes:
+its spec check 619 s and its fault check 716 s, with no_blanking,
+no_restart and both layout faults caught and mirror_times_four and
+quarter_switch surviving as listed. The machine of that session ran a
+flip run of the full form in about 95 s, against about 140 s in the
+earlier full forms (Flip control of the biasflip rectifier, section 3.6),
+and the stand-in's CI form, whose runs the change leaves as they were but
+for five bridge transients a power run, ended 6.8 minutes sooner, so the
+drop from 58.2 minutes comes from the host rather than the change. Main after ebfa791 differs from it only in documents,
+the pending list and one comment of the power bench.
+
+Before that, on a machine confined to two cores with an empty HOME,
 `.ci/run` on a clean clone of commit 74af059 of the branch restart-ov
 (6712d48 on main, the same tree), with the restart and
 ov_detect cells, their benches and rows and the no_restart fault, exited
