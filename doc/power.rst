@@ -196,8 +196,10 @@ the other idle, and takes the bridge alone at the 10 us hold of the
 passive series, since it does not flip. With the block's VRECT still held
 at its point, the idle block took 9,996 time points over the bridge's
 5.3 ms against 538 with VRECT at 0 V, so the idle block has its VRECT, VDD
-and source at 0 V. On the bridge alone at Voc = 3 V and 0.9 V the idle
-block moved the power by 0.03 % against the bridge cell without any block.
+and source at 0 V. Beside that idle block the bridge alone at tt, Voc =
+3 V and 0.9 V delivered the same 23.989 uA into its VRECT source over one
+period as the bridge cell with no block in the deck, against 23.981 uA
+beside the idle block with VRECT held.
 ``tests/cases/power_stub_edge.spice`` puts a fast edge at 4.4458 ms into
 the stub block, with no breakpoint and off while the block's VDD is off.
 Beside the drawn bridge cell it stopped the bench of commit 97cb6fe on

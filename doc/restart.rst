@@ -224,7 +224,7 @@ VSS instead, and that copy gave no pulse at all in 2 periods.
 
 The four kicks of tt_cold from 0 degrees were traced with the waveforms
 written out (restart bench at that point alone, 5 periods, stand-in on the
-schematic netlist of commit 9adb48b), and each is listed below with the
+schematic netlist of commit 97cb6fe), and each is listed below with the
 Cp voltage 2 us before its pulse and 20 us after the pulse ends.
 
 ==========  ==========  ===========  ===========  ========================
@@ -244,17 +244,18 @@ the fault of flips with VN falling (design review K2), so the pulse ran
 to its maximum width of 23.7 us and the reversed current took Cp back to
 -0.97 V. The third and fourth kicks met Cp at +2.1 V and +2.3 V with VN
 near ground. There zero_current fired 2.9 us into the pulse, well before
-the reversal, and the pulses ended at 6.3 us, a fifth of the way, with Cp
-at +0.59 V and +0.61 V. After the fourth the bridge conducted again from
-19.54 ms, and the comparator flip came at the zero crossing of 20 ms,
-9.7 us past 4 periods. A kick does not fail here on the Cp voltage that it meets but on
-the end of its pulse. The same ends cost the comparator flips little,
-because they start from Cp near 4.5 V.
+the reversal, and the pulses ended at 6.3 us, 40 % of the 15.6 us half
+period, with Cp at +0.59 V and +0.61 V. After the fourth the bridge
+conducted again from 19.54 ms, and the comparator flip came at the zero
+crossing of 20 ms, 9.7 us past 4 periods. A kick does not fail here on the
+Cp voltage that it meets but on the end of its pulse. The same ends cost
+the comparator flips little, because they start from Cp near 4.5 V.
 
 Three timer periods were tried at tt_cold from 0 degrees, each by the side
 of the ramp capacitor in the netlist, inside the window that the cell
-figures of section 2 leave (a side of 67.56 um to 69.6 um keeps the seven
-corners within 3 ms to 5.5 ms). They are listed below.
+figures of section 2 leave (scaled with the area, a side of 67.56 um to
+69.6 um keeps the seven corners within 3 ms to 5.5 ms). They are listed
+below.
 
 =========  =========  =============  ===============================================
 Side (um)  tt_cold    0 deg          Other points
@@ -273,9 +274,9 @@ at ss_cold (``benchmarks/restart_cells.py --seeds 16``), inside the window,
 and the row still failed at two other points. A period that fixes one
 point moves the failing kicks to another, because every kick's flip ends
 in the wrong place, so the capacitor keeps its side of 69 um and the row
-stays listed with the figure of the full form. The mend is the end of the
-pulse (the end of the flip pulse and a damped LX), which every kicked flip
-needs.
+stays listed with the figure of the full form. The mend is a pulse that
+ends at the reversal of the inductor current in both directions (design
+review K2), which every kicked flip needs.
 
 4. Bound rows
 =============
