@@ -125,11 +125,17 @@ def test_a_point_that_stops_short_ends_the_bench(tmp_path, step, which, words):
 # Bridge cell against the hand value
 # ---------------------------------------------------------------------------
 
-# The drawn bridge cell beside the stub block. A full bridge on a capacitive
-# source gives P = 4 f Cp V (Voc - V - 2 Vd), best at V = (Voc - 2 Vd) / 2,
-# 21.7 uW at 0.95 V for Vd = 0.55 V, the drop at the bridge's current
-# (design review R10). A factor of 2 in f or Cp or a swapped sign of Vd
-# falls far outside 10 %.
+# A full bridge on a capacitive source gives P = 4 f Cp V (Voc - V - 2 Vd),
+# best at V = (Voc - 2 Vd) / 2, 21.7 uW at 0.95 V for Vd = 0.55 V, the drop
+# at the bridge's current (design review R10). A factor of 2 in f or Cp or
+# a swapped sign of Vd falls far outside 10 %.
+def _bridge_by_hand(voc=3.0, vd=0.55, f=200, cp=30e-9):
+    """Best VRECT and power of a full bridge at Voc, V and uW."""
+    best = (voc - 2 * vd) / 2
+    return best, 4 * f * cp * best * (voc - best - 2 * vd) * 1e6
+
+
+# The drawn bridge cell beside the stub block.
 @pytest.mark.sim
 def test_bridge_cell_against_the_hand_value(tmp_path):
     assert BRIDGE.is_file(), f"no netlist at {BRIDGE}; make netlist writes it"
@@ -139,10 +145,9 @@ def test_bridge_cell_against_the_hand_value(tmp_path):
     job = rows.Job("power", "tt", 0.0, 0, 1, amplitudes=1, coldstart=0)
     deck = rows.deck_for(job, tmp_path)
     figures = standin.simulate(deck, [block, BRIDGE], "tt", runs=tmp_path).figures
-    voc, vd, f, cp = 3.0, 0.55, 200, 30e-9
-    best = (voc - 2 * vd) / 2
+    best, power = _bridge_by_hand()
     assert figures["bridge_best_v_3v"] == pytest.approx(best, abs=0.05)
-    assert figures["bridge_best_uw_3v"] == pytest.approx(4 * f * cp * best * (voc - best - 2 * vd) * 1e6, rel=0.1)
+    assert figures["bridge_best_uw_3v"] == pytest.approx(power, rel=0.1)
 
 
 # A fast edge in the block while the bridge alone idles between its half
@@ -155,10 +160,8 @@ def test_fast_edge_in_the_block_leaves_the_bridge_alone(tmp_path):
     job = rows.Job("power", "tt", 0.0, 0, 1, amplitudes=1, coldstart=0)
     deck = rows.deck_for(job, tmp_path)
     figures = standin.simulate(deck, [CASES / "power_stub_edge.spice", BRIDGE], "tt", runs=tmp_path).figures
-    voc, vd, f, cp = 3.0, 0.55, 200, 30e-9
-    best = (voc - 2 * vd) / 2
     assert figures["biasflip_best_uw_3v"] == pytest.approx(BLOCK_3V, rel=2e-3)
-    assert figures["bridge_best_uw_3v"] == pytest.approx(4 * f * cp * best * (voc - best - 2 * vd) * 1e6, rel=0.1)
+    assert figures["bridge_best_uw_3v"] == pytest.approx(_bridge_by_hand()[1], rel=0.1)
 
 
 # ---------------------------------------------------------------------------
