@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from lectern_flip import rows, standin
+from lectern_flip import rows, source, standin
 
 CASES  = Path(__file__).resolve().parent / "cases"
 BRIDGE = Path(__file__).resolve().parents[1] / "build" / "netlist" / "bridge.spice"
@@ -129,8 +129,9 @@ def test_a_point_that_stops_short_ends_the_bench(tmp_path, step, which, words):
 # best at V = (Voc - 2 Vd) / 2, 21.7 uW at 0.95 V for Vd = 0.55 V, the drop
 # at the bridge's current (design review R10). A factor of 2 in f or Cp or
 # a swapped sign of Vd falls far outside 10 %.
-def _bridge_by_hand(voc=3.0, vd=0.55, f=200, cp=30e-9):
-    """Best VRECT and power of a full bridge at Voc, V and uW."""
+def _bridge_by_hand(vd=0.55):
+    """Best VRECT and power of a full bridge at Voc 3 V, V and uW."""
+    voc, f, cp = source.VOC_V[1], source.FREQUENCY_HZ, source.CP_F
     best = (voc - 2 * vd) / 2
     return best, 4 * f * cp * best * (voc - best - 2 * vd) * 1e6
 
