@@ -142,8 +142,16 @@ flip run of the full form in about 95 s, against about 140 s in the
 earlier full forms (Flip control of the biasflip rectifier, section 3.6),
 and the stand-in's CI form, whose runs the change leaves as they were but
 for five bridge transients a power run, ended 6.8 minutes sooner, so the
-drop from 58.2 minutes comes from the host rather than the change. Main after ebfa791 differs from it only in documents,
-the pending list and one comment of the power bench.
+drop from 58.2 minutes comes from the host rather than the change.
+
+The same run on a clean clone of commit d6c2066, which differs from
+ebfa791 only in documents, the pending list, one comment of the power
+bench and the hand value of one power bench test, exited with 0 in 51.7
+minutes (3101 s), 8.3 minutes inside the budget, with the same 438 tests
+passed and 1 expected failure in 13.4 minutes, `signoff run`'s spec check
+754 s and its fault check 890 s, and the same faults caught and
+surviving. Every stage ran 15 % to 25 % longer on the same runs, so the
+spread of this host between sessions is about 10 minutes of the 60.
 
 Before that, on a machine confined to two cores with an empty HOME,
 `.ci/run` on a clean clone of commit 74af059 of the branch restart-ov
