@@ -764,3 +764,10 @@ step or its operating point under the combined library, and 716 s in the
 fault stage (README, section 3). That session's machine ran a full-form
 flip run in about 95 s against about 140 s in the earlier full forms, so
 the figure comes largely from the host and does not show L4 closed.
+
+The same run on a clean clone of commit d6c2066, which changes only
+documents, the pending list, a bench comment and one test's hand value,
+exited with 0 in 51.7 minutes on the host of a later session, with the
+spec stage at 754 s and the fault stage at 890 s (README, section 3).
+Every stage ran 15 % to 25 % longer on the same runs, so the margin of L4
+is 8 to 19 minutes depending on the host, and L4 stays open.
