@@ -38,7 +38,9 @@ install: build/.installed
 # Sizes and the proof of the power model
 # ---------------------------------------------------------------------------
 
-size: install
+# the pulse and blanking widths end at the reader's threshold, which the
+# tool reads from a bench of the reader and bias_ref netlists
+size: install build/netlist/reader.spice build/netlist/bias_ref.spice
 	$(PYTHON) -m lectern_flip.cli size
 
 # lectern-flip compare exits 1 when a point differs or its run stops, and 2

@@ -21,7 +21,8 @@ class LagCostError(RuntimeError):
 
 
 def lags_from_report(path, voc_v=VOC_V):
-    """Signed lag of greatest magnitude of each corner's run at voc_v in a stand-in report, in seconds."""
+    """Signed lag of greatest magnitude of each corner's flip run at voc_v and the deck's store in a stand-in
+    report, in seconds."""
     path = Path(path)
     if not path.is_file():
         raise LagCostError(f"no stand-in report at {path}")
@@ -34,7 +35,7 @@ def lags_from_report(path, voc_v=VOC_V):
     found = {}
     for job in jobs:
         try:
-            if job["seed"] or job["voc"] != voc_v:
+            if job["bench"] != "flip" or job["seed"] or job["voc"] != voc_v or job.get("vrect"):
                 continue
             figures = job.get("figures") or {}
             early, late = figures.get("flip_lag_early_us"), figures.get("flip_lag_late_us")

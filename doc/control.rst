@@ -51,17 +51,19 @@ reader        current-starved inverting Schmitt stage, 10 nA pull-up and
               40 nA pull-down mirrored from bias_ref, then an L = 8 um inverter
               and a buffer
 flip_pulse    arm latches behind arm delays, fire gate, pulse latch, maximum
-              width ramp (23 um MIM at 25 nA), least width delay and a 0.4 us
-              deglitch on the zero-current reading, held until the pulse
-              latch has reset
+              width ramp (12 um MIM at 25 nA), least width delay, an
+              end-sense latch that holds the zero-current reading from the
+              end of the least width, and a 0.4 us deglitch on the change of
+              that reading, held until the pulse latch has reset
 sr_hold       set-reset latch, Q = NOR(R, QB), whose held node QB is driven
               strongly only by S and R and otherwise by two keepers of
               about 10 nA from VBN and VBP on a 5 x 5 um MIM
 zero_current  two common-gate pairs across LX and VN, nfet for VN below
               mid-supply and pfet (wells on their sources) above it, 0.5 uA a
-              branch, biased only while the pulse is high, the nfet gates
-              held on VLOW between pulses, and a selector on VN
-blanking      56 um MIM charged at 10 nA, held discharged while the pulse is
+              branch, each compared against a reference branch of its own,
+              all biased only while the pulse is high, the nfet gates held
+              on VLOW between pulses, and a selector on VN
+blanking      44 um MIM charged at 25 nA, held discharged while the pulse is
               high, read by ``reader``
 gate_driver   0.3 us turn-on delay, 40/0.5 um pull-up from VDD driven in the
               VSS..VDD domain, 20/0.5 um pull-down on VLOW driven by a level
@@ -91,18 +93,30 @@ reads high, which is a microsecond or more after the pulse latch has set.
 2.2 End of the pulse
 --------------------
 
-The direction of the flip is the armed side. With VN armed, VN rises and
-the pulse ends once V(VN) exceeds V(LX), and the other way round with VP
-armed. The zero-current reading is ignored for the least width (a 4 um MIM
-at 25 nA, about 6 us at tt), because the current starts at zero and the
-switch charge moves VN by several hundred millivolts as the gate rises. The
-reading must then hold for about 0.4 us (a 3 um MIM at 100 nA) before it
-ends the pulse, so the hand-over between the two comparator pairs cannot
-end it.
+The pulse ends when the zero-current reading Z changes after the least
+width, whichever way the flip runs. The reading is ignored for the least
+width (a 4 um MIM at 25 nA, about 6 us at tt), because the current starts
+at zero and the switch charge moves VN by several hundred millivolts as the
+gate rises. While the least width runs, an end-sense latch (``sr_hold``,
+set by NOR(Z, PW) and reset by NOR(NOT Z, PW)) follows the inverse of Z,
+and it holds that value from the end of the least width. The pulse then
+ends once Z equals the latch, that is once the current has reversed. A
+pulse of the restart timer arms no side and ends at the reversal as a
+comparator flip does. The reading must hold for about 0.4 us (a 3 um MIM
+at 100 nA) before it ends the pulse, so the hand-over between the two
+comparator pairs cannot end it.
 
 The common-gate nfet pair stops working once its gate, LX plus one gate
 voltage, nears VDD, and the pfet pair needs LX above one gate voltage. A
 long-channel inverter on VN picks the pfet pair above about mid-supply.
+Each pair compares its mirrored current against a branch of its own
+reference, mirrored from the same bias line and switched on with the
+pulse: MPSC into the diode MNDC gives the gate NREF of the nfet pair's
+sink MNSK, and MNSC into the diode MPDC gives the gate PREF of the pfet
+pair's source MPSP. The trip therefore sits at V(LX) = V(VN) up to
+mismatch and the drain voltages, whatever the ratio of VBN's to VBP's
+current at the corner. MNOFF and MPOFF hold the two references off between
+pulses.
 
 The deglitch is reset through the zero-current reading only while the pulse
 runs (a pfet on PB in series). Once the pulse latch drops P, the reading
@@ -116,7 +130,9 @@ race (section 3.4).
 -------------------
 
 The blanking capacitor is discharged while the pulse is high and charges
-at 10 nA afterwards, so blanking holds for about 0.5 ms after every pulse.
+at 25 nA afterwards, so blanking holds for 299 us (ff_hot) to 575 us
+(ss_cold) after every pulse, 425 us at tt (Sizing of the biasflip cells,
+section 3).
 The capacitor is the state, so no latch can be left set by a pulse that was
 never drawn. EN only enters the fire gate, so a pulse that is running ends
 on its own terms.
@@ -180,9 +196,10 @@ branches and two                  with neither; with bias_ref, 151.7 with
 sensing branches                  both sides conducting and 100.0 with
                                   neither, measured (``benches/zc_trip.sp``)
 flip_pulse ramp          25       25 drawn, during the pulse only
-blanking ramp            10       10 drawn
-zero_current, 1 uA for   7        about 7, 1 uA for 17 us at 400 flips a
-the pulse                         second
+blanking ramp            10       25 drawn
+zero_current, 1 uA for   7        about 10 drawn, three branches of
+the pulse                         0.5 uA in the working pair for 17 us
+                                  at 400 flips a second
 switch gate and its      7        13, the 2 MOhm resistor while a pulse is
 resistor                          high (``benches/level_shift.sp``, section 7)
 level shifter inputs     10       0.044 measured idle
@@ -244,12 +261,13 @@ At ff_cold, the corner where the first drawing stalled, the same pair of
 runs took 46 s and 106 s and read lx_ring_mv at 180 mV and 2548 mV, with
 15.7 mA left in the inductor at the opening of the falling flip.
 
-The opening at 13.2 mA belongs to the flips with VN falling, whose pulse
-runs past the reversal of the inductor current (section 2.2). That current
-first flows through the clamp diode and takes about 2.5 us to fall, and
-the ring that follows is held within 10 mV from 5.6 us, so lx_ring is
-missed at 53 mV until the switch-off current is mended (design review K2).
-The openings near 2 mA settle within 3 us.
+The opening at 13.2 mA in the table above belongs to the flips with VN
+falling of that commit, whose pulse then ran past the reversal of the
+inductor current. That current first flowed through the clamp diode for
+about 2.5 us, and the ring after it lasted to 5.6 us. The pulse now ends
+at the reversal (section 2.2), so every opening leaves only some mA, and
+lx_ring is met in the CI form of section 4.6. The openings near 2 mA
+settle within 3 us.
 
 The damper raised the control current by 23 nA. Each flip with VN falling
 drew 183.2 pC from VDD in the 0.1 ms around its start against 70.4 pC
@@ -261,9 +279,27 @@ of ``gate_driver`` then conduct: over the first 0.45 us the pull-up passed
 (device currents of the damped run on the first drawing, commit
 99cb47a, whose damper differed only in its resistor). The damper holds LX there for
 0.45 us while its capacitor charges, against about 0.15 us without it. The
-overlap is a weakness of the level shifter at a small VDD - VLOW, which the
-gate drive of design review K2 will meet; at 400 flips a second its cost
-is 23 nA, well within the budget.
+overlap is a weakness of the level shifter at a small VDD - VLOW (section
+2.7); at 400 flips a second its cost is 23 nA, well within the budget.
+
+2.7 Turn-off at a high common level
+-----------------------------------
+
+The pull-down of ``gate_driver`` is driven from the VLOW..VDD domain, so
+it loses its drive once VLOW rises within about a threshold of VDD. In
+the flips of the comparators one terminal sits on its lower bridge diode
+near ground, and VLOW with it. A flip of the restart timer can start with
+both terminals high, as after a stall at Voc = 2 V, where nothing holds
+the common level of Cp. The switch then chokes on its gate at VDD, the
+pulse runs on, and at its end VLOW stands above both terminals on the
+p-well junctions, so the gate follows VLOW only through the 2 MOhm
+resistor and the switch stays on after the reversal. In the restart bench
+at tt, Voc = 2 V, from 180 degrees, the first kick met VP at 2.11 V and VN
+at 1.07 V, its pulse ran 33.5 us, and at the gate's fall VLOW stood at
+2.60 V with the gate at 3.30 V and 3.5 mA in the inductor, so Cp went from
++1.04 V to -0.25 V. The restart rows miss at Voc = 2 V for this and for
+the phase of the kicks (Restart timer and overvoltage block of biasflip,
+section 3.1).
 
 3. Simulation
 =============
@@ -601,6 +637,16 @@ against 0.53 at the former 50 ns hold. A half cycle without a flip costs
 much less, because the steps at the hold are about a quarter of a run's
 steps; the flips and the LX ring after them cost the rest.
 
+With the end-sense latch (section 4.6) the flip and restart benches hold
+their step at 2 us. The flip bench on the tree of commit 72be4a7 at 2 us
+gave the figures of the CI form at 1 us (section 4.6) within 0.2 % of
+control current, 0.1 us of lag, 0.002 of either flip and 2 % of LX ring
+at ss_cold, Voc = 3 V, at ff_hot, Voc = 2 V, and on sample 7. On the first
+drawing of the latch (commit 6cdf9fa with the delay capacitors of the
+sizing) the run at tt agreed as closely in 85 s against 106 s, and the
+restart bench at tt, Voc = 2 V, from 0 degrees read 1.985 periods against
+1.986 at 1 us in 154 s against 187 s.
+
 4. Flip bench on the schematic
 ==============================
 
@@ -626,6 +672,20 @@ as the time from there to the gate reaching 0.85 VDD. It prints
 ``vrect_at_rise_ua``, the largest current into VRECT 0.5 us before the
 pulse latch rises (section 8.1). The stand-in runs the bench in the forms
 below from one list of runs (``python -m lectern_flip.rows``).
+
+The bench carries a pulse guard. A behavioural tally counts the rising
+swing of the pulse latch P from the opening of the first counted window,
+1 V a full edge, and a ``stop when`` ends the transient at 8 edges. The
+counted windows tile the run from that opening and no form counts more
+than four, so 8 edges put two in one window. The run then goes on to the
+close of the window it stopped in, which is counted and misses
+flip_pulses_most, and it prints ``pulse_guarded = 1`` and ``run_end_ms``.
+A clean run has one edge a window and a pulse stuck high has one in all,
+so the guard only shortens runs of a block that fires again as soon as
+each pulse ends. ``tests/test_rows.py`` holds it on a stub that rises
+every 30 us, where the windows form ends at 3.75 ms and a run counted from
+period 1 at 6.25 ms, and on the stub of known pulses with guards of 5 and
+4 edges.
 
 ==========  =====================  ==========  =========  ===================
 Form        Corners                Amplitude   Samples    Length
@@ -893,8 +953,10 @@ above stand.
 
 The full form ran with ``python3 -m lectern_flip.rows --full`` on a clean
 clone of commit 9adb48b, with ``restart`` and ``ov_detect`` in the block,
-eight workers of the 8-core machine, about 95 s a flip run of 3 periods.
-All 54 flip runs gave one pulse in every window, and every row of the
+before the end-sense latch and the reference branches of zero_current
+(section 4.6), eight workers of the 8-core machine, about 95 s a flip run
+of 3 periods.
+All 54 flip runs gave one pulse in every window. Every row of the
 bench was met but lx_ring (section 2.6), a listed miss, and the stretch
 row flip_efficiency. The corners are listed below in the form of section
 4.4.
@@ -931,6 +993,45 @@ deviation of 11.0 nA, the largest lag 82.8 us (sample 36), the flip with
 VN rising 0.705 to 0.711 and with VN falling 0.405 (sample 12) to 0.689,
 LX -0.75 V to 4.19 V and lx_ring 27.2 mV to 90.8 mV. VLOW stayed at least
 0.29 V below VRECT in every run.
+
+4.6 CI form with the end-sense latch
+------------------------------------
+
+The CI form ran inside ``.ci/run`` on a clean clone of commit 57ab578, with
+the end-sense latch, the reference branches of zero_current and the delays
+sized at the reader's threshold, on the 8-core machine. Every row of the
+bench was met, lx_ring and the own rows of a low store included, and every
+run gave one pulse in every window. The corners are listed below in the
+form of section 4.1, with the widest pulse and the LX ring.
+
+==========  ===  ========  =======  =======  ==============  ======  ===============  =======  =======
+Corner      Voc  Control   Flip     Flip     LX              Droop   Lag VP, VN       Widest   LX ring
+                 current   VN       VN       min, max (V)    (mV)    (us)             pulse    (mV)
+                 (uA)      rising   falling                                           (us)
+==========  ===  ========  =======  =======  ==============  ======  ===============  =======  =======
+tt          3    0.2947    0.710    0.786    -0.74, 4.11     68.7    +46.3, +41.8     17.67    0.119
+tt          2    0.2921    0.710    0.786    -0.74, 4.11     68.8    +17.9, +11.8     17.67    0.118
+ss_cold     3    0.2801    0.682    0.771    -0.81, 4.18     75.5    +71.0, +67.7     18.21    0.832
+ss_cold     2    0.2778    0.681    0.770    -0.81, 4.18     75.2    +54.6, +50.2     18.21    0.835
+ff_hot      3    0.3547    0.674    0.795    -0.65, 3.97     4.6     +10.2, +3.5      17.15    0.030
+ff_hot      2    0.3515    0.673    0.795    -0.65, 3.97     4.6     -35.7, -45.2     17.15    0.030
+==========  ===  ========  =======  =======  ==============  ======  ===============  =======  =======
+
+The flips with VN falling now end at the reversal and read 0.770 to 0.795
+against 0.520 to 0.676 in section 4.5, and the current left in the
+inductor at the gate's fall is 1.8 mA to 5.1 mA. The flips with VN rising
+still choke near 0.71 (design review R1), so flip_efficiency, a stretch
+row, reads 0.673 at ff_hot, Voc = 2 V. At ss_cold, Voc = 3 V and VRECT =
+1.3 V the widest pulse is 16.75 us, within the own row's 20.3 us, and the
+flips read 0.858 with VN rising and 0.845 with VN falling, with a control
+current of 0.5121 uA and an LX ring of 3.72 mV.
+
+Seeds 1 to 8 at tt and Voc = 3 V gave one pulse in every window, 0.2719 uA
+to 0.3084 uA, lags of +19.3 us to +63.9 us (sample 3), a least flip of
+0.775 to 0.796 with VN falling and 0.707 to 0.711 with VN rising, and an
+LX ring of at most 0.638 mV. The power bench's CI form gave power_ratio_3v
+of 8.153 at tt, 9.708 at ss_cold and 6.358 at ff_hot and coldstart_fraction
+of at least 0.9991.
 
 5. Mismatch samples
 ===================

@@ -519,11 +519,13 @@ in step 4.
      - ``zero_current`` is mended first, with the own row
        switch_off_current on the reversed current at the gate's fall, and
        the overdrive is raised for both directions.
-     - step 3, the end of the pulse and the gate drive. The flip bench
-       already prints both flips and the current at switch-off (0.709 and
-       0.612, 13.2 mA at tt, Voc = 3 V, Flip control of the biasflip
-       rectifier, section 4.2); the row switch_off_current and the drives
-       are not built.
+     - the end of the pulse is mended: flip_pulse ends it when the
+       zero-current reading changes after the least width, and each
+       zero_current pair compares against a reference branch of its own.
+       Flips with VN falling read 0.770 to 0.795 in the CI form (Flip control
+       of the biasflip rectifier, section 4.6). The overdrive, the row
+       switch_off_current and the turn-off at a high common level (same
+       datasheet, section 2.7) are not built.
    * - K3
      - A bound of 0.5 mA on the current at the gate's fall leaves 0.12 us
        for the comparator, the gate and the deglitch, and an early end in
@@ -544,12 +546,11 @@ in step 4.
        each bench that joins.
      - ``lx_damp``, 5.30 kOhm of res_generic_po and 29.1 pF at tt, with
        the own row lx_ring (flip bench, at most 10 mV from 5 us to 100 us
-       after each gate fall). Openings near 2.4 mA settle within 2.9 us,
-       but the opening at 13.2 mA of the flips with VN falling reads
-       53.5 mV at tt and 180 mV at ff_cold, a listed miss until K2 is
-       mended. A flip run at tt took 47 s against 94 s and 14,828 time
-       points against 31,758 (Flip control of the biasflip rectifier,
-       section 2.6). The two-core CI time with the power bench is in the
+       after each gate fall). With the pulse ending at the reversal (K2),
+       lx_ring reads at most 0.835 mV (ss_cold, Voc = 2 V) in the CI form
+       (Flip control of the biasflip rectifier, section 4.6). A flip run
+       at tt took 47 s against 94 s and 14,828 time points against 31,758
+       (same datasheet, section 2.6). The two-core CI time with the power bench is in the
        README, section 3.
    * - K5
      - An injection bench driven by k times the source current is quiet at
@@ -771,3 +772,24 @@ exited with 0 in 51.7 minutes on the host of a later session, with the
 spec stage at 754 s and the fault stage at 890 s (README, section 3).
 Every stage ran 15 % to 25 % longer on the same runs, so the margin of L4
 is 8 to 19 minutes depending on the host, and L4 stays open.
+
+11. Case of the stall at 2 V
+============================
+
+The restart rows at both amplitudes found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - After a stall at 2 V, kicked pulses ended early or at the timeout,
+       and no comparator flip came.
+     - restart rows missed
+     - Pulses end when Z changes; delays read the drawn reader.
+     - rows at 2 V and low store

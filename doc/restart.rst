@@ -124,8 +124,9 @@ flip run, since the 2.5 ms between flips lies below the fastest timer.
 3. Restart rows
 ===============
 
-``benches/restart.sp`` holds VRECT at 3.3 V with EN high and presets Cp to
-its open-circuit steady state at Voc = 3 V, VP - VN = Voc sin(phase - 87.5
+``benches/restart.sp`` holds VRECT at 3.3 V (2.8 V for the row
+restart_low_store) with EN high and presets Cp to its open-circuit steady
+state at the row's amplitude, 2 V or 3 V, VP - VN = Voc sin(phase - 87.5
 deg) with the lower terminal on ground, and the timer's ramp at 0 V, a
 stall that began just after a flip. Sources hold both terminals through
 switches that open at 1 us, because Newton iteration found no operating
@@ -133,8 +134,16 @@ point from an .ic on both terminals at three of four phases. The bench
 prints ``restart_periods``, the time to the first pulse that starts while
 KICK is low (a comparator flip), and prints the run length where none
 comes, so the run must outlast the row's limit of 4 periods (the stand-in
-refuses a shorter form). It also prints the number of kicks and the timer
-period.
+refuses a shorter form). It also prints the number of kicks before that
+flip and the timer period. A comparator flip needs an armed side, so the
+run stops where either arm latch of flip_pulse sets and then goes on a
+millisecond at a time until the flip has begun; nothing after it is read,
+and ``run_end_ms`` gives where the run ended. At tt from 0 degrees the run
+of 5 periods ended at 7.86 ms at Voc = 3 V and at 10.71 ms at 2 V, with
+the figures of the whole run, in 80 s and 108 s on one core each against
+about 190 s for the whole run. ``tests/test_restart_bench.py`` holds the
+stop on a stub armed at 10.0 ms and at 9.3 ms, where the comparator pulse
+of 10.3 ms comes only in the second stretch.
 
 The bench runs its start phases one after another in one ngspice run: from
 ``.param phase`` in steps of 90 degrees, ``.param phases`` of them, each
@@ -162,51 +171,43 @@ threshold guess alone and keep their iteration limits. The stand-in's CI
 form gave the same figures as before within 0.06 us of lag and 1.7 mV of
 LX ring.
 
-The full form ran with ``python3 -m lectern_flip.rows --full`` on a clean
-clone of commit 9adb48b, eight workers of the 8-core machine, 6 periods a
-run and one start phase a run. The corners are listed below, each cell
-with the periods to the first comparator flip and, in parentheses, the
-kicks before it.
+The restart rows ran with the stand-in on a clean clone of commit 57ab578,
+one start phase a run of 6 periods, six workers of the 8-core machine. The
+corners are listed below, each cell with the periods to the first
+comparator flip and, in parentheses, the kicks before it; "none" is a run
+with no comparator flip in its 6 periods.
 
-==========  =======  ============  ============  ============  ============
-Corner      Timer    0 deg         90 deg        180 deg       270 deg
-            (ms)
-==========  =======  ============  ============  ============  ============
-tt          4.150    1.497 (1)     1.248 (1)     1.996 (2)     1.241 (1)
-tt_cold     4.446    4.002 (4)     2.252 (2)     1.501 (1)     2.252 (2)
-tt_hot      3.846    1.992 (2)     1.242 (1)     1.992 (2)     1.243 (1)
-ss_cold     5.392    1.503 (1)     2.752 (2)     1.503 (1)     2.753 (2)
-ss_hot      4.666    1.494 (1)     2.244 (2)     1.495 (1)     3.245 (3)
-ff_cold     3.609    2.001 (2)     1.251 (1)     2.001 (2)     1.251 (1)
-ff_hot      3.120    2.490 (3)     1.241 (1)     0.991 (1)     1.740 (2)
-==========  =======  ============  ============  ============  ============
+==========  ===  =======  ============  ============  ============  ============
+Corner      Voc  Timer    0 deg         90 deg        180 deg       270 deg
+                 (ms)
+==========  ===  =======  ============  ============  ============  ============
+tt          3    4.150    1.498 (1)     1.248 (1)     1.499 (1)     1.249 (1)
+            2             1.985 (2)     1.236 (1)     none (7)      no op
+tt_cold     3    4.446    1.502 (1)     1.252 (1)     1.502 (1)     2.252 (2)
+            2             none (6)      none (6)      none (6)      none (6)
+tt_hot      3    3.845    1.994 (2)     1.242 (1)     1.992 (2)     1.243 (1)
+            2             1.980 (2)     1.228 (1)     1.978 (2)     1.230 (1)
+ss_cold     3    5.392    1.502 (1)     2.753 (2)     1.503 (1)     2.753 (2)
+            2             none (5)      none (5)      none (5)      none (5)
+ss_hot      3    4.666    1.494 (1)     1.244 (1)     1.495 (1)     1.245 (1)
+            2             1.480 (1)     none (6)      1.482 (1)     none (6)
+ff_cold     3    3.609    2.002 (2)     1.251 (1)     2.001 (2)     1.252 (1)
+            2             3.992 (5)     1.242 (1)     1.992 (2)     3.242 (4)
+ff_hot      3    3.120    0.992 (1)     1.241 (1)     0.991 (1)     1.242 (1)
+            2             2.978 (4)     1.728 (2)     2.976 (4)     1.726 (2)
+==========  ===  =======  ============  ============  ============  ============
 
-tt_cold from 0 degrees misses the row by 0.002 periods (10 us) after four
-kicks, as in the one-phase runs before the operating point guesses, and it
-is listed in ``signoff/pending`` (section 3.1). The comparator flips come
-at quarter and half periods after the start, since they follow the zero
-crossings of the source current. The 40 samples ran at the four phases,
-160 runs, with the timer at 3.714 ms to 4.581 ms. They are summarized
-below.
-
-=========  ==============  ==============  ======  =============
-Phase      Least           Most            Median  Most kicks
-(deg)      (periods)       (periods)
-=========  ==============  ==============  ======  =============
-0          1.487 (s 11)    4.497 (s 34)    1.992   5
-90         1.240 (s 11)    2.244 (s 19)    1.248   2
-180        1.493 (s 19)    3.001 (s 10)    1.998   3
-270        0.004 (s 40)    3.749 (s 8)     1.252   4
-=========  ==============  ==============  ======  =============
-
-Sample 34 from 0 degrees misses restart_mc at 4.497 periods after five
-kicks, its first kick meeting Cp at -0.92 V, inside the band where the
-plan expects a kick to do nothing, and the next four failing as the kicks
-of section 3.1 do. It is listed. Sample 40 from 270 degrees gave a
-comparator pulse 20.5 us after the start, with no kick, so its 0.004
-periods count a pulse that came from the release of the preset and not a
-restart. The row's figure for that sample is therefore not a reading of
-the timer, and the bench does not yet tell such a pulse from a restart.
+At Voc = 3 V every point meets the row, at most 2.753 periods (ss_cold from
+90 degrees). At Voc = 2 V the row is missed at tt from 180 degrees, at
+every phase of tt_cold and ss_cold and at ss_hot from 90 and 270 degrees,
+and at tt from 270 degrees Newton iteration and gmin stepping did not reach
+the operating point, so the run went to the transient op, which the
+stand-in refuses (section 3.1). The CI form at tt from 0 degrees gives
+1.985 periods at Voc = 2 V, 1.498 at 3 V and 1.990 with VRECT at 2.8 V,
+and sample 1 gives 1.984 and 1.996. The 40 samples and the row with VRECT
+at 2.8 V have not run at the other points on this circuit. The comparator
+flips come at quarter and half periods after the start, since they follow
+the zero crossings of the source current.
 
 The preset is a stall (design review T4). A first fault patch, which tied
 the gate of the timer's unit to VDD, did not disable the timer: with no
@@ -219,64 +220,39 @@ and VP above 0.6 mV, and the charge into VRECT was -0.03 nC, so the bridge
 did not conduct until the kick. The patch of section 5 holds the ramp at
 VSS instead, and that copy gave no pulse at all in 2 periods.
 
-3.1 Kicks at tt_cold from 0 degrees
------------------------------------
+3.1 Kicks at Voc = 2 V
+----------------------
 
-The four kicks of tt_cold from 0 degrees were traced with the waveforms
-written out (restart bench at that point alone, 5 periods, stand-in on the
-schematic netlist of commit 97cb6fe), and each is listed below with the
-Cp voltage 2 us before its pulse and 20 us after the pulse ends.
+Every kick ends at the reversal of the inductor current in either
+direction (Flip control of the biasflip rectifier, section 2.2). At Voc =
+2 V that is not enough. The run at tt from 180 degrees, written out on the
+netlist of commit 57ab578 over 4 periods, gave the four kicks below, each
+with the Cp voltage 2 us before its pulse and 20 us after it ends.
 
-==========  ==========  ===========  ===========  ========================
-Kick        Width (us)  Cp before    Cp after     Terminals before (V)
-                        (V)          (V)
-==========  ==========  ===========  ===========  ========================
-4.4458 ms   23.73       -2.380       -0.968       VP 0.815, VN 3.195
-8.9211 ms   6.22        0.420        0.255        VP 2.116, VN 1.696
-13.3771 ms  6.31        2.111        0.587        VP 2.935, VN 0.824
-17.8336 ms  6.28        2.252        0.609        VP 2.831, VN 0.580
-==========  ==========  ===========  ===========  ========================
+==========  ==========  ===========  ===========  ===================  ==========================
+Kick        Width (us)  Cp before    Cp after     Terminals before     At the gate's fall
+                        (V)          (V)          (V)
+==========  ==========  ===========  ===========  ===================  ==========================
+4.1497 ms   33.53       1.035        -0.249       VP 2.11, VN 1.07     VLOW 2.60 V, 3.50 mA
+8.3389 ms   17.19       -2.028       1.660        VP 0.89, VN 2.91     VLOW 1.56 V, 2.75 mA
+12.5116 ms  19.49       -0.042       0.029        VP 1.73, VN 1.77     VLOW 2.19 V, 0.09 mA
+16.6865 ms  22.21       0.488        -0.273       VP 2.08, VN 1.59     VLOW 2.46 V, -0.12 mA
+==========  ==========  ===========  ===========  ===================  ==========================
 
-The first kick met Cp at -2.38 V, well inside the window of design review
-T5, and its flip did invert the charge: 15.9 us after the pulse began Cp
-stood at +1.99 V. But zero_current did not report the reversal, which is
-the fault of flips with VN falling (design review K2), so the pulse ran
-to its maximum width of 23.7 us and the reversed current took Cp back to
--0.97 V. The third and fourth kicks met Cp at +2.1 V and +2.3 V with VN
-near ground. There zero_current fired 2.9 us into the pulse, well before
-the reversal, and the pulses ended at 6.3 us, 40 % of the 15.6 us half
-period, with Cp at +0.59 V and +0.61 V. After the fourth the bridge
-conducted again from 19.54 ms, and the comparator flip came at the zero
-crossing of 20 ms, 9.7 us past 4 periods. A kick does not fail here on the
-Cp voltage that it meets but on the end of its pulse. The same ends cost
-the comparator flips little, because they start from Cp near 4.5 V.
-
-Three timer periods were tried at tt_cold from 0 degrees, each by the side
-of the ramp capacitor in the netlist, inside the window that the cell
-figures of section 2 leave (scaled with the area, a side of 67.56 um to
-69.6 um keeps the seven corners within 3 ms to 5.5 ms). They are listed
-below.
-
-=========  =========  =============  ===============================================
-Side (um)  tt_cold    0 deg          Other points
-           timer (ms)
-=========  =========  =============  ===============================================
-68.4       4.369      4.002 (4)      not run
-69.5       4.510      1.501 (1)      not run; ss_cold would lie at about 5.485 ms,
-                                     0.3 % under the window
-67.8       4.293      1.502 (1)      18 of the 28 corner and phase points: tt_cold
-                                     from 180 deg 4.002 (4), ss_cold from 90 deg
-                                     5.753 (5), the other 16 met
-=========  =========  =============  ===============================================
-
-With the side of 67.8 um the cell bench gave 3.029 ms at ff_hot to 5.225 ms
-at ss_cold (``benchmarks/restart_cells.py --seeds 16``), inside the window,
-and the row still failed at two other points. A period that fixes one
-point moves the failing kicks to another, because every kick's flip ends
-in the wrong place, so the capacitor keeps its side of 69 um and the row
-stays listed with the figure of the full form. The mend is a pulse that
-ends at the reversal of the inductor current in both directions (design
-review K2), which every kicked flip needs.
+Two effects keep the block from starting. First, a kick raises the next
+swing far enough only when it meets Cp near a peak. The second kick met
+Cp at -2.03 V and flipped it to +1.66 V, a ratio of 0.82, but the next
+peak reached only 4.27 V (VP at 3.78 V, VN at -0.49 V), and the bridge
+carried at most 1.93 uA into VRECT, far below the comparators' trip of
+about 12 uA, so no side armed. The timer runs free at 4.15 ms at tt, so
+each kick meets the source 61 degrees earlier than the one before, and
+three kicks repeat the same phases of a half period. Second, a kick that
+meets both terminals high chokes the switch, and its pulse runs long. At
+the gate's fall of the first kick VLOW stood at 2.60 V, and the gate stayed
+at VDD for some microseconds with 3.5 mA in the inductor, so Cp ended at
+-0.25 V where a whole flip leaves about -0.8 V (Flip control of the
+biasflip rectifier, section 2.7). The
+third and fourth kicks met Cp near 0 V and 0.5 V and did nothing.
 
 4. Bound rows
 =============

@@ -74,11 +74,12 @@ replica on VP          0.75 x 0.75 um pw2nd  trips at 12.95 uA at tt, 9.95 to
                                              -43 to +67 us
 replica on VN          0.55 x 0.55 um pw2nd  trips at 13.34 uA at tt, 10.25 to
                        at 25 nA              17.59 uA; lag -50 to +64 us
-flip pulse timeout     MIM 23 x 23 um,       20.4 us at ff_hot (above 1.3 x
-                       25 nA                 15.6 us) to 57.2 us at ss_cold,
-                                             spread 2.80
-blanking               MIM 56 x 56 um,       303 us at ff_hot to 848 us at
-                       10 nA                 ss_cold, under a quarter period
+flip pulse timeout     MIM 12 x 12 um,       23.3 us at ff_hot (above 1.3 x
+                       25 nA                 15.6 us) to 52.6 us at ss_cold,
+                                             spread 2.25
+blanking               MIM 44 x 44 um,       314 us at ff_hot (above 300 us)
+                       25 nA                 to 707 us at ss_cold, under a
+                                             quarter period
 =====================  ====================  ====================================
 
 The replica current is the least of 10, 25 and 50 nA, from the comparator
@@ -90,11 +91,7 @@ The switch is the candidate of greatest net power at VRECT = 3.3 V whose
 estimated leakage stays within the bound. The estimate adds the off current
 of the back-to-back pair to that of the body selector, both at ff_hot on
 the combined library. For the former 1100/0.5 switch it gave 7.88 nA where
-signoff printed 7.92 nA. The pulse and blanking currents scale as absolute
-temperature over the sheet resistance of res_xhigh_po, so the delay spreads
-by 2.80 over the corners, more than the 1.73 to 2.45 of design review R3.
-The pulse therefore ends at the zero of the switch current, and the delay is
-only its maximum.
+signoff printed 7.92 nA.
 
 After the resize, ``signoff run signoff/biasflip.toml`` passes drc, lvs and
 pex on every cell, and switch_leakage at all seven corners, at most
@@ -104,6 +101,55 @@ The merit of the switch takes a flip with constant on-resistance. It leaves
 out the choke of design review R1, which at VRECT = 3.3 V holds the flip of
 rising VN near 0.42 whatever the width, so the gain of the wider switch is
 smaller than the merit shows.
+
+The pulse timeout and the blanking each last the time that the reference
+current takes to charge the MIM capacitor from VSS to the rising threshold
+of the drawn reader. The tool reads that threshold at every corner from the
+testbench ``benches/reader_trip.sp``, in which bias_ref biases one reader
+whose input is ramped at 0.01 V/us, and keeps it in ``build/sizing/`` under
+a digest of the testbench and the reader and bias_ref netlists. The reader
+fires later on a faster ramp (3.23 V at 0.1 V/us and 2.90 V at 0.001 V/us,
+at tt), so the ramp lies between the pulse timer's 0.06 to 0.13 V/us and
+the blanking's 0.004 to 0.010 V/us. The blanking current is 25 nA from the
+2/8 um source of the pulse timer, because the 0.8/8 um source drawn for
+10 nA gave 19.3 nA in the cell. Both currents scale as absolute temperature
+over the sheet resistance of res_xhigh_po, so each delay spreads by 2.25
+over the corners, near the top of the 1.73 to 2.45 of design review R3. The
+pulse ends at the zero of the switch current, and its delay is only its
+maximum.
+
+The thresholds and widths that the tool gives at each corner are listed
+below.
+
+=========  ============  ==================  =============
+Corner     Reader trip   Pulse timeout (us)  Blanking (us)
+=========  ============  ==================  =============
+tt         3.033 V       35.5                477
+tt_cold    3.086 V       46.1                619
+tt_hot     2.971 V       26.9                362
+ss_cold    3.072 V       52.6                707
+ss_hot     2.950 V       30.7                413
+ff_cold    3.098 V       39.8                535
+ff_hot     2.990 V       23.3                314
+=========  ============  ==================  =============
+
+The testbench ``benches/pulse_timeout.sp`` kicks flip_pulse once, with its
+blanking cell and bias_ref. The arm latches start reset and Z is held high,
+so the zero-current reading never ends the pulse and only the timer does.
+The test ``tests/test_pulse_timeout.py`` runs it at tt and holds both widths
+within 25 % of the tool. The figures below came from that testbench with
+``python3 -m lectern_flip.standin`` on commit 0cfd148.
+
+=========  ==========  ==========  =============  ==========
+Corner     Pulse (us)  Tool (us)   Blanking (us)  Tool (us)
+=========  ==========  ==========  =============  ==========
+tt         36.5        35.5        424.7          477.4
+ff_hot     24.5        23.3        298.6          313.8
+ss_cold    51.9        52.6        574.9          707.3
+=========  ==========  ==========  =============  ==========
+
+The drawn blanking runs 5 to 19 % shorter than the tool, so at ff_hot it
+ends 1.4 us before the 300 us floor that the tool sizes it for.
 
 4. Predicted power
 ==================

@@ -55,6 +55,10 @@ def report(sizes):
                      f"({min(trips.values()) * 1e6:.2f} to {max(trips.values()) * 1e6:.2f} uA), lag "
                      f"{min(lags.values()) * 1e6:+.0f} to {max(lags.values()) * 1e6:+.0f} us, "
                      f"worst at {replica.worst[0]}, Voc {replica.worst[1]:g} V")
+    thresholds = sizes.trips
+    lowest, highest = min(thresholds, key=thresholds.get), max(thresholds, key=thresholds.get)
+    lines.append(f"{'reader trip':22} {thresholds['tt']:.3f} V at tt, {thresholds[lowest]:.3f} V at {lowest} "
+                 f"to {thresholds[highest]:.3f} V at {highest}")
     for name, delay in (("flip pulse timeout", pulse), ("blanking", blanking)):
         lines.append(f"{name:22} MIM {delay.side_um} x {delay.side_um} um, {delay.current_a * 1e9:g} nA, "
                      f"{delay.widths_s[delay.fastest] * 1e6:.1f} us at {delay.fastest} to "

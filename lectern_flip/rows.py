@@ -34,6 +34,11 @@ JOB_PARAMS     = {"flip": ("voc", "periods", "settle"), "power": ("periods", "am
 LONG           = ("restart", "vrect_bound")
 PHASED         = ("restart",)
 
+# The power bench steps VRECT over its points by alterparam and the bound
+# bench starts its store from .param vstart, so neither takes a row's vrect
+# although the power deck carries a .param vrect line.
+OWN_STORES = ("power", "vrect_bound")
+
 # The restart bench runs its start phases one after another in one ngspice
 # run, from .param phase in steps of 90 degrees, .param phases of them, so a
 # signoff run covers them all. A stand-in job runs one phase.
@@ -66,6 +71,8 @@ class Row:
     samples: int
     stretch: bool
     phases:  tuple = ()
+    vrects:  tuple = ()
+    corners: tuple = ()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -79,6 +86,7 @@ class Job:
     amplitudes: int = 2
     coldstart:  int = 1
     phase:      float = 0.0
+    vrect:      float = 0.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -144,8 +152,8 @@ def _table(path):
         raise RowsError(f"{path} does not parse: {error}") from None
 
 
-def specs(config, seen=()):
-    """The [[spec]] entries of a configuration and of every file it includes, included ones first."""
+def _tree(config, seen=()):
+    """Each file of a configuration with its table, the included ones first."""
     path = Path(config).resolve()
     if path in seen:
         raise RowsError(f"{path} includes itself")
@@ -156,19 +164,83 @@ def specs(config, seen=()):
         raise RowsError(f"include of {path} is a path or a list of paths, not {include!r}")
     found = []
     for name in included:
-        found += specs(ROOT / name, seen + (path,))
-    entries = table.get("spec", [])
+        found += _tree(ROOT / name, seen + (path,))
+    return found + [(path, table)]
+
+
+def _tables(path, table, key):
+    entries = table.get(key, [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise RowsError(f"spec of {path} is not a list of tables")
-    for entry in entries:
-        if not isinstance(entry.get("name"), str) or not isinstance(entry.get("figure"), str):
-            raise RowsError(f"a row of {path} lacks a name or a figure: {entry!r}")
-    return found + entries
+        raise RowsError(f"{key} of {path} is not a list of tables")
+    return entries
+
+
+def specs(config):
+    """The [[spec]] entries of a configuration and of every file it includes, included ones first."""
+    found = []
+    for path, table in _tree(config):
+        entries = _tables(path, table, "spec")
+        for entry in entries:
+            if not isinstance(entry.get("name"), str) or not isinstance(entry.get("figure"), str):
+                raise RowsError(f"a row of {path} lacks a name or a figure: {entry!r}")
+        found += entries
+    return found
+
+
+def config_corners(config):
+    """Names of the [[corner]] entries of a configuration and of every file it includes."""
+    names = []
+    for path, table in _tree(config):
+        for entry in _tables(path, table, "corner"):
+            if not isinstance(entry.get("name"), str):
+                raise RowsError(f"a corner of {path} has no name: {entry!r}")
+            names.append(entry["name"])
+    return names
+
+
+def _numbers(value):
+    """One number or a list of them as a tuple of floats; a string or a flag does not read."""
+    values = value if isinstance(value, list) else [value]
+    if not all(isinstance(number, (int, float)) and not isinstance(number, bool) for number in values):
+        raise ValueError(f"{value!r} is not a number or a list of numbers")
+    return tuple(float(number) for number in values)
+
+
+def _own_corners(spec, known):
+    """The corners that a row names for itself, each a corner of the limits file."""
+    if "corners" not in spec:
+        return ()
+    names = spec["corners"]
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+        raise RowsError(f"row {spec['name']} names its corners as a list of names, not {names!r}")
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise RowsError(f"row {spec['name']} names corners the limits file lacks: {', '.join(unknown)}")
+    if len(set(names)) != len(names):
+        raise RowsError(f"row {spec['name']} names a corner twice")
+    return tuple(names)
+
+
+def _stores(spec, bench, at):
+    """The store voltages of a row; a bench that sets VRECT itself, or whose deck lacks .param vrect, takes none."""
+    if "vrect" not in at:
+        return ()
+    if bench in OWN_STORES:
+        raise RowsError(f"row {spec['name']} names a store voltage, which the {bench} bench sets itself")
+    deck_param(bench, "vrect")
+    try:
+        vrects = _numbers(at["vrect"])
+    except ValueError as error:
+        raise RowsError(f"row {spec['name']} does not read: vrect {error}") from None
+    if not vrects or not all(value > 0 for value in vrects):
+        raise RowsError(f"row {spec['name']} needs positive store voltages, not {at['vrect']!r}")
+    return vrects
 
 
 def read_rows(config=None, benches=BUILT):
     """The rows of the configuration and its included limits whose bench is built."""
     entries = specs(config or CONFIG)
+    known = config_corners(config or CONFIG)
     names = [spec["name"] for spec in entries]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
@@ -191,31 +263,40 @@ def read_rows(config=None, benches=BUILT):
         if isinstance(at, dict) and "phase" in at:
             raise RowsError(f"row {spec['name']} names start phases, which the bench runs itself")
         sense = "min" if "min" in spec else "max"
+        vrects = _stores(spec, bench, at if isinstance(at, dict) else {})
+        own = _own_corners(spec, known)
         try:
             vocs = tuple(float(value) for value in (voc if isinstance(voc, list) else [voc]))
             phases = deck_phases(bench) if bench in PHASED else ()
             rows.append(Row(spec["name"], bench, figure, float(spec[sense]), sense, vocs,
-                            int(spec.get("samples", 0)), bool(spec.get("stretch", False)), phases))
+                            int(spec.get("samples", 0)), bool(spec.get("stretch", False)), phases, vrects, own))
         except (TypeError, ValueError) as error:
             raise RowsError(f"row {spec['name']} does not read: {error}") from None
     return rows
 
 
-def deck_phases(bench, benches=None):
-    """The start phases that a phased bench runs by default, read from its deck."""
+def deck_param(bench, name, benches=None):
+    """The value of a bench deck's one .param line of a name."""
     source = (benches or BENCHES) / f"{bench}.sp"
     if not source.is_file():
         raise RowsError(f"no deck {source}")
-    text = source.read_text()
+    lines = re.findall(rf"(?m)^\.param {name}\s*=\s*(\S+)\s*$", source.read_text())
+    if len(lines) != 1:
+        raise RowsError(f"{source.name} has no single .param {name} line")
+    return lines[0]
+
+
+def deck_phases(bench, benches=None):
+    """The start phases that a phased bench runs by default, read from its deck."""
+    source = (benches or BENCHES) / f"{bench}.sp"
     values = {}
     for name in ("phase", "phases"):
-        lines = re.findall(rf"(?m)^\.param {name}\s*=\s*(\S+)\s*$", text)
-        if len(lines) != 1:
-            raise RowsError(f"{source.name} has no single .param {name} line")
+        value = deck_param(bench, name, benches)
         try:
-            values[name] = float(lines[0])
+            values[name] = float(value)
         except ValueError:
-            raise RowsError(f"{source.name}: .param {name} = {lines[0]} is not a number") from None
+            raise RowsError(f"{source.name}: .param {name} = {value} is not a number") from None
+    text = source.read_text()
     if PHASE_LOOP not in text:
         raise RowsError(f"{source.name} does not step its start phase by {PHASE_STEP:g} degrees")
     count = values["phases"]
@@ -232,6 +313,29 @@ def form_corners(form, corners):
     if unknown:
         raise RowsError(f"form {form.name} names corners the limits file lacks: {', '.join(unknown)}")
     return [name for name in corners if name in form.corners]
+
+
+def _own_names(row, corners):
+    unknown = [name for name in row.corners if name not in corners]
+    if unknown:
+        raise RowsError(f"row {row.name} names corners the limits file lacks: {', '.join(unknown)}")
+    return list(row.corners)
+
+
+def row_corners(row, corners, form):
+    """Corners of a row in a form: its own in every form, else the form's."""
+    return _own_names(row, corners) if row.corners else form_corners(form, corners)
+
+
+def sample_corner(row, corners):
+    """Mismatch runs at the typical corner, or at a row's first corner where its own leave it out."""
+    own = _own_names(row, corners)
+    return own[0] if own and TYPICAL not in own else TYPICAL
+
+
+def _points(row):
+    """Every combination of a row's amplitudes and store voltages; 0 keeps the deck's own store."""
+    return [(voc, vrect) for voc in row.vocs for vrect in (row.vrects or (0.0,))]
 
 
 def _periods(row, form):
@@ -266,12 +370,17 @@ def _long_jobs(row, corners, form):
     if row.samples:
         seeds = range(1, min(row.samples, form.long_seeds) + 1)
         chosen = phases[:1] if form.phases else phases
-        return [Job(row.bench, TYPICAL, voc, seed, periods, phase=phase)
-                for voc in row.vocs for seed in seeds for phase in chosen]
-    names = form_corners(dataclasses.replace(form, corners=form.long), corners) if form.long \
-        else form_corners(form, corners)
-    return [Job(row.bench, corner, voc, 0, periods, phase=phase)
-            for corner in names for voc in row.vocs for phase in phases]
+        corner = sample_corner(row, corners)
+        return [Job(row.bench, corner, voc, seed, periods, phase=phase, vrect=vrect)
+                for voc, vrect in _points(row) for seed in seeds for phase in chosen]
+    if row.corners:
+        names = row_corners(row, corners, form)
+    elif form.long:
+        names = form_corners(dataclasses.replace(form, corners=form.long), corners)
+    else:
+        names = form_corners(form, corners)
+    return [Job(row.bench, corner, voc, 0, periods, phase=phase, vrect=vrect)
+            for corner in names for voc, vrect in _points(row) for phase in phases]
 
 
 def jobs_of(row, corners, form=FORMS["full"]):
@@ -287,11 +396,14 @@ def jobs_of(row, corners, form=FORMS["full"]):
                                 f"and row {row.name} gates on a figure that needs the 2 V series")
             return []
         return [Job(row.bench, corner, 0.0, 0, periods, amplitudes=amplitudes)
-                for corner in form_corners(form, corners)]
+                for corner in row_corners(row, corners, form)]
     if row.samples:
         seeds = range(1, min(row.samples, form.seeds) + 1)
-        return [Job(row.bench, TYPICAL, voc, seed, periods) for voc in row.vocs for seed in seeds]
-    return [Job(row.bench, corner, voc, 0, periods) for corner in form_corners(form, corners) for voc in row.vocs]
+        corner = sample_corner(row, corners)
+        return [Job(row.bench, corner, voc, seed, periods, vrect=vrect)
+                for voc, vrect in _points(row) for seed in seeds]
+    return [Job(row.bench, corner, voc, 0, periods, vrect=vrect)
+            for corner in row_corners(row, corners, form) for voc, vrect in _points(row)]
 
 
 def judge(row, results):
@@ -326,14 +438,17 @@ def listed_misses(pending=PENDING, kind="spec", words=LISTED_MISS, block=BLOCK):
 # ---------------------------------------------------------------------------
 
 def fault_job(row, form=FORMS["fault"]):
-    """The run that a fault entry of signoff makes for its row: the form's corner, the larger amplitude."""
-    [corner] = form.corners
+    """The run that a fault entry of signoff makes for its row: the form's corner or the row's first, the
+    larger amplitude, the row's first store voltage."""
+    [corner] = row.corners[:1] or form.corners
+    vrect = row.vrects[0] if row.vrects else 0.0
     if row.bench in OWN_AMPLITUDES:
         amplitudes, coldstart = POWER_EXTENT.get(row.figure, WHOLE_EXTENT)
         return Job(row.bench, corner, 0.0, 0, form.power, amplitudes=amplitudes, coldstart=coldstart)
     if row.bench in LONG:
-        return Job(row.bench, corner, max(row.vocs), 0, _long_periods(row, form), phase=_phases(row, form)[0])
-    return Job(row.bench, corner, max(row.vocs), 0, form.periods, form.settle)
+        return Job(row.bench, corner, max(row.vocs), 0, _long_periods(row, form), phase=_phases(row, form)[0],
+                   vrect=vrect)
+    return Job(row.bench, corner, max(row.vocs), 0, form.periods, form.settle, vrect=vrect)
 
 
 def fault_status(verdict):
@@ -365,7 +480,10 @@ def deck_for(job, folder, hold=None):
         raise RowsError(f"a run of {job.periods} periods counted from period {job.settle:g} holds no whole half cycle")
     if "voc" in params and job.voc <= 0:
         raise RowsError(f"a {job.bench} job needs an open-circuit amplitude, not {job.voc:g}")
-    values = [(name, written[name]) for name in params] + ([("hold", hold)] if hold else [])
+    if job.vrect < 0 or (job.vrect and job.bench in OWN_STORES):
+        raise RowsError(f"a {job.bench} job takes no store voltage of {job.vrect:g} V")
+    values = [(name, written[name]) for name in params] + ([("vrect", f"{job.vrect:g}")] if job.vrect else []) + \
+             ([("hold", hold)] if hold else [])
     for name, value in values:
         lines = re.findall(rf"(?m)^\.param {name}\s*=.*$", text)
         if len(lines) != 1:
@@ -375,7 +493,8 @@ def deck_for(job, folder, hold=None):
     settle = "" if job.settle == 1 else f"_s{job.settle:g}"
     extent = "" if (job.amplitudes, job.coldstart) == (2, 1) else f"_a{job.amplitudes}c{job.coldstart}"
     phase = f"_ph{job.phase:g}" if "phase" in params else ""
-    path = folder / (f"{job.bench}_{job.corner}_voc{job.voc:g}_p{job.periods}{settle}{extent}{phase}{seed}"
+    store = f"_vr{job.vrect:g}" if job.vrect else ""
+    path = folder / (f"{job.bench}_{job.corner}_voc{job.voc:g}{store}_p{job.periods}{settle}{extent}{phase}{seed}"
                      f"{f'_h{hold}' if hold else ''}.sp")
     path.write_text(text)
     return path
@@ -416,7 +535,7 @@ def run_tasks(tasks, workers=None):
 
 def job_order(job):
     """Sort key of the runs: power runs, the longest, first, so that the last to end is a short one."""
-    return (job.bench not in ("power",) + LONG, job.bench, job.corner, job.voc, job.seed, job.phase)
+    return (job.bench not in ("power",) + LONG, job.bench, job.corner, job.voc, job.vrect, job.seed, job.phase)
 
 
 def label(job):
@@ -427,12 +546,15 @@ def label(job):
         amplitude = ("Voc 3 and 2 V" if job.amplitudes == 2 else "Voc 3 V") + \
                     ("" if job.coldstart else " without the cold-start series")
     periods = f"{job.periods} period" + ("" if job.periods == 1 else "s")
+    store = f" VRECT {job.vrect:g} V" if job.vrect else ""
     phase = f" from {job.phase:g} deg" if job.bench in PHASED else ""
-    return f"{job.corner} {amplitude}{phase}" + (f" sample {job.seed}" if job.seed else "") + f", {periods}{counted}"
+    sample = f" sample {job.seed}" if job.seed else ""
+    return f"{job.corner} {amplitude}{store}{phase}{sample}, {periods}{counted}"
 
 
 def report(verdicts, listed):
-    lines = ["row                   limit      worst      where                      verdict"]
+    width = max([21] + [len(verdict.row.name) for verdict in verdicts])
+    lines = [f"{'row':<{width}} limit      worst      where                      verdict"]
     for verdict in verdicts:
         row = verdict.row
         limit = f"{'>=' if row.sense == 'min' else '<='} {row.limit:g}"
@@ -450,7 +572,7 @@ def report(verdicts, listed):
             state = "missed, listed"
         else:
             state = "MISSED"
-        lines.append(f"{row.name:<21} {limit:<10} {worst:<10} {where:<26} {state}")
+        lines.append(f"{row.name:<{width}} {limit:<10} {worst:<10} {where:<26} {state}")
     return "\n".join(lines)
 
 

@@ -3,8 +3,12 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import hashlib
 import itertools
+import json
 import math
+import os
+from pathlib import Path
 
 from lectern_flip import diode, gmid, kit, power, source, standin
 
@@ -77,13 +81,20 @@ JUNCTIONS = {
 }
 
 # delays
-TRIP_L_UM       = 1.0
+# The blanking source is the 2/8 um pfet of the pulse timer. The 0.8/8 um
+# one drawn for 10 nA gave 19.3 nA in the cell.
 LARGEST_SIDE_UM = 200
 PULSE_CURRENT   = 25e-9
 PULSE_MARGIN    = 1.3
-BLANK_CURRENT   = 10e-9
+BLANK_CURRENT   = 25e-9
 BLANK_SHORTEST  = 300e-6
 BLANK_LONGEST   = 1 / (4 * source.FREQUENCY_HZ)
+
+# reader threshold bench
+READER_BENCH    = kit.ROOT / "design" / "biasflip" / "benches" / "reader_trip.sp"
+READER_NETLISTS = tuple(kit.ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("reader", "bias_ref"))
+READER_FIGURE   = "reader_trip_v"
+TRIPS           = kit.ROOT / "build" / "sizing"
 
 
 class SizingError(kit.KitError):
@@ -381,6 +392,76 @@ def replicas(tables, law, least_a=0.0, currents_a=REPLICA_CURRENTS, target_s=LAG
 
 
 # ---------------------------------------------------------------------------
+# Reader threshold
+# ---------------------------------------------------------------------------
+
+def checked_trip(corner, value, limits=kit.LIMITS):
+    """A reader trip as volts, refused unless it is a number between VSS and the corner's VDD."""
+    vdd = kit.corner(corner, limits)["vdd"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < vdd:
+        raise SizingError(f"the reader trip at {corner} must lie between 0 and {vdd:g} V, got {value!r}")
+    return float(value)
+
+
+def trips_key(corners, deck=READER_BENCH, netlists=READER_NETLISTS, limits=kit.LIMITS):
+    """Digest of the reader bench, its netlists, the corners and their models."""
+    if not Path(deck).is_file():
+        raise SizingError(f"no reader bench at {deck}")
+    for netlist in netlists:
+        if not Path(netlist).is_file():
+            raise SizingError(f"no netlist at {netlist}; make netlist writes it")
+
+    digest = hashlib.sha256()
+    for path in map(Path, (deck, *netlists)):
+        digest.update(path.name.encode() + b"\0" + hashlib.sha256(path.read_bytes()).digest())
+    settings = {corner: kit.corner(corner, limits) for corner in corners}
+    digest.update(json.dumps(settings, sort_keys=True).encode())
+    digest.update(kit.model_hash(list(corners), limits).encode())
+    return digest.hexdigest()[:16]
+
+
+def _cached_trips(path, corners, limits):
+    # a file that does not read as a trip for every corner is run again
+    try:
+        stored = json.loads(Path(path).read_text())
+        trips = stored["trips"]
+        if not isinstance(trips, dict) or sorted(trips) != sorted(corners):
+            return None
+        return {corner: checked_trip(corner, trips[corner], limits) for corner in corners}
+    except (OSError, ValueError, TypeError, KeyError, SizingError):
+        return None
+
+
+def reader_trips(corners=None, deck=READER_BENCH, netlists=READER_NETLISTS, folder=TRIPS, limits=kit.LIMITS,
+                 simulate=standin.simulate):
+    """Rising threshold of the drawn reader in volts by corner, from the cache or the reader bench."""
+    corners = list(kit.corners(limits) if corners is None else corners)
+    if not corners:
+        raise SizingError("no corner to run the reader bench at")
+    key = trips_key(corners, deck, netlists, limits)
+    path = Path(folder) / f"reader_trips_{key}.json"
+    if path.is_file() and (cached := _cached_trips(path, corners, limits)) is not None:
+        return cached
+
+    # one ngspice run at a time
+    trips = {}
+    for corner in corners:
+        try:
+            run = simulate(deck, list(netlists), corner, limits)
+        except standin.StandinError as error:
+            raise SizingError(f"the reader bench did not run at {corner}: {error}") from None
+        if READER_FIGURE not in run.figures:
+            raise SizingError(f"the reader bench printed no {READER_FIGURE} at {corner}; see {run.folder}")
+        trips[corner] = checked_trip(corner, run.figures[READER_FIGURE], limits)
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps({"key": key, "trips": trips}, indent=2) + "\n")
+    os.replace(partial, path)
+    return trips
+
+
+# ---------------------------------------------------------------------------
 # Current-starved delays
 # ---------------------------------------------------------------------------
 
@@ -395,19 +476,25 @@ class Delay:
     spread:        float
 
 
-def delay_widths(tables, side_um, current_a):
-    """Time for the reference current to charge a square MIM capacitor to the nfet threshold, by corner."""
-    # The table's capacitance per area was read on a 20 um square, edges
-    # included, so it holds best for sides near 20 um.
+def delay_widths(tables, side_um, current_a, trips):
+    """Time for the reference current to charge a square MIM capacitor to the reader's trip, by corner."""
+    # The ramp ends at the drawn reader's rising threshold (reader_trip.sp),
+    # which lies far above an nfet threshold. The table's capacitance per
+    # area was read on a 20 um square, edges included, so it holds best for
+    # sides near 20 um.
+    if not isinstance(trips, dict):
+        raise SizingError(f"the reader trips are volts by corner, not {trips!r}")
     widths = {}
     for corner in tables.corners:
+        if corner not in trips:
+            raise SizingError(f"no reader trip at {corner}; the trips hold {', '.join(trips) or 'no corner'}")
         capacitance = tables.mim_f_per_um2(corner) * side_um ** 2
-        trip = tables.vth(NFET, corner, TRIP_L_UM)
+        trip = checked_trip(corner, trips[corner])
         widths[corner] = capacitance * trip / reference_current(tables, current_a, corner)
     return widths
 
 
-def _least_side(tables, current_a, shortest_s, strict, largest_side_um, what):
+def _least_side(tables, current_a, trips, shortest_s, strict, largest_side_um, what):
     if not current_a > 0:
         raise SizingError(f"the {what} current must be positive, got {current_a!r}")
 
@@ -416,13 +503,13 @@ def _least_side(tables, current_a, shortest_s, strict, largest_side_um, what):
 
     # widths grow as the square of the side, so the full figures are only
     # worked out once the unit square says the side may be long enough
-    unit = delay_widths(tables, 1, current_a)
+    unit = delay_widths(tables, 1, current_a, trips)
     fastest = min(unit, key=unit.get)
     slowest = max(unit, key=unit.get)
     for side in range(1, int(largest_side_um) + 1):
         if not long_enough(unit[fastest] * side ** 2 * (1 + 1e-9)):
             continue
-        widths = delay_widths(tables, side, current_a)
+        widths = delay_widths(tables, side, current_a, trips)
         if long_enough(widths[fastest]):
             return Delay(side, current_a, tables.mim_f_per_um2(TYPICAL) * side ** 2, widths, fastest, slowest,
                          widths[slowest] / widths[fastest])
@@ -430,16 +517,16 @@ def _least_side(tables, current_a, shortest_s, strict, largest_side_um, what):
                       f"{shortest_s * 1e6:.4g} us at {current_a * 1e9:g} nA")
 
 
-def pulse_delay(tables, current_a=PULSE_CURRENT, shortest_s=PULSE_MARGIN * source.flip_pulse_s(),
+def pulse_delay(tables, trips, current_a=PULSE_CURRENT, shortest_s=PULSE_MARGIN * source.flip_pulse_s(),
                 largest_side_um=LARGEST_SIDE_UM):
     """The least capacitor whose maximum pulse width exceeds shortest_s at the fastest corner."""
-    return _least_side(tables, current_a, shortest_s, True, largest_side_um, "flip pulse")
+    return _least_side(tables, current_a, trips, shortest_s, True, largest_side_um, "flip pulse")
 
 
-def blanking_delay(tables, current_a=BLANK_CURRENT, shortest_s=BLANK_SHORTEST, longest_s=BLANK_LONGEST,
+def blanking_delay(tables, trips, current_a=BLANK_CURRENT, shortest_s=BLANK_SHORTEST, longest_s=BLANK_LONGEST,
                    largest_side_um=LARGEST_SIDE_UM):
     """The least capacitor that blanks for shortest_s at the fastest corner and not past longest_s."""
-    delay = _least_side(tables, current_a, shortest_s, False, largest_side_um, "blanking")
+    delay = _least_side(tables, current_a, trips, shortest_s, False, largest_side_um, "blanking")
     longest = delay.widths_s[delay.slowest]
     if longest > longest_s:
         raise SizingError(f"the blanking of {delay.side_um} um a side lasts {longest * 1e6:.4g} us at "
@@ -490,21 +577,24 @@ class Sizes:
     replicas:   dict | None           = dataclasses.field(default=None, compare=False, repr=False)
     pulse:      Delay | None          = dataclasses.field(default=None, compare=False, repr=False)
     blanking:   Delay | None          = dataclasses.field(default=None, compare=False, repr=False)
+    trips:      dict | None           = dataclasses.field(default=None, compare=False, repr=False)
 
     def variables(self):
         return {name: _tidy(getattr(self, name)) for name in VARIABLES}
 
 
-def size(tables=None, law=None):
+def size(tables=None, law=None, trips=None):
     if tables is None:
         tables = gmid.load()
     if law is None:
         law = diode.load()
+    if trips is None:
+        trips = reader_trips(tables.corners)
     switch = flip_switch(tables)
     comparator = comparator_bias(tables, gamma=switch.gamma)
     chosen = replicas(tables, law, least_a=comparator.current_a)
-    pulse = pulse_delay(tables)
-    blanking = blanking_delay(tables)
+    pulse = pulse_delay(tables, trips)
+    blanking = blanking_delay(tables, trips)
     return Sizes(
         switch_w=_tidy(switch.width_um), switch_l=_tidy(switch.length_um), switch_fingers=switch.fingers,
         comparator_current=_tidy(chosen["vp"].current_a * 1e9),
@@ -513,4 +603,4 @@ def size(tables=None, law=None):
         pulse_cap_w=pulse.side_um, pulse_cap_l=pulse.side_um, pulse_current=_tidy(pulse.current_a * 1e9),
         blanking_cap_w=blanking.side_um, blanking_cap_l=blanking.side_um,
         blanking_current=_tidy(blanking.current_a * 1e9),
-        switch=switch, comparator=comparator, replicas=chosen, pulse=pulse, blanking=blanking)
+        switch=switch, comparator=comparator, replicas=chosen, pulse=pulse, blanking=blanking, trips=trips)

@@ -22,10 +22,10 @@ def _report(folder, jobs):
     return path
 
 
-def _job(corner, voc, lag_us, seed=0, other_us=0.0):
+def _job(corner, voc, lag_us, seed=0, other_us=0.0, bench="flip", vrect=0.0):
     figures = {} if lag_us is None else {"flip_lag_early_us": min(lag_us, other_us),
                                          "flip_lag_late_us": max(lag_us, other_us)}
-    return {"corner": corner, "voc": voc, "seed": seed, "figures": figures}
+    return {"bench": bench, "corner": corner, "voc": voc, "seed": seed, "vrect": vrect, "figures": figures}
 
 
 # ---------------------------------------------------------------------------
@@ -36,6 +36,23 @@ def test_corner_runs_at_3_v_are_read_and_samples_skipped(tmp_path):
     path = _report(tmp_path, [_job("tt", 3.0, 57.2), _job("tt", 2.0, 34.7), _job("ss_cold", 3.0, 79.0),
                               _job("tt", 3.0, 95.0, seed=3)])
     assert lag_cost.lags_from_report(path) == pytest.approx({"tt": 57.2e-6, "ss_cold": 79.0e-6})
+
+
+# A run at a store of its own, and the runs of the other benches, which
+# print no lag, are left out in either order.
+@pytest.mark.parametrize("reverse", [False, True])
+def test_runs_at_an_own_store_and_of_other_benches_are_skipped(tmp_path, reverse):
+    jobs = [_job("ss_cold", 3.0, 79.0), _job("ss_cold", 3.0, 140.0, vrect=1.3),
+            _job("tt", 3.0, None, bench="restart"), _job("tt", 3.0, 57.2), _job("tt", 3.0, None, bench="vrect_bound")]
+    path = _report(tmp_path, jobs[::-1] if reverse else jobs)
+    assert lag_cost.lags_from_report(path) == pytest.approx({"tt": 57.2e-6, "ss_cold": 79.0e-6})
+
+
+def test_job_without_its_bench_fails(tmp_path):
+    job = _job("tt", 3.0, 57.2)
+    del job["bench"]
+    with pytest.raises(lag_cost.LagCostError, match="does not read"):
+        lag_cost.lags_from_report(_report(tmp_path, [job]))
 
 
 @pytest.mark.parametrize("text, words", [

@@ -136,3 +136,31 @@ def test_stopped_run_ends_the_four_phases(tmp_path, stub, reached):
 def test_restart_bench_on_a_broken_stub_fails(tmp_path, stub, words):
     with pytest.raises(standin.StandinError, match=words):
         _bench(tmp_path, stub)
+
+
+# ---------------------------------------------------------------------------
+# Stop at an armed side
+# ---------------------------------------------------------------------------
+
+# The run stops where VN's arm latch sets and goes on a millisecond at a
+# time. Armed at 10.0 ms, the stretch to 11.0 ms holds the comparator pulse
+# of 10.3 ms. Armed at 9.3 ms, the first stretch ends at 10.3 ms, as that
+# pulse rises, so it is read only after the next stretch, to 11.3 ms. Both
+# read the restart of the whole run and the two kicks before it; the third
+# kick of the whole run comes after the flip and is not simulated.
+@pytest.mark.sim
+@pytest.mark.parametrize("arm_at, end_ms", [("10.0m", 11.0), ("9.3m", 11.3)])
+def test_armed_side_ends_the_run_after_its_flip(tmp_path, stub, arm_at, end_ms):
+    text = (CASES / "restart_stub_armed.spice").read_text()
+    case = tmp_path / "restart_stub_armed.spice"
+    case.write_text(re.sub(r"(?m)^\.param arm_at = .*$", f".param arm_at = {arm_at}", text))
+    figures = standin.simulate(_deck(tmp_path), case, "tt", runs=tmp_path).figures
+    assert figures["run_end_ms"] == pytest.approx(end_ms, abs=0.005)
+    assert figures["restart_periods"] == pytest.approx(stub["restart_periods"], abs=1e-6)
+    assert figures["restart_found"] == 1 and figures["kicks"] == 2 and stub["kicks"] == 3
+
+
+# A stub that never arms runs to its end, the deck's 6 periods.
+@pytest.mark.sim
+def test_unarmed_run_goes_to_its_end(stub):
+    assert stub["run_end_ms"] == pytest.approx(30.0, abs=1e-6)

@@ -135,15 +135,20 @@ def test_row_without_limit_fails(tmp_path):
         rows.read_rows(limits)
 
 
-def test_own_rows_of_the_flip_bench_add_no_run():
+# The own rows at the deck's store run on the locked rows' runs, and the two
+# rows at a low store share one run of their own in each form.
+def test_own_rows_of_the_flip_bench_add_one_run():
     own = {spec["name"] for spec in tomllib.loads(CONFIG.read_text())["spec"]
            if spec["figure"].startswith("flip.")}
+    low = {"pulse_width_low_store", "flip_vn_falling_low_store"}
     every = [row for row in rows.read_rows() if row.bench not in rows.LONG]
     locked = [row for row in every if row.name not in own]
-    assert own and len(every) - len(locked) == len(own)
+    assert low < own and len(every) - len(locked) == len(own)
     for form in (rows.FORMS["ci"], rows.FORMS["full"]):
-        assert ({job for row in every for job in rows.jobs_of(row, CORNERS, form)} ==
-                {job for row in locked for job in rows.jobs_of(row, CORNERS, form)})
+        locked_jobs = {job for row in locked for job in rows.jobs_of(row, CORNERS, form)}
+        assert {job for row in every if row.name not in low for job in rows.jobs_of(row, CORNERS, form)} == locked_jobs
+        added = {job for row in every for job in rows.jobs_of(row, CORNERS, form)} - locked_jobs
+        assert added == {rows.Job("flip", "ss_cold", 3.0, 0, form.periods, vrect=1.3)}
 
 
 def test_mismatch_rows_run_at_the_typical_corner():
@@ -422,6 +427,227 @@ def test_deck_without_periods_fails(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------------------
+# Store voltage and own corners
+# ---------------------------------------------------------------------------
+
+SLOW = 'corners = ["ss_cold"]\nreason = "the slow cold corner"\n'
+
+
+def _low_row(folder, at, extra="", figure="flip.pulse_widest_us"):
+    config = folder / "config.toml"
+    config.write_text(LOCKED + f'[[spec]]\nname = "low"\nfigure = "{figure}"\nmax = 20.3\nat = {at}\n{extra}')
+    return {row.name: row for row in rows.read_rows(config)}["low"]
+
+
+def _store_row(vocs=(3.0,), vrects=(1.3,), corners=(), samples=0, bench="flip"):
+    if bench == "restart":
+        return rows.Row("low", bench, "restart_periods", 4, "max", vocs, samples, False, (0.0, 90.0, 180.0, 270.0),
+                        vrects, corners)
+    return rows.Row("low", bench, "pulse_widest_us", 20.3, "max", vocs, samples, False, (), vrects, corners)
+
+
+@pytest.mark.parametrize("at, vocs, vrects", [
+    ("{voc = 3.0, vrect = 1.3}", (3.0,), (1.3,)),
+    ("{voc = 3.0, vrect = 2}", (3.0,), (2.0,)),
+    ("{voc = [2.0, 3.0], vrect = [1.3, 2.8]}", (2.0, 3.0), (1.3, 2.8)),
+    ("{voc = 3.0}", (3.0,), ()),
+])
+def test_store_voltage_is_read_as_one_value_or_a_list(tmp_path, at, vocs, vrects):
+    row = _low_row(tmp_path, at)
+    assert row.vocs == vocs and row.vrects == vrects and row.corners == ()
+
+
+def test_rows_at_a_low_store_are_read():
+    names = {row.name: row for row in rows.read_rows(CONFIG)}
+    assert names["restart"].vocs == (2.0, 3.0) and names["restart"].vrects == ()
+    assert names["restart_mc"].vocs == (2.0, 3.0) and names["restart_mc"].samples == 40
+    low = names["restart_low_store"]
+    assert (low.vocs, low.vrects, low.corners, low.limit) == ((2.0,), (2.8,), (), 4)
+    for name, figure, sense in [("pulse_width_low_store", "pulse_widest_us", "max"),
+                                ("flip_vn_falling_low_store", "gamma_vn_falling", "min")]:
+        row = names[name]
+        assert (row.figure, row.sense, row.vocs, row.vrects, row.corners) == \
+            (figure, sense, (3.0,), (1.3,), ("ss_cold",))
+    assert names["pulse_width_low_store"].limit == 20.3 and names["flip_vn_falling_low_store"].limit == 0.5
+
+
+def test_every_combination_of_amplitude_and_store():
+    row = _store_row(vocs=(2.0, 3.0), vrects=(1.3, 2.8))
+    jobs = rows.jobs_of(row, CORNERS, rows.FORMS["ci"])
+    assert len(jobs) == 12
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert sorted((job.voc, job.vrect) for job in jobs if job.corner == corner) == \
+            [(2.0, 1.3), (2.0, 2.8), (3.0, 1.3), (3.0, 2.8)]
+
+
+def test_row_without_a_store_keeps_the_decks():
+    jobs = rows.jobs_of(_store_row(vrects=()), CORNERS, rows.FORMS["ci"])
+    assert {job.vrect for job in jobs} == {0.0}
+
+
+# ff_cold is in no form but the full one, so the CI form running it shows
+# that a row's own corners stand in every form.
+@pytest.mark.parametrize("form", ["ci", "full"])
+@pytest.mark.parametrize("corners", [("ss_cold",), ("ff_cold", "tt")])
+def test_own_corners_run_in_every_form(form, corners):
+    jobs = rows.jobs_of(_store_row(corners=corners), CORNERS, rows.FORMS[form])
+    assert [job.corner for job in jobs] == list(corners)
+    assert {(job.voc, job.vrect, job.periods) for job in jobs} == {(3.0, 1.3, rows.FORMS[form].periods)}
+
+
+@pytest.mark.parametrize("form, phases", [("ci", {0.0}), ("full", {0.0, 90.0, 180.0, 270.0})])
+def test_long_row_runs_its_own_corners(form, phases):
+    jobs = rows.jobs_of(_store_row(vrects=(2.8,), corners=("ff_cold",), bench="restart"), CORNERS, rows.FORMS[form])
+    assert {job.corner for job in jobs} == {"ff_cold"} and {job.phase for job in jobs} == phases
+    assert {job.vrect for job in jobs} == {2.8}
+
+
+# Mismatch stays at tt while a row's corners hold it, and moves to the
+# row's first corner where they do not.
+@pytest.mark.parametrize("bench", ["flip", "restart"])
+@pytest.mark.parametrize("corners, corner", [
+    ((), "tt"), (("ss_cold", "tt"), "tt"), (("ss_cold", "ff_hot"), "ss_cold"), (("ff_hot", "ss_cold"), "ff_hot"),
+])
+def test_mismatch_corner_of_a_row_with_own_corners(bench, corners, corner):
+    jobs = rows.jobs_of(_store_row(corners=corners, samples=3, bench=bench), CORNERS, rows.FORMS["ci"])
+    assert jobs and {job.corner for job in jobs} == {corner} and {job.vrect for job in jobs} == {1.3}
+
+
+@pytest.mark.parametrize("extra, words", [
+    ('corners = ["nokit"]\nreason = "none"\n', "lacks: nokit"),
+    ('corners = ["ss_cold", "nokit"]\nreason = "none"\n', "lacks: nokit"),
+    ('corners = "ss_cold"\nreason = "none"\n', "list of names"),
+    ('corners = []\nreason = "none"\n', "list of names"),
+    ('corners = ["ss_cold", "ss_cold"]\nreason = "none"\n', "twice"),
+])
+def test_unknown_or_garbled_own_corners_fail(tmp_path, extra, words):
+    with pytest.raises(rows.RowsError, match=words):
+        _low_row(tmp_path, "{voc = 3.0}", extra)
+
+
+def test_own_corner_outside_the_corner_list_fails():
+    with pytest.raises(rows.RowsError, match="nokit"):
+        rows.jobs_of(_store_row(corners=("nokit",)), CORNERS, rows.FORMS["ci"])
+    with pytest.raises(rows.RowsError, match="nokit"):
+        rows.jobs_of(_store_row(corners=("nokit",), samples=2), CORNERS, rows.FORMS["ci"])
+
+
+@pytest.mark.parametrize("vrect, words", [
+    ('"high"', "does not read"),
+    ('[1.3, "high"]', "does not read"),
+    ("true", "does not read"),
+    ("0.0", "positive"),
+    ("-1.3", "positive"),
+    ("[]", "positive"),
+])
+def test_garbled_store_voltage_fails(tmp_path, vrect, words):
+    with pytest.raises(rows.RowsError, match=words):
+        _low_row(tmp_path, f"{{voc = 3.0, vrect = {vrect}}}")
+
+
+def test_store_row_on_a_deck_without_its_vrect_line_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(rows, "BENCHES", tmp_path)
+    (tmp_path / "flip.sp").write_text("flip bench\n.param voc = 3\n.param periods = 3\n.param settle = 1\n.end\n")
+    with pytest.raises(rows.RowsError, match="no single .param vrect"):
+        _low_row(tmp_path, "{voc = 3.0, vrect = 1.3}")
+    with pytest.raises(rows.RowsError, match="no single .param vrect"):
+        rows.deck_for(rows.Job("flip", "tt", 3.0, 0, 2, vrect=1.3), tmp_path)
+    assert rows.deck_for(rows.Job("flip", "tt", 3.0, 0, 2), tmp_path).is_file()
+
+
+# The bound deck has no .param vrect, and the power deck has one that its
+# alterparam steps overwrite, so both refuse a row's store.
+@pytest.mark.parametrize("figure, at", [
+    ("vrect_bound.vrect_max_v", "{voc = 3.0, vrect = 2.8}"),
+    ("power.ratio_3v", "{vrect = 2.8}"),
+])
+def test_benches_that_set_their_own_store_refuse_one(tmp_path, figure, at):
+    with pytest.raises(rows.RowsError, match="sets itself"):
+        _low_row(tmp_path, at, figure=figure)
+
+
+@pytest.mark.parametrize("job", [
+    rows.Job("power", "tt", 0.0, 0, 1, vrect=2.8),
+    rows.Job("vrect_bound", "tt", 3.0, 0, 2, vrect=2.8),
+    rows.Job("flip", "tt", 3.0, 0, 2, vrect=-1.3),
+])
+def test_deck_refuses_a_store_it_cannot_take(tmp_path, job):
+    with pytest.raises(rows.RowsError, match="no store voltage"):
+        rows.deck_for(job, tmp_path)
+
+
+def test_deck_takes_the_store_of_its_job(tmp_path):
+    path = rows.deck_for(rows.Job("flip", "ss_cold", 3.0, 0, 2, vrect=1.3), tmp_path)
+    text = path.read_text()
+    assert path.name == "flip_ss_cold_voc3_vr1.3_p2.sp"
+    assert re.findall(r"(?m)^\.param vrect\s*=.*$", text) == [".param vrect = 1.3"]
+    path = rows.deck_for(rows.Job("restart", "tt", 2.0, 0, 5, phase=0.0, vrect=2.8), tmp_path)
+    assert path.name == "restart_tt_voc2_vr2.8_p5_ph0.sp"
+    assert re.findall(r"(?m)^\.param vrect\s*=.*$", path.read_text()) == [".param vrect = 2.8"]
+
+
+def test_deck_keeps_its_own_store_without_one():
+    assert rows.deck_param("flip", "vrect") == "3.3" and rows.deck_param("restart", "vrect") == "3.3"
+
+
+def test_deck_without_a_store_keeps_its_line_and_name(tmp_path):
+    path = rows.deck_for(rows.Job("flip", "tt", 3.0, 0, 2), tmp_path)
+    assert path.name == "flip_tt_voc3_p2.sp"
+    assert path.read_text().count(".param vrect = 3.3\n") == 1
+
+
+def test_labels_name_the_store():
+    assert rows.label(rows.Job("flip", "ss_cold", 3.0, 0, 2, vrect=1.3)) == "ss_cold Voc 3 V VRECT 1.3 V, 2 periods"
+    assert rows.label(rows.Job("restart", "tt", 2.0, 1, 5, phase=0.0, vrect=2.8)) == \
+        "tt Voc 2 V VRECT 2.8 V from 0 deg sample 1, 5 periods"
+    assert rows.label(rows.Job("flip", "tt", 3.0, 0, 2)) == "tt Voc 3 V, 2 periods"
+
+
+def test_fault_job_takes_the_first_own_corner_and_store():
+    row = _store_row(vocs=(2.0, 3.0), vrects=(2.8, 1.3), corners=("ss_cold", "ff_hot"))
+    assert rows.fault_job(row) == rows.Job("flip", "ss_cold", 3.0, 0, 1, 0.5, vrect=2.8)
+    row = _store_row(vrects=(1.3, 2.8), corners=("ff_hot", "ss_cold"))
+    assert rows.fault_job(row, rows.FORMS["windows"]) == rows.Job("flip", "ff_hot", 3.0, 0, 2, 0.5, vrect=1.3)
+    row = _store_row(vocs=(2.0,), vrects=(2.8,), bench="restart")
+    assert rows.fault_job(row) == rows.Job("restart", "tt", 2.0, 0, 5, phase=0.0, vrect=2.8)
+
+
+def test_both_low_store_flip_rows_share_one_fault_run():
+    names = {row.name: row for row in rows.read_rows()}
+    jobs = {rows.fault_job(names[name]) for name in ("pulse_width_low_store", "flip_vn_falling_low_store")}
+    assert jobs == {rows.Job("flip", "ss_cold", 3.0, 0, 1, 0.5, vrect=1.3)}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_job_order_sorts_by_store(order):
+    jobs = [rows.Job("flip", "tt", 3.0, vrect=vrect) for vrect in (0.0, 1.3, 2.8)]
+    assert sorted((jobs[index] for index in order), key=rows.job_order) == jobs
+
+
+def test_report_columns_fit_the_longest_row_name():
+    long = rows.Row("flip_vn_falling_low_store", "flip", "gamma_vn_falling", 0.5, "min", (3.0,), 0, False)
+    text = rows.report([rows.judge(_row(), []), rows.judge(long, [])], set())
+    assert len({line.index("<=" if "<=" in line else ">=") for line in text.split("\n")[1:]}) == 1
+    assert text.split("\n")[0].index("limit") == len("flip_vn_falling_low_store ")
+
+
+# The CI form runs the restart rows at both amplitudes, the low store of
+# 2.8 V at tt and one flip run at ss_cold for both low-store flip rows.
+def test_ci_form_runs_the_low_store_cases():
+    form = rows.FORMS["ci"]
+    named = {row.name: row for row in rows.read_rows()}
+
+    def jobs(name):
+        return set(rows.jobs_of(named[name], CORNERS, form))
+
+    assert jobs("restart") == {rows.Job("restart", "tt", voc, 0, 5) for voc in (2.0, 3.0)}
+    assert jobs("restart_mc") == {rows.Job("restart", "tt", voc, 1, 5) for voc in (2.0, 3.0)}
+    assert jobs("restart_low_store") == {rows.Job("restart", "tt", 2.0, 0, 5, vrect=2.8)}
+    flip = {rows.Job("flip", "ss_cold", 3.0, 0, 2, vrect=1.3)}
+    assert jobs("pulse_width_low_store") == jobs("flip_vn_falling_low_store") == flip
+
+
+# ---------------------------------------------------------------------------
 # Workers
 # ---------------------------------------------------------------------------
 
@@ -562,3 +788,49 @@ def test_blanking_fault_judges_both_pulse_rows_on_the_windows_form():
 def test_fault_patches_are_marked():
     for patch in (ROOT / "tests" / "faults").glob("*.patch"):
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
+
+
+# ---------------------------------------------------------------------------
+# Pulse guard of the flip bench
+# ---------------------------------------------------------------------------
+
+def _guarded(folder, stub, guard, periods=2, settle=0.5):
+    deck = rows.deck_for(rows.Job("flip", "tt", VOC, 0, periods, settle), folder)
+    text = deck.read_text()
+    [line] = re.findall(r"(?m)^\.param guard\s*=.*$", text)
+    deck.write_text(text.replace(line, f".param guard = {guard}"))
+    return standin.simulate(deck, CASES / stub, "tt", runs=folder).figures
+
+
+# P rises every 30 us from 3.005 ms. With the windows form the tally counts
+# from 1.25 ms, so its eighth edge comes at 3.215 ms, inside the window of
+# 2.5 ms, and the run ends where that window closes, at 3.75 ms, with the
+# 25 rises from 3.005 ms to 3.725 ms counted.
+@pytest.mark.sim
+def test_guard_ends_a_run_that_fires_without_end(tmp_path):
+    figures = _guarded(tmp_path, "flip_stub_refire.spice", 8)
+    assert figures["pulse_guarded"] == 1
+    assert figures["run_end_ms"] == pytest.approx(3.75, abs=0.005)
+    assert figures["pulses_least"] == figures["pulses_most"] == 25
+
+
+# Counted from period 1 the tally opens at 3.75 ms, its eighth edge comes
+# at 3.965 ms, in the window of 5 ms, and the run ends at 6.25 ms with the
+# 84 rises from 3.755 ms to 6.245 ms in that window.
+@pytest.mark.sim
+def test_guard_finishes_the_window_it_stops_in(tmp_path):
+    figures = _guarded(tmp_path, "flip_stub_refire.spice", 8, periods=3, settle=1.0)
+    assert figures["pulse_guarded"] == 1
+    assert figures["run_end_ms"] == pytest.approx(6.25, abs=0.005)
+    assert figures["pulses_least"] == figures["pulses_most"] == 84
+
+
+# The stub of known pulses has four rises after 3.75 ms, at 5.5, 6.0, 10.5
+# and 13.0 ms: a guard of 5 never stops it, and one of 4 stops it at the
+# fourth, which then runs on to the close of its window at 13.75 ms.
+@pytest.mark.sim
+@pytest.mark.parametrize("guard, guarded, end_ms", [(5, 0, 15.0), (4, 1, 13.75)])
+def test_guard_just_either_side_of_the_edge_count(tmp_path, guard, guarded, end_ms):
+    figures = _guarded(tmp_path, "flip_stub.spice", guard, periods=3, settle=1.0)
+    assert figures["pulse_guarded"] == guarded
+    assert figures["run_end_ms"] == pytest.approx(end_ms, abs=0.005)

@@ -2,9 +2,12 @@
 # test_sizing.py  Sizing choices at and past their limits
 # ---------------------------------------------------------------------------
 
+import json
+import math
+
 import pytest
 
-from lectern_flip import diode, gmid, sizing
+from lectern_flip import diode, gmid, sizing, standin
 
 HAIR    = 1e-6
 SIGNOFF = 7.92e-9
@@ -23,6 +26,12 @@ def law():
 @pytest.fixture(scope="module")
 def switch(tables):
     return sizing.flip_switch(tables)
+
+
+# a reader that fires at 3 V at every corner
+@pytest.fixture(scope="module")
+def trips(tables):
+    return {corner: 3.0 for corner in tables.corners}
 
 
 # ---------------------------------------------------------------------------
@@ -189,39 +198,195 @@ def test_replica_current_below_the_comparator_bias_is_skipped(tables, law):
 # Delays
 # ---------------------------------------------------------------------------
 
-def test_pulse_least_side(tables):
-    pulse = sizing.pulse_delay(tables)
+def test_delay_width_by_hand(tables, trips):
+    # 12 x 12 um of MIM at about 2.03 fF/um2, charged to 3 V by 25 nA
+    hand = 144 * 2.03e-15 * 3.0 / 25e-9
+    assert sizing.delay_widths(tables, 12, 25e-9, trips)["tt"] == pytest.approx(hand, rel=0.01)
+
+
+def test_delay_width_follows_the_trip(tables):
+    low = sizing.delay_widths(tables, 12, 25e-9, {corner: 1.5 for corner in tables.corners})
+    high = sizing.delay_widths(tables, 12, 25e-9, {corner: 3.0 for corner in tables.corners})
+    for corner in tables.corners:
+        assert high[corner] == pytest.approx(2 * low[corner], rel=1e-12)
+
+
+@pytest.mark.parametrize("low, high", [("ff_hot", "ss_cold"), ("ss_cold", "ff_hot")])
+def test_delay_fastest_and_slowest_follow_the_trips(tables, low, high):
+    # the drawn corners spread the widths by 2.25, far less than these trips
+    trips = {corner: 1.0 for corner in tables.corners} | {low: 0.1, high: 3.2}
+    pulse = sizing.pulse_delay(tables, trips)
+    assert (pulse.fastest, pulse.slowest) == (low, high)
+    assert pulse.spread == pytest.approx(pulse.widths_s[high] / pulse.widths_s[low])
+
+
+def test_delay_trip_missing_at_a_corner(tables, trips):
+    short = {corner: value for corner, value in trips.items() if corner != "ss_hot"}
+    with pytest.raises(sizing.SizingError, match="no reader trip at ss_hot"):
+        sizing.delay_widths(tables, 12, 25e-9, short)
+    with pytest.raises(sizing.SizingError, match="volts by corner"):
+        sizing.delay_widths(tables, 12, 25e-9, list(trips.values()))
+
+
+@pytest.mark.parametrize("value", ["3.0", None, True, -0.5, 0.0, 3.3, 3.4, math.nan])
+def test_delay_garbled_trip(tables, trips, value):
+    with pytest.raises(sizing.SizingError, match="reader trip at tt must lie between"):
+        sizing.delay_widths(tables, 12, 25e-9, trips | {"tt": value})
+
+
+def test_delay_trip_just_inside_the_supply(tables, trips):
+    for value in (HAIR, 3.3 - HAIR):
+        assert sizing.delay_widths(tables, 12, 25e-9, trips | {"tt": value})["tt"] > 0
+
+
+def test_pulse_least_side(tables, trips):
+    pulse = sizing.pulse_delay(tables, trips)
     target = 1.3 * sizing.source.flip_pulse_s()
     assert pulse.widths_s[pulse.fastest] > target
-    assert min(sizing.delay_widths(tables, pulse.side_um - 1, pulse.current_a).values()) <= target
+    assert min(sizing.delay_widths(tables, pulse.side_um - 1, pulse.current_a, trips).values()) <= target
     assert pulse.spread == pytest.approx(pulse.widths_s[pulse.slowest] / pulse.widths_s[pulse.fastest])
 
 
-def test_pulse_target_just_past_choice(tables):
-    pulse = sizing.pulse_delay(tables)
+def test_pulse_target_just_past_choice(tables, trips):
+    pulse = sizing.pulse_delay(tables, trips)
     shortest = pulse.widths_s[pulse.fastest]
-    assert sizing.pulse_delay(tables, shortest_s=shortest * (1 - HAIR)).side_um == pulse.side_um
-    assert sizing.pulse_delay(tables, shortest_s=shortest).side_um == pulse.side_um + 1
+    assert sizing.pulse_delay(tables, trips, shortest_s=shortest * (1 - HAIR)).side_um == pulse.side_um
+    assert sizing.pulse_delay(tables, trips, shortest_s=shortest).side_um == pulse.side_um + 1
 
 
-def test_pulse_capacitor_too_large(tables):
+def test_pulse_capacitor_too_large(tables, trips):
     with pytest.raises(sizing.SizingError, match="no MIM capacitor"):
-        sizing.pulse_delay(tables, largest_side_um=5)
+        sizing.pulse_delay(tables, trips, largest_side_um=5)
 
 
-def test_blanking_least_side(tables):
-    blanking = sizing.blanking_delay(tables)
+def test_blanking_least_side(tables, trips):
+    blanking = sizing.blanking_delay(tables, trips)
     assert blanking.widths_s[blanking.fastest] >= 300e-6
     assert blanking.widths_s[blanking.slowest] <= 1.25e-3
-    assert min(sizing.delay_widths(tables, blanking.side_um - 1, blanking.current_a).values()) < 300e-6
+    assert min(sizing.delay_widths(tables, blanking.side_um - 1, blanking.current_a, trips).values()) < 300e-6
 
 
-def test_blanking_masks_next_crossing(tables):
-    blanking = sizing.blanking_delay(tables)
+def test_blanking_masks_next_crossing(tables, trips):
+    blanking = sizing.blanking_delay(tables, trips)
     longest = blanking.widths_s[blanking.slowest]
-    assert sizing.blanking_delay(tables, longest_s=longest).side_um == blanking.side_um
+    assert sizing.blanking_delay(tables, trips, longest_s=longest).side_um == blanking.side_um
     with pytest.raises(sizing.SizingError, match="mask the next zero crossing"):
-        sizing.blanking_delay(tables, longest_s=longest * (1 - HAIR))
+        sizing.blanking_delay(tables, trips, longest_s=longest * (1 - HAIR))
+
+
+# ---------------------------------------------------------------------------
+# Reader trips and their cache
+# ---------------------------------------------------------------------------
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+@pytest.fixture
+def bench(tmp_path):
+    deck = tmp_path / "reader_trip.sp"
+    deck.write_text("reader bench stand-in\n.end\n")
+    netlists = []
+    for cell in ("reader", "bias_ref"):
+        netlists.append(tmp_path / f"{cell}.spice")
+        netlists[-1].write_text(f".subckt {cell} a b\n.ends\n")
+    return deck, netlists, tmp_path / "sizing"
+
+
+class Bench:
+    """Reader bench in place of ngspice, one figure a corner, its runs counted."""
+
+    def __init__(self, figures):
+        self.figures = figures
+        self.runs = []
+
+    def __call__(self, deck, netlists, corner, limits):
+        self.runs.append(corner)
+        found = self.figures[corner]
+        if isinstance(found, Exception):
+            raise found
+        return standin.Run(found, deck.parent, "")
+
+
+def _printed(volts):
+    return {corner: {"reader_trip_v": value} for corner, value in zip(CORNERS, volts)}
+
+
+def test_trips_run_once_then_read_from_the_cache(bench):
+    deck, netlists, folder = bench
+    first = Bench(_printed((2.9, 2.7, 3.1)))
+    trips = sizing.reader_trips(CORNERS, deck, netlists, folder, simulate=first)
+    assert trips == {"tt": 2.9, "ss_cold": 2.7, "ff_hot": 3.1}
+    assert first.runs == list(CORNERS)
+
+    again = Bench(_printed((1.0, 1.0, 1.0)))
+    assert sizing.reader_trips(CORNERS, deck, netlists, folder, simulate=again) == trips
+    assert again.runs == []
+
+
+def test_trips_key_follows_the_files(bench):
+    deck, netlists, _ = bench
+    key = sizing.trips_key(CORNERS, deck, netlists)
+    assert sizing.trips_key(CORNERS, deck, netlists) == key
+
+    text = netlists[0].read_text()
+    netlists[0].write_text(text.replace("a b", "a b c"))
+    assert sizing.trips_key(CORNERS, deck, netlists) != key
+    netlists[0].write_text(text)
+    assert sizing.trips_key(CORNERS, deck, netlists) == key
+
+    deck.write_text(deck.read_text() + "* slower ramp\n")
+    assert sizing.trips_key(CORNERS, deck, netlists) != key
+    assert sizing.trips_key(CORNERS[:2], *bench[:2]) != sizing.trips_key(CORNERS, *bench[:2])
+
+
+def test_trips_rerun_after_a_netlist_changes(bench):
+    deck, netlists, folder = bench
+    sizing.reader_trips(CORNERS, deck, netlists, folder, simulate=Bench(_printed((2.9, 2.7, 3.1))))
+    netlists[1].write_text(netlists[1].read_text() + "* redrawn\n")
+    changed = Bench(_printed((2.5, 2.4, 2.6)))
+    assert sizing.reader_trips(CORNERS, deck, netlists, folder, simulate=changed)["tt"] == 2.5
+    assert changed.runs == list(CORNERS)
+
+
+@pytest.mark.parametrize("text", [
+    "not json",
+    json.dumps({"trips": {"tt": "2.9", "ss_cold": 2.7, "ff_hot": 3.1}}),
+    json.dumps({"trips": {"tt": 2.9, "ss_cold": 2.7}}),
+    json.dumps({"trips": {"tt": 2.9, "ss_cold": 2.7, "ff_hot": 3.4}}),
+    json.dumps({"trips": [2.9, 2.7, 3.1]}),
+    json.dumps([2.9, 2.7, 3.1]),
+])
+def test_trips_garbled_cache_is_run_again(bench, text):
+    deck, netlists, folder = bench
+    folder.mkdir()
+    (folder / f"reader_trips_{sizing.trips_key(CORNERS, deck, netlists)}.json").write_text(text)
+    fresh = Bench(_printed((2.8, 2.6, 3.0)))
+    assert sizing.reader_trips(CORNERS, deck, netlists, folder, simulate=fresh) == {
+        "tt": 2.8, "ss_cold": 2.6, "ff_hot": 3.0}
+    assert fresh.runs == list(CORNERS)
+
+
+@pytest.mark.parametrize("printed, complaint", [
+    ({"reader_trip_v": 3.5}, "must lie between"),
+    ({"reader_trip_v": -0.1}, "must lie between"),
+    ({"other_v": 2.9}, "printed no reader_trip_v at ff_hot"),
+    (standin.StandinError("ngspice exited with 1"), "did not run at ff_hot"),
+])
+def test_trips_bad_run_fails_and_caches_nothing(bench, printed, complaint):
+    deck, netlists, folder = bench
+    figures = _printed((2.9, 2.7, 3.1)) | {"ff_hot": printed}
+    with pytest.raises(sizing.SizingError, match=complaint):
+        sizing.reader_trips(CORNERS, deck, netlists, folder, simulate=Bench(figures))
+    assert not list(folder.glob("reader_trips_*.json"))
+
+
+def test_trips_missing_netlist(bench):
+    deck, netlists, folder = bench
+    netlists[1].unlink()
+    runs = Bench(_printed((2.9, 2.7, 3.1)))
+    with pytest.raises(sizing.SizingError, match="no netlist at .*bias_ref.spice"):
+        sizing.reader_trips(CORNERS, deck, netlists, folder, simulate=runs)
+    assert runs.runs == []
 
 
 # ---------------------------------------------------------------------------
@@ -231,8 +396,10 @@ def test_blanking_masks_next_crossing(tables):
 def test_size_carries_every_choice(sized):
     assert (sized.switch_w, sized.switch_l, sized.switch_fingers) == (
         sized.switch.width_um, sized.switch.length_um, sized.switch.fingers)
-    assert sized.pulse_cap_w == sized.pulse_cap_l == sized.pulse.side_um
-    assert sized.blanking_current == 10
+    assert sized.pulse_cap_w == sized.pulse_cap_l == sized.pulse.side_um == 12
+    assert sized.blanking_cap_w == sized.blanking_cap_l == sized.blanking.side_um == 44
+    assert sized.pulse_current == sized.blanking_current == 25
+    assert sorted(sized.trips) == sorted(sized.pulse.widths_s)
     assert sized.comparator_current == sized.replicas["vp"].current_a * 1e9
     assert (sized.replica_p_w, sized.replica_n_w) == (sized.replicas["vp"].side_um, sized.replicas["vn"].side_um)
     assert list(sized.variables()) == list(sizing.VARIABLES)

@@ -36,11 +36,11 @@ set replica_n_w         0.55
 set replica_n_l         0.55
 
 # flip pulse maximum width, square MIM capacitor and its current
-set pulse_cap_w         23
-set pulse_cap_l         23
+set pulse_cap_w         12
+set pulse_cap_l         12
 set pulse_current       25
 
 # blanking, square MIM capacitor and its current
-set blanking_cap_w      56
-set blanking_cap_l      56
-set blanking_current    10
+set blanking_cap_w      44
+set blanking_cap_l      44
+set blanking_current    25

@@ -24,6 +24,7 @@ rvbp VBP VSS 1g
 renb ENB VSS 1g
 rov OV VSS 1g
 xov VSS guess_ov
+xpulse VSS arm_stub
 .ends
 
 .subckt timer_stub VSS
@@ -39,4 +40,10 @@ cramp ramp VSS 1n
 * the ov_detect comparator net of the guesses
 .subckt guess_ov VSS
 rcmp cmp VSS 1g
+.ends
+
+* arm latches of flip_pulse, which the bench's stops read, never set
+.subckt arm_stub VSS
+ran an VSS 1g
+rap ap VSS 1g
 .ends

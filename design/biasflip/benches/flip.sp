@@ -20,7 +20,8 @@ flip bench
 * forms of the stand-in set periods and settle (architecture section 9.4).
 .param periods = 3
 .param settle  = 1
-.param hold    = 1u
+.param hold    = 2u
+.param guard   = 8
 
 * Numparam has no pi in the kit's compatibility mode, so 2*pi is written out.
 .param ip = {voc*sqrt(1/rp**2 + (6.283185307179586*freq*cp)**2)}
@@ -41,6 +42,21 @@ ven   en    0     {en*vdd}
 
 xdut  vp vn lx vrect vdd 0 en biasflip
 
+* pulse guard
+* A block that fires again as soon as each pulse ends, as one without
+* blanking does, puts dozens of pulses in a window and costs several times
+* a clean run. The tally counts the rising swing of P from the opening of
+* the first counted window, 1 V a full edge, and the run stops once it
+* passes guard rising edges. The counted windows tile the run from that
+* opening and no form counts more than four, so 8 edges put two in one
+* window; the run then ends where that window closes, so the window is
+* counted and flip_pulses_most is missed. A clean run has one edge a
+* window, and a pulse stuck high has one edge in all.
+.param open_at = {0.5/freq * ceil(2*settle - 1e-6) - 0.25/freq}
+btally 0     tally i = {1n/vdd} * max(ddt(v(xdut.p)), 0) * u(time - {open_at})
+ctally tally 0     1n
+rtally tally 0     1T
+
 * Cp starts where the bridge conducts at the end of a half cycle, so the
 * first zero crossing already gives a comparator edge. From rest at 2 V the
 * bridge never conducts against VRECT, and only the restart timer would
@@ -60,17 +76,23 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 * gmin stepping; a start near its value (0.72 to 0.84 V at tt) avoids it.
 .nodeset v(xdut.xrestart.vtr)=0.75
 
+* bias guess
+* From zero Newton iteration can settle on a starved bias_ref, with VBN
+* near ground. A guess on VBN alone finds the biased state; one on VBP as
+* well ran out of range at ss_cold.
+.nodeset v(xdut.vbn)=0.836
+
 * ---------------------------------------------------------------------------
 * Periods from the preset, counted after the first settle periods
 * ---------------------------------------------------------------------------
 
 * trtol makes the step follow each edge; with the default trtol the step
 * crosses the 3.5 ns gate droop when the bridge diode takes VP below ground.
-* The latches of flip_pulse move at most 0.35 V in a step of 1 us
-* (sr_hold), and every hold from 50 ns to 2 us gave the figures of a 10 ns
-* hold within 0.5 % at tt (Flip control of the biasflip rectifier,
-* section 3.6). KLU solves the same matrix faster. Source stepping is left
-* out, because after it ngspice 45 keeps gmin as a shunt on every node for
+* Every hold from 50 ns to 2 us gave the figures of a 10 ns hold within
+* 0.5 % at tt, and with the end-sense latch 2 us gave those of 1 us within
+* 0.2 % of control current and 0.1 us of lag at tt, ss_cold, ff_hot and
+* sample 7 (Flip control of the biasflip rectifier, section 3.6). KLU
+* solves the same matrix faster. Source stepping is left out, because after it ngspice 45 keeps gmin as a shunt on every node for
 * the whole run, 0.28 uA of control current on one sample, and the
 * transient op that follows failed gmin stepping ignores the preset. With
 * itl1 at 30000 Newton iteration alone reaches the operating point of the
@@ -80,6 +102,8 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 .options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0 itl1=30000
 
 .csparam stop  = {periods/freq}
+.csparam guard = {guard}
+.csparam guard_at = {guard - 0.5}
 .csparam first = {settle/freq}
 .csparam half  = {0.5/freq}
 .csparam omega = {6.283185307179586*freq}
@@ -87,7 +111,39 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 .tran {hold} {periods/freq} 0 {hold}
 
 .control
+stop when v(tally) > $&guard_at
 run
+
+* end of the run
+* A run stopped by the guard goes on to the close of the window it
+* stopped in and counts the windows up to there. A run that ended short
+* for any other reason, such as a step that fell to the floor before the
+* tally opened, is left as it is, so its failure stands.
+* The first counted crossing and the opening of its window, where the
+* tally starts, serve the window count below as well.
+let crossing = half * ceil(first / half - 1e-6)
+let begin = crossing - half / 2
+let ended = time[length(time) - 1]
+let tallied = v(tally)[length(time) - 1]
+let guarded = 0
+if ended lt 0.999 * stop
+  if (tallied gt guard_at) and (ended gt begin)
+    let guarded = 1
+    let closing = half * floor(ended / half + 0.5) + half / 2
+    delete all
+    if closing lt 0.999 * stop
+      stop when time > $&closing
+    end
+    resume
+    let ended = time[length(time) - 1]
+  end
+end
+if guarded
+  echo "pulse guard: $&guard rising edges of P, the run stopped at $&ended s"
+end
+let run_end_ms = ended * 1e3
+echo "pulse_guarded = $&guarded"
+echo "run_end_ms = $&run_end_ms"
 
 * gate, flip and well vectors
 * VLOW nears VDD in a falling flip at high VRECT, so a pulse is counted on
@@ -106,9 +162,7 @@ let rising = (gate[1,size-1] gt top) gt (gate[0,size-2] gt top)
 let times = time[1,size-1]
 
 * counted zero crossings
-let crossing = half * ceil(first / half - 1e-6)
-let last = half * floor(stop / half - 0.5 + 1e-6)
-let begin = crossing - half / 2
+let last = half * floor(ended / half - 0.5 + 1e-6)
 
 * pulse still high at the end
 * Such a pulse has no end to measure, so the loop below skips it where it
@@ -183,7 +237,7 @@ while crossing le last + half / 4
       * gate falls (design review K4). The ring of the undamped block died
       * out within about 30 us, so 100 us covers it.
       let ring_from = off + 5u
-      let ring_to = min(off + 100u, stop)
+      let ring_to = min(off + 100u, ended)
       if ring_to > ring_from
         meas tran ringing max gap from=$&ring_from to=$&ring_to
         let ring = max(ring, ringing)
@@ -274,13 +328,13 @@ if measured_vp > 0
 end
 
 * supply, LX and the VLOW well
-meas tran supply avg i(vdd) from=$&first to=$&stop
+meas tran supply avg i(vdd) from=$&first to=$&ended
 let control = -supply * 1e6
 echo "control_current_ua = $&control"
 meas tran lx_max_v max v(lx)
 meas tran lx_min_v min v(lx)
-meas tran headroom_min_v min room from=$&first to=$&stop
-meas tran vlow_over_vrect_v max over from=$&first to=$&stop
+meas tran headroom_min_v min room from=$&first to=$&ended
+meas tran vlow_over_vrect_v max over from=$&first to=$&ended
 .endc
 
 .end

@@ -96,6 +96,9 @@ xbrg  vpb vnb vrb 0 bridge
 * gmin stepping; a start near its value (0.72 to 0.84 V at tt) avoids it.
 .nodeset v(xdut.xrestart.vtr)=0.75
 
+* bias guess, as in the restart bench
+.nodeset v(xdut.vbn)=0.836 v(xdut.vbp)=2.159
+
 * Solver settings as in the flip bench: no source stepping, whose gmin
 * stays as a shunt on every node, and Newton iteration alone to the
 * operating point (Flip control of the biasflip rectifier, section 5).

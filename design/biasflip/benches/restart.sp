@@ -18,7 +18,7 @@ restart bench
 .param phase   = 0
 .param phases  = 4
 .param periods = 6
-.param hold    = 1u
+.param hold    = 2u
 
 * Numparam has no pi in the kit's compatibility mode, so 2*pi is written out.
 .param ip = {voc*sqrt(1/rp**2 + (6.283185307179586*freq*cp)**2)}
@@ -100,6 +100,7 @@ sholdn vn      holdn release 0 release
 .csparam span   = {periods}
 .csparam first  = {phase}
 .csparam count  = {phases}
+.csparam armed  = {vdd/2}
 .tran {hold} {periods/freq} 0 {hold}
 
 .control
@@ -112,31 +113,61 @@ while turn < count
 let start = base + 90 * turn
 alterparam phase = $&start
 reset
+
+* stop at an armed side
+* A comparator flip needs an armed side, so the run stops once either arm
+* latch sets and then goes on a millisecond at a time until that flip has
+* begun. Nothing after the first comparator flip is read.
+delete all
+stop when v(xdut.xpulse.an) > $&armed
+stop when v(xdut.xpulse.ap) > $&armed
+let until = 2 * stop
+let before = -1
 run
 echo "start_phase_deg = $&start"
+
+let judged = 0
+while judged eq 0
 
 * a stopped run ends the bench
 * ngspice goes on with the control block after a failed run, so a run that
 * stopped short would make the later phases run for nothing. The bench
 * quits with exit code 1 and no figure, as the power and bound benches do.
+* A run held by one of the stops above has an arm latch set or has reached
+* its millisecond.
 let reached = 0
 if length(time) > 1
   let reached = time[length(time) - 1]
 end
+let held = 0
+if length(time) > 1
+  let held = (v(xdut.xpulse.an)[length(time) - 1] gt armed) or (v(xdut.xpulse.ap)[length(time) - 1] gt armed)
+  let held = held or (reached ge until - 1n)
+end
+* A stretch that did not move the run on, as where the transient fails at
+* once, ends the bench too rather than resuming it again.
+if reached le before
+  let held = 0
+end
 if reached < 0.999 * stop
-  echo "restart bench: the run from $&start degrees ended at $&reached s"
-  quit 1
+  if held eq 0
+    echo "restart bench: the run from $&start degrees ended at $&reached s"
+    quit 1
+  end
 end
 
 * pulse, kick and ramp vectors
+* Only pulses that began at least 10 us before the end of the data are
+* read, so each has the 2 us after its start that the kick test takes.
 let middle = 0.5 * mean(v(vdd))
 let pulse = v(xdut.p)
 let kick = v(xdut.kick)
 let ramp = v(xdut.xrestart.ramp)
 let flipped = v(vp) - v(vn)
 let size = length(pulse)
+let recent = time[1,size-1] lt (reached - 10u)
 let rising = (pulse[1,size-1] gt middle) gt (pulse[0,size-2] gt middle)
-let rises = floor(mean(rising) * (size - 1) + 0.5)
+let rises = floor(mean(rising * recent) * (size - 1) + 0.5)
 let requests = (kick[1,size-1] gt middle) gt (kick[0,size-2] gt middle)
 let expiries = floor(mean(requests) * (size - 1) + 0.5)
 
@@ -175,14 +206,32 @@ while index le rises
   let index = index + 1
 end
 
+* on to the comparator flip
+if found > 0
+  let judged = 1
+end
+if reached ge 0.999 * stop
+  let judged = 1
+end
+if judged eq 0
+  delete all
+  let until = reached + 1m
+  stop when time > $&until
+  let before = reached
+  resume
+end
+end
+
 * restart and kicks
 * Without a comparator flip the run length is given, so the row fails.
 let restart_periods = span
 if found > 0
   let restart_periods = restart * rate
 end
+let run_end_ms = reached * 1e3
 echo "restart_periods = $&restart_periods"
 echo "restart_found = $&found"
+echo "run_end_ms = $&run_end_ms"
 echo "kicks = $&kicks"
 if kicks > 0
   let first_kick_ms = first_kick * 1e3

@@ -77,6 +77,14 @@ xdut  vp vn lx vrect vdd 0 en biasflip
 .nodeset v(xdut.xrestart.vtr)=0.75 v(xdut.vbn)=0.836 v(xdut.vbp)=2.159
 .nodeset v(xdut.xov.cmp)=0 v(xdut.ov)=0 v(xdut.enb)=3.3
 
+* zero_current between pulses
+* Under signoff's combined library at ff_cold, Newton iteration from zero
+* found zero_current's output node ZON singular, with every device on it
+* off, and the transient op that followed ran on without end. With ZON and
+* both references at their idle levels the op fails within seconds there,
+* as at the other corners, where the bridge stalls anyway.
+.nodeset v(xdut.xzero.zon)=0 v(xdut.xzero.nref)=0 v(xdut.xzero.pref)=3.3
+
 * Source stepping stays off, because the stand-in refuses a run after it
 * (gmin is left as a shunt on every node), and so does the transient op.
 * Without the guesses, itl1 = 1000 to 10000 ended at tt in the transient

@@ -341,7 +341,7 @@ C {lab_pin.sym} 900 2600 0 0 {name=lxpd2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 2620 0 0 {name=lxpd3 sig_type=std_logic lab=VSS}
 C {nand2_hv.sym} 1280 2560 0 0 {name=xx1}
 C {lab_pin.sym} 1200 2560 0 0 {name=lxx10 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 1200 2580 0 0 {name=lxx11 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 1200 2580 0 0 {name=lxx11 sig_type=std_logic lab=ZEND}
 C {lab_pin.sym} 1200 2600 0 0 {name=lxx12 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1200 2620 0 0 {name=lxx13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 2640 0 0 {name=lxx14 sig_type=std_logic lab=VSS}
@@ -352,7 +352,7 @@ C {lab_pin.sym} 300 2940 0 0 {name=lxx22 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 300 2960 0 0 {name=lxx23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 300 2980 0 0 {name=lxx24 sig_type=std_logic lab=VSS}
 C {nand2_hv.sym} 680 2900 0 0 {name=xx3}
-C {lab_pin.sym} 600 2900 0 0 {name=lxx30 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 600 2900 0 0 {name=lxx30 sig_type=std_logic lab=ZEND}
 C {lab_pin.sym} 600 2920 0 0 {name=lxx31 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 600 2940 0 0 {name=lxx32 sig_type=std_logic lab=X3}
 C {lab_pin.sym} 600 2960 0 0 {name=lxx33 sig_type=std_logic lab=VDD}
@@ -447,6 +447,34 @@ C {lab_pin.sym} 1200 6500 0 0 {name=lxzdi0 sig_type=std_logic lab=ZD_R}
 C {lab_pin.sym} 1200 6520 0 0 {name=lxzdi1 sig_type=std_logic lab=ZCD}
 C {lab_pin.sym} 1200 6540 0 0 {name=lxzdi2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 6560 0 0 {name=lxzdi3 sig_type=std_logic lab=VSS}
+C {inv_hv.sym} 380 4300 0 0 {name=xzi}
+C {lab_pin.sym} 300 4300 0 0 {name=lxzi0 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 300 4320 0 0 {name=lxzi1 sig_type=std_logic lab=ZI}
+C {lab_pin.sym} 300 4340 0 0 {name=lxzi2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 4360 0 0 {name=lxzi3 sig_type=std_logic lab=VSS}
+C {nor2_hv.sym} 680 4300 0 0 {name=xds}
+C {lab_pin.sym} 600 4300 0 0 {name=lxds0 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 600 4320 0 0 {name=lxds1 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 600 4340 0 0 {name=lxds2 sig_type=std_logic lab=DS}
+C {lab_pin.sym} 600 4360 0 0 {name=lxds3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 4380 0 0 {name=lxds4 sig_type=std_logic lab=VSS}
+C {nor2_hv.sym} 980 4300 0 0 {name=xdr}
+C {lab_pin.sym} 900 4300 0 0 {name=lxdr0 sig_type=std_logic lab=ZI}
+C {lab_pin.sym} 900 4320 0 0 {name=lxdr1 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 900 4340 0 0 {name=lxdr2 sig_type=std_logic lab=DR}
+C {lab_pin.sym} 900 4360 0 0 {name=lxdr3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 4380 0 0 {name=lxdr4 sig_type=std_logic lab=VSS}
+C {sr_hold.sym} 1280 4300 0 0 {name=xdir}
+C {lab_pin.sym} 1200 4300 0 0 {name=lxdir0 sig_type=std_logic lab=DS}
+C {lab_pin.sym} 1200 4320 0 0 {name=lxdir1 sig_type=std_logic lab=DR}
+C {lab_pin.sym} 1200 4340 0 0 {name=lxdir2 sig_type=std_logic lab=ZEND}
+C {lab_pin.sym} 1200 4360 0 0 {name=lxdir3 sig_type=std_logic lab=ZENDB}
+C {lab_pin.sym} 1200 4380 0 0 {name=lxdir4 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 4400 0 0 {name=lxdir5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 4420 0 0 {name=lxdir6 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1200 4440 0 0 {name=lxdir7 sig_type=std_logic lab=VBP}
+T {The end-sense latch holds the inverse of Z from the end of the least width, so a pulse ends} 300 4200 0 0 0.3 0.3 {}
+T {when Z changes, in whichever direction the flip runs.} 300 4230 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -200 0 0 {name=pCN lab=CN}
 C {iopin.sym} 0 -160 0 0 {name=pCP lab=CP}
 C {iopin.sym} 0 -120 0 0 {name=pEN lab=EN}

@@ -163,7 +163,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 800 130 0 1 {name=lMNSKd sig_type=std_logic lab=K}
-C {lab_pin.sym} 760 160 0 0 {name=lMNSKg sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 760 160 0 0 {name=lMNSKg sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 800 190 0 1 {name=lMNSKs sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 160 0 1 {name=lMNSKb sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 160 0 0 {name=MSINKP
@@ -307,7 +307,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1280 350 0 1 {name=lMPSPd sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1240 320 0 0 {name=lMPSPg sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1240 320 0 0 {name=lMPSPg sig_type=std_logic lab=PREF}
 C {lab_pin.sym} 1280 290 0 1 {name=lMPSPs sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 320 0 1 {name=lMPSPb sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 320 0 0 {name=MPGP
@@ -541,6 +541,150 @@ C {lab_pin.sym} 600 1200 0 0 {name=lxm31 sig_type=std_logic lab=M2}
 C {lab_pin.sym} 600 1220 0 0 {name=lxm32 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 600 1240 0 0 {name=lxm33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 1260 0 0 {name=lxm34 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1000 0 0 {name=MPSC
+L=8
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1030 0 1 {name=lMPSCd sig_type=std_logic lab=SC1}
+C {lab_pin.sym} 280 1000 0 0 {name=lMPSCg sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 320 970 0 1 {name=lMPSCs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 1000 0 1 {name=lMPSCb sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 540 1000 0 0 {name=MPGC
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 560 1030 0 1 {name=lMPGCd sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 520 1000 0 0 {name=lMPGCg sig_type=std_logic lab=PB}
+C {lab_pin.sym} 560 970 0 1 {name=lMPGCs sig_type=std_logic lab=SC1}
+C {lab_pin.sym} 560 1000 0 1 {name=lMPGCb sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 1000 0 0 {name=MNDC
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 800 970 0 1 {name=lMNDCd sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 760 1000 0 0 {name=lMNDCg sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 800 1030 0 1 {name=lMNDCs sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 1000 0 1 {name=lMNDCb sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1020 1000 0 0 {name=MNOFF
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 970 0 1 {name=lMNOFFd sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 1000 1000 0 0 {name=lMNOFFg sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1040 1030 0 1 {name=lMNOFFs sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 1000 0 1 {name=lMNOFFb sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1160 0 0 {name=MNSC
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1130 0 1 {name=lMNSCd sig_type=std_logic lab=SC2}
+C {lab_pin.sym} 280 1160 0 0 {name=lMNSCg sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 320 1190 0 1 {name=lMNSCs sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1160 0 1 {name=lMNSCb sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 540 1160 0 0 {name=MNGC
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 560 1130 0 1 {name=lMNGCd sig_type=std_logic lab=PREF}
+C {lab_pin.sym} 520 1160 0 0 {name=lMNGCg sig_type=std_logic lab=P}
+C {lab_pin.sym} 560 1190 0 1 {name=lMNGCs sig_type=std_logic lab=SC2}
+C {lab_pin.sym} 560 1160 0 1 {name=lMNGCb sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 1160 0 0 {name=MPDC
+L=8
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 800 1190 0 1 {name=lMPDCd sig_type=std_logic lab=PREF}
+C {lab_pin.sym} 760 1160 0 0 {name=lMPDCg sig_type=std_logic lab=PREF}
+C {lab_pin.sym} 800 1130 0 1 {name=lMPDCs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 1160 0 1 {name=lMPDCb sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 1160 0 0 {name=MPOFF
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 1190 0 1 {name=lMPOFFd sig_type=std_logic lab=PREF}
+C {lab_pin.sym} 1000 1160 0 0 {name=lMPOFFg sig_type=std_logic lab=P}
+C {lab_pin.sym} 1040 1130 0 1 {name=lMPOFFs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1040 1160 0 1 {name=lMPOFFb sig_type=std_logic lab=VDD}
 C {iopin.sym} 0 -200 0 0 {name=pVN lab=VN}
 C {iopin.sym} 0 -160 0 0 {name=pLX lab=LX}
 C {iopin.sym} 0 -120 0 0 {name=pP lab=P}

@@ -83,14 +83,16 @@ and the stand-in figures.
 `make standin` runs the CI form of the transient rows on the stand-in
 (`python -m lectern_flip.rows`): the flip bench on the schematic of the
 whole block at tt, ss_cold and ff_hot and both amplitudes, and the first 8
-fixed mismatch seeds, each over two periods, and the power bench at the
-same three corners, one period a point. It prints each row against its
+fixed mismatch seeds, each over two periods, with one more run at ss_cold
+and VRECT = 1.3 V for the own rows of a low store, the power bench at the
+same three corners, one period a point, and the restart and bound benches
+at tt and on sample 1. It prints each row against its
 limit and fails on a miss that `signoff/pending` does not list or on a run
 that cannot complete. `make standin-full` runs the full form, the seven
 corners, the 40 seeds, three periods a flip run and two a power point, and
 is met before a release.
 Both start one worker for each CPU the process may use. The flip bench holds
-its step at 1 us (Flip control of the biasflip rectifier, section 3), and
+its step at 2 us (Flip control of the biasflip rectifier, section 3), and
 `benchmarks/step_hold.py` runs it at several holds and lengths side by
 side, so that the hold can be checked again when the circuit changes. The
 stand-in refuses a run whose operating point went through source stepping
@@ -108,19 +110,22 @@ each on a clean and on a patched copy.
 | Runs | Count | Simulated time |
 | --- | --- | --- |
 | flip bench, CI form, tt, ss_cold and ff_hot at both amplitudes, 2 periods | 6 | 60 ms |
+| flip bench, ss_cold, Voc 3 V, VRECT 1.3 V, 2 periods | 1 | 10 ms |
 | mismatch samples 1 to 8 at tt, Voc 3 V, 2 periods | 8 | 80 ms |
 | power bench, CI form, tt, ss_cold and ff_hot, five block points at 3 V of 5.3 ms each | 3 | 79.5 ms |
 | samples 1 and 32, 1 period (`tests/test_samples.py`) | 2 | 10 ms |
 | no_blanking, windows form, 2 periods, clean and patched | 2 | 20 ms |
 | mirror_times_four, fault form, 1 period, clean and patched | 2 | 10 ms |
 | quarter_switch, power bench at tt, five block points at 3 V, clean and patched | 2 | 53 ms |
-| restart bench, CI form, tt from 0 degrees and sample 1, 5 periods | 2 | 50 ms |
+| restart bench, CI form, tt from 0 degrees and sample 1 at Voc 2 V and 3 V, and tt at Voc 2 V with VRECT at 2.8 V, 5 periods, each stopped after its first comparator flip | 5 | 125 ms at most |
 | vrect_bound bench, CI form, tt and sample 1, 2 periods | 2 | 20 ms |
 | no_restart, fault form, 5 periods, clean and patched | 2 | 50 ms |
-| Total | 31 | 432.5 ms |
+| Total | 35 | 517.5 ms |
 
-A patched copy of no_blanking fires again after each pulse and costs about
-seven times a clean run of the same length. The CI form leaves out the
+A patched copy of no_blanking fires again as soon as each pulse ends, 34
+to 69 pulses a window, and the flip bench's pulse guard ends such a run at
+the close of the window in which P rose for the eighth time (Flip control
+of the biasflip rectifier, section 4). The CI form leaves out the
 power bench's 2 V series, which feeds only the stretch row power_ratio_2v
 and is 40 % of a power run; the full form runs it.
 
