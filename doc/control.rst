@@ -172,7 +172,12 @@ difference of the two branch currents, about 40 us on the tail of the flip
 bench at Voc = 2 V (section 8). The tool sizes the replicas to hold the sum
 of the two within 70 us at every corner and amplitude, which leaves 30 us of
 the flip_lag row to mismatch (lectern-flip sizing of the biasflip cells,
-section 7).
+section 7). These figures hold for the replica with its sidewall folded
+into its area, as the stand-in draws it. With the kit's sidewall law the
+small replicas trip far lower at the hot corners (5.3 uA against 14.0 uA
+on VN at tt_hot), and the lag there exceeds the own row's 100 us, so
+flip_lag fails at the hot corners with that law (same datasheet, section
+7).
 
 VP carries the lower clamp diode through the inductor as well as the lower
 bridge diode, 1.5 times the junction of VN, so its replica is larger. Both
@@ -956,7 +961,12 @@ clone of commit 9adb48b, with ``restart`` and ``ov_detect`` in the block,
 before the end-sense latch and the reference branches of zero_current
 (section 4.6), eight workers of the 8-core machine, about 95 s a flip run
 of 3 periods.
-All 54 flip runs gave one pulse in every window. Every row of the
+All 54 flip runs gave one pulse in every window from the flip bench's
+preset, where the bridge already conducts at the first zero crossing.
+After a stall at Voc = 2 V with VRECT at 3.3 V the block does not start
+flipping at tt from 180 degrees, at every phase of tt_cold and ss_cold and
+at ss_hot from 90 and 270 degrees (failing, Restart timer and overvoltage
+block of biasflip, section 3, on commit 57ab578). Every row of the
 bench was met but lx_ring (section 2.6), a listed miss, and the stretch
 row flip_efficiency. The corners are listed below in the form of section
 4.4.

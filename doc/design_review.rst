@@ -735,8 +735,8 @@ Row                   Limit       Worst       Where
 power_ratio_3v        >= 3        5.918       ss_hot
 power_ratio_2v        >= 4        4.098       tt_cold (stretch)
 coldstart_fraction    >= 0.9      0.9990      ss_hot
-flip_pulses_least     >= 1        1           every corner, both amplitudes
-flip_pulses_most      <= 1        1           every corner, both amplitudes
+flip_pulses_least     >= 1        1           every corner, both amplitudes, preset
+flip_pulses_most      <= 1        1           every corner, both amplitudes, preset
 flip_pulses_*_mc      1           1           every sample
 control_current       <= 1.5 uA   0.3472      ff_hot, Voc 3 V
 control_current_mc    <= 1.5 uA   0.3124      sample 22
@@ -752,8 +752,13 @@ vrect_bound           <= 3.6 V    3.477       tt
 vrect_bound_mc        <= 3.6 V    3.477       sample 25
 ====================  ==========  ==========  ==========================================
 
-The figures of each bench are in its datasheet: Power of the biasflip
-rectifier, section 5, Flip control of the biasflip rectifier, section 4.5,
+The pulse rows are met from the flip bench's preset, where the bridge
+already conducts at the first zero crossing. After a stall at Voc = 2 V
+with VRECT at 3.3 V the block does not start flipping at tt from 180
+degrees, at every phase of tt_cold and ss_cold and at ss_hot from 90 and
+270 degrees (failing, Restart timer and overvoltage block of biasflip,
+section 3, on commit 57ab578). The figures of each bench are in its
+datasheet: Power of the biasflip rectifier, section 5, Flip control of the biasflip rectifier, section 4.5,
 and Restart timer and overvoltage block of biasflip, sections 3 and 4.
 Each row of ``signoff/pending`` quotes this run.
 

@@ -238,9 +238,10 @@ releases give the sidewall its own constant.
 The stand-in therefore folds the sidewall of every pw2nd instance into its
 area. Each ``perim`` (or ``pj``) is set to 0 and its length times jsw/js,
 0.218 um, is added to the area, with jsw and js read from the kit's pw2nd
-card. The saturation current is kept exactly. The knee current and the
-junction capacitance grow with the area by 4.4 % less the sidewall's own
-0.5 %, which is about 20 fF on a bridge diode. The fold is made on the copy
+card. This keeps the saturation current at the model's reference
+temperature. The knee current and the junction capacitance grow with the
+area by 4.4 % less the sidewall's own 0.5 %, which is about 20 fF on a
+bridge diode. The fold is made on the copy
 of the netlist in the run folder, never on a kit file or a netlist of the
 project, and ``--sidewall keep`` turns it off.
 

@@ -71,9 +71,11 @@ zero-crossing          10 nA a branch        delay 2.20 us at ss_cold into
 comparator                                   10.2 fF, costs 0.0002 % of power
 replica on VP          0.75 x 0.75 um pw2nd  trips at 12.95 uA at tt, 9.95 to
                        at 25 nA              17.09 uA over the corners; lag
-                                             -43 to +67 us
+                                             -43 to +67 us, with the
+                                             sidewall folded (section 7)
 replica on VN          0.55 x 0.55 um pw2nd  trips at 13.34 uA at tt, 10.25 to
-                       at 25 nA              17.59 uA; lag -50 to +64 us
+                       at 25 nA              17.59 uA; lag -50 to +64 us,
+                                             folded
 flip pulse timeout     MIM 12 x 12 um,       23.3 us at ff_hot (above 1.3 x
                        25 nA                 15.6 us) to 52.6 us at ss_cold,
                                              spread 2.25
@@ -307,6 +309,17 @@ ff_hot     17.09        17.59        +6.6        -43.0       +1.7        -50.1
 The trip follows the reference current, which spreads by 1.7 over the
 corners, so the cold corners flip late and the hot corners early, most of
 all at Voc = 2 V, where the bridge current falls more slowly.
+
+These trips and lags hold for the replica with its sidewall folded into
+its area, as the stand-in draws it (Bridge diode trap and stand-in,
+section 7). The replicas of 0.55 um and 0.75 um carry most of their
+saturation current in the sidewall, and the fold keeps that current only
+at the model's reference temperature. At 85 C the 0.55 um replica at 25 nA
+drops 44 mV less with the kit's sidewall law than folded, and the DC trip
+of the VN side at tt_hot is 5.3 uA with the sidewall kept against 14.0 uA
+folded. With the kit's law the trip falls with temperature, and the lag at
+the hot corners exceeds the 100 us of the own row flip_lag, which the
+replicas therefore fail there.
 
 The flip bench prints the lag of each side, the signed lag of greatest
 magnitude over the flips in which that terminal rises. Its full form on

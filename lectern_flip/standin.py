@@ -157,7 +157,8 @@ def model_lines(settings, name="ngspice", mismatch=False):
 # the bottom junction's coefficient F1, so the pw2nd charge jumps by about
 # 1 fC at 0.1 V forward and slow crossings stop the transient (kit trap P2).
 # The stand-in moves each pw2nd perimeter into its area by jsw/js, which keeps
-# the saturation current and changes the junction capacitance by under 4 %.
+# the saturation current at the reference temperature and changes the
+# junction capacitance by under 4 %.
 
 def pw2nd_densities():
     """Saturation current of the pw2nd diode per um2 of area and per um of sidewall."""
