@@ -1184,6 +1184,21 @@ windows form, with a pulse still high at the end, widest 1971.5 us, and
 Newton iteration reached at 1000; of the full form of section 4.4 three
 had needed gmin stepping, and section 4.4 gives them again.
 
+With the end-sense latch Newton iteration alone no longer reaches the
+block's operating point, even at itl1 = 30000: the clean run at tt went
+through dynamic gmin stepping after 30000 failed iterations, at about 2 ms
+each. The flip bench therefore sets itl1 = 3000, at which gmin stepping
+reached the operating point in one-period runs at the seven corners and
+both amplitudes, at ss_cold with VRECT at 1.3 V, on samples 1 to 8, 12,
+21, 32 and 36, and on the no_blanking and mirror_times_four copies, with
+the ZON guess of the bench (stand-in, netlist of commit 996492b); at 1000
+the no_blanking copy fell through to the transient op. At tt, Voc = 3 V
+over 2 periods a run at itl1 = 1000 took 86 s against 146 s at 30000, and
+gave 0.29466 uA against 0.29462 uA, a lag of 46.314 us against 46.317 us
+and flips of 0.7092 and 0.7860 against 0.7099 and 0.7858. Under signoff's
+library a corner run of the flip bench, which stops at its first step,
+took 10 s at itl1 = 1000 against about 65 s at 30000 (tt_cold).
+
 The fault form of one period had let the fault survive (design review
 K1), and the patched copy had read one pulse and then none. Those runs went
 through source stepping or the transient op (section 5). On the netlist

@@ -119,7 +119,7 @@ step 6 the ADC.
        and mirror_times_four are entries run by signoff on patched copies
        through the stand-in: no_blanking is caught by flip_pulses_most
        with 5 pulses in the window of the first flip (K1), and with 6 on
-       the netlist with lx_damp once the flip bench sets itl1 = 30000, and
+       the netlist with lx_damp with the flip bench at itl1 = 30000, and
        mirror_times_four survives at 0.3016 uA against 0.2094 uA, listed in
        ``signoff/pending`` (Flip control of the biasflip rectifier,
        section 6). quarter_switch is an entry run by signoff through the

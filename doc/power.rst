@@ -54,8 +54,8 @@ are listed below.
 ==============================  =====  =======================  ==========
 Series                          Voc    VRECT points (V)         Step hold
 ==============================  =====  =======================  ==========
-block, EN high                  3 V    1.3, 1.8, 2.3, 2.8, 3.3  1 us
-block, EN high                  2 V    1.3, 1.8, 2.3, 2.8, 3.3  1 us
+block, EN high                  3 V    1.3, 1.8, 2.3, 2.8, 3.3  2 us
+block, EN high                  2 V    1.3, 1.8, 2.3, 2.8, 3.3  2 us
 bridge alone                    3 V    0.5, 0.7, 0.9, 1.1, 1.3  10 us
 bridge alone                    2 V    0.2, 0.3, 0.4, 0.5, 0.6  10 us
 block, EN low, VDD 3.3 V        3 V    0.5, 0.7, 0.9, 1.1, 1.3  10 us
@@ -122,6 +122,14 @@ Every point of every series moved by less than 0.3 %, and every
 measured period held two flips. Both block series are best at 3.3 V, the
 VDD limit of VRECT, and the bridge series peak between points, at 0.959 V
 and 0.471 V.
+
+The block series with EN high hold their step at 2 us, as the flip bench
+does. The CI form at tt, ss_cold and ff_hot (one period, the 3 V series)
+gave every point at 2 us within 0.07 % of the same run at 1 us, and
+power_ratio_3v of 8.152, 9.702 and 6.359 against 8.153, 9.708 and 6.358,
+in 321 s, 345 s and 304 s against 343 s, 396 s and 374 s on the 8-core
+machine with other runs beside them (stand-in on commit 996492b, the hold
+set by the deck's parameter). The full form of section 5 ran at 1 us.
 
 The EN-low and cold-start series hold their step at 10 us, because no
 flip happens in them. The same run with a 1 us hold on those series, at tt

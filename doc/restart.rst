@@ -360,7 +360,7 @@ samples then crawled in the same way (sample 17 for 402 s before its step
 fell to the floor at 2.6 ps), so the bench keeps its .ic preset.
 
 The bound bench therefore carries a stall guard counted in time points.
-It stops the transient after 500 accepted points (``stop after``), and a
+It stops the transient after 100 accepted points (``stop after``), and a
 run that has not yet passed the release of the hold switch at 1.1 us
 prints "stalled at" with the time reached, whether its step fell to the
 floor or crawled, and quits with exit code 1 and no figure, which voids
@@ -369,7 +369,14 @@ passed 1.1 us within 50 points at each of the seven corners and on sample
 13 (runs of 0.01 periods with a guard of 50), and its 2-period figures at
 tt stayed at 3.47704 V with the guard. A copy of signoff's run folder of
 sample 13 ended in 114 s with a guard of 2000 points and in 30 s with 500,
-each "stalled" at 2.8 ps with exit code 1. ``tests/test_vrect_bound_bench.py``
+each "stalled" at 2.8 ps with exit code 1. The guard stood at 500 until
+the end-sense latch; at 100, runs of 0.01 periods passed 1.1 us at each of
+the seven corners and on samples 1, 2, 5, 9, 13, 19 and 22, and a healthy
+2-period run at tt passed it after 21 points (stand-in, this guard on the
+netlist of commit 996492b). A copy of signoff's run at tt_hot stopped
+after one point in 22 s, and each further crawling point cost about 0.1 s
+to 0.3 s, so the guard of 100 bounds a crawl near half a minute.
+``tests/test_vrect_bound_bench.py``
 holds a guard of one point, which must fail on the stub without a figure.
 ``make signoff`` on the branch with the guard at 2000, on the 8-core
 machine otherwise idle, ended every one of the 47 bound runs short of

@@ -63,9 +63,9 @@ def test_vrect_bound_bench_on_a_broken_stub_fails(tmp_path, stub, words):
 @pytest.mark.sim
 def test_a_run_short_of_the_release_after_the_guard_fails(tmp_path):
     text = BOUND.read_text()
-    assert ".param guard   = 500\n" in text
+    assert ".param guard   = 100\n" in text
     deck = tmp_path / "vrect_bound_guard_1.sp"
-    deck.write_text(text.replace(".param guard   = 500\n", ".param guard   = 1\n"))
+    deck.write_text(text.replace(".param guard   = 100\n", ".param guard   = 1\n"))
     with pytest.raises(standin.StandinError, match="exited with 1"):
         standin.simulate(deck, CASES / "vrect_bound_stub.spice", "tt", runs=tmp_path)
     log = next(tmp_path.rglob("run.log")).read_text()

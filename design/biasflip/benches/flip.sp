@@ -82,6 +82,12 @@ rtally tally 0     1T
 * well ran out of range at ss_cold.
 .nodeset v(xdut.vbn)=0.836
 
+* zero_current between pulses
+* From zero Newton iteration found zero_current's output node ZON singular,
+* with every device on it off. The pulse is off at the preset, so ZON and
+* NREF sit at VSS and PREF at VDD, as in vrect_bound.sp.
+.nodeset v(xdut.xzero.zon)=0 v(xdut.xzero.nref)=0 v(xdut.xzero.pref)=3.3
+
 * ---------------------------------------------------------------------------
 * Periods from the preset, counted after the first settle periods
 * ---------------------------------------------------------------------------
@@ -95,11 +101,12 @@ rtally tally 0     1T
 * solves the same matrix faster. Source stepping is left out, because after it ngspice 45 keeps gmin as a shunt on every node for
 * the whole run, 0.28 uA of control current on one sample, and the
 * transient op that follows failed gmin stepping ignores the preset. With
-* itl1 at 30000 Newton iteration alone reaches the operating point of the
-* block with lx_damp and of its no_blanking copy, which at 1000 fell
-* through both gmin steppings to the transient op (Flip control of the
-* biasflip rectifier, section 5).
-.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0 itl1=30000
+* the end-sense latch Newton iteration alone no longer reaches the
+* operating point, even at itl1 = 30000, and each failed iteration costs
+* about 2 ms. At 3000 gmin stepping reaches it for the block and for its
+* no_blanking copy, which at 1000 fell through both gmin steppings to the
+* transient op (Flip control of the biasflip rectifier, section 5).
+.options gmin=1e-10 reltol=1e-3 method=gear trtol=1 klu srcsteps=0 itl1=3000
 
 .csparam stop  = {periods/freq}
 .csparam guard = {guard}

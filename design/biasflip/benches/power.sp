@@ -29,7 +29,7 @@ power bench
 * EN low or VDD at 0 V) take a coarser hold. The forms of the stand-in set
 * periods (architecture section 9.4).
 .param periods = 2
-.param hold    = 1u
+.param hold    = 2u
 .param coarse  = 10u
 
 * extent

@@ -21,10 +21,11 @@ vrect bound bench
 * stall guard
 * The hold switch is open from free on. A run that has not passed it after
 * guard accepted time points is crawling, and quits with exit code 1 and
-* no figure. The stand-in passes free within 50 points at every corner; under
-* signoff's combined library sample 13 crawled at steps near 1 fs.
+* no figure. The stand-in passes free within 50 points at every corner, 21
+* at tt; under signoff's combined library sample 13 crawled at steps near
+* 1 fs, and a crawl costs about 0.1 s a point there.
 .param free    = 1.1u
-.param guard   = 500
+.param guard   = 100
 .csparam free_s  = {free}
 .csparam guard_n = {guard}
 .csparam stop_s  = {periods/freq}
