@@ -643,14 +643,14 @@ much less, because the steps at the hold are about a quarter of a run's
 steps; the flips and the LX ring after them cost the rest.
 
 With the end-sense latch (section 4.6) the flip and restart benches hold
-their step at 2 us. The flip bench on the tree of commit 72be4a7 at 2 us
-gave the figures of the CI form at 1 us (section 4.6) within 0.2 % of
-control current, 0.1 us of lag, 0.002 of either flip and 2 % of LX ring
-at ss_cold, Voc = 3 V, at ff_hot, Voc = 2 V, and on sample 7. On the first
-drawing of the latch (commit 6cdf9fa with the delay capacitors of the
-sizing) the run at tt agreed as closely in 85 s against 106 s, and the
-restart bench at tt, Voc = 2 V, from 0 degrees read 1.985 periods against
-1.986 at 1 us in 154 s against 187 s.
+their step at 2 us. On the netlist and benches of commit 3e69b28 the flip
+bench over 2 periods at 2 us gave the figures at 1 us within 0.09 % of
+control current, 0.07 us of lag, 0.0002 of either flip and 4.1 % of LX
+ring (0.847 mV against 0.814 mV at ss_cold, Voc = 3 V) at tt and ss_cold,
+Voc = 3 V, at ff_hot, Voc = 2 V, and on sample 7, in 72 s to 93 s against
+90 s to 115 s on the 8-core machine with other runs beside them. The
+restart bench at tt, Voc = 2 V, from 0 degrees read 1.985 periods at both
+holds, in 84 s against 110 s.
 
 4. Flip bench on the schematic
 ==============================
@@ -966,7 +966,7 @@ preset, where the bridge already conducts at the first zero crossing.
 After a stall at Voc = 2 V with VRECT at 3.3 V the block does not start
 flipping at tt from 180 degrees, at every phase of tt_cold and ss_cold and
 at ss_hot from 90 and 270 degrees (failing, Restart timer and overvoltage
-block of biasflip, section 3, on commit 57ab578). Every row of the
+block of biasflip, section 3, on commit 3e69b28). Every row of the
 bench was met but lx_ring (section 2.6), a listed miss, and the stretch
 row flip_efficiency. The corners are listed below in the form of section
 4.4.
@@ -1007,9 +1007,10 @@ LX -0.75 V to 4.19 V and lx_ring 27.2 mV to 90.8 mV. VLOW stayed at least
 4.6 CI form with the end-sense latch
 ------------------------------------
 
-The CI form ran inside ``.ci/run`` on a clean clone of commit 57ab578, with
+The CI form ran inside ``.ci/run`` on a clean clone of commit 3e69b28, with
 the end-sense latch, the reference branches of zero_current and the delays
-sized at the reader's threshold, on the 8-core machine. Every row of the
+sized at the reader's threshold, confined to two cores (README, section 3).
+Every row of the
 bench was met, lx_ring and the own rows of a low store included, and every
 run gave one pulse in every window. The corners are listed below in the
 form of section 4.1, with the widest pulse and the LX ring.
@@ -1019,12 +1020,12 @@ Corner      Voc  Control   Flip     Flip     LX              Droop   Lag VP, VN 
                  current   VN       VN       min, max (V)    (mV)    (us)             pulse    (mV)
                  (uA)      rising   falling                                           (us)
 ==========  ===  ========  =======  =======  ==============  ======  ===============  =======  =======
-tt          3    0.2947    0.710    0.786    -0.74, 4.11     68.7    +46.3, +41.8     17.67    0.119
-tt          2    0.2921    0.710    0.786    -0.74, 4.11     68.8    +17.9, +11.8     17.67    0.118
-ss_cold     3    0.2801    0.682    0.771    -0.81, 4.18     75.5    +71.0, +67.7     18.21    0.832
-ss_cold     2    0.2778    0.681    0.770    -0.81, 4.18     75.2    +54.6, +50.2     18.21    0.835
-ff_hot      3    0.3547    0.674    0.795    -0.65, 3.97     4.6     +10.2, +3.5      17.15    0.030
-ff_hot      2    0.3515    0.673    0.795    -0.65, 3.97     4.6     -35.7, -45.2     17.15    0.030
+tt          3    0.2947    0.709    0.786    -0.74, 4.11     68.8    +46.3, +41.9     17.67    0.116
+tt          2    0.2921    0.709    0.786    -0.74, 4.11     68.7    +18.0, +11.7     17.67    0.117
+ss_cold     3    0.2802    0.682    0.770    -0.81, 4.18     75.2    +70.9, +67.8     18.21    0.847
+ss_cold     2    0.2779    0.681    0.770    -0.81, 4.18     75.5    +54.7, +50.2     18.21    0.824
+ff_hot      3    0.3549    0.674    0.795    -0.65, 3.97     4.6     +10.2, +3.5      17.15    0.030
+ff_hot      2    0.3512    0.673    0.795    -0.65, 3.97     4.6     -35.7, -45.2     17.15    0.030
 ==========  ===  ========  =======  =======  ==============  ======  ===============  =======  =======
 
 The flips with VN falling now end at the reversal and read 0.770 to 0.795
@@ -1034,13 +1035,13 @@ still choke near 0.71 (design review R1), so flip_efficiency, a stretch
 row, reads 0.673 at ff_hot, Voc = 2 V. At ss_cold, Voc = 3 V and VRECT =
 1.3 V the widest pulse is 16.75 us, within the own row's 20.3 us, and the
 flips read 0.858 with VN rising and 0.845 with VN falling, with a control
-current of 0.5121 uA and an LX ring of 3.72 mV.
+current of 0.5121 uA and an LX ring of 3.73 mV.
 
 Seeds 1 to 8 at tt and Voc = 3 V gave one pulse in every window, 0.2719 uA
-to 0.3084 uA, lags of +19.3 us to +63.9 us (sample 3), a least flip of
+to 0.3087 uA, lags of +19.2 us to +63.9 us (sample 3), a least flip of
 0.775 to 0.796 with VN falling and 0.707 to 0.711 with VN rising, and an
-LX ring of at most 0.638 mV. The power bench's CI form gave power_ratio_3v
-of 8.153 at tt, 9.708 at ss_cold and 6.358 at ff_hot and coldstart_fraction
+LX ring of at most 0.640 mV. The power bench's CI form gave power_ratio_3v
+of 8.152 at tt, 9.702 at ss_cold and 6.359 at ff_hot and coldstart_fraction
 of at least 0.9991.
 
 5. Mismatch samples

@@ -547,7 +547,7 @@ in step 4.
      - ``lx_damp``, 5.30 kOhm of res_generic_po and 29.1 pF at tt, with
        the own row lx_ring (flip bench, at most 10 mV from 5 us to 100 us
        after each gate fall). With the pulse ending at the reversal (K2),
-       lx_ring reads at most 0.835 mV (ss_cold, Voc = 2 V) in the CI form
+       lx_ring reads at most 0.847 mV (ss_cold, Voc = 3 V) in the CI form
        (Flip control of the biasflip rectifier, section 4.6). A flip run
        at tt took 47 s against 94 s and 14,828 time points against 31,758
        (same datasheet, section 2.6). The two-core CI time with the power bench is in the
@@ -757,7 +757,7 @@ already conducts at the first zero crossing. After a stall at Voc = 2 V
 with VRECT at 3.3 V the block does not start flipping at tt from 180
 degrees, at every phase of tt_cold and ss_cold and at ss_hot from 90 and
 270 degrees (failing, Restart timer and overvoltage block of biasflip,
-section 3, on commit 57ab578). The figures of each bench are in its
+section 3, on commit 3e69b28). The figures of each bench are in its
 datasheet: Power of the biasflip rectifier, section 5, Flip control of the biasflip rectifier, section 4.5,
 and Restart timer and overvoltage block of biasflip, sections 3 and 4.
 Each row of ``signoff/pending`` quotes this run.
@@ -777,6 +777,13 @@ exited with 0 in 51.7 minutes on the host of a later session, with the
 spec stage at 754 s and the fault stage at 890 s (README, section 3).
 Every stage ran 15 % to 25 % longer on the same runs, so the margin of L4
 is 8 to 19 minutes depending on the host, and L4 stays open.
+
+With the end-sense latch and the rows at both amplitudes, the same run on
+a clean clone of commit 3e69b28 exited with 0 in 51.2 minutes, with the
+spec stage at 905 s and the fault stage at 463 s, after bench changes that
+cut 17.7 minutes from the 68.9 of commit 996492b (README, section 3). The
+margin is 8.8 minutes on this host, inside the spread seen between hosts,
+and L4 stays open.
 
 11. Case of the stall at 2 V
 ============================

@@ -171,8 +171,8 @@ threshold guess alone and keep their iteration limits. The stand-in's CI
 form gave the same figures as before within 0.06 us of lag and 1.7 mV of
 LX ring.
 
-The restart rows ran with the stand-in on a clean clone of commit 57ab578,
-one start phase a run of 6 periods, six workers of the 8-core machine. The
+The restart rows ran with the stand-in on a clean clone of commit 3e69b28,
+one start phase a run of 6 periods, seven workers of the 8-core machine. The
 corners are listed below, each cell with the periods to the first
 comparator flip and, in parentheses, the kicks before it; "none" is a run
 with no comparator flip in its 6 periods.
@@ -183,16 +183,16 @@ Corner      Voc  Timer    0 deg         90 deg        180 deg       270 deg
 ==========  ===  =======  ============  ============  ============  ============
 tt          3    4.150    1.498 (1)     1.248 (1)     1.499 (1)     1.249 (1)
             2             1.985 (2)     1.236 (1)     none (7)      no op
-tt_cold     3    4.446    1.502 (1)     1.252 (1)     1.502 (1)     2.252 (2)
+tt_cold     3    4.445    1.502 (1)     1.252 (1)     1.502 (1)     2.252 (2)
             2             none (6)      none (6)      none (6)      none (6)
-tt_hot      3    3.845    1.994 (2)     1.242 (1)     1.992 (2)     1.243 (1)
+tt_hot      3    3.846    1.994 (2)     1.242 (1)     1.992 (2)     1.244 (1)
             2             1.980 (2)     1.228 (1)     1.978 (2)     1.230 (1)
-ss_cold     3    5.392    1.502 (1)     2.753 (2)     1.503 (1)     2.753 (2)
+ss_cold     3    5.392    1.503 (1)     2.753 (2)     1.503 (1)     2.753 (2)
             2             none (5)      none (5)      none (5)      none (5)
 ss_hot      3    4.666    1.494 (1)     1.244 (1)     1.495 (1)     1.245 (1)
             2             1.480 (1)     none (6)      1.482 (1)     none (6)
 ff_cold     3    3.609    2.002 (2)     1.251 (1)     2.001 (2)     1.252 (1)
-            2             3.992 (5)     1.242 (1)     1.992 (2)     3.242 (4)
+            2             3.992 (5)     1.242 (1)     1.992 (2)     3.241 (4)
 ff_hot      3    3.120    0.992 (1)     1.241 (1)     0.991 (1)     1.242 (1)
             2             2.978 (4)     1.728 (2)     2.976 (4)     1.726 (2)
 ==========  ===  =======  ============  ============  ============  ============
@@ -226,30 +226,30 @@ VSS instead, and that copy gave no pulse at all in 2 periods.
 Every kick ends at the reversal of the inductor current in either
 direction (Flip control of the biasflip rectifier, section 2.2). At Voc =
 2 V that is not enough. The run at tt from 180 degrees, written out on the
-netlist of commit 57ab578 over 4 periods, gave the four kicks below, each
+netlist of commit 3e69b28 over 4 periods, gave the four kicks below, each
 with the Cp voltage 2 us before its pulse and 20 us after it ends.
 
 ==========  ==========  ===========  ===========  ===================  ==========================
-Kick        Width (us)  Cp before    Cp after     Terminals before     At the gate's fall
+Kick        Width (us)  Cp before    Cp after     Terminals before     At the pulse's end
                         (V)          (V)          (V)
 ==========  ==========  ===========  ===========  ===================  ==========================
-4.1497 ms   33.53       1.035        -0.249       VP 2.11, VN 1.07     VLOW 2.60 V, 3.50 mA
-8.3389 ms   17.19       -2.028       1.660        VP 0.89, VN 2.91     VLOW 1.56 V, 2.75 mA
-12.5116 ms  19.49       -0.042       0.029        VP 1.73, VN 1.77     VLOW 2.19 V, 0.09 mA
-16.6865 ms  22.21       0.488        -0.273       VP 2.08, VN 1.59     VLOW 2.46 V, -0.12 mA
+4.1498 ms   33.54       1.035        -0.245       VP 2.11, VN 1.07     VLOW 2.60 V, 3.51 mA
+8.3389 ms   17.19       -2.025       1.658        VP 0.89, VN 2.91     VLOW 1.56 V, 2.75 mA
+12.5117 ms  19.46       -0.043       0.030        VP 1.73, VN 1.78     VLOW 2.19 V, 0.09 mA
+16.6865 ms  22.21       0.489        -0.280       VP 2.08, VN 1.59     VLOW 2.46 V, -0.12 mA
 ==========  ==========  ===========  ===========  ===================  ==========================
 
 Two effects keep the block from starting. First, a kick raises the next
 swing far enough only when it meets Cp near a peak. The second kick met
 Cp at -2.03 V and flipped it to +1.66 V, a ratio of 0.82, but the next
-peak reached only 4.27 V (VP at 3.78 V, VN at -0.49 V), and the bridge
-carried at most 1.93 uA into VRECT, far below the comparators' trip of
+peak reached only 4.26 V (VP at 3.78 V, VN at -0.49 V), and the current
+into VRECT's source stayed at most 1.87 uA, far below the comparators' trip of
 about 12 uA, so no side armed. The timer runs free at 4.15 ms at tt, so
 each kick meets the source 61 degrees earlier than the one before, and
 three kicks repeat the same phases of a half period. Second, a kick that
-meets both terminals high chokes the switch, and its pulse runs long. At
-the gate's fall of the first kick VLOW stood at 2.60 V, and the gate stayed
-at VDD for some microseconds with 3.5 mA in the inductor, so Cp ended at
+meets both terminals high chokes the switch, and its pulse runs long. When
+the first kick's pulse ended VLOW stood at 2.60 V, and the gate stayed at
+VDD for 16.4 us more with 3.5 mA in the inductor, so Cp ended at
 -0.25 V where a whole flip leaves about -0.8 V (Flip control of the
 biasflip rectifier, section 2.7). The
 third and fourth kicks met Cp near 0 V and 0.5 V and did nothing.

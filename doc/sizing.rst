@@ -140,18 +140,18 @@ blanking cell and bias_ref. The arm latches start reset and Z is held high,
 so the zero-current reading never ends the pulse and only the timer does.
 The test ``tests/test_pulse_timeout.py`` runs it at tt and holds both widths
 within 25 % of the tool. The figures below came from that testbench with
-``python3 -m lectern_flip.standin`` on commit 0cfd148.
+``python3 -m lectern_flip.standin`` on the netlists of commit 3e69b28.
 
 =========  ==========  ==========  =============  ==========
 Corner     Pulse (us)  Tool (us)   Blanking (us)  Tool (us)
 =========  ==========  ==========  =============  ==========
-tt         36.5        35.5        424.7          477.4
-ff_hot     24.5        23.3        298.6          313.8
-ss_cold    51.9        52.6        574.9          707.3
+tt         36.6        35.5        424.7          477.4
+ff_hot     24.4        23.3        298.7          313.8
+ss_cold    51.7        52.6        575.0          707.3
 =========  ==========  ==========  =============  ==========
 
 The drawn blanking runs 5 to 19 % shorter than the tool, so at ff_hot it
-ends 1.4 us before the 300 us floor that the tool sizes it for.
+ends 1.3 us before the 300 us floor that the tool sizes it for.
 
 4. Predicted power
 ==================

@@ -135,7 +135,27 @@ A power run of the full form, two periods a point on the schematic, took
 5). The extracted power run waits for the top layout.
 
 On a machine confined to two cores (`taskset -c 0,1`) with an empty HOME
-and nothing else simulating, `.ci/run` on a clean clone of commit ebfa791,
+and nothing else simulating, `.ci/run` on a clean clone of commit 3e69b28,
+with the end-sense latch, the restart rows at both amplitudes and the own
+rows of a low store, exited with 0 in 51.2 minutes (3071 s). The tests
+took 19.4 minutes (551 passed, 1 expected failure) beside the stand-in's
+CI form (25 runs), and `signoff run` started 28.4 minutes after the start
+and took 1370 s: its spec check 905 s and its fault check 463 s, with
+no_blanking (34 pulses in a window), no_restart and both layout faults
+caught and mirror_times_four (0.3962 uA) and quarter_switch (5.531)
+surviving as listed. The same run on commit 996492b, the same circuit
+before three bench changes, took 68.9 minutes: the tests and the stand-in
+31.4 minutes, the spec check 1454 s and the fault check 670 s, with runs
+on the machine's other cores during its last 15 minutes. The changes are
+the flip bench's itl1 of 3000 against 30000, whose failed Newton
+iterations had cost about 60 s of every flip run on either library, the
+bound bench's stall guard of 100 points against 500, and the power
+bench's 2 us hold for the block with EN high (Flip control of the
+biasflip rectifier, section 6, Restart timer and overvoltage block of
+biasflip, section 6, and Power of the biasflip rectifier, section 4).
+
+Before that, on a machine confined to two cores with an empty HOME and
+nothing else simulating, `.ci/run` on a clean clone of commit ebfa791,
 with the power bench's block and bridge in transients of their own,
 exited with 0 in 41.3 minutes (2479 s). The tests took 11.7 minutes (438
 passed, 1 expected failure) beside the stand-in's CI form (21 runs), which
