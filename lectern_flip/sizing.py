@@ -411,9 +411,7 @@ def trips_key(corners, deck=READER_BENCH, netlists=READER_NETLISTS, limits=kit.L
         if not Path(netlist).is_file():
             raise SizingError(f"no netlist at {netlist}; make netlist writes it")
 
-    digest = hashlib.sha256()
-    for path in map(Path, (deck, *netlists)):
-        digest.update(path.name.encode() + b"\0" + hashlib.sha256(path.read_bytes()).digest())
+    digest = hashlib.sha256(kit.files_hash([Path(path) for path in (deck, *netlists)]).encode())
     settings = {corner: kit.corner(corner, limits) for corner in corners}
     digest.update(json.dumps(settings, sort_keys=True).encode())
     digest.update(kit.model_hash(list(corners), limits).encode())

@@ -41,8 +41,9 @@ FAILURE = re.compile(
 # sample, through nodes that no saved device current shows. The transient
 # op that follows failed gmin stepping does not hold the deck's .ic, and
 # on one patched block it started the run with VP at -1.28 V against a
-# preset of 3.65 V. Both kinds of run are refused, and the flip decks
-# raise itl1 so that Newton iteration alone reaches the operating point.
+# preset of 3.65 V. Both kinds of run are refused, and the decks set itl1
+# and operating point guesses with which Newton iteration or gmin stepping
+# reaches the operating point.
 STEPPING         = re.compile(r"Starting source stepping", re.I)
 STEPPED          = "source stepping ran, which leaves gmin as a shunt on every node; set srcsteps=0 in the deck"
 TRANSIENT_OP     = re.compile(r"Transient op started", re.I)

@@ -374,6 +374,7 @@ def test_no_pulse_gives_no_lag_and_misses_the_row(tmp_path):
 @pytest.mark.parametrize("stub, words", [
     ("flip_stub_no_gate.spice", r"xdut\.g"),
     ("flip_stub_garbled.spice", "exited with 1"),
+    ("flip_stub_short.spice", "exited with 1"),
     ("flip_stub_none.spice", "no netlist"),
 ])
 def test_flip_bench_on_a_broken_stub_fails(tmp_path, stub, words):
